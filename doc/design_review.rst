@@ -1,0 +1,91 @@
+nbias design review
+===================
+
+The plan of nbias was reviewed three times before any layout existed, each time for one kind of failure (ordinary operation, limits and mode changes, and budgets). The figures below are schematic-level results of ngspice runs on the plan's topology with assumed sizes (unit W = 2 um, L = 8 um, K = 8, cascodes W = 2 um, L = 2 um), not post-layout values. The fix for every finding is part of the design described in goalbias architecture (sections "Primitives" and "The nbias block"), and the last column names the check or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 28 28
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - After a 10 us ramp to 1.8 V at tt and 27 C, MS1 pulls VBN up but VCN is still at 0.09 V after 1 ms, because VCN is fed from VBP, which falls only once the NMOS cascodes conduct. The outputs carry 0.002 to 0.016 nA, and at ss, high resistors and -20 C the block was still off after 20 ms.
+     - High
+     - A second start-up PMOS, MS2, with its gate on X drives VCN from VDD. With it, ss, high resistors and -20 C reached 90 % 33 us after the fast ramp and was settled at the end of the slow ramp.
+     - Not built yet. The startup bench (both ramps, every corner and temperature) and a case with MS2 removed will carry it (nbias:spec:startup_fast_ramp, nbias:spec:startup_slow_ramp in signoff/pending).
+   * - DR2
+     - In the dead core of DR1 at ss and -20 C, a sink reads 0.1324 nA at 210 us and 0.1314 nA at 2 ms, which is already within 10 % of its own settled value when the ramp ends. The start-up time is 0 us, and both start-up rows pass while the block is off.
+     - High
+     - The settled value is the average over the last 100 us of a window that ends at least 1 ms after the ramp. A settled value below 5 nA gives no value, which fails the row.
+     - Not built yet. A startup-bench case with MS1 and MS2 removed must fail both start-up rows, and a case that starts 300 us after the ramp must fail (nbias:spec:startup_fast_ramp, nbias:spec:startup_slow_ramp).
+   * - DR3
+     - RB was sized from n UT ln K with n = 1.6 and from the drawn resistor width. The body effect of M2 lowers the drop across RB to 68 mV and a leg of w = 0.35 um draws 1.21 times the requested resistance, so the outputs came to 4.8 nA at ss, high resistors and -20 C, under the 5 nA limit.
+     - High
+     - The drop across RB is fitted from a simulated 1 : K pair with its real bulk connections, and the leg length is solved from the kit's full expression with its heads (about 6.8 MOhm, 930 um at w = 0.35 um). The sizing check is tightened to 10 %.
+     - Not built yet. The one-leg solver test against ngspice, the resistor-value check on the primitive grid, the sizing check at tt and the op bench at ss with high resistors and -20 C (goalbias:primitive:resistor, goalbias:check:resistor_value, goalbias:check:sizing_vs_sim).
+   * - DR4
+     - In the 1:1:3 mirror with stack 2 and dummies, a unit placed between units of other branches needs a source at both ends, so LVS merges their drains, and a stacked dummy with floating inner diffusion appears as an extra device. M1 and M2 of the core have different sources (VSS and RB) and cannot share diffusion.
+     - High
+     - Each unit is drawn as two half-width stacks around its drain, so every unit boundary is the common source, and dummies are netlisted with their inner nets. M1 and M2 are separated by diffusion breaks or rows, and the pair primitive takes unequal unit counts.
+     - Primitive-grid LVS of the 1:1:3 nfet mirror with stack 2 and dummies (mirror_1_1_3 in signoff/primitives.toml). The pair patterns and the 1:8 pair with separate sources are not built yet (goalbias:primitive:pair).
+   * - DR5
+     - ngspice ignores the TC1 and TC2 of res_xhigh_po, and a leg of w = 0.35 um and l = 100 um reads 737.4 kOhm at -20, 27 and 85 C. The simulated output range of 0.74 to 1.40 of nominal is 0.655 to 1.605 with the tempco.
+     - Medium
+     - Two locked rows hold every simulated output at 5.62 nA or more at -20 C and at 17.05 nA or less at 85 C, which are the specification limits with the tempco of the high-resistor corner put back. The tempco figure is computed with the tempco restored, and the datasheet states this.
+     - Not built yet. The rows output_current_cold and output_current_hot, and the study goalbias:study:rb_tempco.
+   * - DR6
+     - At ff, low resistors and 85 C the sink current jumps between 9.0 and 14.7 nA from step to step while VBN is steady. At tt a 2 ms end-point read gave 7.34 nA against a true 7.81 nA.
+     - Medium
+     - The simulator options are method=gear and reltol=1e-4, and every current is averaged over the last 100 us of its window.
+     - Not built yet. The op bench against a DC operating point seeded from its end state (goalbias:check:transient_reads).
+   * - DR7
+     - With whole units feeding VCN and VCP, the supply current less the sourced outputs is 4.15 I (41.5 nA at 10 nA) instead of the planned 30 nA. A core 17 % high reaches 50 nA.
+     - Medium
+     - Both bias branches are fed from half-units, which brings the total to about 3 I.
+     - Not built yet. The supply_current row at tt and 27 C (nbias:spec:supply_current) and the sizing report (goalbias:sizing:nbias).
+   * - DR8
+     - The sinks mirror M1, which carries about 1.38 times the M3 to M4 error, and a 200-run Monte Carlo gave 4.4 to 4.6 % for the sinks. A 40-run estimate spreads by about 11 %, so a true 4.5 % reads over 5 % about one time in seven.
+     - Medium
+     - M1, M3, M4 and the sink units are grown to a true sigma of 3.5 % or less on every output, sized from a 300-run schematic Monte Carlo. Growing M3 and M4 alone by four reached only 4.0 %.
+     - Not built yet. The 300-run schematic Monte Carlo (goalbias:study:mismatch_300), then the eight 40-run mismatch rows.
+   * - DR9
+     - The meander cover had urpm, psdm and npc but no poly.res (66/13) over the leg bodies. Magic then reads the poly under urpm as contact head and extracts no resistor.
+     - Medium
+     - Each leg body is covered with poly.res.
+     - Not built yet. Primitive-grid LVS of the 2.4 MOhm divider (goalbias:primitive:resistor).
+   * - DR10
+     - A pfet_01v8 of W = 0.42 um and L = 20 um aborts ngspice in the kit's ss section ("Pclm is not positive"), which voids the run. An over-strong MS1 drove the sinks to about 760 nA for 20 us.
+     - Medium
+     - Longer devices are drawn as stacks of gates no longer than 16 um, and MS1 and MS2 are sized to keep the kick short.
+     - The mirror refuses a single gate longer than 16 um (tests/test_requests.py). The startup bench at ss and its peak-output print are not built yet (nbias:spec:startup_fast_ramp).
+   * - DR11
+     - Bias diodes at 1/18 of the cascode W/L left 77 to 83 mV of drain-source voltage on the mirror devices, against the planned 150 mV.
+     - Low
+     - The bias diodes are sized for at least 100 mV (about 4 UT) at tt and 27 C.
+     - Not built yet. A printed VDS of M1 and of one sink unit in the op bench at tt (goalbias:sizing:nbias).
+
+Second review
+-------------
+
+Two more cases were found later by reading the plan, with no simulation. Their fixes are in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 32 30
+
+   * - Case
+     - Finding
+     - Fix
+     - Covered by
+   * - 7.1
+     - The start-up time stops at the first 90 % crossing of each output, and the kick itself produces that crossing before the output has settled.
+     - The start-up figure is the last time each output is outside 90 to 110 % of its settled value, counted from the end of the ramp. It is 0 only if the output stays inside that band from then on.
+     - Not built yet. The startup bench (goalbias:check:startup_window in signoff/pending).
+   * - 7.2
+     - The mirror primitive always diode-connects its reference branch and ties every source to one rail. The cascoded banks need branches gated from a bias line and cascode rows whose sources sit on the drains below, and the primitive cannot build them.
+     - The mirror has its own gate port G, an option to diode-connect the reference branch, a stack count for each branch and an option for separate sources in cascode rows.
+     - Primitive-grid LVS of a cascode row with separate sources (mirror_cascode_row in signoff/primitives.toml).

@@ -1,0 +1,168 @@
+# Cell: layout, ports, intended devices and views
+
+import json
+import os
+
+import gdstk
+
+from . import draw
+from .tech import LAYERS, METALS, snap
+
+LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
+
+
+def _number(value):
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "") else text
+
+
+class Cell:
+    def __init__(self, name):
+        self.name = name
+        self.layout = gdstk.Cell(name)
+        self.ports = {}
+        self.port_use = {}
+        self.devices = []
+        self.report = {}
+        self.request = {}
+
+    # drawing
+    def rect(self, layer, box):
+        return draw.rect(self.layout, layer, box)
+
+    def add_port(self, name, metal, box, use="SIGNAL"):
+        draw.pin(self.layout, metal, name, box)
+        self.ports.setdefault(name, []).append((metal, draw.Box(box.x0, box.y0, box.x1, box.y1)))
+        self.port_use[name] = use
+
+    def add_device(self, name, model, nets, **params):
+        self.devices.append({"name": name, "model": model, "nets": list(nets), "params": params})
+
+    def bbox(self):
+        box = self.layout.bounding_box()
+        if box is None:
+            raise ValueError(f"{self.name}: nothing drawn")
+        (x0, y0), (x1, y1) = box
+        return draw.Box(x0, y0, x1, y1)
+
+    def normalize(self):
+        """Move the drawing so its bounding box starts at the origin."""
+        box = self.bbox()
+        dx, dy = -box.x0, -box.y0
+        for polygon in self.layout.polygons:
+            polygon.translate(dx, dy)
+        for label in self.layout.labels:
+            x, y = label.origin
+            label.origin = (x + dx, y + dy)
+        for name, shapes in self.ports.items():
+            self.ports[name] = [(metal, draw.Box(b.x0 + dx, b.y0 + dy, b.x1 + dx, b.y1 + dy)) for metal, b in shapes]
+        return dx, dy
+
+    @property
+    def area_um2(self):
+        box = self.bbox()
+        return round(snap(box.width) * snap(box.height), 6)
+
+    # views
+    def gds(self, path):
+        _parent(path)
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(self.layout)
+        library.write_gds(path)
+        return path
+
+    def spice_text(self):
+        lines = [f"* {self.name}, written by goalbias from the request", f".subckt {self.name} {' '.join(self.ports)}"]
+        for device in self.devices:
+            params = " ".join(f"{key}={_number(value) if isinstance(value, float) else value}"
+                              for key, value in device["params"].items())
+            lines.append(f"X{device['name']} {' '.join(device['nets'])} {device['model']} {params}".rstrip())
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+    def spice(self, path):
+        _parent(path)
+        with open(path, "w") as handle:
+            handle.write(self.spice_text())
+        return path
+
+    def lef_text(self):
+        box = self.bbox()
+        out = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+               f"MACRO {self.name}", "  CLASS BLOCK ;", f"  FOREIGN {self.name} 0 0 ;",
+               f"  ORIGIN {_number(-box.x0)} {_number(-box.y0)} ;",
+               f"  SIZE {_number(box.width)} BY {_number(box.height)} ;"]
+        for name, shapes in self.ports.items():
+            out += [f"  PIN {name}", "    DIRECTION INOUT ;", f"    USE {self.port_use[name]} ;", "    PORT"]
+            for metal, pin_box in shapes:
+                out.append(f"      LAYER {LEF_LAYERS[metal]} ;")
+                out.append(f"        RECT {_number(pin_box.x0)} {_number(pin_box.y0)} {_number(pin_box.x1)} {_number(pin_box.y1)} ;")
+            out += ["    END", f"  END {name}"]
+        out.append("  OBS")
+        for metal, lef_layer in LEF_LAYERS.items():
+            polygons = self._obstruction(metal)
+            if not polygons:
+                continue
+            out.append(f"    LAYER {lef_layer} ;")
+            for points in polygons:
+                out.append(_lef_shape(points))
+        out += ["  END", f"END {self.name}", "", "END LIBRARY"]
+        return "\n".join(out) + "\n"
+
+    def _obstruction(self, metal):
+        drawing = LAYERS[METALS[metal][0]]
+        shapes = [p for p in self.layout.polygons if (p.layer, p.datatype) == drawing]
+        if not shapes:
+            return []
+        pins = [gdstk.rectangle((b.x0, b.y0), (b.x1, b.y1)) for m, shape_list in self.ports.items()
+                for port_metal, b in shape_list if port_metal == metal]
+        merged = gdstk.boolean(shapes, [], "or")
+        rest = gdstk.boolean(merged, pins, "not") if pins else merged
+        return [[(snap(x), snap(y)) for x, y in polygon.points] for polygon in rest]
+
+    def lef(self, path):
+        _parent(path)
+        with open(path, "w") as handle:
+            handle.write(self.lef_text())
+        return path
+
+    def rename(self, name):
+        self.name = name
+        self.layout.name = name
+
+    def summary(self):
+        box = self.bbox()
+        return {
+            "cell": self.name,
+            "request": self.request,
+            "area_um2": self.area_um2,
+            "width_um": snap(box.width),
+            "height_um": snap(box.height),
+            "ports": list(self.ports),
+            "devices": len(self.devices),
+            "report": self.report,
+        }
+
+    def write(self, base):
+        """Write base.gds, base.spice, base.lef and the summary base.json."""
+        stem = base[:-4] if base.endswith(".gds") else base
+        paths = [self.gds(stem + ".gds"), self.spice(stem + ".spice"), self.lef(stem + ".lef")]
+        with open(stem + ".json", "w") as handle:
+            json.dump(self.summary(), handle, indent=1)
+            handle.write("\n")
+        return paths + [stem + ".json"]
+
+
+def _lef_shape(points):
+    xs = sorted({x for x, _ in points})
+    ys = sorted({y for _, y in points})
+    if len(points) == 4 and len(xs) == 2 and len(ys) == 2:
+        return f"      RECT {_number(xs[0])} {_number(ys[0])} {_number(xs[1])} {_number(ys[1])} ;"
+    flat = " ".join(f"{_number(x)} {_number(y)}" for x, y in points)
+    return f"      POLYGON {flat} ;"
+
+
+def _parent(path):
+    folder = os.path.dirname(path)
+    if folder:
+        os.makedirs(folder, exist_ok=True)
