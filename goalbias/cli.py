@@ -4,6 +4,8 @@ import argparse
 import sys
 
 from . import grid
+from .checks import area, extracted, ring as ring_check
+from .checks.common import CheckError
 from .primitives.mirror import mirror
 from .primitives.ring import ring
 from .requests import RequestError, parse_ratio
@@ -53,6 +55,12 @@ def _parser():
     command = commands.add_parser("grid", help="write every cell of the primitive grid")
     command.add_argument("-o", "--output", default="build/primitives", help="folder")
 
+    command = commands.add_parser("check", help="run an own check on written cells")
+    command.add_argument("check", choices=sorted(CHECKS))
+    command.add_argument("cells", nargs="*", help="cell names; every grid cell when left out")
+    command.add_argument("--dir", default="build/primitives", help="folder of the written views")
+    command.add_argument("--extracted", default="build/extracted", help="folder of signoff extract's netlists")
+
     return parser
 
 
@@ -66,6 +74,8 @@ def main(argv=None):
                           sources=args.sources, rows=rows, name=args.name)
         elif args.command == "ring":
             cell = ring(args.kind, inner=[_size(value) for value in args.inner], name=args.name)
+        elif args.command == "check":
+            return run_check(args.check, args.cells or list(grid.CELLS), args.dir, args.extracted)
         else:
             for cell in grid.build(args.output):
                 print(f"{cell.name}: area_um2 = {cell.area_um2:.4f}")
@@ -78,6 +88,29 @@ def main(argv=None):
         print(f"wrote {path}")
     print(f"{cell.name}: area_um2 = {cell.area_um2:.4f}")
     return 0
+
+
+CHECKS = {
+    "area": lambda folder, extracted_folder, cell: area.check(folder, cell),
+    "extracted": extracted.check,
+    "ring": lambda folder, extracted_folder, cell: ring_check.check(folder, cell),
+}
+
+
+def run_check(name, cells, folder, extracted_folder):
+    """Every cell is checked; an unreadable input fails like a mismatch."""
+    failed = 0
+    for cell in cells:
+        try:
+            problems, report = CHECKS[name](folder, extracted_folder, cell)
+        except CheckError as error:
+            problems, report = [str(error)], f"{cell}: cannot run"
+        print(report)
+        for problem in problems:
+            print(f"{cell}: FAIL {problem}")
+        failed += bool(problems)
+    print(f"check {name}: {len(cells) - failed} passed, {failed} failed")
+    return 1 if failed else 0
 
 
 def _count(text):

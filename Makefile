@@ -1,0 +1,48 @@
+# goalbias build and sign-off
+
+PYTHON ?= python3
+GOALBIAS = $(PYTHON) -m goalbias.cli
+SIGNOFF ?= signoff
+
+.PHONY: all grid nbias drc lvs pex sim check check-area check-ring check-extracted pytest test clean
+
+all: grid
+
+grid:
+	$(GOALBIAS) grid -o build/primitives
+
+nbias:
+	@echo "nbias: the block is not built yet (see signoff/pending)"; exit 1
+
+drc lvs pex: grid
+	$(SIGNOFF) run signoff/primitives.toml --only $@
+	$(SIGNOFF) run signoff/nbias.toml --only $@
+
+sim: grid
+	$(SIGNOFF) run signoff/primitives.toml --only spec
+	$(SIGNOFF) run signoff/nbias.toml --only spec
+
+check-area: grid
+	$(GOALBIAS) check area
+
+check-ring: grid
+	$(GOALBIAS) check ring
+
+check-extracted: grid
+	$(SIGNOFF) extract signoff/primitives.toml
+	$(GOALBIAS) check extracted
+
+check: check-area check-ring check-extracted
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# run both configurations whole, and fail when either fails
+test: pytest check
+	status=0; \
+	$(SIGNOFF) run signoff/primitives.toml || status=1; \
+	$(SIGNOFF) run signoff/nbias.toml || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build spec

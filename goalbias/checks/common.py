@@ -1,0 +1,22 @@
+# Shared input handling for the own checks
+
+import json
+import os
+
+
+class CheckError(Exception):
+    """An input that is missing or cannot be read; the check fails."""
+
+
+def read_summary(path):
+    if not os.path.isfile(path):
+        raise CheckError(f"{path}: missing")
+    try:
+        with open(path) as handle:
+            summary = json.load(handle)
+    except (OSError, ValueError) as error:
+        raise CheckError(f"{path}: unreadable ({error})") from None
+    for key in ("cell", "request", "area_um2", "width_um", "height_um"):
+        if key not in summary:
+            raise CheckError(f"{path}: no {key}")
+    return summary

@@ -1,0 +1,175 @@
+# Extracted sizes against the request
+
+import os
+import re
+
+from .common import CheckError, read_summary
+
+TOLERANCE = 0.01
+SUFFIX = {"": 1.0, "u": 1.0}
+MODELS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8"}
+
+
+def _number(text, where):
+    match = re.fullmatch(r"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)", text)
+    if not match or match.group(2).lower() not in SUFFIX:
+        raise CheckError(f"{where}: cannot read the value {text!r}")
+    return float(match.group(1)) * SUFFIX[match.group(2).lower()]
+
+
+def parse(text, source="netlist"):
+    """Ports and transistors of one flat subcircuit."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    ports = None
+    devices = []
+    ended = False
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        where = f"{source} line {number}"
+        if head == ".subckt":
+            if len(words) < 2:
+                raise CheckError(f"{where}: .subckt without a name")
+            ports = words[2:]
+        elif head == ".ends":
+            ended = True
+        elif head.startswith("x") and ports is not None:
+            params = {}
+            positional = []
+            for word in words[1:]:
+                if "=" in word:
+                    key, _, value = word.partition("=")
+                    params[key.lower()] = value
+                else:
+                    positional.append(word)
+            if len(positional) < 2:
+                raise CheckError(f"{where}: cannot read the device {line.strip()!r}")
+            model = positional[-1]
+            if "fet" in model:
+                if len(positional) != 5 or "w" not in params or "l" not in params:
+                    raise CheckError(f"{where}: transistor without four nets, w and l")
+                devices.append({"name": words[0], "nets": positional[:4], "model": model,
+                                "w": _number(params["w"], where), "l": _number(params["l"], where)})
+        elif head.startswith("c") or head.startswith("r") or head.startswith("."):
+            continue
+        elif ports is not None:
+            raise CheckError(f"{where}: unexpected line {line.strip()!r}")
+    if ports is None or not ended:
+        raise CheckError(f"{source}: no complete .subckt")
+    return {"ports": ports, "devices": devices}
+
+
+def chains(netlist, start, gate):
+    """Series chains of transistors gated by gate that leave the net start; gate counts of each."""
+    ports = set(netlist["ports"])
+    by_net = {}
+    for device in netlist["devices"]:
+        drain, device_gate, source, _ = device["nets"]
+        for net in {drain, source}:
+            by_net.setdefault(net, []).append(device)
+    lengths = []
+    for first in by_net.get(start, []):
+        drain, device_gate, source, _ = first["nets"]
+        if device_gate != gate or drain == source:
+            continue
+        count = 1
+        previous = first
+        net = source if drain == start else drain
+        seen = {first["name"]}
+        while net not in ports:
+            following = [d for d in by_net.get(net, []) if d["name"] not in seen]
+            if len(following) != 1:
+                count = None
+                break
+            previous = following[0]
+            seen.add(previous["name"])
+            count += 1
+            d, _, s, _ = previous["nets"]
+            net = s if d == net else d
+        lengths.append(count)
+    return lengths
+
+
+def expected_mirror(request):
+    ratio = request["ratio"]
+    stacks = request["stack"]
+    model = MODELS[request["dev"]]
+    w = request["w"] / 2
+    l = request["l"]
+    branches = []
+    for index, (units, stack) in enumerate(zip(ratio, stacks)):
+        drain = "G" if index == 0 and request["diode"] else f"D{index + 1}"
+        branches.append({"drain": drain, "units": units, "stack": stack})
+    gates = sum(2 * units * stack for units, stack in zip(ratio, stacks))
+    return {"model": model, "w": w, "l": l, "branches": branches, "gates": gates}
+
+
+def compare(request, netlist, tolerance=TOLERANCE):
+    """Problems and report lines for one cell."""
+    problems = []
+    lines = []
+    devices = netlist["devices"]
+    if request.get("primitive") != "mirror":
+        if devices:
+            problems.append(f"{len(devices)} transistors where the request has none")
+        lines.append("no transistors requested, none extracted" if not devices else "")
+        return problems, [line for line in lines if line]
+
+    want = expected_mirror(request)
+    if not devices:
+        return ["no transistors extracted"], lines
+    worst = {"w": (0.0, None), "l": (0.0, None)}
+    for device in devices:
+        if device["model"] != want["model"]:
+            problems.append(f"{device['name']}: {device['model']}, {want['model']} requested")
+        for key in ("w", "l"):
+            error = abs(device[key] / want[key] - 1)
+            if error > worst[key][0] or worst[key][1] is None:
+                worst[key] = (error, device)
+            if error > tolerance:
+                problems.append(f"{device['name']}: {key} = {device[key]:g} um, {want[key]:g} um requested")
+    for key in ("w", "l"):
+        error, device = worst[key]
+        lines.append(f"{key}: requested {want[key]:g} um, worst {device[key]:g} um ({device['name']}, {100 * error:.2f} %)")
+
+    gate_net = "G"
+    for branch in want["branches"]:
+        found = chains(netlist, branch["drain"], gate_net)
+        units = len(found) / 2
+        stacks = sorted(set(found), key=lambda value: -1 if value is None else value)
+        lines.append(f"branch {branch['drain']}: requested {branch['units']} units of stack {branch['stack']}, "
+                     f"extracted {units:g} units of stack {'/'.join(str(s) for s in stacks) or 'none'}")
+        if abs(units - branch["units"]) > tolerance * branch["units"]:
+            problems.append(f"branch {branch['drain']}: {units:g} units, {branch['units']} requested")
+        if any(length != branch["stack"] for length in found):
+            problems.append(f"branch {branch['drain']}: stacks of {stacks}, {branch['stack']} requested")
+    active = sum(1 for device in devices if device["nets"][1] == gate_net)
+    lines.append(f"gates on G: requested {want['gates']}, extracted {active}")
+    if active != want["gates"]:
+        problems.append(f"{active} gates on G, {want['gates']} requested")
+    dummies = len(devices) - active
+    if request.get("dummies"):
+        if dummies == 0:
+            problems.append("no dummy gates extracted")
+    elif dummies:
+        problems.append(f"{dummies} gates off G where no dummies were requested")
+    lines.append(f"dummy gates: {dummies}")
+    return problems, lines
+
+
+def check(folder, extracted_folder, cell):
+    summary = read_summary(os.path.join(folder, cell + ".json"))
+    path = os.path.join(extracted_folder, cell + ".spice")
+    if not os.path.isfile(path):
+        raise CheckError(f"{path}: missing; run signoff extract first")
+    with open(path) as handle:
+        netlist = parse(handle.read(), path)
+    problems, lines = compare(summary["request"], netlist)
+    return problems, "\n".join(f"{cell}: {line}" for line in lines)

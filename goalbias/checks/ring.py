@@ -1,0 +1,72 @@
+# Guard-ring continuity
+
+import os
+
+from ..tech import LAYERS
+from .common import CheckError
+
+
+def _region(layout, cell, layer):
+    import klayout.db as db
+
+    index = layout.find_layer(*LAYERS[layer])
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def check_layout(layout, cell):
+    """The tap forms one closed loop, strapped in li1 and met1, around every diffusion."""
+    tap = _region(layout, cell, "tap")
+    diff = _region(layout, cell, "diff")
+    li = _region(layout, cell, "li")
+    met1 = _region(layout, cell, "met1")
+    licon = _region(layout, cell, "licon")
+    mcon = _region(layout, cell, "mcon")
+    problems = []
+
+    if tap.is_empty():
+        return ["no tap drawn"]
+    loops = [polygon for polygon in tap.each() if polygon.holes() > 0]
+    if len(loops) != 1:
+        problems.append(f"{len(loops)} closed tap loops, one expected")
+        return problems
+    import klayout.db as db
+
+    ring = loops[0]
+    others = tap.count() - 1
+    if others:
+        problems.append(f"{others} tap shapes apart from the ring")
+    ring_region = db.Region(ring)
+    hull = db.Region(db.Polygon(list(ring.each_point_hull())))
+    outside = diff - hull
+    if not outside.is_empty():
+        problems.append(f"{outside.count()} diffusion shapes outside the ring")
+    if not (diff & ring_region).is_empty():
+        problems.append("diffusion overlaps the ring")
+    for name, strap in (("li1", li), ("met1", met1)):
+        bare = ring_region - strap
+        if not bare.is_empty():
+            problems.append(f"ring not strapped in {name} over {bare.area() * layout.dbu ** 2:.3f} um2")
+    if (licon & ring_region).is_empty():
+        problems.append("ring has no licon")
+    if (mcon & ring_region).is_empty():
+        problems.append("ring has no mcon")
+    return problems
+
+
+def check(folder, cell_name):
+    import klayout.db as db
+
+    path = os.path.join(folder, cell_name + ".gds")
+    if not os.path.isfile(path):
+        raise CheckError(f"{path}: missing")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise CheckError(f"{path}: unreadable ({error})") from None
+    if not layout.has_cell(cell_name):
+        raise CheckError(f"{path}: no cell {cell_name}")
+    problems = check_layout(layout, layout.cell(cell_name))
+    return problems, f"{cell_name}: guard ring {'closed' if not problems else 'open'}"
