@@ -71,7 +71,7 @@ The plan of nbias was reviewed three times before any layout existed, each time 
 Second review
 -------------
 
-Two more cases were found later by reading the plan, with no simulation. Their fixes are in the plan.
+Two more cases were found later by reading the plan, with no simulation. Case 7.1 changes the definition of the start-up figure, which the startup bench will use when it is built. Case 7.2 was fixed in the mirror primitive.
 
 .. list-table::
    :header-rows: 1
@@ -84,8 +84,8 @@ Two more cases were found later by reading the plan, with no simulation. Their f
    * - 7.1
      - The start-up time stops at the first 90 % crossing of each output, and the kick itself produces that crossing before the output has settled.
      - The start-up figure is the last time each output is outside 90 to 110 % of its settled value, counted from the end of the ramp. It is 0 only if the output stays inside that band from then on.
-     - Not built yet. The startup bench (goalbias:check:startup_window in signoff/pending).
+     - Not built yet. The startup bench will report this figure, and the rule stands in the reasons of nbias:spec:startup_fast_ramp and nbias:spec:startup_slow_ramp in signoff/pending. A case whose output overshoots past 110 % after the ramp and settles later must give a non-zero time.
    * - 7.2
      - The mirror primitive always diode-connects its reference branch and ties every source to one rail. The cascoded banks need branches gated from a bias line and cascode rows whose sources sit on the drains below, and the primitive cannot build them.
      - The mirror has its own gate port G, an option to diode-connect the reference branch, a stack count for each branch and an option for separate sources in cascode rows.
-     - Primitive-grid LVS of a cascode row with separate sources (mirror_cascode_row in signoff/primitives.toml).
+     - Primitive-grid LVS and the extracted-size check of a cascode row with a separate gate, separate sources, no diode connection and stacks of 1, 1 and 2 (mirror_cascode_row in signoff/primitives.toml). A bank of a mirror row under its cascode row in one ring is not on the grid yet, and the block will draw its banks from two such rows.

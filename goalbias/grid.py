@@ -11,6 +11,7 @@ CELLS = {
     "mirror_1_8": lambda: mirror("nfet_01v8", ratio=[1, 8], w=2, l=8, stack=1, ring="ptap"),
     "mirror_cascode_row": lambda: mirror("nfet_01v8", ratio=[1, 1, 2], w=2, l=2, stack=[1, 1, 2], diode=False,
                                          sources="separate", ring="ptap"),
+    "mirror_inner_tap": lambda: mirror("nfet_01v8", ratio=[1, 15], w=1, l=0.5, stack=1, rows=16, ring="ptap"),
     "ring_ptap": lambda: ring("ptap", inner=(20, 10)),
     "ring_ntap": lambda: ring("ntap", inner=(20, 10)),
 }

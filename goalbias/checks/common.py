@@ -16,6 +16,8 @@ def read_summary(path):
             summary = json.load(handle)
     except (OSError, ValueError) as error:
         raise CheckError(f"{path}: unreadable ({error})") from None
+    if not isinstance(summary, dict):
+        raise CheckError(f"{path}: not a summary object")
     for key in ("cell", "request", "area_um2", "width_um", "height_um"):
         if key not in summary:
             raise CheckError(f"{path}: no {key}")

@@ -2,6 +2,7 @@
 
 import os
 
+from ..primitives.ring import WIDTH
 from ..tech import LAYERS
 from .common import CheckError
 
@@ -44,8 +45,10 @@ def check_layout(layout, cell):
         problems.append(f"{outside.count()} diffusion shapes outside the ring")
     if not (diff & ring_region).is_empty():
         problems.append("diffusion overlaps the ring")
-    for name, strap in (("li1", li), ("met1", met1)):
-        bare = ring_region - strap
+    # inner tap strips are strapped in li1 alone, because met1 risers cross them
+    band = hull - hull.sized(-int(round(WIDTH / layout.dbu)))
+    for name, strap, part in (("li1", li, ring_region), ("met1", met1, ring_region & band)):
+        bare = part - strap
         if not bare.is_empty():
             problems.append(f"ring not strapped in {name} over {bare.area() * layout.dbu ** 2:.3f} um2")
     if (licon & ring_region).is_empty():

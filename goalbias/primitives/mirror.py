@@ -311,11 +311,19 @@ class _Builder:
         left = (source_riser - RISER_W / 2) if source_riser is not None else 0.0
         right = max(riser_x.values()) + RISER_W / 2
 
+        # rows in groups, with an inner tap strip between groups so no diffusion is out of tap reach
+        pitch = row_height + ROW_GAP
+        group = max(1, int((2 * (rule("LU.2") - 2 * MARGIN)) // pitch))
         offsets = []
+        strips = []
         y = 0.0
         for index in range(len(layout)):
+            if index and index % group == 0:
+                strip = snap(y - ROW_GAP + MARGIN)
+                strips.append(strip)
+                y = strip + RING_WIDTH + MARGIN
             offsets.append(snap(y - row_bottom))
-            y += row_height + ROW_GAP
+            y += pitch
         riser_span = {}
         rows_report = []
         for row, (sequence, (islands, columns, gates, devices, length)) in enumerate(zip(layout, walked)):
@@ -336,9 +344,9 @@ class _Builder:
         # ring
         inner = Box(left - MARGIN, offsets[0] + row_bottom - MARGIN,
                     right + MARGIN, offsets[-1] + row_top + MARGIN)
-        self.implants(inner)
+        self.implants(inner, strips)
         draw_ring(cell, self.ring, inner, port="B", use="GROUND" if self.ring == "ptap" else "POWER")
-        self.check_taps(inner, walked, offsets)
+        self.check_taps(inner, strips, walked, offsets)
 
         self.order_ports()
         cell.normalize()
@@ -356,20 +364,31 @@ class _Builder:
         order += ["B"]
         self.cell.ports = {name: self.cell.ports[name] for name in order}
 
-    def implants(self, inner):
-        body = inner.grow(-rule("nsd.5a"))
-        self.cell.rect(self.implant, body)
+    def implants(self, inner, strips):
+        """Body implant in bands between the ring and the inner tap strips, which abut it."""
+        enclosure = rule("nsd.5a")
+        edges = [inner.y0] + [y for strip in strips for y in (strip, strip + RING_WIDTH)] + [inner.y1]
+        for y0, y1 in zip(edges[::2], edges[1::2]):
+            self.cell.rect(self.implant, Box(inner.x0 + enclosure, y0 + enclosure, inner.x1 - enclosure, y1 - enclosure))
+        tap_implant = "psdm" if self.ring == "ptap" else "nsdm"
+        for strip in strips:
+            band = Box(inner.x0, strip, inner.x1, strip + RING_WIDTH)
+            self.cell.rect("tap", band)
+            self.cell.rect("li", band)
+            self.cell.rect(tap_implant, band.grow(0, enclosure))
+            draw.licons(self.cell.layout, band.grow(-0.3, 0), rule("licon.7"), 0.0)
         if self.info["kind"] == "pfet":
             self.cell.rect("nwell", inner)
 
-    def check_taps(self, inner, walked, offsets):
-        """Every diffusion lies within reach of the ring, else refuse."""
+    def check_taps(self, inner, strips, walked, offsets):
+        """Every diffusion lies within reach of a tap, else refuse."""
         limit = rule("LU.2")
         for (islands, *_), base in zip(walked, offsets):
             for x0, x1 in islands:
                 for x in (x0, x1, (x0 + x1) / 2):
                     for y in (base, base + self.half):
-                        reach = min(x - inner.x0, inner.x1 - x, y - inner.y0, inner.y1 - y)
+                        reach = min([x - inner.x0, inner.x1 - x, y - inner.y0, inner.y1 - y] +
+                                    [min(abs(y - strip), abs(y - strip - RING_WIDTH)) for strip in strips])
                         if reach > limit:
                             raise RequestError("rows", len(walked), f"few enough rows that every diffusion lies within {limit:g} um of the ring")
 

@@ -1,0 +1,304 @@
+# Own checks: area, extracted sizes, guard ring
+
+import json
+import os
+import shutil
+
+import gdstk
+import pytest
+
+import goalbias
+from goalbias.checks import area, extracted, ring as ring_check
+from goalbias.checks.common import CheckError
+from goalbias.draw import Box
+from goalbias.tech import GRID, LAYERS
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+REQUEST_1_1_3 = {"primitive": "mirror", "dev": "nfet_01v8", "ratio": [1, 1, 3], "w": 1.0, "l": 4.0,
+                 "stack": [2, 2, 2], "dummies": True, "diode": True, "sources": "common"}
+REQUEST_P_1_1 = {"primitive": "mirror", "dev": "pfet_01v8", "ratio": [1, 1], "w": 2.0, "l": 8.0,
+                 "stack": [1, 1], "dummies": True, "diode": True, "sources": "common"}
+
+
+def read_case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+def netlist_1_1_3():
+    return extracted.parse(read_case("mirror_1_1_3.spice"), "mirror_1_1_3.spice")
+
+
+# area
+
+WIDTH, HEIGHT = 10.0, 5.0
+
+
+def summary(width=WIDTH, height=HEIGHT, area_um2=WIDTH * HEIGHT):
+    return {"width_um": width, "height_um": height, "area_um2": area_um2}
+
+
+@pytest.mark.parametrize("key", ["width", "height"])
+@pytest.mark.parametrize("sign", [1, -1], ids=["larger", "smaller"])
+def test_area_size_within_one_grid_step_passes(key, sign):
+    reported = {"width": WIDTH, "height": HEIGHT}
+    reported[key] += sign * 0.004
+    problems, _ = area.compare(summary(**reported), WIDTH, HEIGHT)
+    assert problems == []
+
+
+@pytest.mark.parametrize("key", ["width", "height"])
+@pytest.mark.parametrize("sign", [1, -1], ids=["larger", "smaller"])
+def test_area_size_past_one_grid_step_fails(key, sign):
+    reported = {"width": WIDTH, "height": HEIGHT}
+    reported[key] += sign * 0.006
+    problems, _ = area.compare(summary(**reported), WIDTH, HEIGHT)
+    assert len(problems) == 1 and problems[0].startswith(f"{key}_um")
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["larger", "smaller"])
+def test_area_within_allowance_passes(sign):
+    allowance = GRID * (WIDTH + HEIGHT)
+    problems, measured = area.compare(summary(area_um2=WIDTH * HEIGHT + sign * (allowance - 0.001)), WIDTH, HEIGHT)
+    assert problems == []
+    assert measured == pytest.approx(WIDTH * HEIGHT)
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["larger", "smaller"])
+def test_area_past_allowance_fails(sign):
+    allowance = GRID * (WIDTH + HEIGHT)
+    problems, _ = area.compare(summary(area_um2=WIDTH * HEIGHT + sign * (allowance + 0.001)), WIDTH, HEIGHT)
+    assert len(problems) == 1 and problems[0].startswith("area_um2")
+
+
+@pytest.fixture
+def written_ring(tmp_path):
+    cell = goalbias.ring("ptap", inner=(5, 5))
+    cell.write(str(tmp_path / f"{cell.name}.gds"))
+    return tmp_path, cell.name
+
+
+def test_area_check_passes_on_written_cell(written_ring):
+    problems, _ = area.check(*written_ring)
+    assert problems == []
+
+
+def test_area_check_refuses_missing_json(written_ring):
+    folder, name = written_ring
+    os.remove(folder / f"{name}.json")
+    with pytest.raises(CheckError):
+        area.check(folder, name)
+
+
+@pytest.mark.parametrize("text", ['{"cell": "x", "request"', '{"cell": "x", "request": {}, "area_um2": 1}'],
+                         ids=["not-json", "missing-key"])
+def test_area_check_refuses_garbled_json(written_ring, text):
+    folder, name = written_ring
+    (folder / f"{name}.json").write_text(text)
+    with pytest.raises(CheckError):
+        area.check(folder, name)
+
+
+def test_area_check_refuses_json_that_is_not_an_object(written_ring):
+    folder, name = written_ring
+    (folder / f"{name}.json").write_text("null\n")
+    with pytest.raises(CheckError):
+        area.check(folder, name)
+
+
+def test_area_check_refuses_missing_gds(written_ring):
+    folder, name = written_ring
+    os.remove(folder / f"{name}.gds")
+    with pytest.raises(CheckError):
+        area.check(folder, name)
+
+
+def test_area_check_refuses_junk_gds(written_ring):
+    folder, name = written_ring
+    (folder / f"{name}.gds").write_bytes(b"not a stream file\x00\x17" * 40)
+    with pytest.raises(CheckError):
+        area.check(folder, name)
+
+
+def test_area_check_refuses_gds_without_the_cell(tmp_path):
+    goalbias.ring("ptap", inner=(5, 5)).write(str(tmp_path / "other.gds"))
+    with pytest.raises(CheckError):
+        area.check(tmp_path, "other")
+
+
+# extracted netlist
+
+def test_parse_reads_magic_netlist():
+    netlist = netlist_1_1_3()
+    assert netlist["ports"] == ["G", "S", "D2", "D3", "B"]
+    assert len(netlist["devices"]) == 24
+    assert netlist["devices"][0] == {"name": "X0", "nets": ["net_48_15_1_375", "G", "S", "B"],
+                                     "model": "sky130_fd_pr__nfet_01v8", "w": 0.5, "l": 4.0}
+
+
+@pytest.mark.parametrize("old, new", [
+    (".subckt", "* .subckt"),
+    (".ends", "* .ends"),
+    (" w=0.5 l=4", " l=4"),
+    (" w=0.5 l=4", " w=0.5"),
+    ("w=0.5", "w=abc"),
+    ("w=0.5", "w=0.5q"),
+], ids=["no-subckt", "no-ends", "no-w", "no-l", "unreadable-value", "unknown-suffix"])
+def test_parse_refuses_garbled_netlist(old, new):
+    text = read_case("mirror_1_1_3.spice").replace(old, new, 1)
+    with pytest.raises(CheckError):
+        extracted.parse(text)
+
+
+def test_compare_passes_on_matching_extraction():
+    problems, lines = extracted.compare(REQUEST_1_1_3, netlist_1_1_3())
+    assert problems == []
+    assert "gates on G: requested 20, extracted 20" in lines
+
+
+WANT = {"w": 0.5, "l": 4.0}
+
+
+@pytest.mark.parametrize("key", ["w", "l"])
+@pytest.mark.parametrize("sign", [1, -1], ids=["large", "small"])
+def test_compare_within_tolerance_passes(key, sign):
+    netlist = netlist_1_1_3()
+    for device in netlist["devices"]:
+        device[key] = WANT[key] * (1 + sign * 0.008)
+    problems, _ = extracted.compare(REQUEST_1_1_3, netlist)
+    assert problems == []
+
+
+@pytest.mark.parametrize("key", ["w", "l"])
+@pytest.mark.parametrize("sign", [1, -1], ids=["large", "small"])
+@pytest.mark.parametrize("worst", [0, -1], ids=["worst-first", "worst-last"])
+def test_compare_past_tolerance_fails_and_names_worst(key, sign, worst):
+    netlist = netlist_1_1_3()
+    devices = netlist["devices"]
+    other = -1 - worst
+    devices[worst][key] = WANT[key] * (1 + sign * 0.012)
+    devices[other][key] = WANT[key] * (1 + sign * 0.008)
+    problems, lines = extracted.compare(REQUEST_1_1_3, netlist)
+    assert problems == [f"{devices[worst]['name']}: {key} = {devices[worst][key]:g} um, {WANT[key]:g} um requested"]
+    worst_line = next(line for line in lines if line.startswith(f"{key}: "))
+    assert f"({devices[worst]['name']}, 1.20 %)" in worst_line
+
+
+def test_compare_fails_on_missing_unit():
+    netlist = netlist_1_1_3()
+    netlist["devices"] = [d for d in netlist["devices"] if "net_14_19_1_375" not in d["nets"]]
+    problems, _ = extracted.compare(REQUEST_1_1_3, netlist)
+    assert "branch D3: 2.5 units, 3 requested" in problems
+
+
+def test_compare_fails_on_stack_of_one_where_two_requested():
+    netlist = extracted.parse(read_case("mirror_p_1_1.spice"))
+    assert extracted.compare(REQUEST_P_1_1, netlist)[0] == []
+    problems, _ = extracted.compare(dict(REQUEST_P_1_1, stack=[2, 2]), netlist)
+    assert "branch G: stacks of [1], 2 requested" in problems
+
+
+def test_compare_fails_on_wrong_model():
+    netlist = netlist_1_1_3()
+    netlist["devices"][7]["model"] = "sky130_fd_pr__pfet_01v8"
+    problems, _ = extracted.compare(REQUEST_1_1_3, netlist)
+    assert problems == ["X7: sky130_fd_pr__pfet_01v8, sky130_fd_pr__nfet_01v8 requested"]
+
+
+def test_compare_fails_when_dummies_missing():
+    netlist = netlist_1_1_3()
+    netlist["devices"] = [d for d in netlist["devices"] if d["nets"][1] == "G"]
+    problems, _ = extracted.compare(REQUEST_1_1_3, netlist)
+    assert problems == ["no dummy gates extracted"]
+
+
+def write_summary(folder, cell, request):
+    folder.mkdir(exist_ok=True)
+    record = {"cell": cell, "request": request, "area_um2": 1.0, "width_um": 1.0, "height_um": 1.0}
+    (folder / f"{cell}.json").write_text(json.dumps(record))
+
+
+def test_extracted_check_passes_on_case(tmp_path):
+    write_summary(tmp_path / "views", "mirror_1_1_3", REQUEST_1_1_3)
+    (tmp_path / "extracted").mkdir()
+    shutil.copy(os.path.join(CASES, "mirror_1_1_3.spice"), tmp_path / "extracted")
+    problems, _ = extracted.check(tmp_path / "views", tmp_path / "extracted", "mirror_1_1_3")
+    assert problems == []
+
+
+def test_extracted_check_refuses_missing_netlist(tmp_path):
+    write_summary(tmp_path / "views", "mirror_1_1_3", REQUEST_1_1_3)
+    (tmp_path / "extracted").mkdir()
+    with pytest.raises(CheckError):
+        extracted.check(tmp_path / "views", tmp_path / "extracted", "mirror_1_1_3")
+
+
+# guard ring
+
+INNER = 5.0
+SIDE = 0.43
+
+
+def ring_sides(inner=INNER, width=SIDE):
+    outer = inner + width
+    return [(-width, -width, outer, 0), (-width, inner, outer, outer), (-width, 0, 0, inner), (inner, 0, outer, inner)]
+
+
+def write_drawn_ring(folder, name, layers):
+    cell = gdstk.Cell(name)
+    for layer, boxes in layers.items():
+        number, datatype = LAYERS[layer]
+        for x0, y0, x1, y1 in boxes:
+            cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+    library = gdstk.Library()
+    library.add(cell)
+    library.write_gds(str(folder / f"{name}.gds"))
+
+
+CUT = [(1.0, -0.3, 1.17, -0.13)]
+
+
+def test_ring_check_passes_closed_ring_around_diffusion(tmp_path):
+    cell = goalbias.ring("ptap", inner=(5, 5))
+    cell.rect("diff", Box(2, 2, 3, 3))
+    cell.gds(str(tmp_path / f"{cell.name}.gds"))
+    problems, report = ring_check.check(tmp_path, cell.name)
+    assert problems == []
+    assert report.endswith("guard ring closed")
+
+
+def test_ring_check_fails_on_gap(tmp_path):
+    sides = ring_sides()
+    sides[3] = (INNER, 1.0, INNER + SIDE, INNER)
+    write_drawn_ring(tmp_path, "gap", {"tap": sides, "li": sides, "met1": sides, "licon": CUT, "mcon": CUT})
+    problems, _ = ring_check.check(tmp_path, "gap")
+    assert problems == ["0 closed tap loops, one expected"]
+
+
+def test_ring_check_fails_on_missing_met1_side(tmp_path):
+    sides = ring_sides()
+    write_drawn_ring(tmp_path, "strap", {"tap": sides, "li": sides, "met1": sides[:3], "licon": CUT, "mcon": CUT})
+    problems, _ = ring_check.check(tmp_path, "strap")
+    assert len(problems) == 1 and problems[0].startswith("ring not strapped in met1")
+
+
+def test_ring_check_fails_on_diffusion_outside(tmp_path):
+    cell = goalbias.ring("ptap", inner=(5, 5))
+    cell.rect("diff", Box(2, 2, 3, 3))
+    cell.rect("diff", Box(8, 2, 9, 3))
+    cell.gds(str(tmp_path / f"{cell.name}.gds"))
+    problems, _ = ring_check.check(tmp_path, cell.name)
+    assert problems == ["1 diffusion shapes outside the ring"]
+
+
+def test_ring_check_refuses_missing_file(tmp_path):
+    with pytest.raises(CheckError):
+        ring_check.check(tmp_path, "ring_ptap")
+
+
+def test_ring_check_refuses_missing_cell(tmp_path):
+    cell = goalbias.ring("ptap", inner=(5, 5))
+    cell.gds(str(tmp_path / "other.gds"))
+    with pytest.raises(CheckError):
+        ring_check.check(tmp_path, "other")
