@@ -408,11 +408,11 @@ class _Builder:
         bar = Box(unit_gates[0][0], base + BAR_BOTTOM, unit_gates[-1][1], base + BAR_TOP)
         cell.rect("poly", bar)
         contacts = []
+        reach = CONTACT / 2 + rule("licon.8a")
         for x0, x1, _, _ in unit_gates:
-            cx = (x0 + x1) / 2
+            cx = snap(min(max((x0 + x1) / 2, bar.x0 + reach), bar.x1 - reach))
             if not contacts or cx - contacts[-1] >= CONTACT + rule("licon.2") + 0.01:
-                if cx - CONTACT / 2 - rule("licon.8a") >= bar.x0 - 1e-9 and cx + CONTACT / 2 + rule("licon.8a") <= bar.x1 + 1e-9:
-                    contacts.append(cx)
+                contacts.append(cx)
         self.gate_contacts(base, contacts)
         npc_x0 = contacts[0]
         npc_x1 = contacts[-1]
@@ -455,6 +455,7 @@ class _Builder:
                              npc_x1 + CONTACT / 2 + rule("licon.15"), base + BAR_TOP))
 
         # contacted columns
+        pads = {}
         for cx, net, kind in columns:
             span = self.diff_contacts(cx, base)
             if kind in ("end", "source") and self.sources == "common":
@@ -462,6 +463,15 @@ class _Builder:
             else:
                 track = "D1" if net == "G" else net
                 self.to_track(cx, base, track_y[track], span)
+                pads.setdefault(track, []).append(cx)
+
+        # bridge pads of one track that stand closer than the met1 spacing
+        for track, centres in pads.items():
+            y = base + track_y[track]
+            centres.sort()
+            for left_x, right_x in zip(centres, centres[1:]):
+                if right_x - left_x - PAD_W < rule("m1.2"):
+                    cell.rect("met1", Box(left_x, y - PAD_H / 2, right_x, y + PAD_H / 2))
 
         # source rail and tracks
         if self.sources == "common":

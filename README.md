@@ -37,7 +37,7 @@ The same call from Python:
     m.gds("build/m.gds"); m.spice("build/m.spice"); m.lef("build/m.lef")
     m.area_um2
 
-Every unit sits on one diffusion strip as two half-width stacks that share the unit's drain, so every unit boundary is a source and any order is legal. The units are ordered to bring each branch's centroid to the middle of the strip, and `m.report` gives each branch's centroid offset in um. A dummy stack at each end of a row has its gates and outer diffusion on the source. One tap ring encloses the strip (ptap for nfet, ntap in an n-well for pfet). A strip longer than 120 um is folded into rows.
+Every unit sits on one diffusion strip as two half-width stacks that share the unit's drain, so every unit boundary is a source and any order is legal. The units are ordered to bring each branch's centroid to the middle of the strip, and `m.report` gives each branch's centroid offset in um. A dummy stack at each end of a row has its gates and outer diffusion on the source. One tap ring encloses the strip (ptap for nfet, ntap in an n-well for pfet). A strip longer than 120 um is folded into rows, and rows are grouped with an inner tap strip between groups, so no diffusion lies more than 15 um from a tap.
 
 | parameter | meaning |
 |---|---|
@@ -74,6 +74,6 @@ A request that the kit cannot draw is refused before anything is written, with a
 | `make check-ring` | the tap ring is one closed loop strapped in li1 and met1 around every diffusion |
 | `make test` | pytest, the three checks above, and `signoff run` on `signoff/primitives.toml` and `signoff/nbias.toml` |
 
-The primitive grid (`signoff/primitives.toml`) holds a 1:1:3 nfet mirror with stack 2 and dummies, a 1:1 pfet mirror, a 1:8 nfet mirror folded into two rows, a cascode row with separate sources and per-branch stacks, and a ptap and an ntap ring. The bench `benches/mirror_ratio.sp` checks that each extracted mirror copies its ratio at 10 nA. The ring cells hold no device, and `signoff`'s LVS refuses a schematic without one, so their LVS items stay on the pending list with a `tool:` reason and `make check-ring` stands in.
+The primitive grid (`signoff/primitives.toml`, cells from `goalbias/grid.py`) holds a 1:1:3 nfet mirror with stack 2 and dummies, a 1:1 pfet mirror, a 1:8 nfet mirror folded into two rows, a cascode row with its own gate, separate sources and a stack for each branch, a mirror of 16 rows with an inner tap strip, two short-gate mirrors, and a ptap and an ntap ring. Two planted faults (`tests/faults/`) break what only the own checks can see, and `signoff run` confirms that each is caught. The bench `benches/mirror_ratio.sp` checks that each extracted mirror copies its ratio at 10 nA. The ring cells hold no device, and `signoff`'s LVS refuses a schematic without one, so their LVS items stay on the pending list with a `tool:` reason and `make check-ring` stands in.
 
 The design review of the block and the tests that cover each finding are in `doc/design_review.rst`.
