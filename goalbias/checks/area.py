@@ -3,23 +3,13 @@
 import os
 
 from ..tech import GRID
-from .common import CheckError, read_summary
+from .common import CheckError, read_gds, read_summary
 
 
 def gds_bbox(path, cell_name):
     """Width and height in um of a cell read afresh from its GDS."""
-    import klayout.db as db
-
-    if not os.path.isfile(path):
-        raise CheckError(f"{path}: missing")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"{path}: unreadable ({error})") from None
-    if not layout.has_cell(cell_name):
-        raise CheckError(f"{path}: no cell {cell_name}")
-    box = layout.cell(cell_name).dbbox()
+    _, cell = read_gds(path, cell_name)
+    box = cell.dbbox()
     if box.empty():
         raise CheckError(f"{path}: cell {cell_name} is empty")
     return box.width(), box.height()

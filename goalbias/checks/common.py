@@ -22,3 +22,19 @@ def read_summary(path):
         if key not in summary:
             raise CheckError(f"{path}: no {key}")
     return summary
+
+
+def read_gds(path, cell_name):
+    """A layout read afresh with KLayout, and its cell."""
+    import klayout.db as db
+
+    if not os.path.isfile(path):
+        raise CheckError(f"{path}: missing")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise CheckError(f"{path}: unreadable ({error})") from None
+    if not layout.has_cell(cell_name):
+        raise CheckError(f"{path}: no cell {cell_name}")
+    return layout, layout.cell(cell_name)

@@ -4,7 +4,7 @@ import os
 
 from ..primitives.ring import WIDTH
 from ..tech import LAYERS
-from .common import CheckError
+from .common import read_gds
 
 
 def _region(layout, cell, layer):
@@ -59,17 +59,6 @@ def check_layout(layout, cell):
 
 
 def check(folder, cell_name):
-    import klayout.db as db
-
-    path = os.path.join(folder, cell_name + ".gds")
-    if not os.path.isfile(path):
-        raise CheckError(f"{path}: missing")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"{path}: unreadable ({error})") from None
-    if not layout.has_cell(cell_name):
-        raise CheckError(f"{path}: no cell {cell_name}")
-    problems = check_layout(layout, layout.cell(cell_name))
+    layout, cell = read_gds(os.path.join(folder, cell_name + ".gds"), cell_name)
+    problems = check_layout(layout, cell)
     return problems, f"{cell_name}: guard ring {'closed' if not problems else 'open'}"
