@@ -1,6 +1,8 @@
 # Primitive grid
 
+import functools
 import os
+import random
 
 from .primitives.mirror import mirror
 from .primitives.ring import ring
@@ -19,6 +21,25 @@ CELLS = {
     "ring_ptap": lambda: ring("ptap", inner=(20, 10)),
     "ring_ntap": lambda: ring("ntap", inner=(20, 10)),
 }
+
+
+def sweep_requests(count=24, seed=130):
+    """Mirror requests drawn from a fixed seed, over the options the examples leave out."""
+    draw = random.Random(seed)
+    requests = {}
+    for index in range(count):
+        branches = draw.randint(2, 3)
+        ratio = [draw.randint(1, 3) for _ in range(branches)]
+        stack = draw.choice([1, 2, [draw.randint(1, 3) for _ in range(branches)]])
+        requests[f"sweep_{index:02d}"] = dict(
+            dev=draw.choice(["nfet_01v8", "pfet_01v8"]), ratio=ratio,
+            w=draw.choice([0.84, 1.0, 1.5, 2.0, 4.2]), l=draw.choice([0.15, 0.18, 0.5, 1.0, 2.0]), stack=stack,
+            diode=draw.choice([True, False]), sources=draw.choice(["common", "separate"]),
+            dummies=draw.choice([True, False]), rows=draw.choice([None, 2]))
+    return requests
+
+
+CELLS.update({name: functools.partial(mirror, **request) for name, request in sweep_requests().items()})
 
 
 def build(folder="build/primitives", names=None):

@@ -199,11 +199,11 @@ class _Builder:
         return f"D{branch + 1}"
 
     def tracks(self):
-        """Met2 tracks of one row, bottom up: (net, kind)."""
+        """Met2 tracks of one row, bottom up. A diode-connected reference drain drops to the gate line instead."""
         names = []
         if self.sources == "separate":
             names += [f"S{b + 1}" for b in range(self.branches)]
-        names += [f"D{b + 1}" for b in range(self.branches)]
+        names += [f"D{b + 1}" for b in range(self.branches) if b or not self.diode]
         return names
 
     def track_net(self, track):
@@ -295,7 +295,7 @@ class _Builder:
             first = max(self.half, PAD_H) + rule("m1.2") + PAD_H / 2
         for index, track in enumerate(tracks):
             track_y[track] = snap(first + index * TRACK_PITCH)
-        row_top = max(track_y.values()) + TRACK_PITCH / 2
+        row_top = max(max(track_y.values()) + TRACK_PITCH / 2, self.half + rule("poly.8"))
         row_bottom = NPC_BOTTOM
         row_height = row_top - row_bottom
 
@@ -416,8 +416,9 @@ class _Builder:
         self.gate_contacts(base, contacts)
         npc_x0 = contacts[0]
         npc_x1 = contacts[-1]
-        line_x0 = contacts[0] - CONTACT / 2 - rule("li.5")
-        line_x1 = contacts[-1] + CONTACT / 2 + rule("li.5")
+        diode_columns = [cx for cx, net, kind in columns if net == "G"]
+        line_x0 = min([contacts[0] - CONTACT / 2 - rule("li.5")] + [cx - CONTACT / 2 for cx in diode_columns])
+        line_x1 = max([contacts[-1] + CONTACT / 2 + rule("li.5")] + [cx + CONTACT / 2 for cx in diode_columns])
         cell.rect("li", Box(line_x0, base + PC_BOTTOM, line_x1, base + PC_TOP))
         for cx in contacts:
             self.mcon(cx, base + (PC_BOTTOM + PC_TOP) / 2)
@@ -460,10 +461,12 @@ class _Builder:
             span = self.diff_contacts(cx, base)
             if kind in ("end", "source") and self.sources == "common":
                 self.source_stub(cx, base, span)
+            elif net == "G":
+                # reference drain straight down to the gate line in li1
+                cell.rect("li", Box(cx - CONTACT / 2, base + PC_BOTTOM, cx + CONTACT / 2, span[1]))
             else:
-                track = "D1" if net == "G" else net
-                self.to_track(cx, base, track_y[track], span)
-                pads.setdefault(track, []).append(cx)
+                self.to_track(cx, base, track_y[net], span)
+                pads.setdefault(net, []).append(cx)
 
         # bridge pads of one track that stand closer than the met1 spacing
         for track, centres in pads.items():

@@ -51,7 +51,7 @@ Every unit sits on one diffusion strip as two half-width stacks that share the u
 | `ring` | `ptap` or `ntap`, the one that matches the device |
 | `rows` | strip rows, chosen from the strip length when left out |
 
-The ports are `G`, `S` (or `S1` ... `Sn`), the branch drains `D1` ... `Dn` (without `D1` when the reference is diode-connected) and the ring `B`, all labelled on met1. The gate line runs on met1 under the strip, the source rail on met1 over it, and each branch drain on its own met2 track.
+The ports are `G`, `S` (or `S1` ... `Sn`), the branch drains `D1` ... `Dn` (without `D1` when the reference is diode-connected) and the ring `B`, all labelled on met1. The gate line runs on met1 under the strip, the source rail on met1 over it, and each branch drain on its own met2 track. A diode-connected reference drain drops to the gate line in li1 and needs no track.
 
 ### Tap ring
 
@@ -74,6 +74,6 @@ A request that the kit cannot draw is refused before anything is written, with a
 | `make check-ring` | the tap ring is one closed loop strapped in li1 and met1 around every diffusion |
 | `make test` | pytest, the three checks above, and `signoff run` on `signoff/primitives.toml` and `signoff/nbias.toml` |
 
-The primitive grid (`signoff/primitives.toml`, cells from `goalbias/grid.py`) holds a 1:1:3 nfet mirror with stack 2 and dummies, a 1:1 pfet mirror, a 1:8 nfet mirror folded into two rows, a cascode row with its own gate, separate sources and a stack for each branch, a mirror of 16 rows with an inner tap strip, two short-gate mirrors, and a ptap and an ntap ring. Two planted faults (`tests/faults/`) break what only the own checks can see, and `signoff run` confirms that each is caught. The bench `benches/mirror_ratio.sp` checks that each extracted mirror copies its ratio at 10 nA. The ring cells hold no device, and `signoff`'s LVS refuses a schematic without one, so their LVS items stay on the pending list with a `tool:` reason and `make check-ring` stands in.
+The primitive grid (`signoff/primitives.toml`, cells from `goalbias/grid.py`) holds a 1:1:3 nfet mirror with stack 2 and dummies, a 1:1 pfet mirror, a 1:8 nfet mirror folded into two rows, a cascode row with its own gate, separate sources and a stack for each branch, a mirror of 16 rows with an inner tap strip, two short-gate mirrors, a ptap and an ntap ring, and 24 mirror requests drawn from a fixed seed over every option (`sweep_00` to `sweep_23`). Two planted faults (`tests/faults/`) break what only the own checks can see, and `signoff run` confirms that each is caught. The bench `benches/mirror_ratio.sp` checks that each extracted mirror copies its ratio at 10 nA. The ring cells hold no device, and `signoff`'s LVS refuses a schematic without one, so their LVS items stay on the pending list with a `tool:` reason and `make check-ring` stands in.
 
 The design review of the block and the tests that cover each finding are in `doc/design_review.rst`.
