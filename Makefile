@@ -1,12 +1,19 @@
 # goalbias build and sign-off
 
-PYTHON ?= python3
+VENV = build/venv
+BASE_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+# use the environment that make setup writes, once it exists
+PYTHON ?= $$( [ -x $(VENV)/bin/python ] && echo $(VENV)/bin/python || echo python3 )
 GOALBIAS = $(PYTHON) -m goalbias.cli
 SIGNOFF ?= signoff
 
-.PHONY: all grid nbias drc lvs pex sim check check-area check-ring check-extracted pytest test clean
+.PHONY: all setup grid nbias drc lvs pex sim check check-area check-ring check-extracted pytest test clean
 
 all: grid
+
+setup:
+	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
+	PIP_CACHE_DIR=build/pip-cache PIP_DISABLE_PIP_VERSION_CHECK=1 $(VENV)/bin/python -m pip install -q -e ".[test]"
 
 grid:
 	$(GOALBIAS) grid -o build/primitives

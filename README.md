@@ -6,10 +6,10 @@ goalbias draws compact SKY130 layout primitives for nanoamp analog circuits. Eac
 
 On a fresh machine with the PDK in `$PDK_ROOT`, run these from the repository root:
 
-    bash .ci/run     # installs what is missing, builds the primitive grid, runs every test
-    make test        # pytest, the own checks and both sign-off runs, once .ci/run has set up build/venv
+    make setup grid   # Python environment in build/venv, then every primitive-grid cell in build/primitives/
+    make test         # pytest, the own checks and both sign-off runs
 
-The main job is `make grid` for now, which writes every primitive-grid cell to `build/primitives/`. `.ci/run` calls it, then `make test`. Once nbias exists, `make nbias` builds it.
+The main job is the primitive grid for now. Once nbias exists, `make nbias` builds it. `make setup` needs GNU make and a Python 3.11 with the klayout module (`$PYTHON_EXE`), and installs gdstk and pytest from PyPI. CI runs `.ci/run`, which installs what is missing, runs the same two commands and prints `signoff/pending`.
 
 ## Tools
 
