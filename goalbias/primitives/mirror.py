@@ -152,7 +152,7 @@ def _arrange(units, rows, l, sources):
     ordered = sorted(units, key=lambda unit: unit.branch)
     layout = [ordered[index::rows] for index in range(rows)]
     layout = [row for row in layout if row]
-    pitch = 3.0
+    pitch = 3.0  # rough row pitch; only the order depends on it
     flat = [(r, c) for r, row in enumerate(layout) for c in range(len(row))]
     cost, _ = _cost(layout, l, sources, pitch)
     improved = True
@@ -222,8 +222,8 @@ class _Builder:
         island_start = 0.0
         previous = None
 
-        def stack(x_left, count, left_net, right_net, gate_net, dummy, tag):
-            names = [left_net] + [self.inner(tag) for _ in range(count - 1)] + [right_net]
+        def stack(x_left, count, left_net, right_net, gate_net, dummy):
+            names = [left_net] + [self.inner() for _ in range(count - 1)] + [right_net]
             for index in range(count):
                 gx = x_left + index * (self.l + POLY_SPACE)
                 gates.append((gx, gx + self.l, gate_net, dummy))
@@ -236,7 +236,7 @@ class _Builder:
             net = self.source_net(first.branch)
             columns.append((x + END - GATE_CLEAR - CONTACT / 2, net, "end"))
             x += END
-            x = stack(x, first.stack, net, net, net, True, "dummy")
+            x = stack(x, first.stack, net, net, net, True)
             columns.append((x + COLUMN / 2, net, "source"))
             x += COLUMN
         else:
@@ -257,10 +257,10 @@ class _Builder:
                 island_start = x
                 columns.append((x + END - GATE_CLEAR - CONTACT / 2, source, "source"))
                 x += END
-            x = stack(x, unit.stack, source, drain, "G", False, "unit")
+            x = stack(x, unit.stack, source, drain, "G", False)
             columns.append((x + COLUMN / 2, drain, "drain"))
             x += COLUMN
-            x = stack(x, unit.stack, drain, source, "G", False, "unit")
+            x = stack(x, unit.stack, drain, source, "G", False)
             last = position == len(sequence) - 1
             if last and not self.dummies:
                 columns.append((x + GATE_CLEAR + CONTACT / 2, source, "source"))
@@ -274,13 +274,13 @@ class _Builder:
         if self.dummies:
             last_unit = sequence[-1]
             net = self.source_net(last_unit.branch)
-            x = stack(x, last_unit.stack, net, net, net, True, "dummy")
+            x = stack(x, last_unit.stack, net, net, net, True)
             columns.append((x + GATE_CLEAR + CONTACT / 2, net, "end"))
             x += END
         islands.append((island_start, x))
         return islands, columns, gates, devices, x
 
-    def inner(self, tag):
+    def inner(self):
         self.inner_count += 1
         return f"n{self.inner_count}"
 
