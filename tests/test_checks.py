@@ -41,20 +41,15 @@ def summary(width=WIDTH, height=HEIGHT, area_um2=WIDTH * HEIGHT):
 
 @pytest.mark.parametrize("key", ["width", "height"])
 @pytest.mark.parametrize("sign", [1, -1], ids=["larger", "smaller"])
-def test_area_size_within_one_grid_step_passes(key, sign):
+@pytest.mark.parametrize("step, fails", [(0.004, False), (0.006, True)], ids=["within", "past"])
+def test_area_size_limit_is_one_grid_step(key, sign, step, fails):
     reported = {"width": WIDTH, "height": HEIGHT}
-    reported[key] += sign * 0.004
+    reported[key] += sign * step
     problems, _ = area.compare(summary(**reported), WIDTH, HEIGHT)
-    assert problems == []
-
-
-@pytest.mark.parametrize("key", ["width", "height"])
-@pytest.mark.parametrize("sign", [1, -1], ids=["larger", "smaller"])
-def test_area_size_past_one_grid_step_fails(key, sign):
-    reported = {"width": WIDTH, "height": HEIGHT}
-    reported[key] += sign * 0.006
-    problems, _ = area.compare(summary(**reported), WIDTH, HEIGHT)
-    assert len(problems) == 1 and problems[0].startswith(f"{key}_um")
+    if fails:
+        assert len(problems) == 1 and problems[0].startswith(f"{key}_um")
+    else:
+        assert problems == []
 
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["larger", "smaller"])

@@ -7,7 +7,7 @@ from ..cell import Cell
 from ..draw import Box
 from ..requests import RequestError, check_choice, check_count, check_positive, parse_ratio
 from ..tech import DEVICES, MAX_GATE_L, RINGS, rule, snap
-from .ring import WIDTH as RING_WIDTH, draw_ring
+from .ring import WIDTH as RING_WIDTH, draw_ring, tap_strip
 
 CONTACT = 0.17
 GATE_CLEAR = rule("licon.11")
@@ -88,7 +88,7 @@ def mirror(dev, ratio=(1, 1), w=2.0, l=8.0, stack=1, dummies=True, ring=None, di
     cell = Cell(name or f"mirror_{dev.split('_')[0]}_{label}")
     cell.request = {"primitive": "mirror", "dev": dev, "ratio": ratio, "w": w, "l": l, "stack": stacks,
                     "dummies": dummies, "ring": ring, "diode": diode, "sources": sources, "rows": rows}
-    _Builder(cell, info, ratio, w, l, stacks, dummies, ring, diode, sources).build(_arrange(units, rows, l, sources))
+    _Builder(cell, info, ratio, w, l, dummies, ring, diode, sources).build(_arrange(units, rows, l, sources))
     return cell
 
 
@@ -173,13 +173,11 @@ def _arrange(units, rows, l, sources):
 
 
 class _Builder:
-    def __init__(self, cell, info, ratio, w, l, stacks, dummies, ring, diode, sources):
+    def __init__(self, cell, info, ratio, w, l, dummies, ring, diode, sources):
         self.cell = cell
         self.info = info
-        self.ratio = ratio
         self.half = snap(w / 2)
         self.l = l
-        self.stacks = stacks
         self.dummies = dummies
         self.ring = ring
         self.diode = diode
@@ -205,11 +203,6 @@ class _Builder:
             names += [f"S{b + 1}" for b in range(self.branches)]
         names += [f"D{b + 1}" for b in range(self.branches) if b or not self.diode]
         return names
-
-    def track_net(self, track):
-        if track == "D1" and self.diode:
-            return "G"
-        return track
 
     # geometry of one row
     def row_columns(self, sequence):
@@ -303,7 +296,7 @@ class _Builder:
         strip = max(length for *_, length in walked)
 
         # riser columns right of the strips: gate first, then one per track net
-        riser_nets = ["G"] + [self.track_net(t) for t in tracks if self.track_net(t) != "G"]
+        riser_nets = ["G"] + tracks
         riser_x = {net: snap(strip + MARGIN + RISER_W / 2 + index * RISER_PITCH) for index, net in enumerate(riser_nets)}
         source_riser = None
         if self.sources == "common":
@@ -345,6 +338,7 @@ class _Builder:
         inner = Box(left - MARGIN, offsets[0] + row_bottom - MARGIN,
                     right + MARGIN, offsets[-1] + row_top + MARGIN)
         self.implants(inner, strips)
+        self.tap_strips(inner, strips)
         draw_ring(cell, self.ring, inner, port="B", use="GROUND" if self.ring == "ptap" else "POWER")
         self.check_taps(inner, strips, walked, offsets)
 
@@ -370,15 +364,15 @@ class _Builder:
         edges = [inner.y0] + [y for strip in strips for y in (strip, strip + RING_WIDTH)] + [inner.y1]
         for y0, y1 in zip(edges[::2], edges[1::2]):
             self.cell.rect(self.implant, Box(inner.x0 + enclosure, y0 + enclosure, inner.x1 - enclosure, y1 - enclosure))
-        tap_implant = "psdm" if self.ring == "ptap" else "nsdm"
-        for strip in strips:
-            band = Box(inner.x0, strip, inner.x1, strip + RING_WIDTH)
-            self.cell.rect("tap", band)
-            self.cell.rect("li", band)
-            self.cell.rect(tap_implant, band.grow(0, enclosure))
-            draw.licons(self.cell.layout, band.grow(-0.3, 0), rule("licon.7"), 0.0)
         if self.info["kind"] == "pfet":
             self.cell.rect("nwell", inner)
+
+    def tap_strips(self, inner, strips):
+        """Inner tap strips join the ring at both ends; met1 risers cross them, so they are strapped in li1 alone."""
+        for strip in strips:
+            band = Box(inner.x0, strip, inner.x1, strip + RING_WIDTH)
+            tap_strip(self.cell, self.ring, band, met1=False)
+            draw.licons(self.cell.layout, band.grow(-0.3, 0), rule("licon.7"), 0.0)
 
     def check_taps(self, inner, strips, walked, offsets):
         """Every diffusion lies within reach of a tap, else refuse."""
@@ -390,7 +384,7 @@ class _Builder:
                         reach = min([x - inner.x0, inner.x1 - x, y - inner.y0, inner.y1 - y] +
                                     [min(abs(y - strip), abs(y - strip - RING_WIDTH)) for strip in strips])
                         if reach > limit:
-                            raise RequestError("rows", len(walked), f"few enough rows that every diffusion lies within {limit:g} um of the ring")
+                            raise RequestError("rows", len(walked), f"few enough rows that every diffusion lies within {limit:g} um of a tap")
 
     def draw_row(self, base, islands, columns, gates, length, track_y, riser_x, source_riser, riser_span):
         cell = self.cell
@@ -481,11 +475,11 @@ class _Builder:
             rail = Box(source_riser - RISER_W / 2, base + half / 2 - PAD_H / 2, length, base + half / 2 + PAD_H / 2)
             cell.rect("met1", rail)
             self.extend(riser_span, "S", rail.y0, rail.y1)
-        track_start = min(cx for cx, net, kind in columns if kind == "drain" or self.sources == "separate") - PAD_W / 2
-        for track, y in track_y.items():
-            net = self.track_net(track)
+        for net, y in track_y.items():
+            if net not in pads:
+                continue
             x_end = riser_x[net]
-            cell.rect("met2", Box(track_start, base + y - TRACK_H / 2, x_end + PAD_W / 2, base + y + TRACK_H / 2))
+            cell.rect("met2", Box(pads[net][0] - PAD_W / 2, base + y - TRACK_H / 2, x_end + PAD_W / 2, base + y + TRACK_H / 2))
             via_box = Box(x_end - 0.075, base + y - 0.075, x_end + 0.075, base + y + 0.075)
             cell.rect("via", via_box)
             self.extend(riser_span, net, base + y - PAD_W / 2, base + y + PAD_W / 2)

@@ -10,6 +10,15 @@ WIDTH = 0.43
 IMPLANT = {"ptap": "psdm", "ntap": "nsdm"}
 
 
+def tap_strip(cell, kind, box, met1=True):
+    """Tap with its implant, strapped in li1 and, unless told otherwise, met1; contacts are the caller's."""
+    cell.rect("tap", box)
+    cell.rect("li", box)
+    if met1:
+        cell.rect("met1", box)
+    cell.rect(IMPLANT[kind], box.grow(rule("nsd.5a")))
+
+
 def draw_ring(cell, kind, inner, port=None, use="GROUND"):
     """Draw a closed tap loop whose inner edge is the box inner; returns its outer box."""
     outer = inner.grow(WIDTH)
@@ -19,12 +28,8 @@ def draw_ring(cell, kind, inner, port=None, use="GROUND"):
         Box(outer.x0, inner.y0, inner.x0, inner.y1),
         Box(inner.x1, inner.y0, outer.x1, inner.y1),
     ]
-    enclosure = rule("nsd.5a")
     for side in sides:
-        cell.rect("tap", side)
-        cell.rect("li", side)
-        cell.rect("met1", side)
-        cell.rect(IMPLANT[kind], side.grow(enclosure))
+        tap_strip(cell, kind, side)
 
     # contact the loop, keeping clear of the corners where two sides meet
     corner = WIDTH + rule("licon.2")
