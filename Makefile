@@ -7,7 +7,7 @@ PYTHON ?= $$( [ -x $(VENV)/bin/python ] && echo $(VENV)/bin/python || echo pytho
 GOALBIAS = $(PYTHON) -m goalbias.cli
 SIGNOFF ?= signoff
 
-.PHONY: all setup grid nbias drc lvs pex sim check check-area check-ring check-extracted pytest test clean
+.PHONY: all setup grid nbias drc lvs pex sim check check-area check-ring check-extracted compare pytest test clean
 
 all: grid
 
@@ -40,6 +40,9 @@ check-extracted: grid
 	$(GOALBIAS) check extracted
 
 check: check-area check-ring check-extracted
+
+compare: grid
+	$(PYTHON) -m goalbias.compare
 
 pytest:
 	$(PYTHON) -m pytest -q tests

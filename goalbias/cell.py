@@ -35,8 +35,10 @@ class Cell:
         self.ports.setdefault(name, []).append((metal, draw.Box(box.x0, box.y0, box.x1, box.y1)))
         self.port_use[name] = use
 
-    def add_device(self, name, model, nets, **params):
-        self.devices.append({"name": name, "model": model, "nets": list(nets), "params": params})
+    def add_device(self, name, model, nets, gate=None, branch=None, **params):
+        """A device of the netlist; gate is its drawn gate box, branch its mirror branch, neither printed."""
+        self.devices.append({"name": name, "model": model, "nets": list(nets), "params": params,
+                             "gate": gate, "branch": branch})
 
     def bbox(self):
         box = self.layout.bounding_box()
@@ -56,6 +58,10 @@ class Cell:
             label.origin = (x + dx, y + dy)
         for name, shapes in self.ports.items():
             self.ports[name] = [(metal, draw.Box(b.x0 + dx, b.y0 + dy, b.x1 + dx, b.y1 + dy)) for metal, b in shapes]
+        for device in self.devices:
+            box = device["gate"]
+            if box is not None:
+                device["gate"] = draw.Box(snap(box.x0 + dx), snap(box.y0 + dy), snap(box.x1 + dx), snap(box.y1 + dy))
         return dx, dy
 
     @property
@@ -139,7 +145,10 @@ class Cell:
             "width_um": snap(box.width),
             "height_um": snap(box.height),
             "ports": list(self.ports),
+            "aspect": round(max(box.width, box.height) / min(box.width, box.height), 3),
             "devices": len(self.devices),
+            "gates": {device["name"]: [device["gate"].x0, device["gate"].y0, device["gate"].x1, device["gate"].y1]
+                      for device in self.devices if device["gate"] is not None},
             "report": self.report,
         }
 

@@ -6,6 +6,7 @@ import random
 
 from .primitives.mirror import mirror
 from .primitives.ring import ring
+from .requests import RequestError
 
 CELLS = {
     "mirror_1_1_3": lambda: mirror("nfet_01v8", ratio=[1, 1, 3], w=1, l=4, stack=2, dummies=True, ring="ptap"),
@@ -17,25 +18,40 @@ CELLS = {
     "mirror_short_gate": lambda: mirror("nfet_01v8", ratio=[1, 1], w=1, l=0.18, stack=1, dummies=False, rows=2,
                                         ring="ptap"),
     "mirror_p_separate": lambda: mirror("pfet_01v8", ratio=[2, 3, 1], w=4.2, l=0.15, stack=1, sources="separate",
-                                        rows=2, ring="ntap"),
+                                        ring="ntap"),
+    # area rows against Magic's own devices, without dummies
+    "mirror_1_8_bare": lambda: mirror("nfet_01v8", ratio=[1, 8], w=2, l=8, stack=1, dummies=False, ring="ptap"),
+    "mirror_p_1_1_bare": lambda: mirror("pfet_01v8", ratio=[1, 1], w=2, l=8, stack=1, dummies=False, ring="ntap"),
+    # the longest gate in a stack of two, folded across rows
+    "mirror_long_stack": lambda: mirror("nfet_01v8", ratio=[1, 1], w=2, l=16, stack=2, ring="ptap"),
     "ring_ptap": lambda: ring("ptap", inner=(20, 10)),
     "ring_ntap": lambda: ring("ntap", inner=(20, 10)),
 }
 
 
 def sweep_requests(count=24, seed=130):
-    """Mirror requests drawn from a fixed seed, over the options the examples leave out."""
+    """Mirror requests drawn from a fixed seed, over the options the examples leave out.
+
+    A forced row count that the mirror refuses (a short row beside dummies, or two branches
+    of separate sources in one row) is drawn again with the row count left to the mirror.
+    """
     draw = random.Random(seed)
     requests = {}
     for index in range(count):
         branches = draw.randint(2, 3)
         ratio = [draw.randint(1, 3) for _ in range(branches)]
         stack = draw.choice([1, 2, [draw.randint(1, 3) for _ in range(branches)]])
-        requests[f"sweep_{index:02d}"] = dict(
+        request = dict(
             dev=draw.choice(["nfet_01v8", "pfet_01v8"]), ratio=ratio,
             w=draw.choice([0.84, 1.0, 1.5, 2.0, 4.2]), l=draw.choice([0.15, 0.18, 0.5, 1.0, 2.0]), stack=stack,
             diode=draw.choice([True, False]), sources=draw.choice(["common", "separate"]),
             dummies=draw.choice([True, False]), rows=draw.choice([None, 2]))
+        if request["rows"]:
+            try:
+                mirror(**request)
+            except RequestError:
+                request["rows"] = None
+        requests[f"sweep_{index:02d}"] = request
     return requests
 
 

@@ -35,10 +35,9 @@ def test_area_is_bounding_box(cells, name):
 def test_spice_has_one_line_per_gate(cells, name):
     cell = cells[name]
     request = cell.request
-    gates = sum(2 * units * stack for units, stack in zip(request["ratio"], request["stack"]))
+    gates = sum(units * stack for units, stack in zip(request["ratio"], request["stack"]))
     if request["dummies"]:
-        for row in cell.report["rows"]:
-            gates += request["stack"][ord(row[0]) - ord("A")] + request["stack"][ord(row[-1]) - ord("A")]
+        gates += 2 * len(cell.report["rows"])
     devices = [line for line in cell.spice_text().splitlines() if line.startswith("X")]
     assert len(devices) == gates
 
@@ -70,13 +69,28 @@ def test_lef_size_and_pins(cells, name):
 
 
 def test_centroid_offsets_match_hand_calculation():
-    # One unit of W 1, L 4, stack 2 is two stacks of 4 + 0.21 + 4 um and two contacted
-    # columns of 0.055 + 0.17 + 0.055 um, so the unit pitch is 16.98 um. In the order
-    # C B A C C the reference A sits at the centre, B one pitch left and C one third of a pitch right.
+    # The example has one unit in each of five rows, 1 um of diffusion and 0.27 um apart,
+    # so the row pitch is 1.27 um. In the order C B A C C from the top the reference A
+    # sits at the centre, B one pitch up and C, at -2, +1 and +2 pitches, a third of a pitch down.
     cell = goalbias.mirror("nfet_01v8", ratio=[1, 1, 3], w=1, l=4, stack=2)
-    pitch = 2 * (4 + 0.21 + 4) + 2 * 0.28
-    assert cell.report["rows"] == ["CBACC"]
+    pitch = 1 + 0.27
+    assert cell.report["rows"] == ["C", "B", "A", "C", "C"]
     offsets = cell.report["centroid_offset_um"]
-    assert offsets["D1"][0] == pytest.approx(0.0, abs=1e-3)
-    assert offsets["D2"][0] == pytest.approx(-pitch, abs=1e-3)
-    assert offsets["D3"][0] == pytest.approx(pitch / 3, abs=1e-3)
+    assert offsets["D1"] == pytest.approx([0.0, 0.0], abs=1e-3)
+    assert offsets["D2"] == pytest.approx([0.0, pitch], abs=1e-3)
+    assert offsets["D3"] == pytest.approx([0.0, -pitch / 3], abs=1e-3)
+
+
+@pytest.mark.parametrize("name", ["mirror_1_1_3", "mirror_1_8", "mirror_1_8_bare"])
+def test_default_outline_is_three_to_one_or_squarer(cells, name):
+    box = cells[name].bbox()
+    assert max(box.width, box.height) / min(box.width, box.height) <= 3.0
+    assert cells[name].report["aspect"] <= 3.0
+
+
+@pytest.mark.parametrize("name", MIRRORS)
+def test_summary_carries_aspect_ratio_and_gate_boxes(cells, name):
+    summary = cells[name].summary()
+    box = cells[name].bbox()
+    assert summary["aspect"] == pytest.approx(max(box.width, box.height) / min(box.width, box.height), abs=1e-3)
+    assert sorted(summary["gates"]) == sorted(device["name"] for device in cells[name].devices)

@@ -127,18 +127,18 @@ def test_area_check_refuses_gds_without_the_cell(tmp_path):
 def test_parse_reads_magic_netlist():
     netlist = netlist_1_1_3()
     assert netlist["ports"] == ["G", "S", "D2", "D3", "B"]
-    assert len(netlist["devices"]) == 24
-    assert netlist["devices"][0] == {"name": "X0", "nets": ["net_48_15_1_375", "G", "S", "B"],
-                                     "model": "sky130_fd_pr__nfet_01v8", "w": 0.5, "l": 4.0}
+    assert len(netlist["devices"]) == 20
+    assert netlist["devices"][0] == {"name": "X0", "nets": ["D3", "G", "net_9_355_2_095", "B"],
+                                     "model": "sky130_fd_pr__nfet_01v8", "w": 1.0, "l": 4.0}
 
 
 @pytest.mark.parametrize("old, new", [
     (".subckt", "* .subckt"),
     (".ends", "* .ends"),
-    (" w=0.5 l=4", " l=4"),
-    (" w=0.5 l=4", " w=0.5"),
-    ("w=0.5", "w=abc"),
-    ("w=0.5", "w=0.5q"),
+    (" w=1 l=4", " l=4"),
+    (" w=1 l=4", " w=1"),
+    ("w=1", "w=abc"),
+    ("w=1", "w=1q"),
 ], ids=["no-subckt", "no-ends", "no-w", "no-l", "unreadable-value", "unknown-suffix"])
 def test_parse_refuses_garbled_netlist(old, new):
     text = read_case("mirror_1_1_3.spice").replace(old, new, 1)
@@ -149,10 +149,10 @@ def test_parse_refuses_garbled_netlist(old, new):
 def test_compare_passes_on_matching_extraction():
     problems, lines = extracted.compare(REQUEST_1_1_3, netlist_1_1_3())
     assert problems == []
-    assert "gates on G: requested 20, extracted 20" in lines
+    assert "gates on G: requested 10, extracted 10" in lines
 
 
-WANT = {"w": 0.5, "l": 4.0}
+WANT = {"w": 1.0, "l": 4.0}
 
 
 @pytest.mark.parametrize("key", ["w", "l"])
@@ -182,9 +182,9 @@ def test_compare_past_tolerance_fails_and_names_worst(key, sign, worst):
 
 def test_compare_fails_on_missing_unit():
     netlist = netlist_1_1_3()
-    netlist["devices"] = [d for d in netlist["devices"] if "net_14_19_1_375" not in d["nets"]]
+    netlist["devices"] = [d for d in netlist["devices"] if "net_9_355_2_095" not in d["nets"]]
     problems, _ = extracted.compare(REQUEST_1_1_3, netlist)
-    assert "branch D3: 2.5 units, 3 requested" in problems
+    assert "branch D3: 2 units, 3 requested" in problems
 
 
 def test_compare_fails_on_stack_of_one_where_two_requested():

@@ -30,7 +30,12 @@ REFUSED = [
     ("ratio", lambda: nfet(ratio=""), "whole numbers of at least 1"),
     ("ratio", lambda: nfet(ratio="1.5:1"), "whole numbers of at least 1"),
     ("stack", lambda: nfet(stack=0), "at least 1"),
-    ("w", lambda: nfet(w=0.8), "at least 0.84 um"),
+    ("w", lambda: nfet(w=0.41), "at least the kit minimum 0.42 um"),
+    ("w", lambda: nfet(w=1.003), "on the 5 nm grid"),
+    ("rows", lambda: nfet(rows=2), "share its source or drain"),
+    ("rows", lambda: nfet(rows=6), "no row empty"),
+    ("rows", lambda: goalbias.mirror("nfet_01v8", ratio=[1, 2, 1], w=1, l=1, sources="separate", dummies=False,
+                                     rows=2), "share its source or drain"),
     ("l", lambda: nfet(l=16.5), "at most 16 um"),
     ("ring", lambda: nfet(ring="ntap"), "ptap for nfet_01v8"),
     ("sources", lambda: nfet(sources="shared"), "common, separate"),
@@ -51,11 +56,11 @@ def test_bad_request_names_parameter_and_allowed_values(parameter, build, allowe
 
 
 def test_narrowest_width_is_accepted():
-    assert nfet(w=0.84).area_um2 > 0
+    assert nfet(w=0.42).area_um2 > 0
 
 
 def test_sixteen_um_gate_is_accepted():
-    cell = goalbias.mirror("nfet_01v8", ratio=[1, 1], w=0.84, l=16)
+    cell = goalbias.mirror("nfet_01v8", ratio=[1, 1], w=0.42, l=16)
     assert cell.request["l"] == 16
 
 
@@ -68,7 +73,7 @@ CLI_REFUSED = [
     ("ratio", MIRROR + ["--ratio", ""]),
     ("ratio", MIRROR + ["--ratio", "1.5:1"]),
     ("stack", MIRROR + ["--ratio", "1:1", "--stack", "0"]),
-    ("w", ["mirror", "--dev", "nfet_01v8", "--ratio", "1:1", "--w", "0.8", "--l", "4"]),
+    ("w", ["mirror", "--dev", "nfet_01v8", "--ratio", "1:1", "--w", "0.41", "--l", "4"]),
     ("l", ["mirror", "--dev", "nfet_01v8", "--ratio", "1:1", "--w", "1", "--l", "16.5"]),
     ("ring", MIRROR + ["--ratio", "1:1", "--ring", "ntap"]),
     ("sources", MIRROR + ["--ratio", "1:1", "--sources", "shared"]),

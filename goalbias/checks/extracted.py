@@ -84,7 +84,8 @@ def chains(netlist, start, gate):
         net = source if drain == start else drain
         seen = {first["name"]}
         while net not in ports:
-            following = [d for d in by_net.get(net, []) if d["name"] not in seen]
+            # a dummy gate may sit on a folded stack's inner node, so follow gates on the same line only
+            following = [d for d in by_net.get(net, []) if d["name"] not in seen and d["nets"][1] == gate]
             if len(following) != 1:
                 count = None
                 break
@@ -101,13 +102,13 @@ def expected_mirror(request):
     ratio = request["ratio"]
     stacks = request["stack"]
     model = MODELS[request["dev"]]
-    w = request["w"] / 2
+    w = request["w"]
     l = request["l"]
     branches = []
     for index, (units, stack) in enumerate(zip(ratio, stacks)):
         drain = "G" if index == 0 and request["diode"] else f"D{index + 1}"
         branches.append({"drain": drain, "units": units, "stack": stack})
-    gates = sum(2 * units * stack for units, stack in zip(ratio, stacks))
+    gates = sum(units * stack for units, stack in zip(ratio, stacks))
     return {"model": model, "w": w, "l": l, "branches": branches, "gates": gates}
 
 
@@ -142,7 +143,7 @@ def compare(request, netlist, tolerance=TOLERANCE):
     gate_net = "G"
     for branch in want["branches"]:
         found = chains(netlist, branch["drain"], gate_net)
-        units = len(found) / 2
+        units = len(found)
         stacks = sorted(set(found), key=lambda value: -1 if value is None else value)
         lines.append(f"branch {branch['drain']}: requested {branch['units']} units of stack {branch['stack']}, "
                      f"extracted {units:g} units of stack {'/'.join(str(s) for s in stacks) or 'none'}")

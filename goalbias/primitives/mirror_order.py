@@ -1,0 +1,214 @@
+# Mirror unit order
+
+from dataclasses import dataclass
+
+BIG = 1e6
+JOIN_WEIGHT = 1e-3
+
+
+@dataclass(frozen=True)
+class Unit:
+    branch: int
+    stack: int
+    index: int
+
+
+@dataclass
+class Arrangement:
+    """Units in snake order over rows of slots, top row first.
+
+    A unit of stack s fills s / gates consecutive slots; rows run left to right and right
+    to left in turn, so a unit that does not fit at a row end folds into the next row on
+    the same side and its inner node is joined straight down.
+    """
+    gates: int
+    slots: int
+    rows: int
+    order: list
+    first: list = None          # 'S' or 'D', each unit's first terminal in snake order
+    columns: list = None        # per row, the net of each of slots + 1 columns (None where no slot)
+    occupant: list = None       # per row, (unit, segment) of each slot or None
+    violations: int = 0
+    joins: int = 0
+    cost: float = 0.0
+
+
+def source_net(branch, sources):
+    return "S" if sources == "common" else f"S{branch + 1}"
+
+
+def drain_net(branch, diode):
+    return "G" if branch == 0 and diode else f"D{branch + 1}"
+
+
+def inner_net(unit, node):
+    return f"i{unit.index}_{node}"
+
+
+def _segments(order, gates, slots, rows):
+    """Slot of every unit segment: per row, (unit position in order, segment) or None."""
+    occupant = [[None] * slots for _ in range(rows)]
+    position = 0
+    for place, unit in enumerate(order):
+        for segment in range(unit.stack // gates):
+            row, offset = divmod(position, slots)
+            slot = offset if row % 2 == 0 else slots - 1 - offset
+            occupant[row][slot] = (place, segment)
+            position += 1
+    return occupant
+
+
+def _terminals(unit, first, gates, sources, diode):
+    """Nodes along a unit in snake order: first terminal, inner nodes, last terminal."""
+    source = source_net(unit.branch, sources)
+    drain = drain_net(unit.branch, diode)
+    ends = (source, drain) if first == "S" else (drain, source)
+    count = unit.stack // gates
+    return [ends[0]] + [inner_net(unit, node) for node in range(1, count)] + [ends[1]]
+
+
+def _row_columns(row, occupant_row, order, firsts, gates, sources, diode):
+    """Column nets of one row and the count of shared columns whose nets disagree."""
+    slots = len(occupant_row)
+    columns = [None] * (slots + 1)
+    clashes = 0
+    for slot, held in enumerate(occupant_row):
+        if held is None:
+            continue
+        place, segment = held
+        nodes = _terminals(order[place], firsts[place], gates, sources, diode)
+        start, end = nodes[segment], nodes[segment + 1]
+        left, right = (start, end) if row % 2 == 0 else (end, start)
+        for column, net in ((slot, left), (slot + 1, right)):
+            if columns[column] is None:
+                columns[column] = net
+            elif columns[column] != net:
+                clashes += 1
+    return columns, clashes
+
+
+def _row_places(occupant_row, row):
+    """Units of a row in snake order, without repeats."""
+    held = [item for item in occupant_row if item is not None]
+    if row % 2:
+        held.reverse()
+    places = []
+    for place, _ in held:
+        if not places or places[-1] != place:
+            places.append(place)
+    return places
+
+
+def orient(arrangement, sources, diode):
+    """Choose each unit's first terminal, row by row, for the fewest clashes and most joins.
+
+    Inside a row the orientation alternates, because neighbours share a column; only the
+    first unit of a row that does not continue a folded unit is free.
+    """
+    order = arrangement.order
+    occupant = _segments(order, arrangement.gates, arrangement.slots, arrangement.rows)
+    rows = arrangement.rows
+    places = [_row_places(occupant[row], row) for row in range(rows)]
+
+    # each state: (cost, firsts, columns per row, clashes)
+    states = {None: (0.0, [None] * len(order), [], 0)}
+    for row in range(rows):
+        following = {}
+        for _, (cost, firsts, columns, clashes) in states.items():
+            row_places = places[row]
+            carried = firsts[row_places[0]] if row_places and firsts[row_places[0]] is not None else None
+            for start in ([carried] if carried else ["S", "D"]):
+                trial = list(firsts)
+                flip = start
+                for place in row_places:
+                    if trial[place] is None:
+                        trial[place] = flip
+                    flip = "D" if trial[place] == "S" else "S"
+                nets, clash = _row_columns(row, occupant[row], order, trial, arrangement.gates, sources, diode)
+                joins = _joins(columns[-1], nets) if columns else 0
+                if row == 0:
+                    joins += sum(1 for column, net in enumerate(nets) if net == "G" and 0 < column < len(nets) - 1)
+                total = cost + clash * BIG - joins * JOIN_WEIGHT
+                last = trial[row_places[-1]] if row_places else None
+                key = (row_places[-1] if row_places else None, last, tuple(nets))
+                if key not in following or total < following[key][0]:
+                    following[key] = (total, trial, columns + [nets], clashes + clash)
+        states = following
+    cost, firsts, columns, clashes = min(states.values(), key=lambda state: state[0])
+    arrangement.first = firsts
+    arrangement.columns = columns
+    arrangement.occupant = occupant
+    arrangement.violations = clashes
+    arrangement.joins = round(-(cost - clashes * BIG) / JOIN_WEIGHT)
+    return arrangement
+
+
+def _joins(upper, lower):
+    return sum(1 for a, b in zip(upper, lower) if a is not None and a == b)
+
+
+def centroids(arrangement, pitch_x, pitch_y):
+    """Each branch's gate centroid from the centre of every active gate, in um."""
+    points = {}
+    everything = []
+    for row, occupant_row in enumerate(arrangement.occupant):
+        for slot, held in enumerate(occupant_row):
+            if held is None:
+                continue
+            unit = arrangement.order[held[0]]
+            point = (slot * pitch_x, -row * pitch_y)
+            points.setdefault(unit.branch, []).append(point)
+            everything.append(point)
+    cx = sum(x for x, _ in everything) / len(everything)
+    cy = sum(y for _, y in everything) / len(everything)
+    offsets = {}
+    for branch, branch_points in sorted(points.items()):
+        offsets[branch] = (sum(x for x, _ in branch_points) / len(branch_points) - cx,
+                           sum(y for _, y in branch_points) / len(branch_points) - cy)
+    return offsets
+
+
+def evaluate(arrangement, sources, diode, pitch_x, pitch_y):
+    orient(arrangement, sources, diode)
+    offsets = centroids(arrangement, pitch_x, pitch_y)
+    spread = sum(dx * dx + dy * dy for dx, dy in offsets.values())
+    arrangement.cost = arrangement.violations * BIG + spread - arrangement.joins * JOIN_WEIGHT
+    return arrangement
+
+
+def _starts(units):
+    """Two start orders: grouped by branch, and dealt out branch by branch."""
+    grouped = sorted(units, key=lambda unit: (unit.branch, unit.index))
+    queues = {}
+    for unit in grouped:
+        queues.setdefault(unit.branch, []).append(unit)
+    dealt = []
+    while any(queues.values()):
+        for branch in sorted(queues):
+            if queues[branch]:
+                dealt.append(queues[branch].pop(0))
+    return [grouped, dealt]
+
+
+def arrange(units, gates, slots, rows, sources, diode, pitch_x, pitch_y):
+    """Best snake order by pairwise swaps from two fixed starts; deterministic."""
+    best = None
+    for start in _starts(units):
+        current = evaluate(Arrangement(gates, slots, rows, list(start)), sources, diode, pitch_x, pitch_y)
+        improved = True
+        while improved:
+            improved = False
+            for i in range(len(current.order)):
+                for j in range(i + 1, len(current.order)):
+                    a, b = current.order[i], current.order[j]
+                    if a.branch == b.branch and a.stack == b.stack:
+                        continue
+                    order = list(current.order)
+                    order[i], order[j] = b, a
+                    trial = evaluate(Arrangement(gates, slots, rows, order), sources, diode, pitch_x, pitch_y)
+                    if trial.cost < current.cost - 1e-9:
+                        current = trial
+                        improved = True
+        if best is None or current.cost < best.cost - 1e-9:
+            best = current
+    return best

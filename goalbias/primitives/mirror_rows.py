@@ -1,0 +1,180 @@
+# Mirror rows, gate strips and tap reach
+
+from .. import draw
+from ..draw import Box
+from ..tech import rule, snap
+from .ring import WIDTH as RING_WIDTH
+
+CONTACT = 0.17
+GATE_CLEAR = rule("licon.11")
+COLUMN = snap(2 * GATE_CLEAR + CONTACT)                 # contacted diffusion between two gates
+END = snap(GATE_CLEAR + CONTACT + rule("licon.5c"))      # contacted diffusion at a row end
+FLOAT = rule("poly.7")                                   # floating diffusion beyond a dummy gate
+POLY_SPACE = rule("poly.2")
+ROW_GAP = rule("difftap.3")
+MARGIN = rule("difftap.3")                               # diffusion to the ring
+
+# gate strip over a group, measured up from the top row's diffusion edge
+LICON_NEAR = 0.235                                       # poly licon to p+ diffusion (licon.9 with psdm.5a)
+LICON_FAR = LICON_NEAR + CONTACT
+BAR_NEAR = LICON_NEAR - rule("licon.8a")
+BAR_FAR = LICON_FAR + rule("licon.8a")
+NPC_NEAR = LICON_NEAR - rule("licon.15")
+NPC_FAR = LICON_FAR + rule("licon.15")
+LINE_NEAR = 0.19
+LINE_FAR = LINE_NEAR + 0.26
+STRIP = snap(max(LICON_FAR + LICON_NEAR, LINE_FAR + rule("m1.2")))
+PAD = snap(CONTACT + 2 * rule("licon.8"))                # poly pad around one licon
+DUMMY_LI = snap(CONTACT / 2 + rule("li.5"))              # half width of a dummy's li riser
+
+# met1 tracks over a row
+TRACK = 0.26
+TRACK_PITCH = snap(TRACK + rule("m1.2"))
+LI_OVER = 0.02                                           # column li beyond the diffusion edge
+
+# latch-up reach from a diffusion edge to the nearest tap contact
+REACH = 14.9
+CONTACT_INSET = (RING_WIDTH - CONTACT) / 2
+
+
+class Geometry:
+    """x positions of one row, with x = 0 at the left end of its diffusion."""
+
+    def __init__(self, gates, slots, l, dummies):
+        self.gates = gates
+        self.slots = slots
+        self.l = l
+        self.dummies = dummies
+        x = 0.0
+        self.dummy_x = []
+        if dummies:
+            self.dummy_x.append((FLOAT, FLOAT + l))
+            x = FLOAT + l
+            self.column_x = [x + COLUMN / 2]
+        else:
+            self.column_x = [END - GATE_CLEAR - CONTACT / 2]
+            x = END - COLUMN
+        self.gate_x = []
+        for slot in range(slots):
+            x += COLUMN
+            row_gates = []
+            for index in range(gates):
+                row_gates.append((x, x + l))
+                x += l + (POLY_SPACE if index < gates - 1 else 0.0)
+            self.gate_x.append(row_gates)
+            self.column_x.append(x + COLUMN / 2)
+        if dummies:
+            x += COLUMN
+            self.dummy_x.append((x, x + l))
+            x += l + FLOAT
+        else:
+            x += END
+        self.length = snap(x)
+        self.slot_pitch = snap(gates * l + (gates - 1) * POLY_SPACE + COLUMN)
+
+    def extent(self, occupied):
+        """Diffusion of a row holding slots first to last."""
+        first, last = occupied
+        if self.dummies or (first == 0 and last == self.slots - 1):
+            return 0.0, self.length
+        x0 = 0.0 if first == 0 else self.gate_x[first][0][0] - END
+        x1 = self.length if last == self.slots - 1 else self.gate_x[last][-1][1] + END
+        return x0, x1
+
+
+def track_capacity(w):
+    return max(1, int((w + 2 * LI_OVER + rule("m1.2")) / TRACK_PITCH + 1e-9))
+
+
+def band_extra(w, tracks):
+    """Extra height past the column li that a row's tracks need on each side."""
+    need = tracks * TRACK_PITCH - rule("m1.2")
+    return snap(max(0.0, (need - w - 2 * LI_OVER) / 2))
+
+
+def gap_between(extra_upper, extra_lower):
+    return snap(max(ROW_GAP, rule("li.3") + 2 * LI_OVER + extra_upper + extra_lower))
+
+
+def reach(diff, contacts_x, contacts_y):
+    """Greatest distance from a diffusion box to the nearest tap contact edge.
+
+    contacts_x holds the inner edges of the left and right ring contacts; contacts_y the
+    facing edges of every horizontal contact row. The two axes part, so the greatest
+    distance is the smaller of the two greatest axis distances.
+    """
+    left, right = contacts_x
+    middle = min(max((left + right) / 2, diff.x0), diff.x1)
+    across = min(middle - left, right - middle)
+
+    edges = sorted(contacts_y)
+    candidates = [diff.y0, diff.y1]
+    for low, high in zip(edges, edges[1:]):
+        centre = (low + high) / 2
+        if diff.y0 < centre < diff.y1:
+            candidates.append(centre)
+    along = max(min(abs(y - edge) for edge in edges) for y in candidates)
+    return min(across, along)
+
+
+def draw_row_columns(cell, geometry, y0, w, occupied, nets):
+    """Diffusion, licons and li of one row; returns the li box of each contacted column."""
+    x0, x1 = geometry.extent(occupied)
+    cell.rect("diff", Box(x0, y0, x1, y0 + w))
+    boxes = {}
+    for column, net in enumerate(nets):
+        if net is None:
+            continue
+        cx = geometry.column_x[column]
+        span = Box(cx - CONTACT / 2, y0, cx + CONTACT / 2, y0 + w)
+        count = draw.licons(cell.layout, span, 0.0, rule("licon.5c"))
+        if count == 0:
+            raise ValueError("row too narrow for a diffusion contact")
+        centres = draw.cut_positions(y0, y0 + w, CONTACT, rule("licon.2"), rule("licon.5c"))
+        boxes[column] = cell.rect("li", Box(cx - CONTACT / 2, centres[0] - CONTACT / 2 - rule("li.5"),
+                                            cx + CONTACT / 2, centres[-1] + CONTACT / 2 + rule("li.5")))
+    return boxes
+
+
+def gate_bar(gate_boxes):
+    """x span of the poly bar over the gate columns, and of the li bar over its licons."""
+    x0 = min(box[0] for box in gate_boxes)
+    x1 = max(box[1] for box in gate_boxes)
+    if x1 - x0 < PAD:
+        middle = (x0 + x1) / 2
+        x0, x1 = snap(middle - PAD / 2), snap(middle + PAD / 2)
+    xs = draw.cut_positions(x0, x1, CONTACT, rule("licon.2"), rule("licon.8"))
+    li = (min(x0, snap(xs[0] - CONTACT / 2 - rule("li.5"))), max(x1, snap(xs[-1] + CONTACT / 2 + rule("li.5"))))
+    return (x0, x1), xs, li
+
+
+def draw_gate_strip(cell, geometry, gate_boxes, edge, ring_edge):
+    """Poly bar and licons over the gate columns, and the dummy gates on li straight into the ring."""
+    (x0, x1), xs, _ = gate_bar(gate_boxes)
+    cell.rect("poly", Box(x0, edge + BAR_NEAR, x1, edge + BAR_FAR))
+    for cx in xs:
+        cell.rect("licon", Box(snap(cx - CONTACT / 2), edge + LICON_NEAR, snap(cx + CONTACT / 2), edge + LICON_FAR))
+    npc_x0 = xs[0] - CONTACT / 2
+    npc_x1 = xs[-1] + CONTACT / 2
+
+    # keep each dummy's licon and li clear of the column li next to it
+    for index, (left, right) in enumerate(geometry.dummy_x):
+        outward = -1 if index == 0 else 1
+        inner = right if outward < 0 else left
+        cx = snap(inner + outward * (DUMMY_LI + rule("li.3") - GATE_CLEAR))
+        pad = Box(min(left, cx - PAD / 2), edge + BAR_NEAR, max(right, cx + PAD / 2), edge + BAR_FAR)
+        cell.rect("poly", pad)
+        cell.rect("licon", Box(cx - CONTACT / 2, edge + LICON_NEAR, cx + CONTACT / 2, edge + LICON_FAR))
+        cell.rect("li", Box(cx - DUMMY_LI, edge + LICON_NEAR, cx + DUMMY_LI, ring_edge))
+        npc_x0 = min(npc_x0, cx - CONTACT / 2)
+        npc_x1 = max(npc_x1, cx + CONTACT / 2)
+    cell.rect("npc", Box(npc_x0 - rule("licon.15"), edge + NPC_NEAR, npc_x1 + rule("licon.15"), edge + NPC_FAR))
+
+
+def line_box(li):
+    """The met1 line over a gate strip's li bar."""
+    return Box(li.x0, li.y0 - (LICON_NEAR - LINE_NEAR), li.x1, li.y0 - (LICON_NEAR - LINE_NEAR) + 0.26)
+
+
+def mcons_along(cell, box):
+    draw.mcons(cell.layout, box, rule("m1.5"), 0.0)

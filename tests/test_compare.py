@@ -1,0 +1,240 @@
+# Area comparison with Magic's own devices
+
+import json
+import os
+import shutil
+import subprocess
+
+import gdstk
+import pytest
+
+from goalbias import compare
+from goalbias.compare import CompareError, Device
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PROBE = Device("probe_nfet", NFET, 1.0, 4.0, 1)
+STEP_UM = 0.005
+
+
+def line(cell="probe_nfet", device=NFET, w="1", l="4", nf="1", gds=(5.85, 2.99), box=(5.96, 3.10)):
+    return (f"magic_device cell={cell} device={device} w={w} l={l} nf={nf} "
+            f"gds_width={gds[0]:.4f} gds_height={gds[1]:.4f} gds_area={gds[0] * gds[1]:.6f} "
+            f"box_width={box[0]:.4f} box_height={box[1]:.4f} box_area={box[0] * box[1]:.6f}")
+
+
+def write_summary(folder, name, request, area=100.0, width=50.0, height=2.0):
+    drawn = {"primitive": "mirror", "dev": request["dev"], "ratio": list(request["ratio"]),
+             "w": float(request["w"]), "l": float(request["l"]),
+             "stack": [request["stack"]] * len(request["ratio"])}
+    with open(os.path.join(folder, name + ".json"), "w") as handle:
+        json.dump({"cell": name, "request": drawn, "area_um2": area, "width_um": width, "height_um": height}, handle)
+
+
+def fake_magic(folder, body):
+    path = os.path.join(folder, "fake_magic")
+    with open(path, "w") as handle:
+        handle.write("#!/bin/sh\n" + body + "\n")
+    os.chmod(path, 0o755)
+    return path
+
+
+@pytest.fixture
+def magic():
+    # fail rather than skip, because a comparison that cannot run must not pass
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH")
+    return compare.magic_rc()
+
+
+@pytest.fixture
+def tclsh():
+    path = shutil.which("tclsh")
+    if path is None:
+        pytest.fail("tclsh is not on PATH")
+    return path
+
+
+def tcl_extent(tclsh, gds_path):
+    # run from a file, because tclsh reading stdin exits 0 after an error
+    script = os.path.join(os.path.dirname(gds_path), "extent.tcl")
+    with open(script, "w") as handle:
+        handle.write(f"set magic_devices_procs_only 1\nsource {{{compare.SCRIPT}}}\nputs [gds_extent {{{gds_path}}}]\n")
+    return subprocess.run([tclsh, script], capture_output=True, text=True)
+
+
+def klayout_extent(gds_path):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(gds_path)
+    box = layout.top_cell().dbbox()
+    return box.width(), box.height()
+
+
+# request table
+
+def test_mirror_1_1_3_is_six_devices():
+    devices = compare.magic_devices("mirror_1_1_3", compare.REQUESTS["mirror_1_1_3"])
+    print(*devices, sep="\n")
+    assert [device.nf for device in devices] == [1, 1, 1, 1, 3, 3]
+    assert {(device.device, device.w, device.l) for device in devices} == {(NFET, 1.0, 4.0)}
+    assert len({device.cell for device in devices}) == 6
+
+
+# script figure against KLayout
+
+def test_script_figure_matches_gds_read_by_klayout(magic, tmp_path):
+    output = compare.run_magic([PROBE], tmp_path, magic)
+    figures = compare.parse_magic(output, [PROBE])[PROBE.cell]
+    width, height = klayout_extent(str(tmp_path / f"{PROBE.cell}.gds"))
+    print(f"script {figures['gds_width']} x {figures['gds_height']}, KLayout {width:.4f} x {height:.4f}, "
+          f"Magic box {figures['box_width']} x {figures['box_height']}")
+    assert abs(figures["gds_width"] - width) <= STEP_UM
+    assert abs(figures["gds_height"] - height) <= STEP_UM
+
+
+@pytest.mark.parametrize("order", ["left_first", "right_first"])
+@pytest.mark.parametrize("precision", [1e-9, 5e-9])
+def test_tcl_extent_matches_klayout(tclsh, tmp_path, order, precision):
+    # place the shapes off centre, so each side of the box comes from a different shape
+    left = gdstk.rectangle((-3.0, 1.0), (0.0, 2.5))
+    right = gdstk.rectangle((1.0, -1.2), (5.5, 0.5), layer=1)
+    cell = gdstk.Cell("offset")
+    cell.add(*([left, right] if order == "left_first" else [right, left]))
+    library = gdstk.Library(unit=1e-6, precision=precision)
+    library.add(cell)
+    path = str(tmp_path / "offset.gds")
+    library.write_gds(path)
+
+    result = tcl_extent(tclsh, path)
+    assert result.returncode == 0, result.stderr
+    width, height = (float(value) for value in result.stdout.split())
+    expected = klayout_extent(path)
+    print(f"Tcl {width} x {height}, KLayout {expected[0]} x {expected[1]}")
+    assert (width, height) == pytest.approx((8.5, 3.7), abs=1e-9)
+    assert (width, height) == pytest.approx(expected, abs=1e-9)
+
+
+def test_tcl_extent_refuses_hierarchy(tclsh, tmp_path):
+    child = gdstk.Cell("child")
+    child.add(gdstk.rectangle((0, 0), (1, 1)))
+    top = gdstk.Cell("top")
+    top.add(gdstk.Reference(child, (2, 0)))
+    library = gdstk.Library()
+    library.add(top, child)
+    path = str(tmp_path / "hierarchy.gds")
+    library.write_gds(path)
+
+    result = tcl_extent(tclsh, path)
+    assert result.returncode != 0
+    assert "reference" in result.stderr
+
+
+# failures
+
+def test_missing_summary_fails(tmp_path):
+    with pytest.raises(CompareError, match="missing"):
+        compare.read_cell(str(tmp_path), "mirror_1_1_3", compare.REQUESTS["mirror_1_1_3"])
+
+
+def test_summary_from_another_request_fails(tmp_path):
+    request = dict(compare.REQUESTS["mirror_1_1_3"], stack=1)
+    write_summary(str(tmp_path), "mirror_1_1_3", request)
+    with pytest.raises(CompareError, match="stack"):
+        compare.read_cell(str(tmp_path), "mirror_1_1_3", compare.REQUESTS["mirror_1_1_3"])
+
+
+def test_main_fails_on_missing_summary(tmp_path, capsys):
+    assert compare.main(["--primitives", str(tmp_path), "--out", str(tmp_path / "compare")]) == 1
+    captured = capsys.readouterr()
+    assert "FAIL" in captured.err and "goalbias/Magic" not in captured.out
+
+
+def test_main_fails_without_magic(tmp_path, capsys):
+    for name, request in compare.REQUESTS.items():
+        write_summary(str(tmp_path), name, request)
+    status = compare.main(["--primitives", str(tmp_path), "--out", str(tmp_path / "compare"),
+                           "--magic", str(tmp_path / "no_magic")])
+    captured = capsys.readouterr()
+    assert status == 1
+    assert "not found" in captured.err and "goalbias/Magic" not in captured.out
+
+
+@pytest.mark.parametrize("text", ["", "Magic 8.3 started\nmagic_devices: 1 devices written\n"],
+                         ids=["empty", "no_device_line"])
+def test_output_without_device_line_fails(text):
+    with pytest.raises(CompareError, match="no parsable"):
+        compare.parse_magic(text, [PROBE])
+
+
+@pytest.mark.parametrize("text", [
+    "magic_device cell=probe_nfet gds_width=5.85",
+    line().replace("gds_height=2.9900", "gds_height=2.99x"),
+    line().replace("gds_width=5.8500", "gds_width 5.8500"),
+    line().replace("box_area=18.476000", "box_area=nan"),
+    line().replace("gds_area=17.491500", "gds_area=20.000000"),
+    line() + " gds_width=5.8500",
+], ids=["truncated", "bad_number", "no_equals", "nan", "area_disagrees", "repeated_key"])
+def test_garbled_line_fails(text):
+    with pytest.raises(CompareError):
+        compare.parse_magic(text, [PROBE])
+
+
+def test_missing_device_fails():
+    other = Device("probe_pfet", "sky130_fd_pr__pfet_01v8", 2.0, 8.0, 1)
+    with pytest.raises(CompareError, match="probe_pfet"):
+        compare.parse_magic(line(), [PROBE, other])
+
+
+def test_device_drawn_otherwise_fails():
+    with pytest.raises(CompareError, match="drew"):
+        compare.parse_magic(line(nf="3"), [PROBE])
+
+
+def test_magic_exit_status_fails(tmp_path):
+    magic = fake_magic(str(tmp_path), f"echo '{line()}'\nexit 1")
+    with pytest.raises(CompareError, match="status 1"):
+        compare.run_magic([PROBE], tmp_path / "run", os.devnull, magic=magic)
+
+
+def test_silent_magic_fails(tmp_path):
+    magic = fake_magic(str(tmp_path), "exit 0")
+    output = compare.run_magic([PROBE], tmp_path / "run", os.devnull, magic=magic)
+    with pytest.raises(CompareError, match="no parsable"):
+        compare.parse_magic(output, [PROBE])
+
+
+# choices between unequal values
+
+@pytest.mark.parametrize("gds, box", [((5.0, 2.0), (6.0, 3.0)), ((6.0, 3.0), (5.0, 2.0))],
+                         ids=["gds_smaller", "gds_larger"])
+def test_ratio_uses_gds_figure(gds, box):
+    name = "mirror_p_1_1_bare"
+    request = compare.REQUESTS[name]
+    devices = compare.magic_devices(name, request)
+    output = "\n".join(line(cell=device.cell, device=device.device, w="2", l="8", nf=str(device.nf), gds=gds, box=box)
+                       for device in devices)
+    measures = compare.parse_magic(output, devices)
+    summary = {"area_um2": 120.0, "width_um": 40.0, "height_um": 3.0}
+    (row,) = compare.compare_rows({name: request}, {name: summary}, measures)
+    assert row.gds_area == pytest.approx(2 * gds[0] * gds[1])
+    assert row.box_area == pytest.approx(2 * box[0] * box[1])
+    assert row.ratio == pytest.approx(120.0 / (2 * gds[0] * gds[1]))
+
+
+@pytest.mark.parametrize("gds", [(5.85, 2.99), (2.99, 5.85)], ids=["wide", "tall"])
+def test_parse_keeps_width_and_height(gds):
+    figures = compare.parse_magic(line(gds=gds, box=(gds[1] + 1, gds[0] + 2)), [PROBE])[PROBE.cell]
+    assert (figures["gds_width"], figures["gds_height"]) == gds
+    assert (figures["box_width"], figures["box_height"]) == (gds[1] + 1, gds[0] + 2)
+
+
+@pytest.mark.parametrize("width, height", [(40.0, 2.5), (2.5, 40.0)], ids=["wide", "tall"])
+def test_aspect_is_width_over_height(tmp_path, width, height):
+    name = "mirror_p_1_1_bare"
+    write_summary(str(tmp_path), name, compare.REQUESTS[name], area=width * height, width=width, height=height)
+    summary = compare.read_cell(str(tmp_path), name, compare.REQUESTS[name])
+    row = compare.Row(request=name, area=summary["area_um2"], width=summary["width_um"],
+                      height=summary["height_um"], devices=2, gds_area=80.0, box_area=90.0)
+    assert row.aspect == pytest.approx(width / height)
+    assert f"{width:.3f} x {height:.3f}" in compare.table([row])
