@@ -7,7 +7,7 @@ PYTHON ?= $$( [ -x $(VENV)/bin/python ] && echo $(VENV)/bin/python || echo pytho
 GOALBIAS = $(PYTHON) -m goalbias.cli
 SIGNOFF ?= signoff
 
-.PHONY: all setup grid nbias drc lvs pex sim check check-area check-ring check-extracted compare pytest test clean
+.PHONY: all setup grid nbias drc lvs pex sim check check-area check-ring check-extracted check-lod compare pytest test clean
 
 all: grid
 
@@ -39,7 +39,10 @@ check-extracted: grid
 	$(SIGNOFF) extract signoff/primitives.toml
 	$(GOALBIAS) check extracted
 
-check: check-area check-ring check-extracted
+check-lod: grid
+	$(GOALBIAS) check lod
+
+check: check-area check-ring check-extracted check-lod
 
 compare: grid
 	$(PYTHON) -m goalbias.compare
@@ -48,7 +51,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # run both configurations whole, and fail when either fails
-test: pytest check
+test: pytest check compare
 	status=0; \
 	$(SIGNOFF) run signoff/primitives.toml || status=1; \
 	$(SIGNOFF) run signoff/nbias.toml || status=1; \

@@ -10,11 +10,11 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from goalbias import lod  # noqa: E402
 from goalbias.checks.common import CheckError  # noqa: E402
-from goalbias.lod import read_netlist  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "mirror_lod.sp")
-KIT_LIB = "/opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice"
+MODELS = re.compile(r"^\.lib .*$", re.M)
 NODES = {"G": "g", "S": "0", "D2": "d2", "D3": "d3", "B": "0"}
 FIGURE = re.compile(r"^lod_ratio_err_pct = (\S+)$", re.M)
 
@@ -27,42 +27,52 @@ def fail(message):
     return 1
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="copy error of an annotated 1:1:3 mirror at 10 nA")
-    parser.add_argument("--netlist", default=os.path.join(ROOT, "build", "lod", "mirror_1_1_3.spice"))
-    parser.add_argument("--run", default=os.path.join(ROOT, "build", "lod", "mirror_lod"), help="run folder")
-    args = parser.parse_args(argv)
+def models_line():
+    """The corner's models from signoff, or the kit's typical section when run by hand."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    if header:
+        return f".include {header}"
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return f".lib {os.path.join(pdk, 'sky130A', 'libs.tech', 'ngspice', 'sky130.lib.spice')} tt"
 
-    # read the annotated subcircuit
-    print(f"mirror_lod: reading {args.netlist}")
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="copy error of the extracted 1:1:3 example with its drawn sa and sb, at 10 nA")
+    parser.add_argument("--cell", default="mirror_1_1_3")
+    parser.add_argument("--dir", default=os.path.join(ROOT, "build", "primitives"), help="folder of the written views")
+    parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "lod", "mirror_lod")),
+                        help="run folder")
+    args = parser.parse_args(argv)
+    os.makedirs(args.run, exist_ok=True)
+
+    # measure sa and sb on the request netlist, then carry them to the extracted twins
+    request = os.path.join(args.run, "request.spice")
+    extracted = os.environ.get("SIGNOFF_NETLIST", os.path.join(ROOT, "build", "extracted", args.cell + ".spice"))
+    netlist = os.path.join(args.run, "mirror.spice")
+    print(f"mirror_lod: measuring sa and sb of {args.cell}, carrying them to {extracted}")
     try:
-        if not os.path.isfile(args.netlist):
-            raise CheckError(f"{args.netlist}: missing")
-        with open(args.netlist) as handle:
-            text = handle.read()
-        ports, devices = read_netlist(text, args.netlist)
+        lod.run(args.cell, args.dir, request)
+        with open(request) as handle:
+            annotated = handle.read()
+        if not os.path.isfile(extracted):
+            raise CheckError(f"{extracted}: missing")
+        with open(extracted) as handle:
+            text = lod.transfer(handle.read(), annotated, extracted)
+        with open(netlist, "w") as handle:
+            handle.write(text)
+        ports, _ = lod.read_netlist("\n".join(line for line in text.splitlines() if not line[:1].lower() in "cr"), netlist)
     except CheckError as error:
         return fail(str(error))
-    bare = [device.name for device in devices if "sa" not in device.params or "sb" not in device.params]
-    if bare:
-        return fail(f"{len(bare)} transistors without sa and sb, first {bare[0]} (run python -m goalbias.lod first)")
     if sorted(ports) != sorted(NODES):
         return fail(f"ports {' '.join(ports)}, the deck drives {' '.join(NODES)}")
     subckt = next(line.split()[1] for line in text.splitlines() if line.strip().lower().startswith(".subckt"))
 
-    # find the kit's library
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    library = os.path.join(pdk, "sky130A", "libs.tech", "ngspice", "sky130.lib.spice")
-    if not os.path.isfile(library):
-        return fail(f"{library}: missing")
-
     # fill the run folder
-    os.makedirs(args.run, exist_ok=True)
     with open(DECK) as handle:
-        deck = handle.read().replace(KIT_LIB, library)
+        deck = MODELS.sub(lambda _: models_line(), handle.read(), count=1)
+    deck = deck.replace(".option temp=27", f".option temp={os.environ.get('SIGNOFF_TEMP', '27')}")
     with open(os.path.join(args.run, "mirror_lod.sp"), "w") as handle:
         handle.write(deck)
-    shutil.copyfile(args.netlist, os.path.join(args.run, "mirror.spice"))
     with open(os.path.join(args.run, "dut.spice"), "w") as handle:
         handle.write(f"Xmirror {' '.join(NODES[port] for port in ports)} {subckt}\n")
     with open(os.path.join(args.run, ".spiceinit"), "w") as handle:

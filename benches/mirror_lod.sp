@@ -1,5 +1,6 @@
 mirror copy error with drawn diffusion lengths at 10 nA
 * run by benches/mirror_lod.py, which puts mirror.spice and dut.spice beside this deck
+* and replaces the .lib line with the corner's models
 * each output is held at the reference drain voltage, as in mirror_ratio.sp
 .lib /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt
 .include mirror.spice

@@ -30,8 +30,8 @@ The plan of nbias was reviewed three times before any layout existed, each time 
    * - DR4
      - In the 1:1:3 mirror with stack 2 and dummies, a unit placed between units of other branches needs a source at both ends, so LVS merges their drains, and a stacked dummy with floating inner diffusion appears as an extra device. M1 and M2 of the core have different sources (VSS and RB) and cannot share diffusion.
      - High
-     - Each unit is drawn as two half-width stacks around its drain, so every unit boundary is the common source, and dummies are netlisted with their inner nets. M1 and M2 are separated by diffusion breaks or rows, and the pair primitive takes unequal unit counts.
-     - Primitive-grid LVS of the 1:1:3 nfet mirror with stack 2 and dummies (mirror_1_1_3 in signoff/primitives.toml). The pair patterns and the 1:8 pair with separate sources are not built yet (goalbias:primitive:pair).
+     - The first drawing put each unit as two half-width stacks around its drain. The redrawn mirror (DR12) holds one or two units in a row, and two units share their middle column only where it is the same net (a drain within one branch, or the common source). Dummies are one gate each with a floating outer diffusion, netlisted with that net. M1 and M2 are separated by diffusion breaks or rows, and the pair primitive takes unequal unit counts.
+     - Primitive-grid LVS of the 1:1:3 nfet mirror with stack 2 and dummies (mirror_1_1_3 in signoff/primitives.toml) and of every other grid mirror. The pair patterns and the 1:8 pair with separate sources are not built yet (goalbias:primitive:pair).
    * - DR5
      - ngspice ignores the TC1 and TC2 of res_xhigh_po, and a leg of w = 0.35 um and l = 100 um reads 737.4 kOhm at -20, 27 and 85 C. The simulated output range of 0.74 to 1.40 of nominal is 0.655 to 1.605 with the tempco.
      - Medium
@@ -89,3 +89,38 @@ Two more cases were found later by reading the plan, with no simulation. Case 7.
      - The mirror primitive always diode-connects its reference branch and ties every source to one rail. The cascoded banks need branches gated from a bias line and cascode rows whose sources sit on the drains below, and the primitive cannot build them.
      - The mirror has its own gate port G, an option to diode-connect the reference branch, a stack count for each branch and an option for separate sources in cascode rows.
      - Primitive-grid LVS and the extracted-size check of a cascode row with a separate gate, separate sources, no diode connection and stacks of 1, 1 and 2 (mirror_cascode_row in signoff/primitives.toml). A bank of a mirror row under its cascode row in one ring is not on the grid yet, and the block will draw its banks from two such rows.
+
+Mirror density review
+---------------------
+
+The first drawing of the command-line example measured 376.7 um2 against the 164.2 um2 that Magic's per-device generator quotes for the same devices. The mirror section of the plan was rewritten, and one more review worked it against the kit rules, Magic's deck and the kit's models. The mirror was then redrawn. The figures below come from ``make test`` on the redrawn mirror (``make grid``, ``make compare`` and ``signoff run signoff/primitives.toml``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 28 28
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - DR12
+     - The 1:1:3 example with a dummy stack at each row end cannot be under 164 um2 and compact. One row is 61.6 x 2.6 um (23.7 : 1), and five rows of one unit are at least 27.1 x 8.2 um (223 um2).
+     - High
+     - A dummy is one gate of length l, whatever the stack, and a row may hold one unit. The redrawn example has five rows of one unit and is 18.92 x 8.10 um, 153.25 um2 at 2.34 : 1.
+     - The binding rows mirror_area (under 164 um2), mirror_area_1_8 (under 319.6 um2) and mirror_area_p_1_1 (under 83.4 um2) in signoff/primitives.toml, and ``make compare``, which draws Magic's devices for the same three requests in one Magic run and prints both. tests/test_compare.py compares one Magic device's figure with the bounding box of the GDS that Magic wrote, read with the klayout module. tests/test_cells.py holds the example, the 1:8 with dummies and the 1:8 without to 3 : 1 or squarer.
+   * - DR13
+     - A 1:1 nfet at W = 2 um, L = 16 um and stack 2 cannot fold into a compact outline, because one stack is 32.21 um long (99.1 x 5.95 um, 16.7 : 1).
+     - Medium
+     - A stack may be split over two rows, with its inner node contacted in both and joined in li1. The default outline is the smallest of 3 : 1 or squarer, or the squarest where none is, and the cell reports its aspect ratio.
+     - The grid cell mirror_long_stack (four rows of one gate, 50.71 x 10.83 um, 4.68 : 1, reported in its summary), its LVS, and the extracted-size check, which finds both units at stack 2. No outline of this request reaches 3 : 1, because its two dummy gates are 16 um each.
+   * - DR14
+     - A W = 1 um, L = 4 um, stack 2 unit whose drain-side gate lies 0.285 um from a bare break carries 5.0 % less current at 27 C, and neither LVS nor the benches see it, because netgen drops sa, sb and sd and the request netlist carries none.
+     - High
+     - No active gate faces a bare break. A row holds one unit or two mirror-image units, every row is full, and with dummies each row ends in a dummy gate of length l, so every active gate sees the same sa and sb.
+     - ``make check-lod`` measures sa and sb of every gate of each grid mirror from its GDS and fails where a gate differs from the gates at the same place in the other units. The bench ``lod`` (benches/mirror_lod.py) carries the measured sa and sb of the example onto its extracted netlist and holds each copy ratio within 1 % at 10 nA and tt (row mirror_copy_lod). tests/test_mirror.py compares the first gate of a stack with a hand calculation from the drawn coordinates (sa = 4.53 um, sb = 8.74 um).
+   * - DR15
+     - Magic's LU.2 grows 14.915 um from the tap contacts, so with a 0.43 um ring a diffusion edge 14.80 um from the ring's inner edge fails and 14.78 um passes.
+     - Medium
+     - Rows are split into groups under inner tap strips by the distance from each diffusion to the nearest tap contact, at most 14.9 um, counting the ring's contacts 0.13 um inside its inner edge.
+     - The grid cell mirror_tap_reach, whose farthest diffusion lies 14.735 um from the nearest tap contact, through Magic's full deck in ``signoff``. tests/test_mirror.py compares its reported reach with a hand calculation and with the least growth of the drawn tap contacts that covers every diffusion, read with the klayout module, and holds a request 14.835 um from the contacts to one group and one at 14.935 um to two. mirror_inner_tap (26 rows in two groups) passes the same deck.

@@ -1,11 +1,12 @@
 # goalbias command
 
 import argparse
+import os
 import sys
 
-from . import grid
+from . import grid, lod
 from .checks import area, extracted, ring as ring_check
-from .checks.common import CheckError
+from .checks.common import CheckError, read_summary
 from .primitives.mirror import mirror
 from .primitives.ring import ring
 from .requests import RequestError, parse_ratio
@@ -75,7 +76,10 @@ def main(argv=None):
         elif args.command == "ring":
             cell = ring(args.kind, inner=[_size(value) for value in args.inner], name=args.name)
         elif args.command == "check":
-            return run_check(args.check, args.cells or list(grid.CELLS), args.dir, args.extracted)
+            cells = args.cells or list(grid.CELLS)
+            if args.check == "lod" and not args.cells:
+                cells = _mirrors(args.dir, cells)
+            return run_check(args.check, cells, args.dir, args.extracted)
         else:
             for cell in grid.build(args.output):
                 print(f"{cell.name}: area_um2 = {cell.area_um2:.4f}")
@@ -90,11 +94,31 @@ def main(argv=None):
     return 0
 
 
+def _lod(folder, extracted_folder, cell):
+    problems = lod.run(cell, folder, os.path.join("build", "lod", cell + ".spice"))
+    return problems, f"{cell}: {'surroundings differ' if problems else 'every unit sees the same surroundings'}"
+
+
 CHECKS = {
     "area": lambda folder, extracted_folder, cell: area.check(folder, cell),
     "extracted": extracted.check,
+    "lod": _lod,
     "ring": lambda folder, extracted_folder, cell: ring_check.check(folder, cell),
 }
+
+
+def _mirrors(folder, cells):
+    """Grid cells drawn as mirrors; a cell whose summary cannot be read stays in, so it fails."""
+    kept = []
+    for cell in cells:
+        try:
+            if read_summary(os.path.join(folder, cell + ".json"))["request"].get("primitive") != "mirror":
+                print(f"{cell}: not a mirror, holds no gate to measure")
+                continue
+        except CheckError:
+            pass
+        kept.append(cell)
+    return kept
 
 
 def run_check(name, cells, folder, extracted_folder):

@@ -14,7 +14,9 @@ CELLS = {
     "mirror_1_8": lambda: mirror("nfet_01v8", ratio=[1, 8], w=2, l=8, stack=1, ring="ptap"),
     "mirror_cascode_row": lambda: mirror("nfet_01v8", ratio=[1, 1, 2], w=2, l=2, stack=[1, 1, 2], diode=False,
                                          sources="separate", ring="ptap"),
-    "mirror_inner_tap": lambda: mirror("nfet_01v8", ratio=[1, 15], w=1, l=0.5, stack=1, rows=16, ring="ptap"),
+    "mirror_inner_tap": lambda: mirror("nfet_01v8", ratio=[1, 25], w=1, l=8, stack=2, rows=26, ring="ptap"),
+    # rows of 28.67 um, so the middle of each lies 14.735 um from the side contacts
+    "mirror_tap_reach": lambda: mirror("nfet_01v8", ratio=[1, 22], w=1, l=6.85, stack=2, rows=23, ring="ptap"),
     "mirror_short_gate": lambda: mirror("nfet_01v8", ratio=[1, 1], w=1, l=0.18, stack=1, dummies=False, rows=2,
                                         ring="ptap"),
     "mirror_p_separate": lambda: mirror("pfet_01v8", ratio=[2, 3, 1], w=4.2, l=0.15, stack=1, sources="separate",

@@ -1,6 +1,7 @@
 # Length of diffusion of drawn gates
 
 import argparse
+import hashlib
 import os
 import re
 import statistics
@@ -189,6 +190,86 @@ def _annotated(spice_text, devices, found):
             raise CheckError(f"X{device.name} already carries sa or sb")
         gate = found[device.name]
         lines[device.line] = f"{lines[device.line].rstrip()} sa={_um(gate.sa)} sb={_um(gate.sb)}"
+    return "\n".join(lines) + "\n"
+
+
+# extracted netlist
+
+def _labels(ports, devices):
+    """A label for each device that depends only on the circuit around it.
+
+    Labels are refined from the device kind and the port names outwards, so the same
+    device in two netlists that match (the request and its extraction) gets the same label.
+    """
+    def digest(value):
+        return hashlib.sha1(repr(value).encode()).hexdigest()[:16]
+
+    ports = set(ports)
+    nets = {net for device in devices for net in device.nets}
+    net_label = {net: digest(("port", net)) if net in ports else digest("net") for net in nets}
+    size = {device.name: digest((device.model, round(_size(device, "w"), 3), round(_size(device, "l"), 3)))
+            for device in devices}
+    device_label = dict(size)
+    for _ in range(len(devices) + 1):
+        device_label = {device.name: digest((size[device.name], net_label[device.nets[1]], net_label[device.nets[3]],
+                                             sorted([net_label[device.nets[0]], net_label[device.nets[2]]])))
+                        for device in devices}
+        touching = {net: [] for net in nets}
+        for device in devices:
+            for role, net in zip(("sd", "g", "sd", "b"), device.nets):
+                touching[net].append((role, device_label[device.name]))
+        net_label = {net: net_label[net] if net in ports else digest(sorted(touching[net])) for net in nets}
+    return device_label
+
+
+def _size(device, key):
+    value = device.params.get(key)
+    if value is None:
+        raise CheckError(f"X{device.name}: no {key}")
+    try:
+        return float(value)
+    except ValueError:
+        raise CheckError(f"X{device.name}: cannot read {key} = {value!r}") from None
+
+
+def transfer(extracted_text, annotated_text, source="extracted netlist"):
+    """The extracted netlist with each transistor's sa and sb taken from its twin in the annotated request.
+
+    A twin is found by the circuit around it. Twins that the circuit cannot tell apart must
+    carry the same sa and sb, taken as an unordered pair, else the transfer fails. The pair is
+    written smaller first, because the kit's stress terms take sa and sb alike.
+    """
+    kept = []
+    for raw in extracted_text.splitlines():
+        head = raw.split()[0].lower() if raw.split() else ""
+        if head.startswith("c") or head.startswith("r"):
+            continue
+        kept.append(raw)
+    ports, extracted = read_netlist("\n".join(kept), source)
+    request_ports, request = read_netlist(annotated_text, "annotated netlist")
+    if sorted(ports) != sorted(request_ports):
+        raise CheckError(f"{source}: ports {' '.join(ports)}, the request has {' '.join(request_ports)}")
+    if len(extracted) != len(request):
+        raise CheckError(f"{source}: {len(extracted)} transistors, the request has {len(request)}")
+
+    pairs = {}
+    for device, label in zip(request, _labels(request_ports, request).values()):
+        pair = tuple(sorted((_size(device, "sa"), _size(device, "sb"))))
+        pairs.setdefault(label, set()).add(pair)
+    lines = extracted_text.splitlines()
+    offset = {index: number for index, number in enumerate(
+        number for number, raw in enumerate(lines) if raw.split() and raw.split()[0].lower().startswith("x"))}
+    for index, (device, label) in enumerate(zip(extracted, _labels(ports, extracted).values())):
+        found = pairs.get(label)
+        if not found:
+            raise CheckError(f"X{device.name}: no twin in the request")
+        if len(found) > 1:
+            raise CheckError(f"X{device.name}: twins in the request differ in sa and sb ({sorted(found)})")
+        if "sa" in device.params or "sb" in device.params:
+            raise CheckError(f"X{device.name} already carries sa or sb")
+        sa, sb = next(iter(found))
+        number = offset[index]
+        lines[number] = f"{lines[number].rstrip()} sa={_um(sa)} sb={_um(sb)}"
     return "\n".join(lines) + "\n"
 
 

@@ -13,6 +13,7 @@ from .mirror_rows import (BAR_FAR, CONTACT_INSET, LICON_FAR, LICON_NEAR, MARGIN,
                           draw_gate_strip, draw_row_columns, gate_bar, gap_between, line_box, reach)
 from .ring import WIDTH as RING_WIDTH, draw_ring, tap_strip
 
+MAX_SLOTS = 2
 PACKABLE = 3.0         # outlines up to this aspect ratio compete on area
 SQUARENESS = 0.1       # area weight of each step of aspect ratio among those
 
@@ -58,7 +59,7 @@ def mirror(dev, ratio=(1, 1), w=2.0, l=8.0, stack=1, dummies=True, ring=None, di
     cell = Cell(name or f"mirror_{dev.split('_')[0]}_{label}")
     cell.request = {"primitive": "mirror", "dev": dev, "ratio": ratio, "w": w, "l": l, "stack": stacks,
                     "dummies": dummies, "ring": ring, "diode": diode, "sources": sources, "rows": rows}
-    plan = choose_outline(units, stacks, w, l, dummies, diode, sources, rows)
+    plan = choose_outline(units, w, l, dummies, diode, sources, rows)
     _Builder(cell, info, len(ratio), w, l, dummies, ring, diode, sources).build(plan)
     return cell
 
@@ -86,22 +87,26 @@ def _estimate(geometry, rows, w):
     return width, height
 
 
-def choose_outline(units, stacks, w, l, dummies, diode, sources, rows):
+def choose_outline(units, w, l, dummies, diode, sources, rows):
     """The smallest outline of 3 : 1 or squarer, or the squarest if none is; then the first arrangement without clashes."""
+    stacks = sorted({unit.stack for unit in units})
     candidates = []
     for gates in _gate_options(stacks):
         slots_needed = sum(unit.stack // gates for unit in units)
         slot_range = [math.ceil(slots_needed / rows)] if rows else range(1, slots_needed + 1)
         for slots in slot_range:
             count = rows or math.ceil(slots_needed / slots)
-            empty = count * slots - slots_needed
-            if empty >= slots or (dummies and empty):
+            # two slots a row at most, and every row full, so each unit is the mirror image of every other
+            if slots > MAX_SLOTS or count * slots != slots_needed:
                 continue
             geometry = Geometry(gates, slots, l, dummies)
             width, height = _estimate(geometry, count, w)
             candidates.append((width * height, max(width, height) / min(width, height), gates, slots, count, geometry))
     if not candidates:
-        raise RequestError("rows", rows, "a count that leaves no row empty, and no row short beside dummies")
+        counts = sorted({count for gates in _gate_options(stacks)
+                         for slots_needed in [sum(unit.stack // gates for unit in units)]
+                         for count in (slots_needed, slots_needed // 2 if slots_needed % 2 == 0 else slots_needed)})
+        raise RequestError("rows", rows, "one of " + ", ".join(map(str, counts)) + ", so that every row holds one or two slots")
     candidates.sort(key=lambda c: (c[1] > PACKABLE, c[0] * (1 + SQUARENESS * (c[1] - 1)) if c[1] <= PACKABLE else c[1], -c[2]))
     for area, aspect, gates, slots, count, geometry in candidates:
         plan = arrange(units, gates, slots, count, sources, diode, geometry.slot_pitch, w + gap_between(0, 0))

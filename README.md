@@ -22,6 +22,8 @@ The flow needs `signoff`, the machine's sign-off command, together with Magic, N
 | numpy | gdstk's arrays |
 | pytest | tests |
 
+`make compare` also needs Magic with the kit's `sky130A.magicrc` under `$PDK_ROOT`.
+
 Every package that the plan names was served by PyPI.
 
 ## Primitives
@@ -37,21 +39,33 @@ The same call from Python:
     m.gds("build/m.gds"); m.spice("build/m.spice"); m.lef("build/m.lef")
     m.area_um2
 
-Every unit sits on one diffusion strip as two half-width stacks that share the unit's drain, so every unit boundary is a source and any order is legal. The units are ordered to bring each branch's centroid to the middle of the strip, and `m.report` gives each branch's centroid offset in um. A dummy stack at each end of a row has its gates and outer diffusion on the source. One tap ring encloses the strip (ptap for nfet, ntap in an n-well for pfet). A strip longer than 120 um is folded into rows, and rows are grouped with an inner tap strip between groups, so no diffusion lies more than 15 um from a tap.
+Every unit is drawn at its full width W as one stack of series gates, with a contacted column at each end. The units lie in rows of one or two, and two units in a row share their middle column (a drain within one branch, or the common source). Every row holds the same pattern, so the gate poly runs as one column from the bottom row to the gate strip over the top row, where one poly bar, licon row, li bar and met1 line join every gate. Because each row holds one unit or two mirror-image units and every row is full, each active gate sees exactly the same length of diffusion (sa and sb). Units are placed in a snake, row by row, to bring each branch's centroid to the centre, and `m.report` gives each branch's centroid offset in um and the outline's aspect ratio. A stack that is long beside W is split over two or more rows, with the inner node contacted in both rows and joined in li1 (the 1:1 mirror at L = 16 um and stack 2 is drawn that way).
+
+With `dummies`, a dummy gate of length L sits at each row end, with floating diffusion beyond it. The dummy gates are joined into one column with the rows and tied in li1 straight up into the ring, so they sit on the ring net `B`. This saves a source strip under the rows, and in a cascode row with separate sources no single source serves every row. One tap ring encloses the array (ptap for nfet, ntap in an n-well for pfet). Where the farthest diffusion would lie more than 14.9 um from a tap contact (Magic's LU.2 grows 14.915 um from the contacts), the rows are split into groups with an inner tap strip between them, each group under its own gate strip; `m.report["tap_reach_um"]` gives the greatest distance.
 
 | parameter | meaning |
 |---|---|
 | `dev` | `nfet_01v8` or `pfet_01v8` |
 | `ratio` | unit count of each branch, reference first |
-| `w`, `l` | unit width (two halves of w/2, each at least 0.42 um) and gate length (at most 16 um) |
-| `stack` | series gates in each half, one number or one for each branch (`2:4`) |
-| `dummies` | dummy stacks at the row ends (default on) |
+| `w`, `l` | unit width (at least 0.42 um, on the 5 nm grid) and gate length (at most 16 um) |
+| `stack` | series gates in each unit, one number or one for each branch (`2:4`) |
+| `dummies` | dummy gates at the row ends (default on) |
 | `diode` | tie the reference drain to the gate (default on); `--no-diode` leaves `D1` a port of its own |
-| `sources` | `common` (one source rail `S`) or `separate` (one source `Sk` for each branch, with diffusion breaks between branches), for cascode rows |
+| `sources` | `common` (one source net `S`) or `separate` (one source `Sk` for each branch), for cascode rows; a row of two units then holds one branch |
 | `ring` | `ptap` or `ntap`, the one that matches the device |
-| `rows` | strip rows, chosen from the strip length when left out |
+| `rows` | unit rows, chosen for the smallest outline of 3 : 1 or squarer when left out; a count that leaves a row short, or more than two units in a row, is refused |
 
-The ports are `G`, `S` (or `S1` ... `Sn`), the branch drains `D1` ... `Dn` (without `D1` when the reference is diode-connected) and the ring `B`, all labelled on met1. The gate line runs on met1 under the strip, the source rail on met1 over it, and each branch drain on its own met2 track. A diode-connected reference drain drops to the gate line in li1 and needs no track.
+The ports are `G`, `S` (or `S1` ... `Sn`), the branch drains `D1` ... `Dn` (without `D1` when the reference is diode-connected) and the ring `B`, all labelled on met1. Columns of one net in neighbouring rows are joined in li1 straight through the gap. Every other piece of a net gets a met1 track over its row, and a net left in several pieces gets a met2 spine over the array, so the routing costs no area beside the rows.
+
+Against Magic's own devices for the same requests, placed side by side and not routed (`make compare`, one run):
+
+| request | goalbias | outline | Magic's devices |
+|---|---|---|---|
+| nfet 1:1:3, W = 1, L = 4, stack 2, dummies | 153.25 um2 | 18.92 x 8.10 um | six devices, 156.26 um2 |
+| nfet 1:8, W = 2, L = 8, no dummies | 226.68 um2 | 10.22 x 22.18 um | nf = 1 and nf = 8, 310.14 um2 |
+| pfet 1:1, W = 2, L = 8, no dummies | 66.11 um2 | 10.33 x 6.40 um | two devices, 83.46 um2 |
+
+Magic's figures are the bounding boxes of the GDS that Magic writes. Magic's own cell box is larger for an nfet (164.05 and 319.6 um2), because it covers the pwell that the generator paints around the tap ring, which is not written to GDS.
 
 ### Tap ring
 
@@ -61,7 +75,7 @@ The ports are `G`, `S` (or `S1` ... `Sn`), the branch drains `D1` ... `Dn` (with
 
 ### Refused requests
 
-A request that the kit cannot draw is refused before anything is written, with a message that names the parameter and the allowed values, and the command exits with status 2. This covers an unknown device, a ratio with a zero or in the wrong form, a stack below 1, a half-width below 0.42 um, a gate longer than 16 um and a ring that does not match the device.
+A request that the kit cannot draw is refused before anything is written, with a message that names the parameter and the allowed values, and the command exits with status 2. This covers an unknown device, a ratio with a zero or in the wrong form, a stack below 1, a width below 0.42 um, a gate longer than 16 um, a ring that does not match the device, and a row count that the mirror cannot fill with one or two units in every row.
 
 ## Checks
 
@@ -72,8 +86,12 @@ A request that the kit cannot draw is refused before anything is written, with a
 | `make check-area` | `area_um2` against the bounding box of the written GDS read afresh, within one 5 nm grid step |
 | `make check-extracted` | every extracted transistor's W and L, and each branch's unit and stack counts, against the request within 1 % (after `signoff extract`) |
 | `make check-ring` | the tap ring is one closed loop strapped in li1 and met1 around every diffusion |
-| `make test` | pytest, the three checks above, and `signoff run` on `signoff/primitives.toml` and `signoff/nbias.toml` |
+| `make check-lod` | every active gate of each grid mirror, measured from its GDS, sees the same sa and sb as the gates at the same place in every other unit |
+| `make compare` | each area row's request drawn with Magic's own device generator in one Magic run, printed beside the goalbias cell with the ratio |
+| `make test` | pytest, the four checks above, `make compare`, and `signoff run` on `signoff/primitives.toml` and `signoff/nbias.toml` |
 
-The primitive grid (`signoff/primitives.toml`, cells from `goalbias/grid.py`) holds a 1:1:3 nfet mirror with stack 2 and dummies, a 1:1 pfet mirror, a 1:8 nfet mirror folded into two rows, a cascode row with its own gate, separate sources and a stack for each branch, a mirror of 16 rows with an inner tap strip, two short-gate mirrors, a ptap and an ntap ring, and 24 mirror requests drawn from a fixed seed over every option (`sweep_00` to `sweep_23`). Two planted faults (`tests/faults/`) break what only the own checks can see, and `signoff run` confirms that each is caught. The bench `benches/mirror_ratio.sp` checks that each extracted mirror copies its ratio at 10 nA. The ring cells hold no device, and `signoff`'s LVS refuses a schematic without one, so their LVS items stay on the pending list with a `tool:` reason and `make check-ring` stands in.
+The primitive grid (`signoff/primitives.toml`, cells from `goalbias/grid.py`) holds the 1:1:3 nfet mirror of the command-line example, the two area cells without dummies (nfet 1:8 and pfet 1:1 at W = 2 um, L = 8 um), the same 1:1 pfet and 1:8 nfet with dummies, a cascode row with its own gate, separate sources and a stack for each branch, a 1:1 mirror at L = 16 um and stack 2 that folds its stacks, a mirror of 26 rows split by an inner tap strip, a mirror whose farthest diffusion lies 14.735 um from the nearest tap contact, two short-gate mirrors, a ptap and an ntap ring, and 24 mirror requests drawn from a fixed seed over every option (`sweep_00` to `sweep_23`). The binding area rows hold the example under 164 um2, the 1:8 under 319.6 um2 and the pfet 1:1 under 83.4 um2.
+
+Two benches run on the extracted mirrors. `benches/mirror_ratio.sp` is a ratio and connectivity check of three named mirrors (the example, the 1:8 and the pfet 1:1 with dummies): each output, held at its reference's drain voltage, must copy its ratio of a 10 nA reference within 2 % at tt, ss and ff. `benches/mirror_lod.py` measures sa and sb of every gate of the example from its GDS (`python -m goalbias.lod`), puts them on the matching devices of the request netlist by gate position, carries them to the extracted twins of those devices, and holds each copy ratio within 1 % at 10 nA and tt. Two planted faults (`tests/faults/`) break what only the own checks can see, and `signoff run` confirms that each is caught. The ring cells hold no device, and `signoff`'s LVS refuses a schematic without one, so their LVS items stay on the pending list with a `tool:` reason and `make check-ring` stands in.
 
 The design review of the block and the tests that cover each finding are in `doc/design_review.rst`.
