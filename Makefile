@@ -21,9 +21,16 @@ grid:
 nbias:
 	@echo "nbias: the block is not built yet (see signoff/pending)"; exit 1
 
+# nbias has no layout until its cell names one, and signoff fails a run that judges nothing
+NBIAS_LAID_OUT = $(shell grep -q '^layout = ""' signoff/nbias.toml || echo yes)
+
 drc lvs pex: grid
 	$(SIGNOFF) run signoff/primitives.toml --only $@
+ifeq ($(NBIAS_LAID_OUT),yes)
 	$(SIGNOFF) run signoff/nbias.toml --only $@
+else
+	@echo "nbias: no layout yet, so there is no $@ to run on it (signoff/pending lists it)"
+endif
 
 sim: grid
 	$(SIGNOFF) run signoff/primitives.toml --only spec

@@ -43,7 +43,7 @@ The plan of nbias was reviewed three times before any layout existed, each time 
      - The simulator options are method=gear and reltol=1e-4, and every current is averaged over the last 100 us of its window.
      - Not built yet. The op bench against a DC operating point seeded from its end state (goalbias:check:transient_reads).
    * - DR7
-     - With whole units feeding VCN and VCP, the supply current less the sourced outputs is 4.15 I (41.5 nA at 10 nA) instead of the planned 30 nA. A core 17 % high reaches 50 nA.
+     - With whole units feeding VCN and VCP, the supply current less the sourced outputs is 4.15 I (41.5 nA at 10 nA) instead of the planned 30 nA. The 41.5 nA grows to the 50 nA limit with a core 20.5 % high (50 / 41.5 = 1.205).
      - Medium
      - Both bias branches are fed from half-units, which brings the total to about 3 I.
      - Not built yet. The supply_current row at tt and 27 C (nbias:spec:supply_current) and the sizing report (goalbias:sizing:nbias).

@@ -32,7 +32,7 @@ class Cell:
 
     def add_port(self, name, metal, box, use="SIGNAL"):
         draw.pin(self.layout, metal, name, box)
-        self.ports.setdefault(name, []).append((metal, draw.Box(box.x0, box.y0, box.x1, box.y1)))
+        self.ports.setdefault(name, []).append((metal, draw.Box(snap(box.x0), snap(box.y0), snap(box.x1), snap(box.y1))))
         self.port_use[name] = use
 
     def add_device(self, name, model, nets, gate=None, branch=None, **params):
@@ -70,7 +70,8 @@ class Cell:
         return round(snap(box.width) * snap(box.height), 6)
 
     # views
-    def gds(self, path):
+    def gds(self, path=None):
+        path = path or f"{self.name}.gds"
         _parent(path)
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(self.layout)
@@ -86,7 +87,8 @@ class Cell:
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
 
-    def spice(self, path):
+    def spice(self, path=None):
+        path = path or f"{self.name}.spice"
         _parent(path)
         with open(path, "w") as handle:
             handle.write(self.spice_text())
@@ -126,7 +128,8 @@ class Cell:
         rest = gdstk.boolean(merged, pins, "not") if pins else merged
         return [[(snap(x), snap(y)) for x, y in polygon.points] for polygon in rest]
 
-    def lef(self, path):
+    def lef(self, path=None):
+        path = path or f"{self.name}.lef"
         _parent(path)
         with open(path, "w") as handle:
             handle.write(self.lef_text())
@@ -153,13 +156,34 @@ class Cell:
         }
 
     def write(self, base):
-        """Write base.gds, base.spice, base.lef and the summary base.json."""
+        """Write base.gds, base.spice, base.lef and the summary base.json, all or none.
+
+        Each view goes to a temporary name first and the set is moved into place once every
+        one is written, so a folder that cannot be written is left without a partial set.
+        """
         stem = base[:-4] if base.endswith(".gds") else base
-        paths = [self.gds(stem + ".gds"), self.spice(stem + ".spice"), self.lef(stem + ".lef")]
-        with open(stem + ".json", "w") as handle:
-            json.dump(self.summary(), handle, indent=1)
-            handle.write("\n")
-        return paths + [stem + ".json"]
+        final = [stem + suffix for suffix in (".gds", ".spice", ".lef", ".json")]
+        temporary = [f"{path}.{os.getpid()}.part" for path in final]
+        moved = []
+        try:
+            self.gds(temporary[0])
+            self.spice(temporary[1])
+            self.lef(temporary[2])
+            with open(temporary[3], "w") as handle:
+                json.dump(self.summary(), handle, indent=1)
+                handle.write("\n")
+            for source, target in zip(temporary, final):
+                os.replace(source, target)
+                moved.append(target)
+        except OSError:
+            for path in moved:
+                os.remove(path)
+            raise
+        finally:
+            for path in temporary:
+                if os.path.exists(path):
+                    os.remove(path)
+        return final
 
 
 def _lef_shape(points):

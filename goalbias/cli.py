@@ -8,8 +8,14 @@ from . import grid, lod
 from .checks import area, extracted, ring as ring_check
 from .checks.common import CheckError, read_summary
 from .primitives.mirror import mirror
-from .primitives.ring import ring
+from .primitives.ring import IMPLANT, ring
 from .requests import RequestError, parse_ratio
+from .tech import DEVICES
+
+NOT_BUILT = {
+    "resistor": "the res_xhigh_po meander",
+    "build": "the nbias block",
+}
 
 
 def _stack(text):
@@ -21,60 +27,75 @@ def _stack(text):
     return values[0] if len(values) == 1 else values
 
 
-def _size(text):
+def _size(parameter, text):
     try:
         return float(text)
     except ValueError:
-        raise RequestError("size", text, "a number in um") from None
+        raise RequestError(parameter, text, "a number in um") from None
+
+
+def _count(text):
+    try:
+        return int(text)
+    except ValueError:
+        raise RequestError("rows", text, "a whole number of at least 1") from None
 
 
 def _parser():
     parser = argparse.ArgumentParser(prog="goalbias", description="SKY130 layout primitives for nanoamp analog circuits")
     commands = parser.add_subparsers(dest="command", required=True)
+    defaults = argparse.ArgumentDefaultsHelpFormatter
 
-    command = commands.add_parser("mirror", help="stacked shared-diffusion mirror")
-    command.add_argument("--dev", required=True)
+    command = commands.add_parser("mirror", help="stacked shared-diffusion mirror", formatter_class=defaults)
+    command.add_argument("--dev", required=True, help="device: " + ", ".join(DEVICES))
     command.add_argument("--ratio", required=True, help="branch unit counts, reference first, as 1:1:3")
-    command.add_argument("--w", required=True, type=str, help="unit width in um, drawn as two halves")
-    command.add_argument("--l", required=True, type=str, help="gate length in um")
-    command.add_argument("--stack", default="1", help="series gates per half, or one per branch as 2:4")
-    command.add_argument("--dummies", action=argparse.BooleanOptionalAction, default=True)
+    command.add_argument("--w", required=True, help="unit width in um, at least 0.42")
+    command.add_argument("--l", required=True, help="gate length in um, at most 16")
+    command.add_argument("--stack", default="1", help="series gates in each unit, or one for each branch as 2:4")
+    command.add_argument("--dummies", action=argparse.BooleanOptionalAction, default=True,
+                         help="dummy gates at the row ends")
     command.add_argument("--diode", action=argparse.BooleanOptionalAction, default=True,
                          help="tie the reference drain to the gate")
     command.add_argument("--sources", default="common", help="common or separate")
-    command.add_argument("--ring", default=None, help="ptap or ntap")
-    command.add_argument("--rows", default=None, help="strip rows, chosen from the length when left out")
-    command.add_argument("--name", default=None)
+    command.add_argument("--ring", default=None, help="ptap or ntap; the one that matches the device when left out")
+    command.add_argument("--rows", default=None, help="unit rows; the smallest outline of 3:1 or squarer when left out")
+    command.add_argument("--name", default=None, help="cell name; one that encodes the request when left out")
     command.add_argument("-o", "--output", required=True, help="GDS path; the .spice, .lef and .json go beside it")
 
-    command = commands.add_parser("ring", help="closed tap ring")
-    command.add_argument("--kind", required=True, help="ptap or ntap")
-    command.add_argument("--inner", nargs=2, required=True, metavar=("W", "H"), help="clear inside in um")
-    command.add_argument("--name", default=None)
-    command.add_argument("-o", "--output", required=True)
+    command = commands.add_parser("ring", help="closed tap ring", formatter_class=defaults)
+    command.add_argument("--kind", required=True, help="tap kind: " + ", ".join(IMPLANT))
+    command.add_argument("--inner", nargs=2, required=True, metavar=("W", "H"), help="clear inside in um, at least 1")
+    command.add_argument("--name", default=None, help="cell name; one that encodes the request when left out")
+    command.add_argument("-o", "--output", required=True, help="GDS path; the .spice, .lef and .json go beside it")
 
-    command = commands.add_parser("grid", help="write every cell of the primitive grid")
+    command = commands.add_parser("grid", help="write every cell of the primitive grid", formatter_class=defaults)
     command.add_argument("-o", "--output", default="build/primitives", help="folder")
 
-    command = commands.add_parser("check", help="run an own check on written cells")
+    command = commands.add_parser("check", help="run an own check on written cells", formatter_class=defaults)
     command.add_argument("check", choices=sorted(CHECKS))
     command.add_argument("cells", nargs="*", help="cell names; every grid cell when left out")
     command.add_argument("--dir", default="build/primitives", help="folder of the written views")
     command.add_argument("--extracted", default="build/extracted", help="folder of signoff extract's netlists")
 
+    for name, what in NOT_BUILT.items():
+        commands.add_parser(name, help=f"{what} (not built yet)")
     return parser
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] in NOT_BUILT:
+        print(f"goalbias: {NOT_BUILT[argv[0]]} is not built yet; signoff/pending lists it", file=sys.stderr)
+        return 2
     args = _parser().parse_args(argv)
     try:
         if args.command == "mirror":
             rows = None if args.rows is None else _count(args.rows)
-            cell = mirror(args.dev, ratio=parse_ratio(args.ratio), w=_size(args.w), l=_size(args.l),
+            cell = mirror(args.dev, ratio=parse_ratio(args.ratio), w=_size("w", args.w), l=_size("l", args.l),
                           stack=_stack(args.stack), dummies=args.dummies, ring=args.ring, diode=args.diode,
                           sources=args.sources, rows=rows, name=args.name)
         elif args.command == "ring":
-            cell = ring(args.kind, inner=[_size(value) for value in args.inner], name=args.name)
+            cell = ring(args.kind, inner=[_size("inner", value) for value in args.inner], name=args.name)
         elif args.command == "check":
             cells = args.cells or list(grid.CELLS)
             if args.check == "lod" and not args.cells:
@@ -88,7 +109,12 @@ def main(argv=None):
         print(f"goalbias: refused: {error}", file=sys.stderr)
         return 2
 
-    for path in cell.write(args.output):
+    try:
+        paths = cell.write(args.output)
+    except OSError:
+        print(f"goalbias: cannot write {args.output}", file=sys.stderr)
+        return 2
+    for path in paths:
         print(f"wrote {path}")
     print(f"{cell.name}: area_um2 = {cell.area_um2:.4f}")
     return 0
@@ -115,14 +141,17 @@ def _mirrors(folder, cells):
             if read_summary(os.path.join(folder, cell + ".json"))["request"].get("primitive") != "mirror":
                 print(f"{cell}: not a mirror, holds no gate to measure")
                 continue
-        except CheckError:
+        except (CheckError, AttributeError):
             pass
         kept.append(cell)
     return kept
 
 
 def run_check(name, cells, folder, extracted_folder):
-    """Every cell is checked; an unreadable input fails like a mismatch."""
+    """Every cell is checked; an unreadable input fails like a mismatch, and no cell at all fails."""
+    if not cells:
+        print(f"check {name}: cannot run, no cell to check")
+        return 1
     failed = 0
     for cell in cells:
         try:
@@ -135,13 +164,6 @@ def run_check(name, cells, folder, extracted_folder):
         failed += bool(problems)
     print(f"check {name}: {len(cells) - failed} passed, {failed} failed")
     return 1 if failed else 0
-
-
-def _count(text):
-    try:
-        return int(text)
-    except ValueError:
-        raise RequestError("rows", text, "a whole number of at least 1") from None
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 # Request checks
 
+import math
+
 class RequestError(ValueError):
     """A request the kit cannot draw; names the parameter and what is allowed."""
 
@@ -21,6 +23,8 @@ def check_positive(parameter, value, minimum=None, maximum=None):
         number = float(value)
     except (TypeError, ValueError):
         raise RequestError(parameter, value, "a number") from None
+    if not math.isfinite(number):
+        raise RequestError(parameter, value, "a finite number")
     if minimum is not None and number < minimum - 1e-9:
         raise RequestError(parameter, value, f"at least {minimum:g}")
     if maximum is not None and number > maximum + 1e-9:

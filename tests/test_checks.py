@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import shutil
 
 import gdstk
@@ -69,7 +70,7 @@ def test_area_past_allowance_fails(sign):
 
 @pytest.fixture
 def written_ring(tmp_path):
-    cell = goalbias.ring("ptap", inner=(5, 5))
+    cell = goalbias.ring("ptap", inner=(8, 3))
     cell.write(str(tmp_path / f"{cell.name}.gds"))
     return tmp_path, cell.name
 
@@ -77,6 +78,39 @@ def written_ring(tmp_path):
 def test_area_check_passes_on_written_cell(written_ring):
     problems, _ = area.check(*written_ring)
     assert problems == []
+
+
+def test_area_check_fails_on_swapped_width_and_height(written_ring):
+    folder, name = written_ring
+    path = folder / f"{name}.json"
+    record = json.loads(path.read_text())
+    assert abs(record["width_um"] - record["height_um"]) > 1
+    record["width_um"], record["height_um"] = record["height_um"], record["width_um"]
+    path.write_text(json.dumps(record))
+    problems, _ = area.check(folder, name)
+    assert [problem.split()[0] for problem in problems] == ["width_um", "height_um"]
+
+
+@pytest.mark.parametrize("key", ["width_um", "height_um", "area_um2"])
+@pytest.mark.parametrize("value", ["NaN", "Infinity", "-Infinity"])
+def test_area_check_refuses_values_that_are_not_finite(written_ring, key, value):
+    folder, name = written_ring
+    path = folder / f"{name}.json"
+    text = re.sub(rf'"{key}": [^,\n]+', f'"{key}": {value}', path.read_text())
+    assert value in text
+    path.write_text(text)
+    with pytest.raises(CheckError):
+        area.check(folder, name)
+
+
+def test_area_check_refuses_an_empty_cell(written_ring):
+    folder, name = written_ring
+    cell = gdstk.Cell(name)
+    library = gdstk.Library()
+    library.add(cell)
+    library.write_gds(str(folder / f"{name}.gds"))
+    with pytest.raises(CheckError, match="empty"):
+        area.check(folder, name)
 
 
 def test_area_check_refuses_missing_json(written_ring):
@@ -194,6 +228,84 @@ def test_compare_fails_on_stack_of_one_where_two_requested():
     assert "branch G: stacks of [1], 2 requested" in problems
 
 
+def test_compare_fails_on_one_chain_at_the_wrong_stack():
+    netlist = netlist_1_1_3()
+    # drop the inner node of one D3 unit, so that chain is one gate long
+    inner = "net_9_355_2_095"
+    first = next(d for d in netlist["devices"] if inner in d["nets"] and "D3" in d["nets"])
+    netlist["devices"] = [d for d in netlist["devices"] if not (inner in d["nets"] and d is not first)]
+    first["nets"] = ["D3", "G", "S", "B"]
+    problems, _ = extracted.compare(REQUEST_1_1_3, netlist)
+    assert "branch D3: stacks of [1, 2], 2 requested" in problems
+    assert "branch G: stacks" not in " ".join(problems)
+
+
+def test_compare_fails_on_an_extra_half_width_unit():
+    netlist = netlist_1_1_3()
+    netlist["devices"] += [
+        {"name": "X90", "nets": ["D3", "G", "extra", "B"], "model": "sky130_fd_pr__nfet_01v8", "w": 0.5, "l": 4.0},
+        {"name": "X91", "nets": ["extra", "G", "S", "B"], "model": "sky130_fd_pr__nfet_01v8", "w": 0.5, "l": 4.0},
+    ]
+    problems, _ = extracted.compare(REQUEST_1_1_3, netlist)
+    assert "branch D3: 4 units, 3 requested" in problems
+    assert "12 gates on G, 10 requested" in problems
+
+
+def test_compare_counts_units_exactly():
+    request = dict(REQUEST_1_1_3, ratio=[1, 1, 50])
+    problems, _ = extracted.compare(request, netlist_1_1_3())
+    assert "branch D3: 3 units, 50 requested" in problems
+
+
+def test_compare_fails_on_an_empty_device_list():
+    netlist = netlist_1_1_3()
+    netlist["devices"] = []
+    problems, _ = extracted.compare(REQUEST_1_1_3, netlist)
+    assert problems == ["no transistors extracted"]
+
+
+def test_compare_fails_on_stray_gates_with_dummies_off():
+    problems, _ = extracted.compare(dict(REQUEST_1_1_3, dummies=False), netlist_1_1_3())
+    assert problems == ["10 gates off G where no dummies were requested"]
+
+
+def test_compare_fails_on_a_gate_count_error_alone():
+    netlist = netlist_1_1_3()
+    netlist["devices"].append({"name": "X99", "nets": ["S", "G", "S", "B"], "model": "sky130_fd_pr__nfet_01v8",
+                               "w": 1.0, "l": 4.0})
+    problems, _ = extracted.compare(REQUEST_1_1_3, netlist)
+    assert problems == ["11 gates on G, 10 requested"]
+
+
+@pytest.mark.parametrize("line", [
+    "X98 a b sky130_fd_pr__res_xhigh_po_0p35 l=10",
+    "R1 D2 S 1k",
+    "C1 D2 S 1p",
+    "Rfloat0 a b 1e15",
+    "D1 S D2 diode",
+], ids=["subckt-not-fet", "resistor", "capacitor", "resistor-off-substrate", "diode"])
+def test_parse_refuses_an_unknown_device_line(line):
+    text = read_case("mirror_1_1_3.spice").replace(".ends", line + "\n.ends", 1)
+    with pytest.raises(CheckError):
+        extracted.parse(text)
+
+
+def test_parse_accepts_wiring_and_substrate_ties():
+    netlist = extracted.parse(read_case("mirror_p_1_1.spice"))
+    assert len(netlist["devices"]) > 0
+
+
+@pytest.mark.parametrize("primitive", [None, "resistor", "nokit"], ids=["missing", "not-built", "unknown"])
+def test_compare_fails_on_a_primitive_it_does_not_know(primitive):
+    request = dict(REQUEST_1_1_3)
+    if primitive is None:
+        del request["primitive"]
+    else:
+        request["primitive"] = primitive
+    problems, _ = extracted.compare(request, netlist_1_1_3())
+    assert len(problems) == 1 and "is not one of mirror, ring" in problems[0]
+
+
 def test_compare_fails_on_wrong_model():
     netlist = netlist_1_1_3()
     netlist["devices"][7]["model"] = "sky130_fd_pr__pfet_01v8"
@@ -285,6 +397,34 @@ def test_ring_check_fails_on_diffusion_outside(tmp_path):
     cell.gds(str(tmp_path / f"{cell.name}.gds"))
     problems, _ = ring_check.check(tmp_path, cell.name)
     assert problems == ["1 diffusion shapes outside the ring"]
+
+
+def full_ring(**changes):
+    sides = ring_sides()
+    layers = {"tap": sides, "li": sides, "met1": sides, "licon": CUT, "mcon": CUT, "diff": [(2, 2, 3, 3)]}
+    layers.update(changes)
+    return {layer: boxes for layer, boxes in layers.items() if boxes}
+
+
+def test_drawn_ring_fixture_passes(tmp_path):
+    write_drawn_ring(tmp_path, "good", full_ring())
+    assert ring_check.check(tmp_path, "good")[0] == []
+
+
+@pytest.mark.parametrize("changes, expected", [
+    (dict(tap=[]), "no tap drawn"),
+    (dict(tap=ring_sides() + [(10, 0, 10.43, 5), (15, 0, 15.43, 5), (10, -0.43, 15.43, 0), (10, 5, 15.43, 5.43)]),
+     "2 closed tap loops, one expected"),
+    (dict(tap=ring_sides() + [(2, 4, 3, 4.5)]), "1 tap shapes apart from the ring"),
+    (dict(diff=[(2, 2, 3, 3), (-0.3, 2, 0.2, 3)]), "diffusion overlaps the ring"),
+    (dict(li=ring_sides()[:3]), "ring not strapped in li1"),
+    (dict(licon=[]), "ring has no licon"),
+    (dict(mcon=[]), "ring has no mcon"),
+], ids=["no-tap", "two-loops", "loose-tap", "diffusion-on-ring", "side-without-li1", "no-licon", "no-mcon"])
+def test_ring_check_fails_on_each_fault(tmp_path, changes, expected):
+    write_drawn_ring(tmp_path, "bad", full_ring(**changes))
+    problems, _ = ring_check.check(tmp_path, "bad")
+    assert any(problem.startswith(expected) for problem in problems), problems
 
 
 def test_ring_check_refuses_missing_file(tmp_path):

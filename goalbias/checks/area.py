@@ -1,5 +1,6 @@
 # Reported area against the written GDS
 
+import math
 import os
 
 from ..tech import GRID
@@ -16,6 +17,10 @@ def gds_bbox(path, cell_name):
 
 
 def compare(summary, width, height):
+    for key in ("width_um", "height_um", "area_um2"):
+        value = summary[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CheckError(f"{key} = {value!r} is not a finite number")
     problems = []
     for label, reported, measured in (("width_um", summary["width_um"], width), ("height_um", summary["height_um"], height)):
         if abs(reported - measured) > GRID + 1e-9:

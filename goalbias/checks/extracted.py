@@ -8,6 +8,7 @@ from .common import CheckError, read_summary
 TOLERANCE = 0.01
 SUFFIX = {"": 1.0, "u": 1.0}
 MODELS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8"}
+PRIMITIVES = ("mirror", "ring")
 
 
 def _number(text, where):
@@ -52,18 +53,29 @@ def parse(text, source="netlist"):
             if len(positional) < 2:
                 raise CheckError(f"{where}: cannot read the device {line.strip()!r}")
             model = positional[-1]
-            if "fet" in model:
-                if len(positional) != 5 or "w" not in params or "l" not in params:
-                    raise CheckError(f"{where}: transistor without four nets, w and l")
-                devices.append({"name": words[0], "nets": positional[:4], "model": model,
-                                "w": _number(params["w"], where), "l": _number(params["l"], where)})
-        elif head.startswith("c") or head.startswith("r") or head.startswith("."):
+            if model not in MODELS.values():
+                raise CheckError(f"{where}: unknown device {model}")
+            if len(positional) != 5 or "w" not in params or "l" not in params:
+                raise CheckError(f"{where}: transistor without four nets, w and l")
+            devices.append({"name": words[0], "nets": positional[:4], "model": model,
+                            "w": _number(params["w"], where), "l": _number(params["l"], where)})
+        elif ports is not None and _wiring(words):
+            continue
+        elif head.startswith("."):
             continue
         elif ports is not None:
-            raise CheckError(f"{where}: unexpected line {line.strip()!r}")
+            raise CheckError(f"{where}: unknown device line {line.strip()!r}")
     if ports is None or not ended:
         raise CheckError(f"{source}: no complete .subckt")
     return {"ports": ports, "devices": devices}
+
+
+def _wiring(words):
+    """Wiring capacitance and the substrate ties that signoff extract writes; never a device."""
+    name = words[0].lower()
+    if name.startswith("cw") and len(words) == 4:
+        return True
+    return name.startswith("r") and len(words) == 4 and "untied_substrate" in words[1:3]
 
 
 def chains(netlist, start, gate):
@@ -117,11 +129,15 @@ def compare(request, netlist, tolerance=TOLERANCE):
     problems = []
     lines = []
     devices = netlist["devices"]
-    if request.get("primitive") != "mirror":
+    primitive = request.get("primitive")
+    if primitive not in PRIMITIVES:
+        return [f"the request's primitive {primitive!r} is not one of {', '.join(PRIMITIVES)}"], lines
+    if primitive == "ring":
         if devices:
             problems.append(f"{len(devices)} transistors where the request has none")
-        lines.append("no transistors requested, none extracted" if not devices else "")
-        return problems, [line for line in lines if line]
+        else:
+            lines.append("no transistors requested, none extracted")
+        return problems, lines
 
     want = expected_mirror(request)
     if not devices:
@@ -147,7 +163,7 @@ def compare(request, netlist, tolerance=TOLERANCE):
         stacks = sorted(set(found), key=lambda value: -1 if value is None else value)
         lines.append(f"branch {branch['drain']}: requested {branch['units']} units of stack {branch['stack']}, "
                      f"extracted {units:g} units of stack {'/'.join(str(s) for s in stacks) or 'none'}")
-        if abs(units - branch["units"]) > tolerance * branch["units"]:
+        if units != branch["units"]:
             problems.append(f"branch {branch['drain']}: {units:g} units, {branch['units']} requested")
         if any(length != branch["stack"] for length in found):
             problems.append(f"branch {branch['drain']}: stacks of {stacks}, {branch['stack']} requested")

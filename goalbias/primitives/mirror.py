@@ -55,13 +55,30 @@ def mirror(dev, ratio=(1, 1), w=2.0, l=8.0, stack=1, dummies=True, ring=None, di
         for _ in range(count):
             units.append(Unit(branch, stacks[branch], len(units)))
 
-    label = "x".join(str(r) for r in ratio)
-    cell = Cell(name or f"mirror_{dev.split('_')[0]}_{label}")
+    cell = Cell(name or _default_name(dev, ratio, w, l, stacks, dummies, diode, sources, rows))
     cell.request = {"primitive": "mirror", "dev": dev, "ratio": ratio, "w": w, "l": l, "stack": stacks,
                     "dummies": dummies, "ring": ring, "diode": diode, "sources": sources, "rows": rows}
     plan = choose_outline(units, w, l, dummies, diode, sources, rows)
     _Builder(cell, info, len(ratio), w, l, dummies, ring, diode, sources).build(plan)
     return cell
+
+
+def _default_name(dev, ratio, w, l, stacks, dummies, diode, sources, rows):
+    """A name that tells every request apart, as mirror_nfet_1x1x3_w1_l4_s2."""
+    def number(value):
+        return f"{value:g}".replace(".", "p")
+
+    stack = str(stacks[0]) if len(set(stacks)) == 1 else "x".join(map(str, stacks))
+    parts = [f"mirror_{dev.split('_')[0]}", "x".join(map(str, ratio)), f"w{number(w)}", f"l{number(l)}", f"s{stack}"]
+    if not dummies:
+        parts.append("nodummies")
+    if not diode:
+        parts.append("nodiode")
+    if sources != "common":
+        parts.append(sources)
+    if rows:
+        parts.append(f"r{rows}")
+    return "_".join(parts)
 
 
 def _stacks(stack, branches):

@@ -11,6 +11,12 @@ On a fresh machine with the PDK in `$PDK_ROOT`, run these from the repository ro
 
 The main job is the primitive grid for now. Once nbias exists, `make nbias` builds it. `make setup` needs GNU make and a Python 3.11 with the klayout module (`$PYTHON_EXE`), and installs gdstk and pytest from PyPI. CI runs `.ci/run`, which installs what is missing, runs the same two commands and prints `signoff/pending`.
 
+The `make` targets find the environment themselves. To type `goalbias` or `python` with `import goalbias` yourself, activate the environment in each new shell first:
+
+    . build/venv/bin/activate
+
+`make drc`, `make lvs` and `make pex` run on the primitive grid and say that nbias has no layout yet. `make sim` runs the specification rows of both configurations, and the nbias rows stay open until its benches exist.
+
 ## Tools
 
 The flow needs `signoff`, the machine's sign-off command, together with Magic, Netgen, KLayout and ngspice on `PATH`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`, which CI prints.
@@ -75,7 +81,9 @@ Magic's figures are the bounding boxes of the GDS that Magic writes. Magic's own
 
 ### Refused requests
 
-A request that the kit cannot draw is refused before anything is written, with a message that names the parameter and the allowed values, and the command exits with status 2. This covers an unknown device, a ratio with a zero or in the wrong form, a stack below 1, a width below 0.42 um, a gate longer than 16 um, a ring that does not match the device, and a row count that the mirror cannot fill with one or two units in every row.
+A cell that you name is written under that name. Left out, the name encodes the request (`mirror_nfet_1x1x3_w1_l4_s2`, with `nodummies`, `nodiode`, `separate` or `r5` added where they apply), so two different mirrors never share a name. In Python, `m.gds()`, `m.spice()` and `m.lef()` without a path write `NAME.gds`, `NAME.spice` and `NAME.lef` in the current folder and return the path. The command writes the four views to temporary names and moves them into place together, so an output that cannot be written gives `goalbias: cannot write PATH`, status 2 and no file at all. `goalbias resistor` and `goalbias build nbias` say that they are not built yet.
+
+A request that the kit cannot draw is refused before anything is written, with a message that names the parameter and the allowed values, and the command exits with status 2. This covers an unknown device, a ratio with a zero or in the wrong form, a stack below 1, a size that is not a finite number (NaN, infinity or text, named by its own parameter), a width below 0.42 um, a gate longer than 16 um, a ring that does not match the device, and a row count that the mirror cannot fill with one or two units in every row.
 
 ## Checks
 
@@ -84,7 +92,7 @@ A request that the kit cannot draw is refused before anything is written, with a
 | `make drc`, `make lvs`, `make pex` | the matching groups of `signoff run` on both configurations |
 | `make sim` | the specification rows, `signoff run --only spec` |
 | `make check-area` | `area_um2` against the bounding box of the written GDS read afresh, within one 5 nm grid step |
-| `make check-extracted` | every extracted transistor's W and L, and each branch's unit and stack counts, against the request within 1 % (after `signoff extract`) |
+| `make check-extracted` | every extracted transistor's W and L against the request within 1 %, and each branch's unit count, stack and the gate count exactly (after `signoff extract`); an unknown device line or primitive fails |
 | `make check-ring` | the tap ring is one closed loop strapped in li1 and met1 around every diffusion |
 | `make check-lod` | every active gate of each grid mirror, measured from its GDS, sees the same sa and sb as the gates at the same place in every other unit |
 | `make compare` | each area row's request drawn with Magic's own device generator in one Magic run, printed beside the goalbias cell with the ratio |
