@@ -79,9 +79,11 @@ Magic's figures are the bounding boxes of the GDS that Magic writes. Magic's own
 
 `goalbias.ring("ptap", inner=(20, 10))` draws a closed tap loop around a clear inside of 20 um by 10 um, contacted to li1 and strapped in li1 and met1 all round. An ntap ring lies in an n-well. The ring is one net, the port `B`.
 
-### Refused requests
+### Names and output files
 
 A cell that you name is written under that name. Left out, the name encodes the request (`mirror_nfet_1x1x3_w1_l4_s2`, with `nodummies`, `nodiode`, `separate` or `r5` added where they apply), so two different mirrors never share a name. In Python, `m.gds()`, `m.spice()` and `m.lef()` without a path write `NAME.gds`, `NAME.spice` and `NAME.lef` in the current folder and return the path. The command writes the four views to temporary names and moves them into place together, so an output that cannot be written gives `goalbias: cannot write PATH`, status 2 and no file at all. `goalbias resistor` and `goalbias build nbias` say that they are not built yet.
+
+### Refused requests
 
 A request that the kit cannot draw is refused before anything is written, with a message that names the parameter and the allowed values, and the command exits with status 2. This covers an unknown device, a ratio with a zero or in the wrong form, a stack below 1, a size that is not a finite number (NaN, infinity or text, named by its own parameter), a width below 0.42 um, a gate longer than 16 um, a ring that does not match the device, and a row count that the mirror cannot fill with one or two units in every row.
 
