@@ -2,7 +2,8 @@
 
 from .cell import Cell
 from .primitives.mirror import mirror
+from .primitives.pair import pair
 from .primitives.ring import ring
 from .requests import RequestError
 
-__all__ = ["Cell", "RequestError", "mirror", "ring"]
+__all__ = ["Cell", "RequestError", "mirror", "pair", "ring"]

@@ -8,6 +8,7 @@ from . import grid, lod
 from .checks import area, extracted, ring as ring_check
 from .checks.common import CheckError, read_summary
 from .primitives.mirror import mirror
+from .primitives.pair import PATTERNS, pair
 from .primitives.ring import IMPLANT, ring
 from .requests import RequestError, parse_ratio
 from .tech import DEVICES
@@ -35,10 +36,21 @@ def _size(parameter, text):
 
 
 def _count(text):
+    return _count_of("rows", text)
+
+
+def _count_of(parameter, text):
     try:
         return int(text)
     except ValueError:
-        raise RequestError("rows", text, "a whole number of at least 1") from None
+        raise RequestError(parameter, text, "a whole number of at least 1") from None
+
+
+def _units(text):
+    parts = text.split(":")
+    if len(parts) != 2:
+        raise RequestError("units", text, "two whole numbers of at least 1, as 1:8")
+    return [_count_of("units", part) for part in parts]
 
 
 def _parser():
@@ -57,6 +69,22 @@ def _parser():
     command.add_argument("--diode", action=argparse.BooleanOptionalAction, default=True,
                          help="tie the reference drain to the gate")
     command.add_argument("--sources", default="common", help="common or separate")
+    command.add_argument("--ring", default=None, help="ptap or ntap; the one that matches the device when left out")
+    command.add_argument("--rows", default=None, help="unit rows; the smallest outline of 3:1 or squarer when left out")
+    command.add_argument("--name", default=None, help="cell name; one that encodes the request when left out")
+    command.add_argument("-o", "--output", required=True, help="GDS path; the .spice, .lef and .json go beside it")
+
+    command = commands.add_parser("pair", help="matched pair", formatter_class=defaults)
+    command.add_argument("--dev", required=True, help="device: " + ", ".join(DEVICES))
+    command.add_argument("--w", required=True, help="unit width in um, at least 0.42")
+    command.add_argument("--l", required=True, help="gate length in um, at most 16")
+    command.add_argument("--stack", default="1", help="series gates in each unit")
+    command.add_argument("--units", default="1:1", help="unit counts of the two devices, as 1:8")
+    command.add_argument("--pattern", default="common_centroid", help="pattern: " + ", ".join(PATTERNS))
+    command.add_argument("--common-source", action=argparse.BooleanOptionalAction, default=True,
+                         help="one source S for both devices, else S1 and S2")
+    command.add_argument("--dummies", action=argparse.BooleanOptionalAction, default=True,
+                         help="dummy gates at the row ends")
     command.add_argument("--ring", default=None, help="ptap or ntap; the one that matches the device when left out")
     command.add_argument("--rows", default=None, help="unit rows; the smallest outline of 3:1 or squarer when left out")
     command.add_argument("--name", default=None, help="cell name; one that encodes the request when left out")
@@ -94,6 +122,11 @@ def main(argv=None):
             cell = mirror(args.dev, ratio=parse_ratio(args.ratio), w=_size("w", args.w), l=_size("l", args.l),
                           stack=_stack(args.stack), dummies=args.dummies, ring=args.ring, diode=args.diode,
                           sources=args.sources, rows=rows, name=args.name)
+        elif args.command == "pair":
+            rows = None if args.rows is None else _count(args.rows)
+            cell = pair(args.dev, w=_size("w", args.w), l=_size("l", args.l), stack=_count_of("stack", args.stack),
+                        units=_units(args.units), pattern=args.pattern, common_source=args.common_source,
+                        dummies=args.dummies, ring=args.ring, rows=rows, name=args.name)
         elif args.command == "ring":
             cell = ring(args.kind, inner=[_size("inner", value) for value in args.inner], name=args.name)
         elif args.command == "check":

@@ -5,6 +5,7 @@ import os
 import random
 
 from .primitives.mirror import mirror
+from .primitives.pair import pair
 from .primitives.ring import ring
 from .requests import RequestError
 
@@ -26,6 +27,10 @@ CELLS = {
     "mirror_p_1_1_bare": lambda: mirror("pfet_01v8", ratio=[1, 1], w=2, l=8, stack=1, dummies=False, ring="ntap"),
     # the longest gate in a stack of two, folded across rows
     "mirror_long_stack": lambda: mirror("nfet_01v8", ratio=[1, 1], w=2, l=16, stack=2, ring="ptap"),
+    # pairs: the shape of M1 and M2 of the core, a differential pair, and rows crossed
+    "pair_1_8": lambda: pair("nfet_01v8", w=2, l=8, units=[1, 8], pattern="common_centroid", common_source=False),
+    "pair_p_1_1": lambda: pair("pfet_01v8", w=2, l=2, units=[1, 1], pattern="interdigitated", common_source=True),
+    "pair_2_2_crossed": lambda: pair("nfet_01v8", w=1, l=1, units=[2, 2], pattern="common_centroid", rows=2),
     "ring_ptap": lambda: ring("ptap", inner=(20, 10)),
     "ring_ntap": lambda: ring("ntap", inner=(20, 10)),
 }

@@ -13,6 +13,7 @@ from .tech import GRID, LAYERS
 
 TOLERANCE = GRID + 1e-9
 SOURCE = re.compile(r"S\d*")
+GATE = re.compile(r"G\d*")
 
 
 @dataclass(frozen=True)
@@ -314,14 +315,14 @@ def _stack_places(devices, ports):
 
 
 def compare_branches(gates_with_nets, ports):
-    """Active gates (gate net G) whose unordered sa and sb differ from the others at their stack place.
+    """Active gates (gate net G, G1 or G2) whose unordered sa and sb differ from the others at their stack place.
 
     Each entry holds name, nets (drain, gate, source, body), sa and sb. The gates of one stack always
     sit at different distances from the island ends, so only gates at the same place are compared.
     """
-    active = [entry for entry in gates_with_nets if entry["nets"][1] == "G"]
+    active = [entry for entry in gates_with_nets if GATE.fullmatch(entry["nets"][1])]
     if not active:
-        raise CheckError("no active gate (gate net G)")
+        raise CheckError("no active gate (gate net G, G1 or G2)")
     places = _stack_places(active, ports)
 
     # group by stack place
@@ -391,7 +392,7 @@ def run(cell, folder, output):
     for device in devices:
         gate = found[device.name]
         entries.append({"name": device.name, "nets": device.nets, "sa": gate.sa, "sb": gate.sb})
-        if device.nets[1] == "G":
+        if GATE.fullmatch(device.nets[1]):
             print(f"{cell}: {device.name} sa = {_um(gate.sa)} sb = {_um(gate.sb)}")
     return compare_branches(entries, ports)
 

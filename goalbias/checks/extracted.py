@@ -8,7 +8,7 @@ from .common import CheckError, read_summary
 TOLERANCE = 0.01
 SUFFIX = {"": 1.0, "u": 1.0}
 MODELS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8"}
-PRIMITIVES = ("mirror", "ring")
+PRIMITIVES = ("mirror", "pair", "ring")
 
 
 def _number(text, where):
@@ -110,18 +110,22 @@ def chains(netlist, start, gate):
     return lengths
 
 
-def expected_mirror(request):
-    ratio = request["ratio"]
-    stacks = request["stack"]
+def expected(request):
+    """Model, sizes, and each branch's drain, gate, unit count and stack, from a mirror or pair request."""
     model = MODELS[request["dev"]]
-    w = request["w"]
-    l = request["l"]
+    stacks = request["stack"]
     branches = []
-    for index, (units, stack) in enumerate(zip(ratio, stacks)):
-        drain = "G" if index == 0 and request["diode"] else f"D{index + 1}"
-        branches.append({"drain": drain, "units": units, "stack": stack})
-    gates = sum(units * stack for units, stack in zip(ratio, stacks))
-    return {"model": model, "w": w, "l": l, "branches": branches, "gates": gates}
+    if request["primitive"] == "mirror":
+        for index, (units, stack) in enumerate(zip(request["ratio"], stacks)):
+            drain = "G" if index == 0 and request["diode"] else f"D{index + 1}"
+            branches.append({"drain": drain, "gate": "G", "units": units, "stack": stack})
+    else:
+        for index, (units, stack) in enumerate(zip(request["units"], stacks)):
+            branches.append({"drain": f"D{index + 1}", "gate": f"G{index + 1}", "units": units, "stack": stack})
+    gates = {}
+    for branch in branches:
+        gates[branch["gate"]] = gates.get(branch["gate"], 0) + branch["units"] * branch["stack"]
+    return {"model": model, "w": request["w"], "l": request["l"], "branches": branches, "gates": gates}
 
 
 def compare(request, netlist, tolerance=TOLERANCE):
@@ -139,7 +143,7 @@ def compare(request, netlist, tolerance=TOLERANCE):
             lines.append("no transistors requested, none extracted")
         return problems, lines
 
-    want = expected_mirror(request)
+    want = expected(request)
     if not devices:
         return ["no transistors extracted"], lines
     worst = {"w": (0.0, None), "l": (0.0, None)}
@@ -156,9 +160,8 @@ def compare(request, netlist, tolerance=TOLERANCE):
         error, device = worst[key]
         lines.append(f"{key}: requested {want[key]:g} um, worst {device[key]:g} um ({device['name']}, {100 * error:.2f} %)")
 
-    gate_net = "G"
     for branch in want["branches"]:
-        found = chains(netlist, branch["drain"], gate_net)
+        found = chains(netlist, branch["drain"], branch["gate"])
         units = len(found)
         stacks = sorted(set(found), key=lambda value: -1 if value is None else value)
         lines.append(f"branch {branch['drain']}: requested {branch['units']} units of stack {branch['stack']}, "
@@ -167,16 +170,17 @@ def compare(request, netlist, tolerance=TOLERANCE):
             problems.append(f"branch {branch['drain']}: {units:g} units, {branch['units']} requested")
         if any(length != branch["stack"] for length in found):
             problems.append(f"branch {branch['drain']}: stacks of {stacks}, {branch['stack']} requested")
-    active = sum(1 for device in devices if device["nets"][1] == gate_net)
-    lines.append(f"gates on G: requested {want['gates']}, extracted {active}")
-    if active != want["gates"]:
-        problems.append(f"{active} gates on G, {want['gates']} requested")
-    dummies = len(devices) - active
+    for gate, requested in want["gates"].items():
+        active = sum(1 for device in devices if device["nets"][1] == gate)
+        lines.append(f"gates on {gate}: requested {requested}, extracted {active}")
+        if active != requested:
+            problems.append(f"{active} gates on {gate}, {requested} requested")
+    dummies = sum(1 for device in devices if device["nets"][1] not in want["gates"])
     if request.get("dummies"):
         if dummies == 0:
             problems.append("no dummy gates extracted")
     elif dummies:
-        problems.append(f"{dummies} gates off G where no dummies were requested")
+        problems.append(f"{dummies} gates off {' and '.join(want['gates'])} where no dummies were requested")
     lines.append(f"dummy gates: {dummies}")
     return problems, lines
 

@@ -9,8 +9,9 @@ from ..requests import RequestError, check_choice, check_count, check_positive, 
 from ..tech import DEVICES, GRID, MAX_GATE_L, RINGS, rule, snap
 from . import mirror_route as route
 from .mirror_order import Unit, arrange, drain_net
-from .mirror_rows import (BAR_FAR, CONTACT_INSET, LICON_FAR, LICON_NEAR, MARGIN, REACH, STRIP, Geometry, band_extra,
-                          draw_gate_strip, draw_row_columns, gate_bar, gap_between, line_box, reach)
+from .mirror_gates import draw_contacts, gap_height, li_span, line_box, pad_rows, plan_columns
+from .mirror_rows import (BAR_FAR, CONTACT, CONTACT_INSET, MARGIN, REACH, STRIP, Geometry, band_extra, draw_dummy_contacts,
+                          draw_row_columns, gap_between, reach)
 from .ring import WIDTH as RING_WIDTH, draw_ring, tap_strip
 
 MAX_SLOTS = 2
@@ -26,22 +27,7 @@ def mirror(dev, ratio=(1, 1), w=2.0, l=8.0, stack=1, dummies=True, ring=None, di
     if len(ratio) < 2:
         raise RequestError("ratio", ratio, "at least two branches, as 1:1 or longer")
     stacks = _stacks(stack, len(ratio))
-    w = check_positive("w", w)
-    if w < rule("difftap.2") - 1e-9:
-        raise RequestError("w", w, f"at least the kit minimum {rule('difftap.2'):g} um")
-    if abs(snap(w) - w) > 1e-6:
-        raise RequestError("w", w, "on the 5 nm grid")
-    l = check_positive("l", l)
-    if l < info["l_min"] - 1e-9:
-        raise RequestError("l", l, f"at least {info['l_min']:g} um")
-    if l > MAX_GATE_L + 1e-9:
-        raise RequestError("l", l, f"at most {MAX_GATE_L:g} um for one gate; ask for a longer stack instead")
-    if abs(snap(l) - l) > 1e-6:
-        raise RequestError("l", l, "on the 5 nm grid")
-    ring = ring or ("ptap" if info["kind"] == "nfet" else "ntap")
-    check_choice("ring", ring, RINGS)
-    if (info["kind"], ring) not in (("nfet", "ptap"), ("pfet", "ntap")):
-        raise RequestError("ring", ring, "ptap for nfet_01v8 and ntap for pfet_01v8")
+    w, l, ring = check_unit(info, w, l, ring)
     check_choice("sources", sources, ("common", "separate"))
     if not isinstance(dummies, bool):
         raise RequestError("dummies", dummies, "true or false")
@@ -59,17 +45,42 @@ def mirror(dev, ratio=(1, 1), w=2.0, l=8.0, stack=1, dummies=True, ring=None, di
     cell.request = {"primitive": "mirror", "dev": dev, "ratio": ratio, "w": w, "l": l, "stack": stacks,
                     "dummies": dummies, "ring": ring, "diode": diode, "sources": sources, "rows": rows}
     plan = choose_outline(units, w, l, dummies, diode, sources, rows)
-    _Builder(cell, info, len(ratio), w, l, dummies, ring, diode, sources).build(plan)
+    ports = ["G"] + (["S"] if sources == "common" else [f"S{b + 1}" for b in range(len(ratio))])
+    ports += [drain_net(b, diode) for b in range(len(ratio)) if drain_net(b, diode) != "G"] + ["B"]
+    _Builder(cell, info, len(ratio), w, l, dummies, ring, sources).build(plan, ports)
     return cell
+
+
+def check_unit(info, w, l, ring):
+    """The unit's width and length and the ring, as the kit allows them."""
+    w = check_positive("w", w)
+    if w < rule("difftap.2") - 1e-9:
+        raise RequestError("w", w, f"at least the kit minimum {rule('difftap.2'):g} um")
+    if abs(snap(w) - w) > 1e-6:
+        raise RequestError("w", w, "on the 5 nm grid")
+    l = check_positive("l", l)
+    if l < info["l_min"] - 1e-9:
+        raise RequestError("l", l, f"at least {info['l_min']:g} um")
+    if l > MAX_GATE_L + 1e-9:
+        raise RequestError("l", l, f"at most {MAX_GATE_L:g} um for one gate; ask for a longer stack instead")
+    if abs(snap(l) - l) > 1e-6:
+        raise RequestError("l", l, "on the 5 nm grid")
+    ring = ring or ("ptap" if info["kind"] == "nfet" else "ntap")
+    check_choice("ring", ring, RINGS)
+    if (info["kind"], ring) not in (("nfet", "ptap"), ("pfet", "ntap")):
+        raise RequestError("ring", ring, "ptap for nfet_01v8 and ntap for pfet_01v8")
+    return w, l, ring
+
+
+def _default_number(value):
+    return f"{value:g}".replace(".", "p")
 
 
 def _default_name(dev, ratio, w, l, stacks, dummies, diode, sources, rows):
     """A name that tells every request apart, as mirror_nfet_1x1x3_w1_l4_s2."""
-    def number(value):
-        return f"{value:g}".replace(".", "p")
-
     stack = str(stacks[0]) if len(set(stacks)) == 1 else "x".join(map(str, stacks))
-    parts = [f"mirror_{dev.split('_')[0]}", "x".join(map(str, ratio)), f"w{number(w)}", f"l{number(l)}", f"s{stack}"]
+    parts = [f"mirror_{dev.split('_')[0]}", "x".join(map(str, ratio)), f"w{_default_number(w)}",
+             f"l{_default_number(l)}", f"s{stack}"]
     if not dummies:
         parts.append("nodummies")
     if not diode:
@@ -104,8 +115,15 @@ def _estimate(geometry, rows, w):
     return width, height
 
 
-def choose_outline(units, w, l, dummies, diode, sources, rows):
-    """The smallest outline of 3 : 1 or squarer, or the squarest if none is; then the first arrangement without clashes."""
+def choose_outline(units, w, l, dummies, diode, sources, rows, gate_net=None, arranger=None, centroid_first=False):
+    """The smallest outline of 3 : 1 or squarer, or the squarest if none is; then the first arrangement without clashes.
+
+    arranger(units, gates, slots, rows, pitch_x, pitch_y) gives an arrangement in place of the
+    centroid search, and gate_net(branch) names each branch's gate, so that a row whose gate
+    columns cannot all be contacted counts as a clash. With centroid_first, the outline whose
+    arrangement brings the centroids closest together wins, and the order above breaks ties.
+    """
+    gate_net = gate_net or (lambda branch: "G")
     stacks = sorted({unit.stack for unit in units})
     candidates = []
     for gates in _gate_options(stacks):
@@ -125,11 +143,27 @@ def choose_outline(units, w, l, dummies, diode, sources, rows):
                          for count in (slots_needed, slots_needed // 2 if slots_needed % 2 == 0 else slots_needed)})
         raise RequestError("rows", rows, "one of " + ", ".join(map(str, counts)) + ", so that every row holds one or two slots")
     candidates.sort(key=lambda c: (c[1] > PACKABLE, c[0] * (1 + SQUARENESS * (c[1] - 1)) if c[1] <= PACKABLE else c[1], -c[2]))
+    best = None
     for area, aspect, gates, slots, count, geometry in candidates:
-        plan = arrange(units, gates, slots, count, sources, diode, geometry.slot_pitch, w + gap_between(0, 0))
-        if plan.violations == 0:
-            plan.geometry = geometry
+        pitch_y = w + gap_between(0, 0)
+        if arranger:
+            plan = arranger(units, gates, slots, count, geometry.slot_pitch, pitch_y)
+        else:
+            plan = arrange(units, gates, slots, count, sources, diode, geometry.slot_pitch, pitch_y)
+        if plan.violations:
+            continue
+        try:
+            plan_columns([[gate_net(plan.order[held[0]].branch) for held in row] for row in plan.occupant],
+                         0, count - 1, True)
+        except ValueError:
+            continue
+        plan.geometry = geometry
+        if not centroid_first:
             return plan
+        if best is None or plan.cost < best.cost - 1e-6:
+            best = plan
+    if best:
+        return best
     if rows:
         raise RequestError("rows", rows, "a count whose rows let every unit share its source or drain with its "
                            "neighbours; leave it out to let the mirror choose")
@@ -137,7 +171,9 @@ def choose_outline(units, w, l, dummies, diode, sources, rows):
 
 
 class _Builder:
-    def __init__(self, cell, info, branches, w, l, dummies, ring, diode, sources):
+    """Rows of units under a tap ring: gate columns, their contacts, routing, ring and netlist."""
+
+    def __init__(self, cell, info, branches, w, l, dummies, ring, sources, gate_net=None):
         self.cell = cell
         self.info = info
         self.branches = branches
@@ -145,15 +181,16 @@ class _Builder:
         self.l = l
         self.dummies = dummies
         self.ring = ring
-        self.diode = diode
         self.sources = sources
+        self.gate_net = gate_net or (lambda branch: "G")
         self.implant = "nsdm" if info["kind"] == "nfet" else "psdm"
 
-    def build(self, plan):
+    def build(self, plan, ports):
         cell = self.cell
         self.plan = plan
         self.geometry = geometry = plan.geometry
         self.occupied = [self._occupied(row) for row in plan.occupant]
+        self.gate_nets = [[self.gate_net(plan.order[held[0]].branch) for held in row] for row in plan.occupant]
 
         # place rows in groups until every diffusion is within tap reach
         groups = [(0, plan.rows - 1)]
@@ -163,31 +200,45 @@ class _Builder:
             if split == groups:
                 break
             groups = split
-        rows, strips = stack["rows"], stack["strips"]
+        rows = stack["rows"]
 
         # diffusion and column contacts
         for row in rows:
             row.li = draw_row_columns(cell, geometry, row.y0, self.w, self.occupied[row.index], row.nets)
 
-        # gate columns, dummy columns and the gate strip of each group
+        # gate columns, their contacts and the dummy gates of each group
+        strips = []
         for group, (first, last) in enumerate(groups):
-            edge = strips[group].edge
-            boxes = []
-            for slot in range(plan.slots):
-                lowest = max(index for index in range(first, last + 1) if plan.occupant[index][slot] is not None)
-                for x0, x1 in geometry.gate_x[slot]:
-                    cell.rect("poly", Box(x0, rows[lowest].y0 - rule("poly.8"), x1, edge + BAR_FAR))
-                    boxes.append((x0, x1))
-            for x0, x1 in geometry.dummy_x:
-                cell.rect("poly", Box(x0, rows[last].y0 - rule("poly.8"), x1, edge + BAR_FAR))
-            draw_gate_strip(cell, geometry, boxes, edge, edge + STRIP)
-            cell.rect("li", strips[group].li)
+            columns, gaps = stack["gates"][group]
+            edges = stack["edges"][group]
+            for column in columns:
+                top = rows[column.first].y0 + self.w + rule("poly.8")
+                bottom = rows[column.last].y0 - rule("poly.8")
+                if column.pad == column.first:
+                    top = edges[column.first][1] + BAR_FAR
+                if column.pad == column.last + 1:
+                    bottom = edges[column.last + 1][0] - BAR_FAR
+                for x0, x1 in geometry.gate_x[column.slot]:
+                    cell.rect("poly", Box(x0, bottom, x1, top))
+            if self.dummies:
+                top_edge = edges[first][1]
+                for x0, x1 in geometry.dummy_x:
+                    cell.rect("poly", Box(x0, rows[last].y0 - rule("poly.8"), x1, top_edge + BAR_FAR))
+                draw_dummy_contacts(cell, geometry, top_edge, edges[first][0])
+            for gap in gaps:
+                if not gap.pads:
+                    continue
+                upper, lower = edges[gap.index]
+                li = draw_contacts(cell, gap, geometry.gate_x, pad_rows(gap, upper, lower))
+                cell.rect("li", li)
+                below = first if gap.index == first else None
+                strips.append(route.Strip((group, gap.index), gap.net, below, li, line_box(li)))
 
         # li joins, tracks and spines
         route.draw_joins(cell, self.joins, rows, strips)
         spine_x = route.spine_positions(self.spines, 0.0, geometry.length)
         track_boxes, landings = route.draw_tracks(cell, rows, self.w, self.tracks, spine_x, geometry.column_x)
-        lines = {strip.group: route.draw_strip_metal(cell, strip, spine_x, landings) for strip in strips}
+        lines = {strip.key: route.draw_strip_metal(cell, strip, spine_x, landings) for strip in strips}
         route.draw_spines(cell, spine_x, landings)
 
         # ports
@@ -206,7 +257,7 @@ class _Builder:
 
         # netlist and report
         self.devices(rows)
-        self.order_ports()
+        self.cell.ports = {name: self.cell.ports[name] for name in ports}
         tap_reach = max(self._row_reach(stack, row) for row in rows)
         cell.normalize()
         box = cell.bbox()
@@ -229,39 +280,58 @@ class _Builder:
         return slots[0], slots[-1]
 
     def _stack_rows(self, groups):
-        """Place rows top down, a gate strip over each group and a source strip or margin under it."""
+        """Place rows top down, each group between the gaps that hold its gate contacts."""
         plan = self.plan
         rows = []
         for index in range(plan.rows):
             group = next(g for g, (first, last) in enumerate(groups) if first <= index <= last)
             rows.append(route.Row(index, group, 0.0, plan.columns[index]))
-        stubs = [route.Strip(group, None, None, None) for group in range(len(groups))]
-        self.joins, self.tracks, self.spines, self.ports = route.plan_tracks(rows, stubs, groups)
+        gates = [plan_columns(self.gate_nets, first, last, True) for first, last in groups]
+        stubs = [route.Strip((group, gap.index), gap.net, first if gap.index == first else None)
+                 for group, ((first, _), (_, gaps)) in enumerate(zip(groups, gates)) for gap in gaps if gap.pads]
+        blocked = set()
+        for (first, last), (_, gaps) in zip(groups, gates):
+            for gap in gaps:
+                if gap.pads and first < gap.index <= last:
+                    x0, x1 = li_span(gap, self.geometry.gate_x)
+                    for column, cx in enumerate(self.geometry.column_x):
+                        if cx + CONTACT / 2 + rule("li.3") > x0 and cx - CONTACT / 2 - rule("li.3") < x1:
+                            blocked.add((gap.index, column))
+        self.joins, self.tracks, self.spines, self.ports = route.plan_tracks(rows, stubs, groups, blocked)
         counts = [0] * plan.rows
         for row_index, _ in self.tracks:
             counts[row_index] += 1
         extras = [band_extra(self.w, count) for count in counts]
 
-        # strips, rows and gaps from the top of the ring down
+        # gaps and rows from the top of the ring down; each gap keeps its upper and lower edge
         y = 0.0
-        strips, taps = [], []
+        taps, edges = [], []
         for group, (first, last) in enumerate(groups):
             if group:
                 y -= RING_WIDTH
                 taps.append(snap(y))
-            y -= STRIP
-            edge = snap(y)
-            y -= extras[first]
-            for index in range(first, last + 1):
-                if index > first:
-                    y -= gap_between(extras[index - 1], extras[index])
-                y -= self.w
-                rows[index].y0 = snap(y)
-            y -= extras[last] + MARGIN
-            _, _, (x0, x1) = gate_bar([box for slot in self.geometry.gate_x for box in slot])
-            li = Box(x0, edge + LICON_NEAR, x1, edge + LICON_FAR)
-            strips.append(route.Strip(group, edge, li, line_box(li)))
-        return {"rows": rows, "strips": strips, "taps": taps, "bottom": snap(y)}
+            group_edges = {}
+            _, gaps = gates[group]
+            for gap in gaps:
+                height = gap_height(gap, self.gate_nets, first, last, self.dummies)
+                upper = snap(y)
+                if gap.index == first:
+                    y -= height + extras[first]
+                elif gap.index == last + 1:
+                    upper = snap(y - extras[last])
+                    y -= height + extras[last]
+                elif gap.pads:
+                    upper = snap(y - extras[gap.index - 1])
+                    y -= height + extras[gap.index - 1] + extras[gap.index]
+                else:
+                    y -= max(height, gap_between(extras[gap.index - 1], extras[gap.index]))
+                lower = snap(y + (extras[gap.index] if gap.index <= last else 0.0))
+                group_edges[gap.index] = (upper, lower)
+                if gap.index <= last:
+                    y -= self.w
+                    rows[gap.index].y0 = snap(y)
+            edges.append(group_edges)
+        return {"rows": rows, "gates": gates, "edges": edges, "taps": taps, "bottom": snap(y)}
 
     def _inner(self, stack):
         """The ring's inner edge, moved out where the spines need more room than the rows give."""
@@ -321,7 +391,7 @@ class _Builder:
                 names.append(row.nets[slot + 1])
                 for gate, (x0, x1) in enumerate(geometry.gate_x[slot]):
                     count += 1
-                    self.cell.add_device(f"M{count}", model, [names[gate], "G", names[gate + 1], "B"],
+                    self.cell.add_device(f"M{count}", model, [names[gate], self.gate_nets[row.index][slot], names[gate + 1], "B"],
                                          gate=Box(x0, row.y0, x1, row.y0 + self.w), branch=unit.branch,
                                          L=self.l, W=self.w)
             if self.dummies:
@@ -343,10 +413,3 @@ class _Builder:
         return {f"D{branch + 1}": [round(sum(x for x, _ in pts) / len(pts) - cx, 3),
                                    round(sum(y for _, y in pts) / len(pts) - cy, 3)]
                 for branch, pts in sorted(points.items())}
-
-    def order_ports(self):
-        order = ["G"]
-        order += ["S"] if self.sources == "common" else [f"S{b + 1}" for b in range(self.branches)]
-        order += [drain_net(b, self.diode) for b in range(self.branches) if drain_net(b, self.diode) != "G"]
-        order += ["B"]
-        self.cell.ports = {name: self.cell.ports[name] for name in order}

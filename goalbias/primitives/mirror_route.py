@@ -26,10 +26,12 @@ class Row:
 
 @dataclass
 class Strip:
-    group: int
-    edge: float          # top of the group's top row, plus the room its tracks take
-    li: Box
-    line: Box
+    """The contacts of one gate net in one gap, with the row under it that may join it in li."""
+    key: tuple
+    net: str
+    below: int = None
+    li: Box = None
+    line: Box = None
 
 
 class _Union:
@@ -47,10 +49,11 @@ class _Union:
         self.parent[self.find(a)] = self.find(b)
 
 
-def plan_tracks(rows, strips, groups):
+def plan_tracks(rows, strips, groups, blocked=frozenset()):
     """Which rows carry a track of which net, and which nets need a spine.
 
-    Columns of one net that touch in the next row of the same group are joined in li,
+    Columns of one net that touch in the next row of the same group are joined in li, unless
+    a gate contact's li bar crosses the gap there (blocked holds the row under the gap and the column),
     and columns of a strip's net in the row next to it join the strip. Every other
     piece of a net gets one met1 track, and a net left in several pieces gets a met2 spine.
     """
@@ -62,24 +65,26 @@ def plan_tracks(rows, strips, groups):
                 union.find(("column", row.index, column))
                 net_of[("column", row.index, column)] = net
     for strip in strips:
-        node = ("strip", strip.group)
+        node = ("strip", strip.key)
         union.find(node)
-        net_of[node] = "G"
+        net_of[node] = strip.net
 
     joins = []
     for upper, lower in zip(rows, rows[1:]):
         if upper.group != lower.group:
             continue
         for column, net in enumerate(upper.nets):
-            if net is not None and net == lower.nets[column]:
+            if net is not None and net == lower.nets[column] and (lower.index, column) not in blocked:
                 union.join(("column", upper.index, column), ("column", lower.index, column))
                 joins.append(("rows", upper.index, lower.index, column))
     for strip in strips:
-        row = rows[groups[strip.group][0]]
+        if strip.below is None:
+            continue
+        row = rows[strip.below]
         for column, net in enumerate(row.nets[1:-1], 1):
-            if net == "G":
-                union.join(("column", row.index, column), ("strip", strip.group))
-                joins.append(("strip", strip.group, row.index, column))
+            if net == strip.net:
+                union.join(("column", row.index, column), ("strip", strip.key))
+                joins.append(("strip", strip.key, row.index, column))
 
     pieces = {}
     for node, net in net_of.items():
@@ -119,6 +124,7 @@ def plan_tracks(rows, strips, groups):
 
 def draw_joins(cell, joins, rows, strips):
     """li straight down between rows, and from the top row up into its gate strip."""
+    strips = {strip.key: strip for strip in strips}
     for kind, first, second, column in joins:
         if kind == "rows":
             upper, lower = rows[first].li[column], rows[second].li[column]
@@ -180,14 +186,15 @@ def draw_spines(cell, spine_x, landings):
 
 
 def draw_strip_metal(cell, strip, spine_x, landings):
-    """mcons along the strip's li and its met1 line, reaching the gate spine if there is one."""
-    net = "G"
+    """mcons along the strip's li and its met1 line, reaching its net's spine if there is one."""
+    net = strip.net
     line = strip.line
     if net in spine_x:
         x = spine_x[net]
         line = Box(min(line.x0, x - TRACK_END), line.y0, max(line.x1, x + TRACK_END), line.y1)
         landings.setdefault(net, []).append(snap(line.cy))
-    mcons_along(cell, Box(strip.li.x0, strip.li.y0, strip.li.x1, strip.li.y1))
+    middle = snap(strip.li.cy)
+    mcons_along(cell, Box(strip.li.x0, middle - CONTACT / 2, strip.li.x1, middle + CONTACT / 2))
     return cell.rect("met1", line)
 
 

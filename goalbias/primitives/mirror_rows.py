@@ -136,44 +136,22 @@ def draw_row_columns(cell, geometry, y0, w, occupied, nets):
     return boxes
 
 
-def gate_bar(gate_boxes):
-    """x span of the poly bar over the gate columns, and of the li bar over its licons."""
-    x0 = min(box[0] for box in gate_boxes)
-    x1 = max(box[1] for box in gate_boxes)
-    if x1 - x0 < PAD:
-        middle = (x0 + x1) / 2
-        x0, x1 = snap(middle - PAD / 2), snap(middle + PAD / 2)
-    xs = draw.cut_positions(x0, x1, CONTACT, rule("licon.2"), rule("licon.8"))
-    li = (min(x0, snap(xs[0] - CONTACT / 2 - rule("li.5"))), max(x1, snap(xs[-1] + CONTACT / 2 + rule("li.5"))))
-    return (x0, x1), xs, li
-
-
-def draw_gate_strip(cell, geometry, gate_boxes, edge, ring_edge):
-    """Poly bar and licons over the gate columns, and the dummy gates on li straight into the ring."""
-    (x0, x1), xs, _ = gate_bar(gate_boxes)
-    cell.rect("poly", Box(x0, edge + BAR_NEAR, x1, edge + BAR_FAR))
-    for cx in xs:
-        cell.rect("licon", Box(snap(cx - CONTACT / 2), edge + LICON_NEAR, snap(cx + CONTACT / 2), edge + LICON_FAR))
-    npc_x0 = xs[0] - CONTACT / 2
-    npc_x1 = xs[-1] + CONTACT / 2
-
-    # keep each dummy's licon and li clear of the column li next to it
+def draw_dummy_contacts(cell, geometry, edge, ring_edge):
+    """Dummy gates on li straight up into the tap above, clear of the column li beside them."""
+    xs = []
     for index, (left, right) in enumerate(geometry.dummy_x):
         outward = -1 if index == 0 else 1
         inner = right if outward < 0 else left
         cx = snap(inner + outward * (DUMMY_LI + rule("li.3") - GATE_CLEAR))
-        pad = Box(min(left, cx - PAD / 2), edge + BAR_NEAR, max(right, cx + PAD / 2), edge + BAR_FAR)
-        cell.rect("poly", pad)
+        cell.rect("poly", Box(min(left, cx - PAD / 2), edge + BAR_NEAR, max(right, cx + PAD / 2), edge + BAR_FAR))
         cell.rect("licon", Box(cx - CONTACT / 2, edge + LICON_NEAR, cx + CONTACT / 2, edge + LICON_FAR))
         cell.rect("li", Box(cx - DUMMY_LI, edge + LICON_NEAR, cx + DUMMY_LI, ring_edge))
-        npc_x0 = min(npc_x0, cx - CONTACT / 2)
-        npc_x1 = max(npc_x1, cx + CONTACT / 2)
-    cell.rect("npc", Box(npc_x0 - rule("licon.15"), edge + NPC_NEAR, npc_x1 + rule("licon.15"), edge + NPC_FAR))
+        xs.append(cx)
 
-
-def line_box(li):
-    """The met1 line over a gate strip's li bar."""
-    return Box(li.x0, li.y0 - (LICON_NEAR - LINE_NEAR), li.x1, li.y0 - (LICON_NEAR - LINE_NEAR) + 0.26)
+    # one npc over both dummies and every gate contact between them, so no two npc shapes stand close
+    cell.rect("npc", Box(xs[0] - CONTACT / 2 - rule("licon.15"), edge + NPC_NEAR,
+                         xs[-1] + CONTACT / 2 + rule("licon.15"), edge + NPC_FAR))
+    return xs
 
 
 def mcons_along(cell, box):

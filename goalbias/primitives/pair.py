@@ -1,0 +1,83 @@
+# Matched pair
+
+from ..cell import Cell
+from ..requests import RequestError, check_choice, check_count
+from ..tech import DEVICES
+from .mirror import _Builder, _default_number, check_unit, choose_outline
+from .mirror_order import Arrangement, Unit, arrange, evaluate
+
+PATTERNS = ("interdigitated", "common_centroid")
+
+
+def pair(dev, w=2.0, l=8.0, stack=1, units=(1, 1), pattern="common_centroid", common_source=True, dummies=True,
+         ring=None, rows=None, name=None):
+    check_choice("dev", dev, DEVICES)
+    info = DEVICES[dev]
+    w, l, ring = check_unit(info, w, l, ring)
+    stack = check_count("stack", stack)
+    if not isinstance(units, (list, tuple)) or len(units) != 2:
+        raise RequestError("units", units, "two whole numbers of at least 1, as [1, 8]")
+    counts = [check_count("units", count) for count in units]
+    check_choice("pattern", pattern, PATTERNS)
+    if not isinstance(common_source, bool):
+        raise RequestError("common_source", common_source, "true or false")
+    if not isinstance(dummies, bool):
+        raise RequestError("dummies", dummies, "true or false")
+    if rows is not None:
+        rows = check_count("rows", rows)
+    sources = "common" if common_source else "separate"
+
+    all_units = []
+    for device, count in enumerate(counts):
+        for _ in range(count):
+            all_units.append(Unit(device, stack, len(all_units)))
+
+    cell = Cell(name or _default_name(dev, counts, w, l, stack, pattern, common_source, dummies, rows))
+    cell.request = {"primitive": "pair", "dev": dev, "units": counts, "w": w, "l": l, "stack": [stack, stack],
+                    "pattern": pattern, "common_source": common_source, "dummies": dummies, "ring": ring, "rows": rows}
+
+    def gate_net(device):
+        return f"G{device + 1}"
+
+    def arranger(units_, gates, slots, count, pitch_x, pitch_y):
+        if pattern == "common_centroid":
+            return arrange(units_, gates, slots, count, sources, False, pitch_x, pitch_y)
+        order = interdigitated(units_, slots, count)
+        return evaluate(Arrangement(gates, slots, count, order), sources, False, pitch_x, pitch_y)
+
+    plan = choose_outline(all_units, w, l, dummies, False, sources, rows, gate_net, arranger,
+                          centroid_first=pattern == "common_centroid")
+    ports = ["G1", "G2"] + (["S"] if common_source else ["S1", "S2"]) + ["D1", "D2", "B"]
+    _Builder(cell, info, 2, w, l, dummies, ring, sources, gate_net).build(plan, ports)
+    return cell
+
+
+def interdigitated(units, slots, rows):
+    """Snake order of rows that alternate the two devices, the fewer spread evenly through the more."""
+    first = [unit for unit in units if unit.branch == 0]
+    second = [unit for unit in units if unit.branch == 1]
+    few, many = sorted((first, second), key=len)
+    sequence = []
+    placed = 0
+    total, spread = len(units), len(few)
+    for index in range(total):
+        # spread the smaller device evenly through the sequence, centred
+        if few and (not many or (index + 0.5) * spread / total >= placed + 0.5):
+            sequence.append(few.pop(0))
+            placed += 1
+        else:
+            sequence.append(many.pop(0))
+    rows_of = [sequence[row * slots:(row + 1) * slots] for row in range(rows)]
+    return [unit for row, items in enumerate(rows_of) for unit in (items if row % 2 == 0 else items[::-1])]
+
+
+def _default_name(dev, counts, w, l, stack, pattern, common_source, dummies, rows):
+    parts = [f"pair_{dev.split('_')[0]}", "x".join(map(str, counts)), f"w{_default_number(w)}",
+             f"l{_default_number(l)}", f"s{stack}", "cc" if pattern == "common_centroid" else "id"]
+    if not common_source:
+        parts.append("separate")
+    if not dummies:
+        parts.append("nodummies")
+    if rows:
+        parts.append(f"r{rows}")
+    return "_".join(parts)
