@@ -7,7 +7,7 @@ PYTHON ?= $$( [ -x $(VENV)/bin/python ] && echo $(VENV)/bin/python || echo pytho
 GOALBIAS = $(PYTHON) -m goalbias.cli
 SIGNOFF ?= signoff
 
-.PHONY: all setup grid nbias drc lvs pex sim check check-area check-ring check-extracted check-lod compare pytest test clean
+.PHONY: all setup grid nbias drc lvs pex sim check check-area check-ring check-extracted check-resistance check-lod compare pytest test clean
 
 all: grid
 
@@ -46,10 +46,17 @@ check-extracted: grid
 	$(SIGNOFF) extract signoff/primitives.toml
 	$(GOALBIAS) check extracted
 
+# only the meanders hold a resistance to simulate
+RESISTORS = res_divider res_100k res_w1p41
+
+check-resistance: grid
+	$(SIGNOFF) extract signoff/primitives.toml
+	$(GOALBIAS) check resistance $(RESISTORS)
+
 check-lod: grid
 	$(GOALBIAS) check lod
 
-check: check-area check-ring check-extracted check-lod
+check: check-area check-ring check-extracted check-resistance check-lod
 
 compare: grid
 	$(PYTHON) -m goalbias.compare

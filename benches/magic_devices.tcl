@@ -76,10 +76,30 @@ proc gds_extent {path} {
                  [expr {([lindex $ys end] - [lindex $ys 0]) * $um}]]
 }
 
+# Join the legs of a resistor in series as one snake, and pass the parameters
+# through the generator's check, which computes the value. The check clamps a
+# value it refuses and says so only on stderr, so a changed value is an error.
+proc resistor_params {device w l legs} {
+    set wanted [dict create w $w l $l nx $legs snake 1]
+    set params [sky130::${device}_check [dict merge [sky130::${device}_defaults] $wanted]]
+    dict for {key value} $wanted {
+        if {[dict get $params $key] != $value} {
+            error "$device: the generator's check changed $key from $value to [dict get $params $key]"
+        }
+    }
+    return $params
+}
+
 # draw one device in a cell of its own, write its GDS and print both figures
 proc draw_device {folder cell device w l nf} {
     load $cell -silent
-    set params [dict merge [sky130::${device}_defaults] [dict create w $w l $l nf $nf]]
+    set ohms ""
+    if {[string match sky130_fd_pr__res_* $device]} {
+        set params [resistor_params $device $w $l $nf]
+        set ohms [format " ohms=%.6g" [magic::spice2float [dict get $params val]]]
+    } else {
+        set params [dict merge [sky130::${device}_defaults] [dict create w $w l $l nf $nf]]
+    }
     sky130::${device}_draw $params
 
     # Round the scale to whole picometres, because Magic reports 0.005 um in
@@ -100,11 +120,12 @@ proc draw_device {folder cell device w l nf} {
             box_width=%.4f box_height=%.4f box_area=%.6f" \
             $cell $device $w $l $nf \
             $gds_width $gds_height [expr {$gds_width * $gds_height}] \
-            $box_width $box_height [expr {$box_width * $box_height}]]
+            $box_width $box_height [expr {$box_width * $box_height}]]$ohms
 }
 
 # The run folder in MAGIC_DEVICES_DIR holds devices.txt, one device a line
 # (cell, device, w per finger, l, nf), and receives one GDS for each device.
+# A resistor's nf is its number of legs, and its line also gets Magic's value.
 proc main {} {
     if {![info exists ::env(MAGIC_DEVICES_DIR)]} {
         error "MAGIC_DEVICES_DIR must name the run folder that holds devices.txt"

@@ -5,16 +5,16 @@ import os
 import sys
 
 from . import grid, lod
-from .checks import area, extracted, ring as ring_check
+from .checks import area, extracted, resistance, ring as ring_check
 from .checks.common import CheckError, read_summary
 from .primitives.mirror import mirror
 from .primitives.pair import PATTERNS, pair
+from .primitives.resistor import DEVICES as RESISTORS, WIDTHS, resistor
 from .primitives.ring import IMPLANT, ring
 from .requests import RequestError, parse_ratio
 from .tech import DEVICES
 
 NOT_BUILT = {
-    "resistor": "the res_xhigh_po meander",
     "build": "the nbias block",
 }
 
@@ -90,6 +90,16 @@ def _parser():
     command.add_argument("--name", default=None, help="cell name; one that encodes the request when left out")
     command.add_argument("-o", "--output", required=True, help="GDS path; the .spice, .lef and .json go beside it")
 
+    command = commands.add_parser("resistor", help="res_xhigh_po meander", formatter_class=defaults)
+    command.add_argument("--dev", required=True, help="device: " + ", ".join(RESISTORS))
+    command.add_argument("--ohms", required=True, help="resistance at the typical corner")
+    command.add_argument("--w", default="0.35", help="leg width in um: " + ", ".join(f"{w:g}" for w in WIDTHS))
+    command.add_argument("--fold", default="1", help="legs in series")
+    command.add_argument("--dummies", action=argparse.BooleanOptionalAction, default=True,
+                         help="a dummy leg on each side, on the ring net")
+    command.add_argument("--name", default=None, help="cell name; one that encodes the request when left out")
+    command.add_argument("-o", "--output", required=True, help="GDS path; the .spice, .lef and .json go beside it")
+
     command = commands.add_parser("ring", help="closed tap ring", formatter_class=defaults)
     command.add_argument("--kind", required=True, help="tap kind: " + ", ".join(IMPLANT))
     command.add_argument("--inner", nargs=2, required=True, metavar=("W", "H"), help="clear inside in um, at least 1")
@@ -127,6 +137,9 @@ def main(argv=None):
             cell = pair(args.dev, w=_size("w", args.w), l=_size("l", args.l), stack=_count_of("stack", args.stack),
                         units=_units(args.units), pattern=args.pattern, common_source=args.common_source,
                         dummies=args.dummies, ring=args.ring, rows=rows, name=args.name)
+        elif args.command == "resistor":
+            cell = resistor(args.dev, ohms=_size("ohms", args.ohms), w=_size("w", args.w),
+                            fold=_count_of("fold", args.fold), dummies=args.dummies, name=args.name)
         elif args.command == "ring":
             cell = ring(args.kind, inner=[_size("inner", value) for value in args.inner], name=args.name)
         elif args.command == "check":
@@ -162,6 +175,7 @@ CHECKS = {
     "area": lambda folder, extracted_folder, cell: area.check(folder, cell),
     "extracted": extracted.check,
     "lod": _lod,
+    "resistance": resistance.check,
     "ring": lambda folder, extracted_folder, cell: ring_check.check(folder, cell),
 }
 

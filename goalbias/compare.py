@@ -16,17 +16,21 @@ SCRIPT = os.path.join(ROOT, "benches", "magic_devices.tcl")
 MAGIC_RC = os.path.join("sky130A", "libs.tech", "magic", "sky130A.magicrc")
 MAGIC_TIMEOUT_S = 300
 
-# goalbias cell and the mirror request it was drawn from
+# goalbias cell and the request it was drawn from
 REQUESTS = {
-    "mirror_1_1_3": {"dev": "nfet_01v8", "ratio": [1, 1, 3], "w": 1, "l": 4, "stack": 2},
-    "mirror_1_8_bare": {"dev": "nfet_01v8", "ratio": [1, 8], "w": 2, "l": 8, "stack": 1},
-    "mirror_p_1_1_bare": {"dev": "pfet_01v8", "ratio": [1, 1], "w": 2, "l": 8, "stack": 1},
+    "mirror_1_1_3": {"primitive": "mirror", "dev": "nfet_01v8", "ratio": [1, 1, 3], "w": 1, "l": 4, "stack": 2},
+    "mirror_1_8_bare": {"primitive": "mirror", "dev": "nfet_01v8", "ratio": [1, 8], "w": 2, "l": 8, "stack": 1},
+    "mirror_p_1_1_bare": {"primitive": "mirror", "dev": "pfet_01v8", "ratio": [1, 1], "w": 2, "l": 8, "stack": 1},
+    "res_divider": {"primitive": "resistor", "dev": "res_xhigh_po", "ohms": 2.4e6, "w": 0.35, "fold": 12},
 }
 
-MAGIC_NAMES = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8"}
+MAGIC_NAMES = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8",
+               "res_xhigh_po": "sky130_fd_pr__res_xhigh_po"}
+RESISTOR_PREFIX = "sky130_fd_pr__res_"
 
 FIGURES = ("gds_width", "gds_height", "gds_area", "box_width", "box_height", "box_area")
 LINE_KEYS = ("cell", "device", "w", "l", "nf") + FIGURES
+RESISTOR_KEYS = LINE_KEYS + ("ohms",)
 
 
 class CompareError(Exception):
@@ -41,6 +45,11 @@ class Device:
     l: float
     nf: int
 
+    # nf counts the legs of a resistor, which Magic joins into one snake
+    @property
+    def resistor(self):
+        return self.device.startswith(RESISTOR_PREFIX)
+
 
 @dataclass
 class Row:
@@ -51,21 +60,33 @@ class Row:
     devices: int
     gds_area: float
     box_area: float
+    note: str = ""
 
     @property
     def aspect(self):
         return self.width / self.height
 
-    # Magic's box also covers the pwell that its nfet generator paints around
-    # the tap ring, and sky130A writes pwell to GDS as text and pins only, so
-    # the ratio is taken against the GDS bounding box.
+    # Magic's box also covers the pwell that its nfet and resistor generators
+    # paint around the guard ring, and sky130A writes pwell to GDS as text and
+    # pins only, so the ratio is taken against the GDS bounding box.
     @property
     def ratio(self):
         return self.area / self.gds_area
 
 
-def magic_devices(name, request):
-    """One Magic device for each branch and series gate, with one finger for each unit."""
+def magic_devices(name, request, summary=None):
+    """Magic's devices for one goalbias cell.
+
+    A mirror takes one device for each branch and series gate, with one finger
+    for each unit. A resistor takes one snake of fold legs, each as long as the
+    leg body in the goalbias summary.
+    """
+    if request["primitive"] == "resistor":
+        if summary is None:
+            raise CompareError(f"{name}: a resistor needs its summary for the leg length")
+        model = f"{MAGIC_NAMES[request['dev']]}_{request['w']:.2f}".replace(".", "p")
+        return [Device(name, model, float(request["w"]), float(summary["request"]["l"]), request["fold"])]
+
     devices = []
     for branch, units in enumerate(request["ratio"], 1):
         for gate in range(1, request["stack"] + 1):
@@ -84,17 +105,32 @@ def read_cell(folder, name, request):
 
     # refuse a cell drawn from another request
     drawn = summary["request"]
-    wanted = {"dev": request["dev"], "ratio": list(request["ratio"]), "w": float(request["w"]),
-              "l": float(request["l"]), "stack": [request["stack"]] * len(request["ratio"])}
-    for key, value in wanted.items():
+    if not isinstance(drawn, dict):
+        raise CompareError(f"{name}: summary request is not an object")
+    for key, value in wanted_request(request).items():
         if drawn.get(key) != value:
             raise CompareError(f"{name}: summary request has {key} = {drawn.get(key)!r}, the comparison wants {value!r}")
 
     for key in ("area_um2", "width_um", "height_um"):
-        value = summary[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise CompareError(f"{name}: summary {key} = {value!r} is not a positive number")
+        if not positive(summary[key]):
+            raise CompareError(f"{name}: summary {key} = {summary[key]!r} is not a positive number")
+
+    # check the leg length that Magic is given
+    if request["primitive"] == "resistor" and not positive(drawn.get("l")):
+        raise CompareError(f"{name}: summary request l = {drawn.get('l')!r} is not a positive number")
     return summary
+
+
+def wanted_request(request):
+    if request["primitive"] == "resistor":
+        return {"primitive": "resistor", "dev": request["dev"], "ohms": float(request["ohms"]),
+                "w": float(request["w"]), "fold": request["fold"]}
+    return {"primitive": "mirror", "dev": request["dev"], "ratio": list(request["ratio"]), "w": float(request["w"]),
+            "l": float(request["l"]), "stack": [request["stack"]] * len(request["ratio"])}
+
+
+def positive(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
 
 
 # Magic run
@@ -150,12 +186,12 @@ def parse_line(line):
         if not equals or key in fields:
             raise CompareError(f"garbled Magic line: {line!r}")
         fields[key] = value
-    if set(fields) != set(LINE_KEYS):
+    if set(fields) not in (set(LINE_KEYS), set(RESISTOR_KEYS)):
         raise CompareError(f"garbled Magic line: {line!r}")
 
     # check the figures
     try:
-        figures = {key: float(fields[key]) for key in FIGURES}
+        figures = {key: float(fields[key]) for key in FIGURES + ("ohms",) if key in fields}
     except ValueError:
         raise CompareError(f"garbled Magic line: {line!r}") from None
     for key, value in figures.items():
@@ -189,6 +225,8 @@ def parse_magic(text, devices):
             raise CompareError(f"garbled Magic line: {line!r}") from None
         if drawn != (device.device, device.w, device.l, device.nf):
             raise CompareError(f"Magic drew {drawn} for {device}")
+        if ("ohms" in figures) != device.resistor:
+            raise CompareError(f"Magic line {'lacks' if device.resistor else 'has'} ohms for {device.cell}: {line!r}")
         measures[device.cell] = figures
 
     if not measures:
@@ -205,12 +243,21 @@ def compare_rows(requests, summaries, measures):
     rows = []
     for name, request in requests.items():
         summary = summaries[name]
-        cells = [device.cell for device in magic_devices(name, request)]
+        devices = magic_devices(name, request, summary)
+        cells = [device.cell for device in devices]
+        note = resistor_note(name, request, devices[0], measures[name]) if request["primitive"] == "resistor" else ""
         rows.append(Row(request=name, area=summary["area_um2"], width=summary["width_um"],
                         height=summary["height_um"], devices=len(cells),
                         gds_area=sum(measures[cell]["gds_area"] for cell in cells),
-                        box_area=sum(measures[cell]["box_area"] for cell in cells)))
+                        box_area=sum(measures[cell]["box_area"] for cell in cells), note=note))
     return rows
+
+
+def resistor_note(name, request, device, measure):
+    return (f"{name}: Magic draws its {device.nf} legs of {device.l:g} um in series as one snake joined by "
+            f"resistor poly turns, inside its guard ring and without dummy legs. Magic's estimate for the snake is "
+            f"{measure['ohms'] / 1e6:.3f} MOhm against {request['ohms'] / 1e6:g} MOhm asked, because it divides by "
+            f"the drawn {device.w:g} um width and not the kit model's effective width.")
 
 
 def table(rows):
@@ -229,7 +276,7 @@ def table(rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m goalbias.compare",
-                                     description="goalbias mirror area against Magic's own devices")
+                                     description="goalbias cell area against Magic's own devices")
     parser.add_argument("--primitives", default="build/primitives", help="folder of the goalbias summaries")
     parser.add_argument("--out", default="build/compare", help="folder that receives one run folder a run")
     parser.add_argument("--magic", default="magic", help="Magic command")
@@ -241,7 +288,8 @@ def main(argv=None):
         summaries = {name: read_cell(args.primitives, name, request) for name, request in REQUESTS.items()}
 
         # draw Magic's devices
-        devices = [device for name, request in REQUESTS.items() for device in magic_devices(name, request)]
+        devices = [device for name, request in REQUESTS.items()
+                   for device in magic_devices(name, request, summaries[name])]
         rcfile = magic_rc()
         os.makedirs(args.out, exist_ok=True)
         run = tempfile.mkdtemp(prefix="run_", dir=args.out)
@@ -252,9 +300,13 @@ def main(argv=None):
         print(f"compare: FAIL {error}", file=sys.stderr)
         return 1
 
-    print(table(compare_rows(REQUESTS, summaries, measures)))
+    rows = compare_rows(REQUESTS, summaries, measures)
+    print(table(rows))
     print("Magic GDS is the bounding box of the GDS that Magic wrote, and the ratio uses it. Magic box is Magic's "
-          "own cell box, which also covers the nfet's pwell.")
+          "own cell box, which also covers the pwell around the nfet and resistor guard rings.")
+    for row in rows:
+        if row.note:
+            print(row.note)
     return 0
 
 

@@ -6,6 +6,7 @@ import random
 
 from .primitives.mirror import mirror
 from .primitives.pair import pair
+from .primitives.resistor import resistor
 from .primitives.ring import ring
 from .requests import RequestError
 
@@ -31,6 +32,10 @@ CELLS = {
     "pair_1_8": lambda: pair("nfet_01v8", w=2, l=8, units=[1, 8], pattern="common_centroid", common_source=False),
     "pair_p_1_1": lambda: pair("pfet_01v8", w=2, l=2, units=[1, 1], pattern="interdigitated", common_source=True),
     "pair_2_2_crossed": lambda: pair("nfet_01v8", w=1, l=1, units=[2, 2], pattern="common_centroid", rows=2),
+    # res_xhigh_po meanders: the LDO divider of the command-line example, two legs, and a wide leg
+    "res_divider": lambda: resistor("res_xhigh_po", ohms=2.4e6, w=0.35, fold=12),
+    "res_100k": lambda: resistor("res_xhigh_po", ohms=1e5, w=0.35, fold=2),
+    "res_w1p41": lambda: resistor("res_xhigh_po", ohms=2e5, w=1.41, fold=4),
     "ring_ptap": lambda: ring("ptap", inner=(20, 10)),
     "ring_ntap": lambda: ring("ntap", inner=(20, 10)),
 }

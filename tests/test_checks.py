@@ -163,7 +163,7 @@ def test_parse_reads_magic_netlist():
     assert netlist["ports"] == ["G", "S", "D2", "D3", "B"]
     assert len(netlist["devices"]) == 20
     assert netlist["devices"][0] == {"name": "X0", "nets": ["D3", "G", "net_9_355_2_095", "B"],
-                                     "model": "sky130_fd_pr__nfet_01v8", "w": 1.0, "l": 4.0}
+                                     "model": "sky130_fd_pr__nfet_01v8", "kind": "transistor", "w": 1.0, "l": 4.0}
 
 
 @pytest.mark.parametrize("old, new", [
@@ -243,8 +243,10 @@ def test_compare_fails_on_one_chain_at_the_wrong_stack():
 def test_compare_fails_on_an_extra_half_width_unit():
     netlist = netlist_1_1_3()
     netlist["devices"] += [
-        {"name": "X90", "nets": ["D3", "G", "extra", "B"], "model": "sky130_fd_pr__nfet_01v8", "w": 0.5, "l": 4.0},
-        {"name": "X91", "nets": ["extra", "G", "S", "B"], "model": "sky130_fd_pr__nfet_01v8", "w": 0.5, "l": 4.0},
+        {"name": "X90", "nets": ["D3", "G", "extra", "B"], "model": "sky130_fd_pr__nfet_01v8", "kind": "transistor",
+         "w": 0.5, "l": 4.0},
+        {"name": "X91", "nets": ["extra", "G", "S", "B"], "model": "sky130_fd_pr__nfet_01v8", "kind": "transistor",
+         "w": 0.5, "l": 4.0},
     ]
     problems, _ = extracted.compare(REQUEST_1_1_3, netlist)
     assert "branch D3: 4 units, 3 requested" in problems
@@ -272,13 +274,13 @@ def test_compare_fails_on_stray_gates_with_dummies_off():
 def test_compare_fails_on_a_gate_count_error_alone():
     netlist = netlist_1_1_3()
     netlist["devices"].append({"name": "X99", "nets": ["S", "G", "S", "B"], "model": "sky130_fd_pr__nfet_01v8",
-                               "w": 1.0, "l": 4.0})
+                               "kind": "transistor", "w": 1.0, "l": 4.0})
     problems, _ = extracted.compare(REQUEST_1_1_3, netlist)
     assert problems == ["11 gates on G, 10 requested"]
 
 
 @pytest.mark.parametrize("line", [
-    "X98 a b sky130_fd_pr__res_xhigh_po_0p35 l=10",
+    "X98 a b sky130_fd_pr__res_high_po_0p35 l=10",
     "R1 D2 S 1k",
     "C1 D2 S 1p",
     "Rfloat0 a b 1e15",
@@ -295,7 +297,7 @@ def test_parse_accepts_wiring_and_substrate_ties():
     assert len(netlist["devices"]) > 0
 
 
-@pytest.mark.parametrize("primitive", [None, "resistor", "nokit"], ids=["missing", "not-built", "unknown"])
+@pytest.mark.parametrize("primitive", [None, "mim", "nokit"], ids=["missing", "not-built", "unknown"])
 def test_compare_fails_on_a_primitive_it_does_not_know(primitive):
     request = dict(REQUEST_1_1_3)
     if primitive is None:
@@ -303,7 +305,7 @@ def test_compare_fails_on_a_primitive_it_does_not_know(primitive):
     else:
         request["primitive"] = primitive
     problems, _ = extracted.compare(request, netlist_1_1_3())
-    assert len(problems) == 1 and "is not one of mirror, ring" in problems[0]
+    assert len(problems) == 1 and "is not one of mirror, pair, resistor, ring" in problems[0]
 
 
 def test_compare_fails_on_wrong_model():
@@ -437,3 +439,174 @@ def test_ring_check_refuses_missing_cell(tmp_path):
     cell.gds(str(tmp_path / "other.gds"))
     with pytest.raises(CheckError):
         ring_check.check(tmp_path, "other")
+
+
+# survivors of a one-line mutation probe of the own checks
+
+def test_read_summary_refuses_each_missing_key(tmp_path):
+    from goalbias.checks.common import read_summary
+    full = {"cell": "x", "request": {}, "area_um2": 1.0, "width_um": 1.0, "height_um": 1.0}
+    for key in full:
+        path = tmp_path / f"{key}.json"
+        path.write_text(json.dumps({name: value for name, value in full.items() if name != key}))
+        with pytest.raises(CheckError, match=f"no {key}"):
+            read_summary(str(path))
+
+
+def test_area_refuses_a_boolean_size():
+    with pytest.raises(CheckError):
+        area.compare(summary(width=True), WIDTH, HEIGHT)
+
+
+@pytest.mark.parametrize("key", ["width", "height"])
+def test_area_size_off_by_exactly_one_grid_step_passes(key):
+    reported = {"width": WIDTH, "height": HEIGHT}
+    reported[key] += GRID
+    assert area.compare(summary(**reported), WIDTH, HEIGHT)[0] == []
+
+
+@pytest.mark.parametrize("error, fails", [(0.0095, False), (0.0105, True)], ids=["within", "past"])
+def test_extracted_size_limit_sits_at_one_percent(error, fails):
+    netlist = netlist_1_1_3()
+    netlist["devices"][0]["l"] = WANT["l"] * (1 + error)
+    problems, _ = extracted.compare(REQUEST_1_1_3, netlist)
+    assert bool(problems) is fails
+
+
+def test_parse_refuses_a_subckt_without_a_name():
+    with pytest.raises(CheckError):
+        extracted.parse(".subckt\n.ends\n")
+
+
+def test_parse_refuses_a_transistor_with_five_nets():
+    text = read_case("mirror_1_1_3.spice").replace("X0 D3 G net_9_355_2_095 B", "X0 D3 G net_9_355_2_095 B extra", 1)
+    with pytest.raises(CheckError):
+        extracted.parse(text)
+
+
+def test_compare_skips_a_shorted_device_in_the_chains():
+    netlist = netlist_1_1_3()
+    netlist["devices"].append({"name": "X99", "nets": ["D2", "G", "D2", "B"], "model": "sky130_fd_pr__nfet_01v8",
+                               "kind": "transistor", "w": 1.0, "l": 4.0})
+    problems, _ = extracted.compare(REQUEST_1_1_3, netlist)
+    assert problems == ["11 gates on G, 10 requested"]
+
+
+def test_compare_reports_a_chain_that_ends_on_an_inner_net():
+    netlist = netlist_1_1_3()
+    netlist["devices"] = [d for d in netlist["devices"] if d["name"] != "X16"]
+    problems, _ = extracted.compare(REQUEST_1_1_3, netlist)
+    assert "branch D3: stacks of [None, 2], 2 requested" in problems
+
+
+def test_compare_follows_only_gates_of_the_branch():
+    # a dummy gate on an inner node, as a folded stack extracts
+    netlist = netlist_1_1_3()
+    netlist["devices"].append({"name": "X98", "nets": ["net_9_355_2_095", "B", "f98", "B"],
+                               "model": "sky130_fd_pr__nfet_01v8", "kind": "transistor", "w": 1.0, "l": 4.0})
+    assert extracted.compare(REQUEST_1_1_3, netlist)[0] == []
+
+
+def test_compare_counts_too_few_gates():
+    netlist = netlist_1_1_3()
+    netlist["devices"] = [d for d in netlist["devices"] if "net_9_355_2_095" not in d["nets"]]
+    problems, _ = extracted.compare(REQUEST_1_1_3, netlist)
+    assert "8 gates on G, 10 requested" in problems
+
+
+def test_ring_request_refuses_transistors():
+    problems, _ = extracted.compare({"primitive": "ring"}, netlist_1_1_3())
+    assert problems == ["20 devices where the request has none"]
+
+
+def test_compare_follows_the_diode_flag():
+    problems, _ = extracted.compare(dict(REQUEST_1_1_3, diode=False), netlist_1_1_3())
+    assert "branch D1: 0 units, 1 requested" in problems
+
+
+# pairs and resistors
+
+REQUEST_PAIR = {"primitive": "pair", "dev": "nfet_01v8", "units": [1, 2], "w": 1.0, "l": 1.0, "stack": [1, 1],
+                "dummies": False}
+PAIR = """.subckt p G1 G2 S D1 D2 B
+X0 D1 G1 S B sky130_fd_pr__nfet_01v8 w=1 l=1
+X1 D2 G2 S B sky130_fd_pr__nfet_01v8 w=1 l=1
+X2 S G2 D2 B sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends p
+"""
+
+
+def test_pair_compare_passes_and_counts_each_gate_net():
+    problems, lines = extracted.compare(REQUEST_PAIR, extracted.parse(PAIR))
+    assert problems == []
+    assert "gates on G1: requested 1, extracted 1" in lines and "gates on G2: requested 2, extracted 2" in lines
+
+
+@pytest.mark.parametrize("old, new, expected", [
+    ("X0 D1 G1 S B", "X0 D1 G2 S B", "branch D1: 0 units, 1 requested"),
+    ("X2 S G2 D2 B", "X2 S G1 D2 B", "branch D2: 1 units, 2 requested"),
+], ids=["gate-swapped-into-2", "gate-swapped-into-1"])
+def test_pair_compare_fails_on_a_gate_on_the_other_device(old, new, expected):
+    problems, _ = extracted.compare(REQUEST_PAIR, extracted.parse(PAIR.replace(old, new)))
+    assert expected in problems
+
+
+REQUEST_RESISTOR = {"primitive": "resistor", "dev": "res_xhigh_po", "ohms": 1e5, "w": 0.35, "fold": 2, "l": 6.81,
+                    "dummies": True}
+RESISTOR = """.subckt r R0 R1 B
+X0 B B B sky130_fd_pr__res_xhigh_po_0p35 l=6.81
+X1 B B B sky130_fd_pr__res_xhigh_po_0p35 l=6.81
+X2 net_1 R1 B sky130_fd_pr__res_xhigh_po_0p35 l=6.81
+X3 net_1 R0 B sky130_fd_pr__res_xhigh_po_0p35 l=6.81
+Cw0 B R0 1e-17
+.ends r
+"""
+
+
+def test_resistor_compare_passes_on_two_legs_in_series():
+    problems, lines = extracted.compare(REQUEST_RESISTOR, extracted.parse(RESISTOR))
+    assert problems == []
+    assert "legs: requested 2 in series, extracted 2, 2 from R0 to R1" in lines
+
+
+@pytest.mark.parametrize("leg, error, fails", [("X2", 0.0095, False), ("X2", 0.0105, True), ("X3", -0.0105, True),
+                                               ("X3", -0.0095, False)],
+                         ids=["long-within", "long-past", "short-past", "short-within"])
+def test_resistor_leg_length_limit_in_both_orders(leg, error, fails):
+    text = RESISTOR.replace(f"{leg} net_1", f"{leg} net_1").replace(
+        f"{leg} net_1 R{1 if leg == 'X2' else 0} B sky130_fd_pr__res_xhigh_po_0p35 l=6.81",
+        f"{leg} net_1 R{1 if leg == 'X2' else 0} B sky130_fd_pr__res_xhigh_po_0p35 l={6.81 * (1 + error):.6f}")
+    problems, lines = extracted.compare(REQUEST_RESISTOR, extracted.parse(text))
+    assert any(problem.startswith(f"{leg}: l =") for problem in problems) is fails
+    assert any(line.startswith("leg l:") and f"({leg}," in line for line in lines)
+
+
+@pytest.mark.parametrize("old, new, expected", [
+    ("X3 net_1 R0 B", "X3 net_2 R0 B", "1 legs in series from R0 to R1"),
+    ("sky130_fd_pr__res_xhigh_po_0p35 l=6.81\nX3", "sky130_fd_pr__res_xhigh_po_0p69 l=6.81\nX3", "X2: w = 0.69 um"),
+    ("X0 B B B", "X0 R0 B B", "legs in series"),
+], ids=["open-chain", "wrong-width", "dummy-off-ring"])
+def test_resistor_compare_fails(old, new, expected):
+    problems, _ = extracted.compare(REQUEST_RESISTOR, extracted.parse(RESISTOR.replace(old, new, 1)))
+    assert any(expected in problem for problem in problems), problems
+
+
+def test_resistor_compare_refuses_transistors_and_an_empty_list():
+    assert extracted.compare(REQUEST_RESISTOR, netlist_1_1_3())[0] == ["20 transistors in a resistor"]
+    empty = extracted.parse(".subckt r R0 R1 B\n.ends r\n")
+    assert extracted.compare(REQUEST_RESISTOR, empty)[0] == ["no resistors extracted"]
+
+
+def test_ring_check_fails_on_met1_over_the_outer_half_only(tmp_path):
+    sides = ring_sides()
+    half = [(x0, y0, x1, y1) for x0, y0, x1, y1 in sides[:3]] + [(INNER + SIDE / 2, 0, INNER + SIDE, INNER)]
+    write_drawn_ring(tmp_path, "half", full_ring(met1=half))
+    problems, _ = ring_check.check(tmp_path, "half")
+    assert any(problem.startswith("ring not strapped in met1") for problem in problems)
+
+
+def test_ring_check_passes_a_mirror_with_an_inner_tap_strip(tmp_path):
+    cell = goalbias.mirror("nfet_01v8", ratio=[1, 25], w=1, l=8, stack=2, rows=26, name="tall")
+    assert cell.report["groups"] == 2
+    cell.write(str(tmp_path / "tall.gds"))
+    assert ring_check.check(tmp_path, "tall")[0] == []

@@ -90,10 +90,7 @@ def test_bad_ring_size_names_inner(tmp_path, inner):
 
 # parts not built yet
 
-@pytest.mark.parametrize("args", [
-    ["resistor", "--dev", "res_xhigh_po", "--ohms", "2.4e6", "--w", "0.35", "--fold", "12", "-o", "rdiv.gds"],
-    ["build", "nbias"],
-], ids=["resistor", "build-nbias"])
+@pytest.mark.parametrize("args", [["build", "nbias"], ["build", "nbias", "-o", "build/nbias"]], ids=["bare", "with-output"])
 def test_parts_not_built_say_so(tmp_path, args):
     result = run_cli(*args, cwd=tmp_path)
     assert result.returncode == 2
@@ -203,3 +200,24 @@ def test_readme_python_example_runs(tmp_path):
     print(result.stdout, result.stderr)
     assert result.returncode == 0
     assert (tmp_path / "build" / "m.lef").is_file()
+
+
+# the runner and the mirror filter
+
+def test_one_failing_cell_fails_the_run(tmp_path, capsys):
+    from goalbias import cli
+    good = goalbias.ring("ptap", inner=(5, 3), name="good")
+    good.write(str(tmp_path / "good.gds"))
+    assert cli.run_check("area", ["good"], str(tmp_path), str(tmp_path)) == 0
+    assert cli.run_check("area", ["good", "missing"], str(tmp_path), str(tmp_path)) == 1
+    out = capsys.readouterr().out
+    assert "missing: FAIL" in out and "check area: 1 passed, 1 failed" in out
+
+
+def test_mirror_filter_keeps_mirrors_and_unreadable_summaries(tmp_path):
+    from goalbias import cli
+    goalbias.mirror("nfet_01v8", ratio=[1, 1], w=1, l=1, name="m").write(str(tmp_path / "m.gds"))
+    goalbias.ring("ptap", inner=(5, 3), name="r").write(str(tmp_path / "r.gds"))
+    (tmp_path / "garbled.json").write_text("{")
+    (tmp_path / "listed.json").write_text('{"cell": "listed", "request": [], "area_um2": 1, "width_um": 1, "height_um": 1}')
+    assert cli._mirrors(str(tmp_path), ["m", "r", "garbled", "listed", "absent"]) == ["m", "garbled", "listed", "absent"]

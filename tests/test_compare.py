@@ -8,11 +8,14 @@ import subprocess
 import gdstk
 import pytest
 
-from goalbias import compare
+from goalbias import compare, grid
 from goalbias.compare import CompareError, Device
 
 NFET = "sky130_fd_pr__nfet_01v8"
+XHIGH = "sky130_fd_pr__res_xhigh_po_0p35"
 PROBE = Device("probe_nfet", NFET, 1.0, 4.0, 1)
+RESISTOR = "res_divider"
+LEG_UM = 27.145
 STEP_UM = 0.005
 
 
@@ -22,10 +25,14 @@ def line(cell="probe_nfet", device=NFET, w="1", l="4", nf="1", gds=(5.85, 2.99),
             f"box_width={box[0]:.4f} box_height={box[1]:.4f} box_area={box[0] * box[1]:.6f}")
 
 
-def write_summary(folder, name, request, area=100.0, width=50.0, height=2.0):
-    drawn = {"primitive": "mirror", "dev": request["dev"], "ratio": list(request["ratio"]),
-             "w": float(request["w"]), "l": float(request["l"]),
-             "stack": [request["stack"]] * len(request["ratio"])}
+def write_summary(folder, name, request, area=100.0, width=50.0, height=2.0, leg=LEG_UM):
+    if request["primitive"] == "resistor":
+        drawn = {"primitive": "resistor", "dev": request["dev"], "ohms": float(request["ohms"]),
+                 "w": float(request["w"]), "fold": request["fold"], "dummies": True, "ring": "ptap", "l": leg}
+    else:
+        drawn = {"primitive": "mirror", "dev": request["dev"], "ratio": list(request["ratio"]),
+                 "w": float(request["w"]), "l": float(request["l"]),
+                 "stack": [request["stack"]] * len(request["ratio"])}
     with open(os.path.join(folder, name + ".json"), "w") as handle:
         json.dump({"cell": name, "request": drawn, "area_um2": area, "width_um": width, "height_um": height}, handle)
 
@@ -38,12 +45,31 @@ def fake_magic(folder, body):
     return path
 
 
-@pytest.fixture
+@pytest.fixture(scope="module")
 def magic():
     # fail rather than skip, because a comparison that cannot run must not pass
     if shutil.which("magic") is None:
         pytest.fail("magic is not on PATH")
     return compare.magic_rc()
+
+
+@pytest.fixture(scope="module")
+def magic_run(magic, tmp_path_factory):
+    """One Magic run of the nfet probe and the resistor, with the resistor's summary."""
+    folder = tmp_path_factory.mktemp("magic")
+
+    # Take the summary from goalbias itself, so that Magic gets the leg length
+    # that goalbias works out and not a copy of it.
+    cell = grid.CELLS[RESISTOR]()
+    with open(folder / f"{RESISTOR}.json", "w") as handle:
+        json.dump(cell.summary(), handle)
+    summary = compare.read_cell(str(folder), RESISTOR, compare.REQUESTS[RESISTOR])
+
+    devices = [PROBE] + compare.magic_devices(RESISTOR, compare.REQUESTS[RESISTOR], summary)
+    run = folder / "run"
+    print(f"magic: drawing {', '.join(device.cell for device in devices)} in {run}")
+    output = compare.run_magic(devices, run, magic)
+    return run, summary, compare.parse_magic(output, devices)
 
 
 @pytest.fixture
@@ -81,16 +107,42 @@ def test_mirror_1_1_3_is_six_devices():
     assert len({device.cell for device in devices}) == 6
 
 
+def test_resistor_is_one_snake_of_the_summary_legs():
+    summary = {"request": {"l": LEG_UM}}
+    (device,) = compare.magic_devices(RESISTOR, compare.REQUESTS[RESISTOR], summary)
+    print(device)
+    assert device == Device(RESISTOR, XHIGH, 0.35, LEG_UM, 12)
+    assert device.resistor and not PROBE.resistor
+
+
 # script figure against KLayout
 
-def test_script_figure_matches_gds_read_by_klayout(magic, tmp_path):
-    output = compare.run_magic([PROBE], tmp_path, magic)
-    figures = compare.parse_magic(output, [PROBE])[PROBE.cell]
-    width, height = klayout_extent(str(tmp_path / f"{PROBE.cell}.gds"))
+def test_script_figure_matches_gds_read_by_klayout(magic_run):
+    run, _, measures = magic_run
+    figures = measures[PROBE.cell]
+    width, height = klayout_extent(str(run / f"{PROBE.cell}.gds"))
     print(f"script {figures['gds_width']} x {figures['gds_height']}, KLayout {width:.4f} x {height:.4f}, "
           f"Magic box {figures['box_width']} x {figures['box_height']}")
     assert abs(figures["gds_width"] - width) <= STEP_UM
     assert abs(figures["gds_height"] - height) <= STEP_UM
+
+
+def test_resistor_row_matches_gds_read_by_klayout(magic_run):
+    run, summary, measures = magic_run
+    request = compare.REQUESTS[RESISTOR]
+    (row,) = compare.compare_rows({RESISTOR: request}, {RESISTOR: summary}, measures)
+    width, height = klayout_extent(str(run / f"{RESISTOR}.gds"))
+    ohms = measures[RESISTOR]["ohms"]
+    print(f"row {row.gds_area:.4f} um2, KLayout {width:.4f} x {height:.4f} = {width * height:.4f} um2, "
+          f"Magic {ohms:.6g} ohm")
+    print(row.note)
+    assert row.devices == 1
+    assert row.gds_area == pytest.approx(width * height, abs=STEP_UM * (width + height))
+    assert row.ratio == pytest.approx(summary["area_um2"] / (width * height), rel=1e-3)
+
+    # Twelve legs in parallel would read 144 times lower than in series.
+    assert 0.5 < ohms / request["ohms"] < 1.5
+    assert f"{ohms / 1e6:.3f} MOhm" in row.note
 
 
 @pytest.mark.parametrize("order", ["left_first", "right_first"])
@@ -144,6 +196,20 @@ def test_summary_from_another_request_fails(tmp_path):
         compare.read_cell(str(tmp_path), "mirror_1_1_3", compare.REQUESTS["mirror_1_1_3"])
 
 
+@pytest.mark.parametrize("key, value", [("fold", 11), ("w", 0.69)])
+def test_resistor_summary_from_another_request_fails(tmp_path, key, value):
+    request = dict(compare.REQUESTS[RESISTOR], **{key: value})
+    write_summary(str(tmp_path), RESISTOR, request)
+    with pytest.raises(CompareError, match=f"has {key} = "):
+        compare.read_cell(str(tmp_path), RESISTOR, compare.REQUESTS[RESISTOR])
+
+
+def test_resistor_summary_without_leg_length_fails(tmp_path):
+    write_summary(str(tmp_path), RESISTOR, compare.REQUESTS[RESISTOR], leg=None)
+    with pytest.raises(CompareError, match="request l"):
+        compare.read_cell(str(tmp_path), RESISTOR, compare.REQUESTS[RESISTOR])
+
+
 def test_main_fails_on_missing_summary(tmp_path, capsys):
     assert compare.main(["--primitives", str(tmp_path), "--out", str(tmp_path / "compare")]) == 1
     captured = capsys.readouterr()
@@ -189,6 +255,19 @@ def test_missing_device_fails():
 def test_device_drawn_otherwise_fails():
     with pytest.raises(CompareError, match="drew"):
         compare.parse_magic(line(nf="3"), [PROBE])
+
+
+def test_resistor_line_without_ohms_fails():
+    device = Device(RESISTOR, XHIGH, 0.35, LEG_UM, 12)
+    text = line(cell=RESISTOR, device=XHIGH, w="0.35", l=f"{LEG_UM:g}", nf="12")
+    with pytest.raises(CompareError, match="lacks ohms"):
+        compare.parse_magic(text, [device])
+    assert compare.parse_magic(text + " ohms=1.884e+06", [device])[RESISTOR]["ohms"] == 1.884e6
+
+
+def test_transistor_line_with_ohms_fails():
+    with pytest.raises(CompareError, match="has ohms"):
+        compare.parse_magic(line() + " ohms=1000", [PROBE])
 
 
 def test_magic_exit_status_fails(tmp_path):

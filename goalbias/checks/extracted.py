@@ -8,7 +8,8 @@ from .common import CheckError, read_summary
 TOLERANCE = 0.01
 SUFFIX = {"": 1.0, "u": 1.0}
 MODELS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8"}
-PRIMITIVES = ("mirror", "pair", "ring")
+PRIMITIVES = ("mirror", "pair", "resistor", "ring")
+RESISTOR = re.compile(r"sky130_fd_pr__res_xhigh_po_(0p35|0p69|1p41|2p85|5p73)")
 
 
 def _number(text, where):
@@ -53,11 +54,22 @@ def parse(text, source="netlist"):
             if len(positional) < 2:
                 raise CheckError(f"{where}: cannot read the device {line.strip()!r}")
             model = positional[-1]
+            resistor = RESISTOR.fullmatch(model)
+            if resistor:
+                # the kit names each res_xhigh_po width in the model, and Magic writes l alone
+                if len(positional) != 4 or "l" not in params:
+                    raise CheckError(f"{where}: resistor without three nets and l")
+                width = float(resistor.group(1).replace("p", "."))
+                if "w" in params and abs(_number(params["w"], where) - width) > 1e-9:
+                    raise CheckError(f"{where}: w = {params['w']} on a {model}")
+                devices.append({"name": words[0], "nets": positional[:3], "model": model, "kind": "resistor",
+                                "w": width, "l": _number(params["l"], where)})
+                continue
             if model not in MODELS.values():
                 raise CheckError(f"{where}: unknown device {model}")
             if len(positional) != 5 or "w" not in params or "l" not in params:
                 raise CheckError(f"{where}: transistor without four nets, w and l")
-            devices.append({"name": words[0], "nets": positional[:4], "model": model,
+            devices.append({"name": words[0], "nets": positional[:4], "model": model, "kind": "transistor",
                             "w": _number(params["w"], where), "l": _number(params["l"], where)})
         elif ports is not None and _wiring(words):
             continue
@@ -138,10 +150,14 @@ def compare(request, netlist, tolerance=TOLERANCE):
         return [f"the request's primitive {primitive!r} is not one of {', '.join(PRIMITIVES)}"], lines
     if primitive == "ring":
         if devices:
-            problems.append(f"{len(devices)} transistors where the request has none")
+            problems.append(f"{len(devices)} devices where the request has none")
         else:
-            lines.append("no transistors requested, none extracted")
+            lines.append("no devices requested, none extracted")
         return problems, lines
+    if primitive == "resistor":
+        return compare_resistor(request, netlist, tolerance)
+    if any(device["kind"] != "transistor" for device in devices):
+        return [f"{sum(device['kind'] != 'transistor' for device in devices)} resistors in a {primitive}"], lines
 
     want = expected(request)
     if not devices:
@@ -182,6 +198,55 @@ def compare(request, netlist, tolerance=TOLERANCE):
     elif dummies:
         problems.append(f"{dummies} gates off {' and '.join(want['gates'])} where no dummies were requested")
     lines.append(f"dummy gates: {dummies}")
+    return problems, lines
+
+
+def compare_resistor(request, netlist, tolerance=TOLERANCE):
+    """Each leg's length and width, the legs in series from R0 to R1, and the total drawn squares (l / w)."""
+    problems = []
+    lines = []
+    devices = netlist["devices"]
+    if not devices:
+        return ["no resistors extracted"], lines
+    if any(device["kind"] != "resistor" for device in devices):
+        return [f"{sum(device['kind'] != 'resistor' for device in devices)} transistors in a resistor"], lines
+    legs = [device for device in devices if set(device["nets"]) != {"B"}]
+    dummies = len(devices) - len(legs)
+    want = {"w": request["w"], "l": request["l"]}
+    for key in ("w", "l"):
+        worst = max(legs, key=lambda device: abs(device[key] / want[key] - 1)) if legs else None
+        if worst is not None:
+            error = abs(worst[key] / want[key] - 1)
+            lines.append(f"leg {key}: requested {want[key]:g} um, worst {worst[key]:g} um ({worst['name']}, {100 * error:.2f} %)")
+        for device in legs:
+            if abs(device[key] / want[key] - 1) > tolerance:
+                problems.append(f"{device['name']}: {key} = {device[key]:g} um, {want[key]:g} um requested")
+
+    # walk the series chain from R0 to R1
+    chain = 0
+    net, seen = "R0", set()
+    while net != "R1":
+        following = [device for device in legs if device["name"] not in seen and net in device["nets"][:2]]
+        if len(following) != 1:
+            break
+        seen.add(following[0]["name"])
+        chain += 1
+        first, second = following[0]["nets"][:2]
+        net = second if first == net else first
+    lines.append(f"legs: requested {request['fold']} in series, extracted {len(legs)}, {chain} from R0 to R1")
+    if net != "R1" or chain != request["fold"] or len(legs) != request["fold"]:
+        problems.append(f"{chain} legs in series from R0 to R1 and {len(legs)} in all, {request['fold']} requested")
+
+    squares = sum(device["l"] / device["w"] for device in legs)
+    wanted = request["fold"] * request["l"] / request["w"]
+    lines.append(f"squares: requested {wanted:.3f}, extracted {squares:.3f}")
+    if abs(squares / wanted - 1) > tolerance:
+        problems.append(f"{squares:.3f} squares, {wanted:.3f} requested")
+    if request.get("dummies") and dummies != 2:
+        problems.append(f"{dummies} dummy legs on the ring net, 2 requested")
+    elif not request.get("dummies") and dummies:
+        problems.append(f"{dummies} dummy legs where none were requested")
+    lines.append(f"dummy legs: {dummies}")
     return problems, lines
 
 
