@@ -46,12 +46,9 @@ check-extracted: grid
 	$(SIGNOFF) extract signoff/primitives.toml
 	$(GOALBIAS) check extracted
 
-# only the meanders hold a resistance to simulate
-RESISTORS = res_divider res_100k res_w1p41
-
 check-resistance: grid
 	$(SIGNOFF) extract signoff/primitives.toml
-	$(GOALBIAS) check resistance $(RESISTORS)
+	$(GOALBIAS) check resistance
 
 check-lod: grid
 	$(GOALBIAS) check lod

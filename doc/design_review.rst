@@ -26,17 +26,17 @@ The plan of nbias was reviewed three times before any layout existed, each time 
      - RB was sized from n UT ln K with n = 1.6 and from the drawn resistor width. The body effect of M2 lowers the drop across RB to 68 mV and a leg of w = 0.35 um draws 1.21 times the requested resistance, so the outputs came to 4.8 nA at ss, high resistors and -20 C, under the 5 nA limit.
      - High
      - The drop across RB is fitted from a simulated 1 : K pair with its real bulk connections, and the leg length is solved from the kit's full expression with its heads (about 6.8 MOhm, 930 um at w = 0.35 um). The sizing check is tightened to 10 %.
-     - Not built yet. The one-leg solver test against ngspice, the resistor-value check on the primitive grid, the sizing check at tt and the op bench at ss with high resistors and -20 C (goalbias:primitive:resistor, goalbias:check:resistor_value, goalbias:check:sizing_vs_sim).
+     - The meander solves each leg from the kit's expression (goalbias/primitives/resistor.py). tests/test_resistance.py simulates one leg of each solved length in ngspice within 1 % of its target, and ``make check-resistance`` simulates the extracted netlist of each grid meander (res_divider, res_100k, res_w1p41) at tt and 27 C within 2 % of its request. The sizing check at tt and the op bench at ss with high resistors and -20 C are not built yet (goalbias:check:sizing_vs_sim).
    * - DR4
      - In the 1:1:3 mirror with stack 2 and dummies, a unit placed between units of other branches needs a source at both ends, so LVS merges their drains, and a stacked dummy with floating inner diffusion appears as an extra device. M1 and M2 of the core have different sources (VSS and RB) and cannot share diffusion.
      - High
      - The first drawing put each unit as two half-width stacks around its drain. The redrawn mirror (DR12) holds one or two units in a row, and two units share their middle column only where it is the same net (a drain within one branch, or the common source). Dummies are one gate each with a floating outer diffusion, netlisted with that net. M1 and M2 are separated by diffusion breaks or rows, and the pair primitive takes unequal unit counts.
-     - Primitive-grid LVS of the 1:1:3 nfet mirror with stack 2 and dummies (mirror_1_1_3 in signoff/primitives.toml) and of every other grid mirror. The pair patterns and the 1:8 pair with separate sources are not built yet (goalbias:primitive:pair).
+     - Primitive-grid LVS of the 1:1:3 nfet mirror with stack 2 and dummies (mirror_1_1_3 in signoff/primitives.toml) and of every other grid mirror, of the interdigitated pfet pair (pair_p_1_1), of the crossed 2:2 pair (pair_2_2_crossed) and of the 1:8 pair with separate sources (pair_1_8), whose rows each hold one device.
    * - DR5
      - ngspice ignores the TC1 and TC2 of res_xhigh_po, and a leg of w = 0.35 um and l = 100 um reads 737.4 kOhm at -20, 27 and 85 C. The simulated output range of 0.74 to 1.40 of nominal is 0.655 to 1.605 with the tempco.
      - Medium
      - Two locked rows hold every simulated output at 5.62 nA or more at -20 C and at 17.05 nA or less at 85 C, which are the specification limits with the tempco of the high-resistor corner put back. The tempco figure is computed with the tempco restored, and the datasheet states this.
-     - Not built yet. The rows output_current_cold and output_current_hot, and the study goalbias:study:rb_tempco.
+     - The study in doc/rb_tempco.rst runs the kit's leg beside a plain resistor carrying its TC1 and TC2 at -20, 27 and 85 C, and goalbias/sizing/tempco.py returns the correction factor, held by tests/test_tempco.py to 1.1234 at -20 C and 0.8525 at 85 C for the high-resistor corner. The rows output_current_cold and output_current_hot wait for the op bench (nbias:spec:output_current_cold, nbias:spec:output_current_hot).
    * - DR6
      - At ff, low resistors and 85 C the sink current jumps between 9.0 and 14.7 nA from step to step while VBN is steady. At tt a 2 ms end-point read gave 7.34 nA against a true 7.81 nA.
      - Medium
@@ -56,7 +56,7 @@ The plan of nbias was reviewed three times before any layout existed, each time 
      - The meander cover had urpm, psdm and npc but no poly.res (66/13) over the leg bodies. Magic then reads the poly under urpm as contact head and extracts no resistor.
      - Medium
      - Each leg body is covered with poly.res.
-     - Not built yet. Primitive-grid LVS of the 2.4 MOhm divider (goalbias:primitive:resistor).
+     - Primitive-grid LVS of the 2.4 MOhm divider (res_divider), whose legs Magic extracts as sky130_fd_pr__res_xhigh_po_0p35 devices, and the extracted-size check of every grid meander (each leg's l and w, the legs in series and the total squares).
    * - DR10
      - A pfet_01v8 of W = 0.42 um and L = 20 um aborts ngspice in the kit's ss section ("Pclm is not positive"), which voids the run. An over-strong MS1 drove the sinks to about 760 nA for 20 us.
      - Medium

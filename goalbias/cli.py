@@ -143,9 +143,7 @@ def main(argv=None):
         elif args.command == "ring":
             cell = ring(args.kind, inner=[_size("inner", value) for value in args.inner], name=args.name)
         elif args.command == "check":
-            cells = args.cells or list(grid.CELLS)
-            if args.check == "lod" and not args.cells:
-                cells = _mirrors(args.dir, cells)
+            cells = args.cells or _of_kind(args.dir, list(grid.CELLS), SCOPE.get(args.check))
             return run_check(args.check, cells, args.dir, args.extracted)
         else:
             for cell in grid.build(args.output):
@@ -180,13 +178,23 @@ CHECKS = {
 }
 
 
-def _mirrors(folder, cells):
-    """Grid cells drawn as mirrors; a cell whose summary cannot be read stays in, so it fails."""
+# the primitives that a check judges when no cell is named; the others hold nothing it measures
+SCOPE = {
+    "lod": ("mirror", "pair"),
+    "resistance": ("resistor",),
+}
+
+
+def _of_kind(folder, cells, primitives):
+    """Grid cells of the given primitives; a cell whose summary cannot be read stays in, so it fails."""
+    if primitives is None:
+        return cells
     kept = []
     for cell in cells:
         try:
-            if read_summary(os.path.join(folder, cell + ".json"))["request"].get("primitive") != "mirror":
-                print(f"{cell}: not a mirror, holds no gate to measure")
+            primitive = read_summary(os.path.join(folder, cell + ".json"))["request"].get("primitive")
+            if primitive not in primitives:
+                print(f"{cell}: a {primitive}, not judged by this check")
                 continue
         except (CheckError, AttributeError):
             pass

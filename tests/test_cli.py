@@ -14,7 +14,7 @@ from goalbias.tech import LAYERS, METALS
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VENV = os.path.join(ROOT, "build", "venv")
-CHECKS = ["area", "extracted", "lod", "ring"]
+CHECKS = ["area", "extracted", "lod", "resistance", "ring"]
 
 
 def run_cli(*args, cwd=ROOT):
@@ -220,4 +220,7 @@ def test_mirror_filter_keeps_mirrors_and_unreadable_summaries(tmp_path):
     goalbias.ring("ptap", inner=(5, 3), name="r").write(str(tmp_path / "r.gds"))
     (tmp_path / "garbled.json").write_text("{")
     (tmp_path / "listed.json").write_text('{"cell": "listed", "request": [], "area_um2": 1, "width_um": 1, "height_um": 1}')
-    assert cli._mirrors(str(tmp_path), ["m", "r", "garbled", "listed", "absent"]) == ["m", "garbled", "listed", "absent"]
+    kinds = cli.SCOPE["lod"]
+    assert cli._of_kind(str(tmp_path), ["m", "r", "garbled", "listed", "absent"], kinds) == ["m", "garbled", "listed", "absent"]
+    assert cli._of_kind(str(tmp_path), ["m", "r"], None) == ["m", "r"]
+    assert cli._of_kind(str(tmp_path), ["m", "r"], cli.SCOPE["resistance"]) == []

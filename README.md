@@ -73,6 +73,33 @@ Against Magic's own devices for the same requests, placed side by side and not r
 
 Magic's figures are the bounding boxes of the GDS that Magic writes. Magic's own cell box is larger for an nfet (164.05 and 319.6 um2), because it covers the pwell that the generator paints around the tap ring, which is not written to GDS.
 
+### Pair
+
+    goalbias pair --dev nfet_01v8 --w 2 --l 8 --units 1:8 --pattern common_centroid --no-common-source -o build/core_pair.gds
+
+From Python, `goalbias.pair("nfet_01v8", w=2, l=8, units=[1, 8], pattern="common_centroid", common_source=False)`. A pair draws two devices, each of its own unit count, from the mirror's unit and on the mirror's rows, with dummies and one ring as in the mirror. Each device has its own gate (`G1`, `G2`) and drain (`D1`, `D2`). With a common source the two share `S`, and a row of two units may hold one unit of each device around the shared source. Without one (`S1`, `S2`, as M1 and M2 of the core need) a row holds one device, so the devices never share diffusion and need no break.
+
+Because the gates differ, a gate column runs through the rows only while its net stays the same. Each run of gate columns is contacted once, in a gap between rows or in the strip over or under the array, and a gap carries contacts of one gate net only. A gap whose contacts face the end of a gate of the other device is 0.825 um high, and one whose contacts sit on a gate that runs through it is 0.64 um.
+
+| pattern | rows |
+|---|---|
+| `interdigitated` | the two devices alternate along each row and from row to row in the same order (A B / A B), the fewer spread evenly through the more |
+| `common_centroid` | the arrangement that brings both devices' centroids to the middle, with rows of two crossed (A B / B A) |
+
+The grid holds the 1:8 pair of the core (`pair_1_8`, rows B B B B A B B B B), a 1:1 pfet pair with a common source in one interdigitated row (`pair_p_1_1`), and a 2:2 pair in two crossed rows (`pair_2_2_crossed`).
+
+### res_xhigh_po meander
+
+    goalbias resistor --dev res_xhigh_po --ohms 2.4e6 --w 0.35 --fold 12 -o build/rdiv.gds
+
+From Python, `goalbias.resistor("res_xhigh_po", ohms=2.4e6, w=0.35, fold=12, dummies=True)`. The meander draws `fold` legs of width `w` (0.35, 0.69, 1.41, 2.85 or 5.73 um) side by side, 0.21 um apart, under one urpm, npc and p+ cover. Each leg is a separate resistor with poly.res (66/13) over its body and a contact head at each end, whose licons are 0.19 x 2.0 um slots. li1 straps join alternate heads, so the legs run in series from `R0` to `R1`, and the body `B` is the ring. With `dummies`, a dummy leg on each side has both heads tied in li1 to the ring. The resistor poly stays 0.48 um from the ring's tap (poly.9 in Magic's deck).
+
+The leg length is solved from the kit's own expression, with its effective width and length and its head resistance, and never from the drawn width:
+
+    R_leg = 2000 (l - 0.0592) / weff + 2 x 188.2 / (weff + 1.41),  weff = w - 0.056 - 0.0672 max(0.69 - w, 0)
+
+A leg of w = 0.35 um and l = 100 um is 737.4 kOhm. The netlist writes `fold` legs of that l and w, and the dummies with both ends on `B`. A request is refused for another width, for ohms of zero or below, for a fold below 1, and where a leg's body would be shorter than 0.5 um between its heads.
+
 ### Tap ring
 
     goalbias ring --kind ptap --inner 20 10 -o build/ring.gds
@@ -96,12 +123,15 @@ A request that the kit cannot draw is refused before anything is written, with a
 | `make check-area` | `area_um2` against the bounding box of the written GDS read afresh, within one 5 nm grid step |
 | `make check-extracted` | every extracted transistor's W and L against the request within 1 %, and each branch's unit count, stack and the gate count exactly (after `signoff extract`); an unknown device line or primitive fails |
 | `make check-ring` | the tap ring is one closed loop strapped in li1 and met1 around every diffusion |
+| `make check-resistance` | each grid meander's extracted netlist simulated in ngspice at tt and 27 C, with the kit's combined models, within 2 % of its requested ohms (after `signoff extract`) |
 | `make check-lod` | every active gate of each grid mirror, measured from its GDS, sees the same sa and sb as the gates at the same place in every other unit |
 | `make compare` | each area row's request drawn with Magic's own device generator in one Magic run, printed beside the goalbias cell with the ratio |
-| `make test` | pytest, the four checks above, `make compare`, and `signoff run` on `signoff/primitives.toml` and `signoff/nbias.toml` |
+| `make test` | pytest, the five checks above, `make compare`, and `signoff run` on `signoff/primitives.toml` and `signoff/nbias.toml` |
 
 The primitive grid (`signoff/primitives.toml`, cells from `goalbias/grid.py`) holds the 1:1:3 nfet mirror of the command-line example, the two area cells without dummies (nfet 1:8 and pfet 1:1 at W = 2 um, L = 8 um), the same 1:1 pfet and 1:8 nfet with dummies, a cascode row with its own gate, separate sources and a stack for each branch, a 1:1 mirror at L = 16 um and stack 2 that folds its stacks, a mirror of 26 rows split by an inner tap strip, a mirror whose farthest diffusion lies 14.735 um from the nearest tap contact, two short-gate mirrors, a ptap and an ntap ring, and 24 mirror requests drawn from a fixed seed over every option (`sweep_00` to `sweep_23`). The binding area rows hold the example under 164 um2, the 1:8 under 319.6 um2 and the pfet 1:1 under 83.4 um2.
 
 Two benches run on the extracted mirrors. `benches/mirror_ratio.sp` is a ratio and connectivity check of three named mirrors (the example, the 1:8 and the pfet 1:1 with dummies): each output, held at its reference's drain voltage, must copy its ratio of a 10 nA reference within 2 % at tt, ss and ff. `benches/mirror_lod.py` measures sa and sb of every gate of the example from its GDS (`python -m goalbias.lod`), puts them on the matching devices of the request netlist by gate position, carries them to the extracted twins of those devices, and holds each copy ratio within 1 % at 10 nA and tt. Two planted faults (`tests/faults/`) break what only the own checks can see, and `signoff run` confirms that each is caught. The ring cells hold no device, and `signoff`'s LVS refuses a schematic without one, so their LVS items stay on the pending list with a `tool:` reason and `make check-ring` stands in.
+
+ngspice drops the body tempco of res_xhigh_po, so every simulated current through a meander misses it. `goalbias.sizing.tempco.correction(corner, temp_c)` returns the factor that restores it (1.1234 at -20 C and 0.8525 at 85 C at the high-resistor corner), and `benches/rb_tempco.py` runs the kit's leg beside a plain resistor that carries the kit's TC1 and TC2 as a second simulation. The run and its figures are in `doc/rb_tempco.rst`.
 
 The design review of the block and the tests that cover each finding are in `doc/design_review.rst`.
