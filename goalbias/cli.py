@@ -7,6 +7,7 @@ import sys
 from . import grid, lod
 from .checks import area, extracted, resistance, ring as ring_check
 from .checks.common import CheckError, read_summary
+from .primitives.mim import mim
 from .primitives.mirror import mirror
 from .primitives.pair import PATTERNS, pair
 from .primitives.resistor import DEVICES as RESISTORS, WIDTHS, resistor
@@ -100,6 +101,14 @@ def _parser():
     command.add_argument("--name", default=None, help="cell name; one that encodes the request when left out")
     command.add_argument("-o", "--output", required=True, help="GDS path; the .spice, .lef and .json go beside it")
 
+    command = commands.add_parser("mim", help="cap_mim_m3_1 array", formatter_class=defaults)
+    command.add_argument("--rows", default="1", help="unit rows")
+    command.add_argument("--cols", default="1", help="unit columns")
+    command.add_argument("--w", default="5", help="unit width in um, at least 2")
+    command.add_argument("--l", default="5", help="unit length in um, at least 2")
+    command.add_argument("--name", default=None, help="cell name; one that encodes the request when left out")
+    command.add_argument("-o", "--output", required=True, help="GDS path; the .spice, .lef and .json go beside it")
+
     command = commands.add_parser("ring", help="closed tap ring", formatter_class=defaults)
     command.add_argument("--kind", required=True, help="tap kind: " + ", ".join(IMPLANT))
     command.add_argument("--inner", nargs=2, required=True, metavar=("W", "H"), help="clear inside in um, at least 1")
@@ -140,6 +149,9 @@ def main(argv=None):
         elif args.command == "resistor":
             cell = resistor(args.dev, ohms=_size("ohms", args.ohms), w=_size("w", args.w),
                             fold=_count_of("fold", args.fold), dummies=args.dummies, name=args.name)
+        elif args.command == "mim":
+            cell = mim(rows=_count_of("rows", args.rows), cols=_count_of("cols", args.cols), w=_size("w", args.w),
+                       l=_size("l", args.l), name=args.name)
         elif args.command == "ring":
             cell = ring(args.kind, inner=[_size("inner", value) for value in args.inner], name=args.name)
         elif args.command == "check":

@@ -4,6 +4,7 @@ import functools
 import os
 import random
 
+from .primitives.mim import mim
 from .primitives.mirror import mirror
 from .primitives.pair import pair
 from .primitives.resistor import resistor
@@ -36,6 +37,9 @@ CELLS = {
     "res_divider": lambda: resistor("res_xhigh_po", ohms=2.4e6, w=0.35, fold=12),
     "res_100k": lambda: resistor("res_xhigh_po", ohms=1e5, w=0.35, fold=2),
     "res_w1p41": lambda: resistor("res_xhigh_po", ohms=2e5, w=1.41, fold=4),
+    # cap_mim_m3_1 arrays
+    "mim_2x2": lambda: mim(rows=2, cols=2, w=5, l=5),
+    "mim_1x4": lambda: mim(rows=1, cols=4, w=3, l=3),
     "ring_ptap": lambda: ring("ptap", inner=(20, 10)),
     "ring_ntap": lambda: ring("ntap", inner=(20, 10)),
 }

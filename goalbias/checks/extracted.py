@@ -8,7 +8,8 @@ from .common import CheckError, read_summary
 TOLERANCE = 0.01
 SUFFIX = {"": 1.0, "u": 1.0}
 MODELS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8"}
-PRIMITIVES = ("mirror", "pair", "resistor", "ring")
+PRIMITIVES = ("mim", "mirror", "pair", "resistor", "ring")
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 RESISTOR = re.compile(r"sky130_fd_pr__res_xhigh_po_(0p35|0p69|1p41|2p85|5p73)")
 
 
@@ -54,6 +55,12 @@ def parse(text, source="netlist"):
             if len(positional) < 2:
                 raise CheckError(f"{where}: cannot read the device {line.strip()!r}")
             model = positional[-1]
+            if model == MIM:
+                if len(positional) != 3 or "w" not in params or "l" not in params:
+                    raise CheckError(f"{where}: capacitor without two plates, w and l")
+                devices.append({"name": words[0], "nets": positional[:2], "model": model, "kind": "capacitor",
+                                "w": _number(params["w"], where), "l": _number(params["l"], where)})
+                continue
             resistor = RESISTOR.fullmatch(model)
             if resistor:
                 # the kit names each res_xhigh_po width in the model, and Magic writes l alone
@@ -156,6 +163,8 @@ def compare(request, netlist, tolerance=TOLERANCE):
         return problems, lines
     if primitive == "resistor":
         return compare_resistor(request, netlist, tolerance)
+    if primitive == "mim":
+        return compare_mim(request, netlist, tolerance)
     if any(device["kind"] != "transistor" for device in devices):
         return [f"{sum(device['kind'] != 'transistor' for device in devices)} resistors in a {primitive}"], lines
 
@@ -198,6 +207,33 @@ def compare(request, netlist, tolerance=TOLERANCE):
     elif dummies:
         problems.append(f"{dummies} gates off {' and '.join(want['gates'])} where no dummies were requested")
     lines.append(f"dummy gates: {dummies}")
+    return problems, lines
+
+
+def compare_mim(request, netlist, tolerance=TOLERANCE):
+    """Each unit's w and l, the unit count, and the top plate first on every unit."""
+    problems = []
+    lines = []
+    devices = netlist["devices"]
+    if not devices:
+        return ["no capacitors extracted"], lines
+    if any(device["kind"] != "capacitor" for device in devices):
+        return [f"{sum(device['kind'] != 'capacitor' for device in devices)} other devices in a MiM array"], lines
+    for key in ("w", "l"):
+        want = request[key]
+        worst = max(devices, key=lambda device: abs(device[key] / want - 1))
+        lines.append(f"unit {key}: requested {want:g} um, worst {worst[key]:g} um "
+                     f"({worst['name']}, {100 * abs(worst[key] / want - 1):.2f} %)")
+        for device in devices:
+            if abs(device[key] / want - 1) > tolerance:
+                problems.append(f"{device['name']}: {key} = {device[key]:g} um, {want:g} um requested")
+    units = request["rows"] * request["cols"]
+    lines.append(f"units: requested {units}, extracted {len(devices)}")
+    if len(devices) != units:
+        problems.append(f"{len(devices)} units, {units} requested")
+    reversed_units = [device["name"] for device in devices if device["nets"] != ["TOP", "BOT"]]
+    if reversed_units:
+        problems.append(f"{len(reversed_units)} units not from TOP to BOT, first {reversed_units[0]}")
     return problems, lines
 
 

@@ -100,6 +100,12 @@ The leg length is solved from the kit's own expression, with its effective width
 
 A leg of w = 0.35 um and l = 100 um is 737.4 kOhm. The netlist writes `fold` legs of that l and w, and the dummies with both ends on `B`. A request is refused for another width, for ohms of zero or below, for a fold below 1, and where a leg's body would be shorter than 0.5 um between its heads.
 
+### MiM array
+
+    goalbias mim --rows 2 --cols 2 --w 5 --l 5 -o build/mim.gds
+
+From Python, `goalbias.mim(rows=2, cols=2, w=5, l=5)`. The array places cap_mim_m3_1 units (capm over met3) of `w` by `l` um (2 to 30 um) 0.84 um apart on one met3 bottom plate, which extends 0.14 um past every capm. Each unit's top plate is contacted by a via3 array 0.2 um inside its capm, and one met4 sheet over the array joins the top plates, because separate straps leave notches that the wide-metal spacing of met4 refuses. The ports are `TOP` on met4 and `BOT` on met3, and the netlist writes one `sky130_fd_pr__cap_mim_m3_1` per unit with the top plate first. `m.report["capacitance_f"]` gives the kit's 2 fF/um2 on (w + 0.15) by (l + 0.15) um for every unit at the typical corner.
+
 ### Tap ring
 
     goalbias ring --kind ptap --inner 20 10 -o build/ring.gds
