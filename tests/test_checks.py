@@ -297,7 +297,7 @@ def test_parse_accepts_wiring_and_substrate_ties():
     assert len(netlist["devices"]) > 0
 
 
-@pytest.mark.parametrize("primitive", [None, "mim", "nokit"], ids=["missing", "not-built", "unknown"])
+@pytest.mark.parametrize("primitive", [None, "pnp", "nokit"], ids=["missing", "not-built", "unknown"])
 def test_compare_fails_on_a_primitive_it_does_not_know(primitive):
     request = dict(REQUEST_1_1_3)
     if primitive is None:
@@ -305,7 +305,7 @@ def test_compare_fails_on_a_primitive_it_does_not_know(primitive):
     else:
         request["primitive"] = primitive
     problems, _ = extracted.compare(request, netlist_1_1_3())
-    assert len(problems) == 1 and "is not one of mirror, pair, resistor, ring" in problems[0]
+    assert len(problems) == 1 and "is not one of mim, mirror, pair, resistor, ring" in problems[0]
 
 
 def test_compare_fails_on_wrong_model():

@@ -6,18 +6,21 @@ from ..draw import Box
 from ..requests import RequestError, check_choice, check_count
 from ..tech import rule, snap
 
-# emitter side in um by the kit's name
+# emitter side in um, by the size in the kit's device name
 EMITTERS = {"0p68": 0.68, "3p40": 3.40}
 MODEL = "sky130_fd_pr__pnp_05v5_W{0}L{0}"
 
-TAP = rule("licon.1")                     # tap line, one licon wide
+TAP = rule("licon.1")
 STRAP = snap(rule("ct.1") + 2 * rule("m1.4"))
 IMPLANT = rule("nsd.5a")
 EMITTER_TO_TAP = rule("difftap.3")
 WELL_OVER_TAP = rule("difftap.10")
 WELL_TO_PTAP = rule("difftap.11")
-ROW_STRIP = 0.23
+EMITTER_STRIP = 0.23
 PORT_SPAN = 0.5
+
+# Keep emitter pads narrower than 3 um, because wider met1 needs 0.28 um to the base strap (met1.3b).
+PAD_MAX = 2.9
 
 
 def pnp(rows, cols, emitter="0p68", center=False, name=None):
@@ -44,8 +47,8 @@ def unit_pitch(side):
     return snap(side + 2 * EMITTER_TO_TAP + TAP)
 
 
-def _ring_sides(outer, width):
-    inner = outer.grow(-width)
+def _sides(outer):
+    inner = outer.grow(-TAP)
     return [
         Box(outer.x0, outer.y0, outer.x1, inner.y0),
         Box(outer.x0, inner.y1, outer.x1, outer.y1),
@@ -54,100 +57,104 @@ def _ring_sides(outer, width):
     ]
 
 
-def _strap_ring(cell, outer):
-    """Strap a thin tap loop in met1 with mcons, clear of the corners where two sides meet."""
+def _strap(cell, sides):
+    """Strap a loop of tap lines in met1, with mcons kept clear of the corners."""
     corner = TAP + rule("ct.2")
-    half = (STRAP - TAP) / 2
-    sides = _ring_sides(outer, TAP)
     for side in sides:
-        cell.rect("met1", side.grow(half))
+        cell.rect("met1", side.grow((STRAP - TAP) / 2))
     for side in sides[:2]:
         draw.mcons(cell.layout, side, rule("m1.5"), 0.0)
     for side in sides[2:]:
         draw.mcons(cell.layout, Box(side.x0, side.y0 + corner, side.x1, side.y1 - corner), 0.0, rule("m1.5"))
-    return sides
+
+
+def _port_on(side):
+    strap = side.grow((STRAP - TAP) / 2, 0.0)
+    return Box(strap.x0, strap.cy - PORT_SPAN / 2, strap.x1, strap.cy + PORT_SPAN / 2)
 
 
 def _draw(cell, rows, cols, side, center, model):
     pitch = unit_pitch(side)
-    width, height = cols * pitch + TAP, rows * pitch + TAP
-    base = Box(0.0, 0.0, width, height)
+    base = Box(0.0, 0.0, cols * pitch + TAP, rows * pitch + TAP)
 
-    # base mesh: tap lines in both directions, li over each, licons along them
-    horizontals = [Box(0.0, row * pitch, width, row * pitch + TAP) for row in range(rows + 1)]
-    verticals = [Box(col * pitch, 0.0, col * pitch + TAP, height) for col in range(cols + 1)]
+    # draw the base mesh, n+ tap lines between every unit, in li with licons
+    horizontals = [Box(base.x0, row * pitch, base.x1, row * pitch + TAP) for row in range(rows + 1)]
+    verticals = [Box(col * pitch, base.y0, col * pitch + TAP, base.y1) for col in range(cols + 1)]
     for line in horizontals + verticals:
         cell.rect("tap", line)
         cell.rect("li", line)
         cell.rect("nsdm", line.grow(IMPLANT))
     for line in horizontals:
         draw.licons(cell.layout, line, rule("licon.7"), 0.0)
+
+    # Contact the vertical lines between the horizontal ones only, and one licon space
+    # short of them, so their licons never meet those of a crossing line.
     for line in verticals:
         for row in range(rows):
             segment = Box(line.x0, row * pitch + TAP, line.x1, (row + 1) * pitch)
             draw.licons(cell.layout, segment, 0.0, rule("licon.2"))
-    _strap_ring(cell, base)
+
+    # strap the outer loop in met1 and put the array in one n-well
+    _strap(cell, _sides(base))
     well = base.grow(WELL_OVER_TAP)
     cell.rect("nwell", well)
 
-    # emitters: p+ diff with its implant out to the mesh implant, licons, li and met1 pads
-    emitters = {}
+    # draw the emitters, each with its own PNPID over its opening in the mesh
+    emitters, pads = {}, {}
     for row in range(rows):
         for col in range(cols):
             x0, y0 = col * pitch + TAP + EMITTER_TO_TAP, row * pitch + TAP + EMITTER_TO_TAP
             box = Box(x0, y0, x0 + side, y0 + side)
+            opening = box.grow(EMITTER_TO_TAP)
             cell.rect("diff", box)
             cell.rect("psdm", box.grow(EMITTER_TO_TAP - IMPLANT))
+            cell.rect("pnp_id", opening)
             cell.rect("li", box)
-            cell.rect("met1", box)
             draw.licons(cell.layout, box, rule("licon.5a"), rule("licon.5a"))
-            draw.mcons(cell.layout, box, rule("m1.4"), rule("m1.4"))
-            emitters[(row, col)] = box
-            cell.rect("pnp_id", box.grow(EMITTER_TO_TAP))
+            pad = box.grow(-max(0.0, (side - PAD_MAX) / 2))
+            cell.rect("met1", pad)
+            draw.mcons(cell.layout, pad, rule("m1.5"), rule("m1.5"))
+            emitters[(row, col)], pads[(row, col)] = box, pad
 
-    # emitter straps: a met1 strip along each row, and down the first and last columns
+    # join the outer emitters in met1, along each row and up the first and last columns
     middle = (rows // 2, cols // 2) if center else None
-    half = ROW_STRIP / 2
+    half = EMITTER_STRIP / 2
     for row in range(rows):
         runs = [(0, cols - 1)]
         if middle and row == middle[0]:
             runs = [(0, middle[1] - 1), (middle[1] + 1, cols - 1)]
         for first, last in runs:
             if last > first:
-                a, b = emitters[(row, first)], emitters[(row, last)]
-                cell.rect("met1", Box(a.cx, a.cy - half, b.cx, a.cy + half))
-    for col in sorted({0, cols - 1}):
-        if rows > 1:
-            a, b = emitters[(0, col)], emitters[(rows - 1, col)]
-            cell.rect("met1", Box(a.cx - half, a.cy, a.cx + half, b.cy))
+                start, end = pads[(row, first)], pads[(row, last)]
+                cell.rect("met1", Box(start.cx, start.cy - half, end.cx, start.cy + half))
+    if rows > 1:
+        for col in sorted({0, cols - 1}):
+            start, end = pads[(0, col)], pads[(rows - 1, col)]
+            cell.rect("met1", Box(start.cx - half, start.cy, start.cx + half, end.cy))
 
-    # collector ring outside the well, on p+ tap
+    # draw the collector ring on p+ tap outside the well
     outer = well.grow(WELL_TO_PTAP + TAP)
-    for strip in _ring_sides(outer, TAP):
+    collector = _sides(outer)
+    corner = TAP + rule("licon.2")
+    for strip in collector:
         cell.rect("tap", strip)
         cell.rect("li", strip)
         cell.rect("psdm", strip.grow(IMPLANT))
-    sides = _ring_sides(outer, TAP)
-    for strip in sides[:2]:
+    for strip in collector[:2]:
         draw.licons(cell.layout, strip, rule("licon.7"), 0.0)
-    for strip in sides[2:]:
-        corner = TAP + rule("licon.2")
+    for strip in collector[2:]:
         draw.licons(cell.layout, Box(strip.x0, strip.y0 + corner, strip.x1, strip.y1 - corner), 0.0, rule("licon.7"))
-    collector = _strap_ring(cell, outer)
+    _strap(cell, collector)
 
-    # ports on met1
-    first = emitters[(0, 0)]
-    cell.add_port("E", "met1", first)
+    # label the ports on met1
+    cell.add_port("E", "met1", pads[(0, 0)])
     if middle:
-        cell.add_port("EC", "met1", emitters[middle])
-    left = Box(base.x0, base.y0, base.x0 + TAP, base.y1).grow((STRAP - TAP) / 2, 0.0)
-    cell.add_port("B", "met1", Box(left.x0, left.cy - PORT_SPAN / 2, left.x1, left.cy + PORT_SPAN / 2))
-    left = collector[2].grow((STRAP - TAP) / 2, 0.0)
-    cell.add_port("C", "met1", Box(left.x0, left.cy - PORT_SPAN / 2, left.x1, left.cy + PORT_SPAN / 2), use="GROUND")
+        cell.add_port("EC", "met1", pads[middle])
+    cell.add_port("B", "met1", _port_on(verticals[0]))
+    cell.add_port("C", "met1", _port_on(collector[2]), use="GROUND")
 
-    # netlist: one device per unit, in the kit's order c b e
+    # list one device per unit, nets in the kit's order c b e
     for index, key in enumerate(sorted(emitters), 1):
-        net = "EC" if key == middle else "E"
-        cell.add_device(f"Q{index}", model, ["C", "B", net], gate=emitters[key])
-    cell.report = {"units": rows * cols, "pitch_um": pitch}
+        cell.add_device(f"Q{index}", model, ["C", "B", "EC" if key == middle else "E"], gate=emitters[key])
+    cell.report = {"units": rows * cols, "pitch_um": pitch, "emitter_um": side}
     cell.normalize()
