@@ -124,7 +124,7 @@ def test_ports_that_the_testbench_does_not_drive_fail(meander):
 
 def test_ngspice_missing_from_path_fails(meander, tmp_path_factory, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path_factory.mktemp("empty")))
-    with pytest.raises(CheckError, match="ngspice not on PATH"):
+    with pytest.raises(CheckError, match="ngspice is not on PATH"):
         run_check(meander)
 
 
@@ -135,13 +135,14 @@ def test_ngspice_failing_fails(meander, tmp_path_factory, monkeypatch):
 
 
 @pytest.mark.parametrize("output, says", [
-    ("Error: no such subcircuit", "0 values of i\\(vr0\\)"),
+    ("Error: no such subcircuit", "ngspice reported an error"),
+    ("no current printed", "0 values of i\\(vr0\\)"),
     ("i(vr0) = garbage", "cannot read i\\(vr0\\)"),
     ("i(vr0) = nan", "no resistance follows"),
     ("i(vr0) = 0", "no resistance follows"),
     ("i(vr0) = 1e-06", "not a positive value"),
     ("i(vr0) = -1e-06\ni(vr0) = -2e-06", "2 values of i\\(vr0\\)"),
-], ids=["no_number", "text", "nan", "zero", "negative", "twice"])
+], ids=["error", "no_number", "text", "nan", "zero", "negative", "twice"])
 def test_garbled_ngspice_output_fails(meander, tmp_path_factory, monkeypatch, output, says):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path_factory.mktemp("bin"), output))
     with pytest.raises(CheckError, match=says):

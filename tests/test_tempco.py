@@ -57,11 +57,9 @@ def test_refuses_bad_temperature(temp):
 
 # bench
 
-def test_deck_swaps_passive_corner():
-    text = tempco.deck("high")
-    assert "parameters_res_high.spice" in text and "parameters_cap_high.spice" in text
-    assert "rescap/res_high__cap_high.spice" in text and "rescap/res_high__cap_high__lin.spice" in text
-    assert "res_nom" not in text and "res_typical" not in text
+def test_measure_refuses_an_unknown_corner(tmp_path):
+    with pytest.raises(RequestError):
+        tempco.measure("nokit", str(tmp_path))
 
 
 def test_deck_at_tt(tmp_path):

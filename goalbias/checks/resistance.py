@@ -3,9 +3,8 @@
 import math
 import os
 import re
-import shutil
-import subprocess
 
+from .. import sim
 from .common import CheckError, read_summary
 
 TOLERANCE = 0.02
@@ -13,37 +12,7 @@ VOLTS = 0.1
 TIMEOUT = 120
 PORTS = {"R0": "r0", "R1": "r1", "B": "b"}
 
-# the kit's spinit settings, and one thread
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-
-INCLUDES = (
-    "continuous/parameters_fet_tt.spice",
-    "continuous/parameters_res_nom.spice",
-    "continuous/parameters_cap_nom.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice",
-    "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice",
-    "corners/tt.spice",
-    "corners/tt/specialized_cells.spice",
-    "rescap/res_typical__cap_typical.spice",
-    "rescap/res_typical__cap_typical__lin.spice",
-)
-
 CURRENT = re.compile(r"^\s*i\(vr0\)\s*=\s*(\S+)\s*$", re.M | re.I)
-
-
-def header(pdk_root=None):
-    """The kit's combined models at tt and 27 C, as signoff writes them."""
-    pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
-    combined = os.path.join(pdk_root, "sky130A", "libs.tech", "combined")
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    lines += [f".include {os.path.join(combined, path)}" for path in INCLUDES]
-    lines.append(".temp 27")
-    return "\n".join(lines) + "\n"
 
 
 def subckt_ports(text, name, source):
@@ -110,34 +79,10 @@ def compare(requested, simulated, tolerance=TOLERANCE):
 
 
 def simulate(run, name, netlist_text, ports, volts=VOLTS, timeout=TIMEOUT):
-    """Run ngspice on one meander in its own folder and return the resistance."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise CheckError("ngspice not on PATH")
-
-    # fill the run folder
-    os.makedirs(run, exist_ok=True)
-    files = {"header.spice": header(), f"{name}.spice": netlist_text, "resistance.sp": deck(name, ports, volts),
-             ".spiceinit": SPICEINIT}
-    for file_name, text in files.items():
-        with open(os.path.join(run, file_name), "w") as handle:
-            handle.write(text)
-
-    # run ngspice in batch on one thread
-    log = os.path.join(run, "resistance.out")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run([ngspice, "-b", "resistance.sp"], cwd=run, env=environment,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"ngspice ran past {timeout} s in {run}") from None
-    except OSError as error:
-        raise CheckError(f"ngspice cannot start ({error})") from None
-    with open(log, "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CheckError(f"ngspice exited {result.returncode}, see {log}")
-    return read_resistance(result.stdout, volts, log)
+    """Run ngspice on one meander at tt and 27 C in its own folder and return the resistance."""
+    files = {"header.spice": sim.header(sim.corner("tt")), f"{name}.spice": netlist_text}
+    output = sim.run(run, deck(name, ports, volts), files, timeout)
+    return read_resistance(output, volts, os.path.join(run, "ngspice.out"))
 
 
 def check(folder, extracted_folder, cell, runs=os.path.join("build", "resistance")):

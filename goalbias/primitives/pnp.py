@@ -10,6 +10,8 @@ from ..tech import rule, snap
 EMITTERS = {"0p68": 0.68, "3p40": 3.40}
 MODEL = "sky130_fd_pr__pnp_05v5_W{0}L{0}"
 
+# Draw every tap line one licon wide. licon.7 asks for 0.12 um of tap past a licon only
+# along the line, so the base mesh and both rings stay 0.17 um wide.
 TAP = rule("licon.1")
 STRAP = snap(rule("ct.1") + 2 * rule("m1.4"))
 IMPLANT = rule("nsd.5a")
@@ -99,7 +101,8 @@ def _draw(cell, rows, cols, side, center, model):
     well = base.grow(WELL_OVER_TAP)
     cell.rect("nwell", well)
 
-    # draw the emitters, each with its own PNPID over its opening in the mesh
+    # Give every emitter its own PNPID over its opening in the mesh. Magic extracts one device
+    # for each region of n-well under PNPID and ignores any further emitter in that region.
     emitters, pads = {}, {}
     for row in range(rows):
         for col in range(cols):

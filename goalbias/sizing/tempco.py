@@ -4,11 +4,11 @@ import math
 import numbers
 import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 
-from goalbias.requests import RequestError, check_choice
+from .. import sim
+from ..checks.common import CheckError
+from ..requests import RequestError, check_choice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 DECK = os.path.join(ROOT, "benches", "rb_tempco.sp")
@@ -25,15 +25,8 @@ TC2 = 2.7e-6
 SHEET_OHMS = {"low": 1700.0, "typical": 2000.0, "high": 2300.0}
 CORNERS = tuple(SHEET_OHMS)
 
-# passive corner files, as signoff swaps them
-PASSIVES = {
-    "low": ("res_low", "cap_low", "res_low__cap_low"),
-    "typical": ("res_nom", "cap_nom", "res_typical__cap_typical"),
-    "high": ("res_high", "cap_high", "res_high__cap_high"),
-}
 TEMPS_C = (-20.0, 27.0, 85.0)
 LINE = re.compile(r"^rb_tempco temp=(\S+) kit=(\S+) plain=(\S+)\s*$", re.M)
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 class TempcoError(RuntimeError):
@@ -65,50 +58,21 @@ def correction(corner, temp_c):
     return 1.0 + tc1(corner) * delta + TC2 * delta * delta
 
 
-def deck(corner):
-    """The bench with the passive corner's files in place of the typical ones."""
+def measure(corner, run_dir):
+    """Run the bench once at a resistor corner and return one Reading for each temperature."""
     check_choice("corner", corner, CORNERS)
     with open(DECK) as handle:
         text = handle.read()
-    resistors, capacitors, rescap = PASSIVES[corner]
-    for typical, wanted in (("parameters_res_nom", f"parameters_{resistors}"),
-                            ("parameters_cap_nom", f"parameters_{capacitors}"),
-                            ("res_typical__cap_typical", rescap)):
-        if typical not in text:
-            raise TempcoError(f"{DECK}: no {typical} to swap for the {corner} corner")
-        text = text.replace(typical, wanted)
-    return text
-
-
-def measure(corner, run_dir):
-    """Run the bench once at a resistor corner and return one Reading for each temperature."""
-    text = deck(corner)
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise TempcoError("ngspice is not on PATH")
-
-    # fill the run folder
-    os.makedirs(run_dir, exist_ok=True)
-    with open(os.path.join(run_dir, "rb_tempco.sp"), "w") as handle:
-        handle.write(text)
-    with open(os.path.join(run_dir, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
-
-    # run ngspice on one thread
-    environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), OMP_NUM_THREADS="1")
-    log = os.path.join(run_dir, "rb_tempco.log")
+    header = sim.header(sim.Corner(f"tt, {corner} resistors", "tt", corner))
     try:
-        result = subprocess.run([ngspice, "-b", "rb_tempco.sp"], cwd=run_dir, env=environment,
-                                capture_output=True, text=True, timeout=300)
-    except subprocess.TimeoutExpired:
-        raise TempcoError(f"ngspice ran past 300 s in {run_dir}") from None
-    with open(log, "w") as handle:
-        handle.write(result.stdout + result.stderr)
+        output = sim.run(run_dir, text, {"header.spice": header}, timeout=300)
+    except CheckError as error:
+        raise TempcoError(str(error)) from None
 
     # read one line for each temperature
-    readings = [Reading(float(temp), float(kit), float(plain)) for temp, kit, plain in LINE.findall(result.stdout)]
-    if result.returncode != 0 or tuple(reading.temp_c for reading in readings) != TEMPS_C:
-        raise TempcoError(f"ngspice exited {result.returncode} with {len(readings)} of {len(TEMPS_C)} readings, see {log}")
+    readings = [Reading(float(temp), float(kit), float(plain)) for temp, kit, plain in LINE.findall(output)]
+    if tuple(reading.temp_c for reading in readings) != TEMPS_C:
+        raise TempcoError(f"{len(readings)} of {len(TEMPS_C)} readings, see {run_dir}/ngspice.out")
     return readings
 
 

@@ -1,0 +1,126 @@
+# Kit models and ngspice runs
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+
+from .checks.common import CheckError
+
+TIMEOUT = 600
+PASSIVES = {"typical": ("nom", "typical"), "high": ("high", "high"), "low": ("low", "low")}
+
+# the specification's corners: process and the passives that follow it
+CORNERS = {
+    "tt": ("tt", "typical"),
+    "ss": ("ss", "high"),
+    "ff": ("ff", "low"),
+    "sf": ("sf", "typical"),
+    "fs": ("fs", "typical"),
+}
+
+# the kit's spinit settings, and one thread
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?(?:nan|inf)"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    passives: str
+    temp: float = 27.0
+
+
+def corner(name, temp=27.0):
+    if name not in CORNERS:
+        raise CheckError(f"corner {name!r} is not one of {', '.join(CORNERS)}")
+    process, passives = CORNERS[name]
+    return Corner(name, process, passives, temp)
+
+
+def pdk_root():
+    return os.environ.get("PDK_ROOT", "/opt/pdk")
+
+
+def header(at, mismatch=False, seed=1):
+    """The kit's combined models for a corner, as the sign-off sets them up."""
+    combined = os.path.join(pdk_root(), "sky130A", "libs.tech", "combined")
+    resistors, rescap = PASSIVES[at.passives]
+    files = [f"continuous/parameters_fet_{at.process}.spice",
+             f"continuous/parameters_res_{resistors}.spice",
+             f"continuous/parameters_cap_{resistors}.spice",
+             "continuous/models_global.spice",
+             "continuous/models_fet.spice",
+             "continuous/models_bjt.spice",
+             "continuous/models_diodes.spice",
+             "continuous/models_resistors.spice",
+             "continuous/models_capacitors.spice",
+             f"corners/{at.process}.spice",
+             f"corners/{at.process}/specialized_cells.spice",
+             f"rescap/res_{rescap}__cap_{rescap}.spice",
+             f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
+    lines = [f"* {at.name} at {at.temp:g} C",
+             f".param MC_MM_SWITCH={1 if mismatch else 0}",
+             ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1",
+             ".param process_mc_factor=1",
+             ".param mismatch_factor=1"]
+    for path in files:
+        full = os.path.join(combined, path)
+        if not os.path.isfile(full):
+            raise CheckError(f"{full}: missing")
+        lines.append(f".include {full}")
+    lines += [f".option seed={seed}", f".temp {at.temp:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, deck, files=None, timeout=TIMEOUT):
+    """Run one deck in its own folder with one thread; returns ngspice's output, or fails."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise CheckError("ngspice is not on PATH")
+    os.makedirs(folder, exist_ok=True)
+    for name, text in (files or {}).items():
+        with open(os.path.join(folder, name), "w") as handle:
+            handle.write(text)
+    with open(os.path.join(folder, "deck.sp"), "w") as handle:
+        handle.write(deck)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise CheckError(f"{folder}: ngspice ran past {timeout} s") from None
+    except OSError as error:
+        raise CheckError(f"ngspice cannot start ({error})") from None
+    output = result.stdout + result.stderr
+    with open(os.path.join(folder, "ngspice.out"), "w") as handle:
+        handle.write(output)
+    if result.returncode != 0:
+        raise CheckError(f"{folder}: ngspice exited {result.returncode}, see ngspice.out")
+    if re.search(r"^\s*Error", output, re.M | re.I):
+        raise CheckError(f"{folder}: ngspice reported an error, see ngspice.out")
+    return output
+
+
+def figures(output, name, count=None, source="ngspice output"):
+    """The finite values printed as 'name = value'; fails on a missing, extra or unreadable value."""
+    values = []
+    for match in re.finditer(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", output, re.M):
+        try:
+            value = float(match.group(1))
+        except ValueError:
+            raise CheckError(f"{source}: {name} = {match.group(1)!r} is not a number") from None
+        if not math.isfinite(value):
+            raise CheckError(f"{source}: {name} = {match.group(1)} is not finite")
+        values.append(value)
+    if not values:
+        raise CheckError(f"{source}: no {name}")
+    if count is not None and len(values) != count:
+        raise CheckError(f"{source}: {len(values)} values of {name}, {count} expected")
+    return values
