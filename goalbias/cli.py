@@ -10,6 +10,7 @@ from .checks.common import CheckError, read_summary
 from .primitives.mim import mim
 from .primitives.mirror import mirror
 from .primitives.pair import PATTERNS, pair
+from .primitives.pnp import EMITTERS, pnp
 from .primitives.resistor import DEVICES as RESISTORS, WIDTHS, resistor
 from .primitives.ring import IMPLANT, ring
 from .requests import RequestError, parse_ratio
@@ -109,6 +110,15 @@ def _parser():
     command.add_argument("--name", default=None, help="cell name; one that encodes the request when left out")
     command.add_argument("-o", "--output", required=True, help="GDS path; the .spice, .lef and .json go beside it")
 
+    command = commands.add_parser("pnp", help="pnp_05v5 array", formatter_class=defaults)
+    command.add_argument("--rows", default="1", help="unit rows")
+    command.add_argument("--cols", default="1", help="unit columns")
+    command.add_argument("--emitter", default="0p68", help="emitter: " + ", ".join(EMITTERS))
+    command.add_argument("--center", action=argparse.BooleanOptionalAction, default=False,
+                         help="wire the centre unit's emitter apart, as EC")
+    command.add_argument("--name", default=None, help="cell name; one that encodes the request when left out")
+    command.add_argument("-o", "--output", required=True, help="GDS path; the .spice, .lef and .json go beside it")
+
     command = commands.add_parser("ring", help="closed tap ring", formatter_class=defaults)
     command.add_argument("--kind", required=True, help="tap kind: " + ", ".join(IMPLANT))
     command.add_argument("--inner", nargs=2, required=True, metavar=("W", "H"), help="clear inside in um, at least 1")
@@ -152,6 +162,9 @@ def main(argv=None):
         elif args.command == "mim":
             cell = mim(rows=_count_of("rows", args.rows), cols=_count_of("cols", args.cols), w=_size("w", args.w),
                        l=_size("l", args.l), name=args.name)
+        elif args.command == "pnp":
+            cell = pnp(rows=_count_of("rows", args.rows), cols=_count_of("cols", args.cols), emitter=args.emitter,
+                       center=args.center, name=args.name)
         elif args.command == "ring":
             cell = ring(args.kind, inner=[_size("inner", value) for value in args.inner], name=args.name)
         elif args.command == "check":
@@ -194,6 +207,7 @@ CHECKS = {
 SCOPE = {
     "lod": ("mirror", "pair"),
     "resistance": ("resistor",),
+    "ring": ("mirror", "pair", "resistor", "ring"),
 }
 
 

@@ -7,6 +7,7 @@ import random
 from .primitives.mim import mim
 from .primitives.mirror import mirror
 from .primitives.pair import pair
+from .primitives.pnp import pnp
 from .primitives.resistor import resistor
 from .primitives.ring import ring
 from .requests import RequestError
@@ -40,6 +41,9 @@ CELLS = {
     # cap_mim_m3_1 arrays
     "mim_2x2": lambda: mim(rows=2, cols=2, w=5, l=5),
     "mim_1x4": lambda: mim(rows=1, cols=4, w=3, l=3),
+    # pnp_05v5 arrays: one unit, and 3 x 3 with the centre apart (1:8)
+    "pnp_1": lambda: pnp(1, 1),
+    "pnp_3x3": lambda: pnp(3, 3, center=True),
     "ring_ptap": lambda: ring("ptap", inner=(20, 10)),
     "ring_ntap": lambda: ring("ntap", inner=(20, 10)),
 }

@@ -297,7 +297,7 @@ def test_parse_accepts_wiring_and_substrate_ties():
     assert len(netlist["devices"]) > 0
 
 
-@pytest.mark.parametrize("primitive", [None, "pnp", "nokit"], ids=["missing", "not-built", "unknown"])
+@pytest.mark.parametrize("primitive", [None, "npn", "nokit"], ids=["missing", "not-built", "unknown"])
 def test_compare_fails_on_a_primitive_it_does_not_know(primitive):
     request = dict(REQUEST_1_1_3)
     if primitive is None:
@@ -305,7 +305,7 @@ def test_compare_fails_on_a_primitive_it_does_not_know(primitive):
     else:
         request["primitive"] = primitive
     problems, _ = extracted.compare(request, netlist_1_1_3())
-    assert len(problems) == 1 and "is not one of mim, mirror, pair, resistor, ring" in problems[0]
+    assert len(problems) == 1 and "is not one of mim, mirror, pair, pnp, resistor, ring" in problems[0]
 
 
 def test_compare_fails_on_wrong_model():
@@ -610,3 +610,38 @@ def test_ring_check_passes_a_mirror_with_an_inner_tap_strip(tmp_path):
     assert cell.report["groups"] == 2
     cell.write(str(tmp_path / "tall.gds"))
     assert ring_check.check(tmp_path, "tall")[0] == []
+
+
+# pnp arrays
+
+REQUEST_PNP = {"primitive": "pnp", "rows": 1, "cols": 3, "emitter": "0p68", "center": False}
+PNP = """.subckt q E B C
+X0 C B E sky130_fd_pr__pnp_05v5_W0p68L0p68
+X1 C B E sky130_fd_pr__pnp_05v5_W0p68L0p68
+X2 C B E sky130_fd_pr__pnp_05v5_W0p68L0p68
+Cw0 B C 1e-15
+.ends q
+"""
+
+
+def test_pnp_compare_passes():
+    assert extracted.compare(REQUEST_PNP, extracted.parse(PNP))[0] == []
+
+
+@pytest.mark.parametrize("old, new, request_change, expected", [
+    ("X2 C B E sky130_fd_pr__pnp_05v5_W0p68L0p68\n", "", {}, "2 units, 3 requested"),
+    ("X2 C B E sky130_fd_pr__pnp_05v5_W0p68L0p68", "X2 C B E sky130_fd_pr__pnp_05v5_W3p40L3p40", {},
+     "1 devices that are not sky130_fd_pr__pnp_05v5_W0p68L0p68"),
+    ("X1 C B E", "X1 C B EC", {}, "1 units on EC, 0 requested"),
+    ("", "", {"center": True}, "0 units on EC, 1 requested"),
+    ("X0 C B E", "X0 E B C", {}, "1 units not on C, B and E or EC"),
+], ids=["missing-unit", "other-emitter", "stray-centre", "no-centre", "collector-swapped"])
+def test_pnp_compare_fails(old, new, request_change, expected):
+    text = PNP.replace(old, new, 1) if old else PNP
+    problems, _ = extracted.compare(dict(REQUEST_PNP, **request_change), extracted.parse(text))
+    assert any(problem.startswith(expected) for problem in problems), problems
+
+
+def test_parse_refuses_a_pnp_with_parameters():
+    with pytest.raises(CheckError):
+        extracted.parse(PNP.replace("W0p68L0p68\nX1", "W0p68L0p68 area=1\nX1", 1))

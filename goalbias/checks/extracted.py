@@ -8,7 +8,8 @@ from .common import CheckError, read_summary
 TOLERANCE = 0.01
 SUFFIX = {"": 1.0, "u": 1.0}
 MODELS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8"}
-PRIMITIVES = ("mim", "mirror", "pair", "resistor", "ring")
+PRIMITIVES = ("mim", "mirror", "pair", "pnp", "resistor", "ring")
+PNP = re.compile(r"sky130_fd_pr__pnp_05v5_W(0p68|3p40)L\1")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 RESISTOR = re.compile(r"sky130_fd_pr__res_xhigh_po_(0p35|0p69|1p41|2p85|5p73)")
 
@@ -55,6 +56,11 @@ def parse(text, source="netlist"):
             if len(positional) < 2:
                 raise CheckError(f"{where}: cannot read the device {line.strip()!r}")
             model = positional[-1]
+            if PNP.fullmatch(model):
+                if len(positional) != 4 or params:
+                    raise CheckError(f"{where}: pnp without exactly collector, base and emitter")
+                devices.append({"name": words[0], "nets": positional[:3], "model": model, "kind": "pnp"})
+                continue
             if model == MIM:
                 if len(positional) != 3 or "w" not in params or "l" not in params:
                     raise CheckError(f"{where}: capacitor without two plates, w and l")
@@ -165,6 +171,8 @@ def compare(request, netlist, tolerance=TOLERANCE):
         return compare_resistor(request, netlist, tolerance)
     if primitive == "mim":
         return compare_mim(request, netlist, tolerance)
+    if primitive == "pnp":
+        return compare_pnp(request, netlist)
     if any(device["kind"] != "transistor" for device in devices):
         return [f"{sum(device['kind'] != 'transistor' for device in devices)} resistors in a {primitive}"], lines
 
@@ -234,6 +242,29 @@ def compare_mim(request, netlist, tolerance=TOLERANCE):
     reversed_units = [device["name"] for device in devices if device["nets"] != ["TOP", "BOT"]]
     if reversed_units:
         problems.append(f"{len(reversed_units)} units not from TOP to BOT, first {reversed_units[0]}")
+    return problems, lines
+
+
+def compare_pnp(request, netlist):
+    """Device kind and emitter, the unit count, and the centre unit on its own emitter when asked."""
+    problems = []
+    devices = netlist["devices"]
+    if not devices:
+        return ["no pnp extracted"], []
+    model = f"sky130_fd_pr__pnp_05v5_W{request['emitter']}L{request['emitter']}"
+    wrong = [device["name"] for device in devices if device["model"] != model]
+    if wrong:
+        problems.append(f"{len(wrong)} devices that are not {model}, first {wrong[0]}")
+    units = request["rows"] * request["cols"]
+    centre = [device for device in devices if device["nets"][2] == "EC"]
+    lines = [f"units: requested {units} {model}, extracted {len(devices)}, {len(centre)} on EC"]
+    if len(devices) != units:
+        problems.append(f"{len(devices)} units, {units} requested")
+    if len(centre) != (1 if request.get("center") else 0):
+        problems.append(f"{len(centre)} units on EC, {1 if request.get('center') else 0} requested")
+    stray = [device["name"] for device in devices if device["nets"][:2] != ["C", "B"] or device["nets"][2] not in ("E", "EC")]
+    if stray:
+        problems.append(f"{len(stray)} units not on C, B and E or EC, first {stray[0]}")
     return problems, lines
 
 

@@ -106,6 +106,12 @@ A leg of w = 0.35 um and l = 100 um is 737.4 kOhm. The netlist writes `fold` leg
 
 From Python, `goalbias.mim(rows=2, cols=2, w=5, l=5)`. The array places cap_mim_m3_1 units (capm over met3) of `w` by `l` um (2 to 30 um) 0.84 um apart on one met3 bottom plate, which extends 0.14 um past every capm. Each unit's top plate is contacted by a via3 array 0.2 um inside its capm, and one met4 sheet over the array joins the top plates, because separate straps leave notches that the wide-metal spacing of met4 refuses. The ports are `TOP` on met4 and `BOT` on met3, and the netlist writes one `sky130_fd_pr__cap_mim_m3_1` per unit with the top plate first. `m.report["capacitance_f"]` gives the kit's 2 fF/um2 on (w + 0.15) by (l + 0.15) um for every unit at the typical corner.
 
+### pnp array
+
+    goalbias pnp --rows 3 --cols 3 --emitter 0p68 --center -o build/pnp.gds
+
+From Python, `goalbias.pnp(3, 3, emitter="0p68", center=True)`. The array draws sky130_fd_pr__pnp_05v5 units itself, with no kit cell read: each unit is a p+ emitter (0.68 or 3.40 um square) in one shared n-well base, with a mesh of n+ tap lines between the units as the base contact and a p+ tap ring around the well as the collector. Each unit carries its own PNPID marker (82/44), because Magic extracts one device for each marked region of the well. The ports are `E` (every emitter, or the outer ones), `EC` (the centre unit's emitter, with `center`, so a 3 x 3 array is 1:8), `B` and `C`, all on met1, and the netlist writes `C B E` for every unit. A unit of 0.68 um is 2.77 x 2.77 um (7.67 um2), against 15.84 um2 for Magic's own device. Zero rows or columns, another emitter, and a centre on an array without one (an even count, or fewer than three rows or columns) are refused.
+
 ### Tap ring
 
     goalbias ring --kind ptap --inner 20 10 -o build/ring.gds
