@@ -7,7 +7,7 @@ PYTHON ?= $$( [ -x $(VENV)/bin/python ] && echo $(VENV)/bin/python || echo pytho
 GOALBIAS = $(PYTHON) -m goalbias.cli
 SIGNOFF ?= signoff
 
-.PHONY: all setup grid nbias drc lvs pex sim check check-area check-ring check-extracted check-resistance check-lod compare pytest test clean
+.PHONY: all setup grid nbias drc lvs pex sim check check-area check-ring check-extracted check-resistance check-lod check-sizing compare pytest test clean
 
 all: grid
 
@@ -19,7 +19,11 @@ grid:
 	$(GOALBIAS) grid -o build/primitives
 
 nbias:
-	@echo "nbias: the block is not built yet (see signoff/pending)"; exit 1
+	$(GOALBIAS) size nbias
+	$(GOALBIAS) build nbias -o build/nbias
+
+check-sizing: nbias
+	$(GOALBIAS) size check --schematic build/nbias/nbias.spice
 
 # nbias has no layout until its cell names one, and signoff fails a run that judges nothing
 NBIAS_LAID_OUT = $(shell grep -q '^layout = ""' signoff/nbias.toml || echo yes)
@@ -53,7 +57,7 @@ check-resistance: grid
 check-lod: grid
 	$(GOALBIAS) check lod
 
-check: check-area check-ring check-extracted check-resistance check-lod
+check: check-area check-ring check-extracted check-resistance check-lod check-sizing
 
 compare: grid
 	$(PYTHON) -m goalbias.compare

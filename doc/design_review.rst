@@ -16,7 +16,7 @@ The plan of nbias was reviewed three times before any layout existed, each time 
      - After a 10 us ramp to 1.8 V at tt and 27 C, MS1 pulls VBN up but VCN is still at 0.09 V after 1 ms, because VCN is fed from VBP, which falls only once the NMOS cascodes conduct. The outputs carry 0.002 to 0.016 nA, and at ss, high resistors and -20 C the block was still off after 20 ms.
      - High
      - A second start-up PMOS, MS2, with its gate on X drives VCN from VDD. With it, ss, high resistors and -20 C reached 90 % 33 us after the fast ramp and was settled at the end of the slow ramp.
-     - Not built yet. The startup bench (both ramps, every corner and temperature) and a case with MS2 removed will carry it (nbias:spec:startup_fast_ramp, nbias:spec:startup_slow_ramp in signoff/pending).
+     - The schematic has MS2 from VDD into VCN with its gate on X (goalbias/blocks/nbias.py), and every run of ``make check-sizing`` and of the mismatch study starts from 0 V with a supply ramp. The startup bench (both ramps, every corner and temperature) and a case with MS2 removed are not built yet (nbias:spec:startup_fast_ramp, nbias:spec:startup_slow_ramp in signoff/pending).
    * - DR2
      - In the dead core of DR1 at ss and -20 C, a sink reads 0.1324 nA at 210 us and 0.1314 nA at 2 ms, which is already within 10 % of its own settled value when the ramp ends. The start-up time is 0 us, and both start-up rows pass while the block is off.
      - High
@@ -26,7 +26,7 @@ The plan of nbias was reviewed three times before any layout existed, each time 
      - RB was sized from n UT ln K with n = 1.6 and from the drawn resistor width. The body effect of M2 lowers the drop across RB to 68 mV and a leg of w = 0.35 um draws 1.21 times the requested resistance, so the outputs came to 4.8 nA at ss, high resistors and -20 C, under the 5 nA limit.
      - High
      - The drop across RB is fitted from a simulated 1 : K pair with its real bulk connections, and the leg length is solved from the kit's full expression with its heads (about 6.8 MOhm, 930 um at w = 0.35 um). The sizing check is tightened to 10 %.
-     - The meander solves each leg from the kit's expression (goalbias/primitives/resistor.py). tests/test_resistance.py simulates one leg of each solved length in ngspice within 1 % of its target, and ``make check-resistance`` simulates the extracted netlist of each grid meander (res_divider, res_100k, res_w1p41) at tt and 27 C within 2 % of its request. The sizing check at tt and the op bench at ss with high resistors and -20 C are not built yet (goalbias:check:sizing_vs_sim).
+     - The meander solves each leg from the kit's expression (goalbias/primitives/resistor.py). tests/test_resistance.py simulates one leg of each solved length in ngspice within 1 % of its target, and ``make check-resistance`` simulates the extracted netlist of each grid meander (res_divider, res_100k, res_w1p41) at tt and 27 C within 2 % of its request. goalbias/sizing/fit.py fits the drop across RB from a simulated 1 : 8 pair with both bulks on VSS (67.6 mV at tt and 27 C, 1.256 U_T ln K), and ``make check-sizing`` holds the predicted core current at tt and 27 C within 10 % of the simulated schematic (10.00 nA against 9.74 nA when it was sized). The op bench at ss with high resistors and -20 C waits for the block's benches (nbias:spec:output_current_cold).
    * - DR4
      - In the 1:1:3 mirror with stack 2 and dummies, a unit placed between units of other branches needs a source at both ends, so LVS merges their drains, and a stacked dummy with floating inner diffusion appears as an extra device. M1 and M2 of the core have different sources (VSS and RB) and cannot share diffusion.
      - High
@@ -46,12 +46,12 @@ The plan of nbias was reviewed three times before any layout existed, each time 
      - With whole units feeding VCN and VCP, the supply current less the sourced outputs is 4.15 I (41.5 nA at 10 nA) instead of the planned 30 nA. The 41.5 nA grows to the 50 nA limit with a core 20.5 % high (50 / 41.5 = 1.205).
      - Medium
      - Both bias branches are fed from half-units, which brings the total to about 3 I.
-     - Not built yet. The supply_current row at tt and 27 C (nbias:spec:supply_current) and the sizing report (goalbias:sizing:nbias).
+     - The schematic feeds VCN and VCP from half-units (goalbias/blocks/nbias.py). ``goalbias size nbias`` predicts 3 I = 30.0 nA at tt and 27 C, and ``make check-sizing`` measured the schematic's supply at about 31 nA less the sourced outputs when it was sized. The supply_current row waits for the op bench (nbias:spec:supply_current).
    * - DR8
      - The sinks mirror M1, which carries about 1.38 times the M3 to M4 error, and a 200-run Monte Carlo gave 4.4 to 4.6 % for the sinks. A 40-run estimate spreads by about 11 %, so a true 4.5 % reads over 5 % about one time in seven.
      - Medium
      - M1, M3, M4 and the sink units are grown to a true sigma of 3.5 % or less on every output, sized from a 300-run schematic Monte Carlo. Growing M3 and M4 alone by four reached only 4.0 %.
-     - Not built yet. The 300-run schematic Monte Carlo (goalbias:study:mismatch_300), then the eight 40-run mismatch rows.
+     - The 300-run schematic Monte Carlo of ``python -m goalbias.sizing.mismatch``, recorded in doc/mismatch_300.rst, set the units at nfet W = 5 um, L = 16 um and pfet W = 7 um, L = 16 um. The eight 40-run mismatch rows wait for the mc bench (nbias:spec:mismatch_*).
    * - DR9
      - The meander cover had urpm, psdm and npc but no poly.res (66/13) over the leg bodies. Magic then reads the poly under urpm as contact head and extracts no resistor.
      - Medium
@@ -61,12 +61,12 @@ The plan of nbias was reviewed three times before any layout existed, each time 
      - A pfet_01v8 of W = 0.42 um and L = 20 um aborts ngspice in the kit's ss section ("Pclm is not positive"), which voids the run. An over-strong MS1 drove the sinks to about 760 nA for 20 us.
      - Medium
      - Longer devices are drawn as stacks of gates no longer than 16 um, and MS1 and MS2 are sized to keep the kick short.
-     - The mirror refuses a single gate longer than 16 um (tests/test_requests.py). The startup bench at ss and its peak-output print are not built yet (nbias:spec:startup_fast_ramp).
+     - The mirror refuses a single gate longer than 16 um (tests/test_requests.py), and no gate of the nbias schematic is longer than 16 um (tests/test_nbias_sizing.py); MS1 and MS2 are stacks of two 8 um gates. The startup bench at ss and its peak-output print are not built yet (nbias:spec:startup_fast_ramp).
    * - DR11
      - Bias diodes at 1/18 of the cascode W/L left 77 to 83 mV of drain-source voltage on the mirror devices, against the planned 150 mV.
      - Low
      - The bias diodes are sized for at least 100 mV (about 4 UT) at tt and 27 C.
-     - Not built yet. A printed VDS of M1 and of one sink unit in the op bench at tt (goalbias:sizing:nbias).
+     - ``goalbias size nbias`` predicts 190 mV on the nfet mirror devices and 216 mV on the pfet ones at tt and 27 C from the fit, and fails under 100 mV. The schematic simulated 182 mV on M1, 119 mV on M2 and 268 mV on M3 when it was sized. The printed VDS of the op bench waits for that bench (nbias:spec:supply_current).
 
 Second review
 -------------

@@ -16,9 +16,7 @@ from .primitives.ring import IMPLANT, ring
 from .requests import RequestError, parse_ratio
 from .tech import DEVICES
 
-NOT_BUILT = {
-    "build": "the nbias block",
-}
+NOT_BUILT = {}
 
 
 def _stack(text):
@@ -125,6 +123,15 @@ def _parser():
     command.add_argument("--name", default=None, help="cell name; one that encodes the request when left out")
     command.add_argument("-o", "--output", required=True, help="GDS path; the .spice, .lef and .json go beside it")
 
+    command = commands.add_parser("size", help="nbias sizing report, or its check against a simulation",
+                                  formatter_class=defaults)
+    command.add_argument("what", choices=["nbias", "check"], help="nbias prints the report; check simulates it")
+    command.add_argument("--schematic", default="cells/nbias.spice", help="schematic that check simulates")
+
+    command = commands.add_parser("build", help="write a block's views", formatter_class=defaults)
+    command.add_argument("block", choices=["nbias"])
+    command.add_argument("-o", "--output", default="build/nbias", help="folder")
+
     command = commands.add_parser("grid", help="write every cell of the primitive grid", formatter_class=defaults)
     command.add_argument("-o", "--output", default="build/primitives", help="folder")
 
@@ -167,6 +174,10 @@ def main(argv=None):
                        center=args.center, name=args.name)
         elif args.command == "ring":
             cell = ring(args.kind, inner=[_size("inner", value) for value in args.inner], name=args.name)
+        elif args.command == "size":
+            return _size_nbias(args.what, args.schematic)
+        elif args.command == "build":
+            return _build_nbias(args.output)
         elif args.command == "check":
             cells = args.cells or _of_kind(args.dir, list(grid.CELLS), SCOPE.get(args.check))
             return run_check(args.check, cells, args.dir, args.extracted)
@@ -186,6 +197,46 @@ def main(argv=None):
     for path in paths:
         print(f"wrote {path}")
     print(f"{cell.name}: area_um2 = {cell.area_um2:.4f}")
+    return 0
+
+
+def _size_nbias(what, schematic_path):
+    from .checks import sizing as sizing_check
+    from .sizing import nbias as sizing
+
+    lines, problems = sizing.report()
+    if what == "nbias":
+        print("\n".join(lines))
+        return 1 if problems else 0
+    chosen = sizing.choose()
+    try:
+        problems, lines = sizing_check.check(schematic_path, sizing.core_current(chosen, "tt", 27),
+                                             sizing.rb_ohms(chosen, "tt"))
+    except CheckError as error:
+        print(f"check sizing: cannot run: {error}")
+        return 1
+    print("\n".join(lines))
+    for problem in problems:
+        print(f"check sizing: FAIL {problem}")
+    print(f"check sizing: {'failed' if problems else 'passed'}")
+    return 1 if problems else 0
+
+
+def _build_nbias(folder):
+    from .blocks.nbias import schematic
+    from .sizing import nbias as sizing
+
+    path = os.path.join(folder, "nbias.spice")
+    try:
+        os.makedirs(folder, exist_ok=True)
+        with open(path + ".part", "w") as handle:
+            handle.write(schematic(sizing.choose()))
+        os.replace(path + ".part", path)
+    except OSError:
+        print(f"goalbias: cannot write {path}", file=sys.stderr)
+        return 2
+    print(f"wrote {path}")
+    print("nbias: the layout and LEF are not built yet; signoff/pending lists them")
     return 0
 
 

@@ -109,9 +109,10 @@ def run(folder, deck, files=None, timeout=TIMEOUT):
 
 
 def figures(output, name, count=None, source="ngspice output"):
-    """The finite values printed as 'name = value'; fails on a missing, extra or unreadable value."""
+    """The finite values printed as 'name = value' or measured; fails on a missing, extra or unreadable value."""
     values = []
-    for match in re.finditer(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", output, re.M):
+    # a measure line carries its window after the value
+    for match in re.finditer(rf"^\s*{re.escape(name)}\s*=\s*(\S+)(?:\s+from=\s*\S+\s+to=\s*\S+)?\s*$", output, re.M):
         try:
             value = float(match.group(1))
         except ValueError:

@@ -90,12 +90,19 @@ def test_bad_ring_size_names_inner(tmp_path, inner):
 
 # parts not built yet
 
-@pytest.mark.parametrize("args", [["build", "nbias"], ["build", "nbias", "-o", "build/nbias"]], ids=["bare", "with-output"])
-def test_parts_not_built_say_so(tmp_path, args):
-    result = run_cli(*args, cwd=tmp_path)
+def test_build_nbias_writes_the_schematic_and_says_what_is_missing(tmp_path):
+    result = run_cli("build", "nbias", "-o", str(tmp_path / "nbias"))
+    assert result.returncode == 0
+    assert "the layout and LEF are not built yet" in result.stdout
+    assert sorted(os.listdir(tmp_path / "nbias")) == ["nbias.spice"]
+
+
+def test_build_nbias_cannot_write(tmp_path):
+    blocker = tmp_path / "file"
+    blocker.write_text("x\n")
+    result = run_cli("build", "nbias", "-o", str(blocker / "nbias"))
     assert result.returncode == 2
-    assert "is not built yet" in result.stderr
-    assert list(tmp_path.iterdir()) == []
+    assert result.stderr.strip() == f"goalbias: cannot write {blocker / 'nbias' / 'nbias.spice'}"
 
 
 def test_help_shows_devices_and_defaults():

@@ -1,0 +1,170 @@
+# nbias sizing
+
+import math
+
+from ..blocks.nbias import Device, Sizing
+from ..primitives.resistor import leg_length, leg_ohms
+from . import fit, tempco
+
+TARGET_A = 10e-9
+NOMINAL_RANGE_A = (7.6e-9, 12.5e-9)
+COLD_MIN_A = 5.62e-9
+HOT_MAX_A = 17.05e-9
+VDS_MIN = 0.1
+K = 8
+MAX_GATE_L = 16.0
+
+# chosen devices
+# The units are as large as the 300-run Monte Carlo needs (doc/mismatch_300.rst), each one gate of 16 um,
+# because stacked units left floating inner nodes that made the ff, 85 C transient take 20 times longer.
+UNIT_N = Device(5.0, 16.0)
+UNIT_P = Device(7.0, 16.0)
+CASCODE_N = Device(4.0, 0.5)
+CASCODE_P = Device(4.0, 0.5)
+# Bias diodes are stacks of 8 um gates; a 0.42 um wide gate of 16 um length lies at a model bin edge
+# where ngspice needed 30 iterations a time point.
+DIODE_N = Device(0.42, 8.0, 8)
+DIODE_P = Device(0.42, 8.0, 8)
+KICK = Device(0.42, 8.0, 2)
+CAP = Device(5.0, 5.0)
+RB_W = 0.35
+RB_FOLD = 16
+
+# resistor corner of each process corner, as the specification pairs them
+RES_CORNER = {"tt": "typical", "ss": "high", "ff": "low", "sf": "typical", "fs": "typical"}
+
+
+def thermal_voltage(temp_c):
+    return fit.thermal_voltage(temp_c)
+
+
+def choose(table=None):
+    """The block's devices, with RB solved for the target current at tt and 27 C."""
+    table = table or fit.table()
+    vrb = fit.lookup(table, "tt", 27, "vrb_v")
+    rb = vrb / TARGET_A
+    leg = leg_length(rb / RB_FOLD, RB_W)
+    sizing = Sizing(nunit=UNIT_N, punit=UNIT_P, k=K, ncascode=CASCODE_N, pcascode=CASCODE_P, ndiode=DIODE_N,
+                    pdiode=DIODE_P, rb_leg_l=leg, rb_fold=RB_FOLD, kick=KICK, cap=CAP)
+    for device in (UNIT_N, UNIT_P, CASCODE_N, CASCODE_P, DIODE_N, DIODE_P, KICK, CAP):
+        if device.l > MAX_GATE_L:
+            raise ValueError(f"a gate of {device.l:g} um, longer than {MAX_GATE_L:g} um")
+    return sizing
+
+
+def rb_ohms(sizing, corner):
+    """RB at a process corner: the sheet follows the resistor corner, 1700, 2000 or 2300 ohm a square."""
+    sheet = tempco.SHEET_OHMS[RES_CORNER[corner]]
+    return sizing.rb_fold * leg_ohms(RB_W, sizing.rb_leg_l) * sheet / tempco.SHEET_OHMS["typical"]
+
+
+def core_current(sizing, corner, temp_c, table=None, restored=False):
+    """I = VRB / RB from the fitted drop of the 1 : K pair; restored puts RB's body tempco back."""
+    table = table or fit.table()
+    current = fit.lookup(table, corner, temp_c, "vrb_v") / rb_ohms(sizing, corner)
+    if restored:
+        current /= tempco.correction(RES_CORNER[corner], temp_c)
+    return current
+
+
+def _ispec(table, corner, temp_c, kind, device):
+    unit = table["unit"]
+    scale = (device.w / (device.l * device.stack)) / (unit["w_um"] / unit["l_um"])
+    return fit.lookup(table, corner, temp_c, kind, "ispec_a") * scale
+
+
+def source_voltage(table, corner, temp_c, kind, device, gate_v, current):
+    """EKV source voltage of a saturated device at a gate voltage, both from its own rail."""
+    n = fit.lookup(table, corner, temp_c, kind, "n")
+    vt0 = fit.lookup(table, corner, temp_c, kind, "vt0_v")
+    ut = thermal_voltage(temp_c)
+    pinch = (gate_v - vt0) / n
+    return pinch - 2 * ut * math.log(math.expm1(math.sqrt(current / _ispec(table, corner, temp_c, kind, device))))
+
+
+def gate_voltage(table, corner, temp_c, kind, device, current):
+    """EKV gate voltage of a diode-connected device from its rail, source on the rail."""
+    n = fit.lookup(table, corner, temp_c, kind, "n")
+    vt0 = fit.lookup(table, corner, temp_c, kind, "vt0_v")
+    ut = thermal_voltage(temp_c)
+    return vt0 + 2 * n * ut * math.log(math.expm1(math.sqrt(current / _ispec(table, corner, temp_c, kind, device))))
+
+
+def mirror_margins(sizing, table=None, corner="tt", temp_c=27):
+    """Drain-source voltage left on the nfet and pfet mirror devices under their cascodes."""
+    table = table or fit.table()
+    current = core_current(sizing, corner, temp_c, table)
+    vcn = gate_voltage(table, corner, temp_c, "nfet", sizing.ndiode, current / 2)
+    vcp = gate_voltage(table, corner, temp_c, "pfet", sizing.pdiode, current / 2)
+    return {"vcn_v": vcn, "vcp_from_vdd_v": vcp,
+            "nfet_vds_v": source_voltage(table, corner, temp_c, "nfet", sizing.ncascode, vcn, current),
+            "pfet_vsd_v": source_voltage(table, corner, temp_c, "pfet", sizing.pcascode, vcp, current)}
+
+
+def report(sizing=None, table=None):
+    """Lines of the sizing report, and the problems against the sizing targets."""
+    table = table or fit.table()
+    sizing = sizing or choose(table)
+    problems = []
+    lines = ["nbias sizing from the weak-inversion fit (goalbias/sizing/fit_table.json)", ""]
+
+    # chosen devices
+    rb = rb_ohms(sizing, "tt")
+    lines += ["| part | W um | L um | gates | count |", "|---|---|---|---|---|"]
+    rows = [("M1, sinks (nfet unit)", sizing.nunit, 1 + 4), ("M2 (nfet unit)", sizing.nunit, sizing.k),
+            ("M3, M4, sources (pfet unit)", sizing.punit, 2 + 4), ("nfet cascodes", sizing.ncascode, 2 + 4),
+            ("pfet cascodes", sizing.pcascode, 2 + 4), ("VCN half-unit (pfet)", Device(sizing.punit.w, sizing.punit.l,
+                                                                                        2 * sizing.punit.stack), 1),
+            ("VCP half-unit (nfet)", Device(sizing.nunit.w, sizing.nunit.l, 2 * sizing.nunit.stack), 1),
+            ("VCN diode (nfet)", sizing.ndiode, 1), ("VCP diode (pfet)", sizing.pdiode, 1),
+            ("X charger (pfet unit)", sizing.punit, 1), ("MS1, MS2 (pfet)", sizing.kick, 2), ("X capacitor (nfet)", sizing.cap, 1)]
+    for label, device, count in rows:
+        lines.append(f"| {label} | {device.w:g} | {device.l:g} | {device.stack} | {count} |")
+    lines += ["", f"K = {sizing.k}; RB = {rb / 1e6:.4f} MOhm at tt, {sizing.rb_fold} legs of res_xhigh_po, "
+                  f"w = {RB_W:g} um, l = {sizing.rb_leg_l:g} um",
+              f"VRB at tt, 27 C = {fit.lookup(table, 'tt', 27, 'vrb_v') * 1e3:.2f} mV "
+              f"(m = {fit.lookup(table, 'tt', 27, 'm'):.3f} of U_T ln K)", ""]
+
+    # predicted currents
+    nominal = core_current(sizing, "tt", 27, table)
+    if not NOMINAL_RANGE_A[0] <= nominal <= NOMINAL_RANGE_A[1]:
+        problems.append(f"nominal {nominal * 1e9:.2f} nA outside {NOMINAL_RANGE_A[0] * 1e9:g} to {NOMINAL_RANGE_A[1] * 1e9:g} nA")
+    lines += ["| corner | temp C | output nA, as simulated | output nA, tempco restored |", "|---|---|---|---|"]
+    for corner in fit_corners(table):
+        for temp_c in fit_temps(table):
+            simulated = core_current(sizing, corner, temp_c, table)
+            restored = core_current(sizing, corner, temp_c, table, restored=True)
+            lines.append(f"| {corner} | {temp_c:g} | {simulated * 1e9:.3f} | {restored * 1e9:.3f} |")
+            if temp_c == -20 and simulated < COLD_MIN_A:
+                problems.append(f"{corner}, -20 C: {simulated * 1e9:.3f} nA, under {COLD_MIN_A * 1e9:g} nA")
+            if temp_c == 85 and simulated > HOT_MAX_A:
+                problems.append(f"{corner}, 85 C: {simulated * 1e9:.3f} nA, over {HOT_MAX_A * 1e9:g} nA")
+
+    # supply and margins
+    margins = mirror_margins(sizing, table)
+    lines += ["", f"supply current at tt, 27 C: core 2 I + two half-unit bias branches 0.5 I each = 3 I = "
+                  f"{3 * nominal * 1e9:.1f} nA (start-up draws leakage only once X is at VDD)",
+              f"nfet mirror VDS under its cascode at tt, 27 C: {margins['nfet_vds_v'] * 1e3:.0f} mV "
+              f"(VCN = {margins['vcn_v']:.3f} V)",
+              f"pfet mirror VSD over its cascode at tt, 27 C: {margins['pfet_vsd_v'] * 1e3:.0f} mV "
+              f"(VDD - VCP = {margins['vcp_from_vdd_v']:.3f} V)"]
+    for label in ("nfet_vds_v", "pfet_vsd_v"):
+        if margins[label] < VDS_MIN:
+            problems.append(f"{label} {margins[label] * 1e3:.0f} mV, under {VDS_MIN * 1e3:g} mV")
+    lines += ["", "problems: " + ("; ".join(problems) if problems else "none")]
+    return lines, problems
+
+
+def fit_corners(table):
+    return list(table["points"])
+
+
+def fit_temps(table):
+    first = next(iter(table["points"].values()))
+    return sorted(float(temp) for temp in first)
+
+
+def main(argv=None):
+    lines, problems = report()
+    print("\n".join(lines))
+    return 1 if problems else 0

@@ -1,6 +1,6 @@
 # goalbias
 
-goalbias draws compact SKY130 layout primitives for nanoamp analog circuits. Each primitive is a Python function (and a command) that takes a request, draws the layout with gdstk and writes GDS, a SPICE netlist written from the request, and a LEF abstract. The first block built from them, nbias, is a beta-multiplier current reference with eight cascoded 10 nA outputs for a harvesting power manager. It is not laid out yet.
+goalbias draws compact SKY130 layout primitives for nanoamp analog circuits. Each primitive is a Python function (and a command) that takes a request, draws the layout with gdstk and writes GDS, a SPICE netlist written from the request, and a LEF abstract. The first block built from them, nbias, is a beta-multiplier current reference with eight cascoded 10 nA outputs for a harvesting power manager. Its sizing and schematic exist; it is not laid out yet.
 
 ## Set-up
 
@@ -126,6 +126,26 @@ A cell that you name is written under that name. Left out, the name encodes the 
 
 A request that the kit cannot draw is refused before anything is written, with a message that names the parameter and the allowed values, and the command exits with status 2. This covers an unknown device, a ratio with a zero or in the wrong form, a stack below 1, a size that is not a finite number (NaN, infinity or text, named by its own parameter), a width below 0.42 um, a gate longer than 16 um, a ring that does not match the device, and a row count that the mirror cannot fill with one or two units in every row.
 
+## nbias
+
+nbias is a weak-inversion beta multiplier. M1 (one nfet unit) and M2 (K = 8 units) share the gate line VBN, RB lies between the source of M2 and VSS, and the pfet pair M3 and M4 on VBP forces equal currents, so the core current is the drop across RB over RB. Every core device is cascoded (VCN and VCP), each bias line is fed from a half-unit into a long diode, and a start-up node X on a MOS capacitor kicks VBN and VCN through MS1 and MS2 until a unit on VBP charges it to VDD. Four sinks (nfet unit under an nfet cascode) and four sources (pfet unit under a pfet cascode) copy the core current 1:1.
+
+| port | kind | nominal |
+|---|---|---|
+| `VDD`, `VSS` | supply, 1.4 to 1.95 V | 1.8 V |
+| `isnk_zcd_st`, `isnk_zcd_dd`, `isnk_ilim_ref`, `isnk_ilim_sns` | sink | 10 nA |
+| `isrc_mppt`, `isrc_uvlo`, `isrc_ldo_ea`, `isrc_ldo_safe` | source | 10 nA |
+
+The block is sized in Python before any netlist exists:
+
+    goalbias size nbias          # the sizing report: devices, RB, predicted currents, margins
+    make nbias                   # the report, then build/nbias/nbias.spice
+    make check-sizing            # the schematic simulated at tt and 27 C against the prediction
+
+`goalbias/sizing/fit.py` fits n, V_T0 and I_spec of one unit of each kind, and the drop across RB of a 1 : 8 nfet pair with both bulks on VSS, at the five corners and at -20, 27 and 85 C (`python -m goalbias.sizing.fit` writes `goalbias/sizing/fit_table.json`, which is committed with it). The drop is 67.6 mV at tt and 27 C, 1.256 U_T ln K, not n U_T ln K. `goalbias/sizing/nbias.py` solves RB for 10 nA from it through the meander's own solver, predicts every output at every corner and temperature with and without RB's tempco restored, and holds the nominal to 7.6 to 12.5 nA, the cold outputs to 5.62 nA or more and the hot ones to 17.05 nA or less. It also predicts the drain-source voltage that the cascodes leave on the mirror devices, which must be 100 mV or more at tt. `goalbias/blocks/nbias.py` writes the schematic from the sizing; `goalbias build nbias -o cells` writes the committed copy `cells/nbias.spice`, and a `[[rebuilt]]` entry holds it equal to the fresh build. `python -m goalbias.sizing.limiter` recomputes the offset of the power-manager paper's 1:3 current limiter beside its quoted 25 mV, and `python -m goalbias.sizing.mismatch` runs the 300-run Monte Carlo study recorded in `doc/mismatch_300.rst`.
+
+Every unit is one gate of 16 um, and the bias diodes are stacks of 8 um gates. Stacked units left floating inner nodes that made the ff, 85 C transient take about 20 times longer, and a 0.42 um gate of 16 um sits at a model bin edge where ngspice needed some 30 iterations a time point.
+
 ## Checks
 
 | command | checks |
@@ -137,8 +157,9 @@ A request that the kit cannot draw is refused before anything is written, with a
 | `make check-ring` | the tap ring is one closed loop strapped in li1 and met1 around every diffusion |
 | `make check-resistance` | each grid meander's extracted netlist simulated in ngspice at tt and 27 C, with the kit's combined models, within 2 % of its requested ohms (after `signoff extract`) |
 | `make check-lod` | every active gate of each grid mirror, measured from its GDS, sees the same sa and sb as the gates at the same place in every other unit |
+| `make check-sizing` | the nbias schematic simulated at tt and 27 C after a supply ramp (gear, reltol 1e-4, currents averaged over the last 100 us); the predicted core current must lie within 10 % of the simulated one |
 | `make compare` | each area row's request drawn with Magic's own device generator in one Magic run, printed beside the goalbias cell with the ratio |
-| `make test` | pytest, the five checks above, `make compare`, and `signoff run` on `signoff/primitives.toml` and `signoff/nbias.toml` |
+| `make test` | pytest, the six checks above, `make compare`, and `signoff run` on `signoff/primitives.toml` and `signoff/nbias.toml` |
 
 The primitive grid (`signoff/primitives.toml`, cells from `goalbias/grid.py`) holds the 1:1:3 nfet mirror of the command-line example, the two area cells without dummies (nfet 1:8 and pfet 1:1 at W = 2 um, L = 8 um), the same 1:1 pfet and 1:8 nfet with dummies, a cascode row with its own gate, separate sources and a stack for each branch, a 1:1 mirror at L = 16 um and stack 2 that folds its stacks, a mirror of 26 rows split by an inner tap strip, a mirror whose farthest diffusion lies 14.735 um from the nearest tap contact, two short-gate mirrors, a ptap and an ntap ring, and 24 mirror requests drawn from a fixed seed over every option (`sweep_00` to `sweep_23`). The binding area rows hold the example under 164 um2, the 1:8 under 319.6 um2 and the pfet 1:1 under 83.4 um2.
 
