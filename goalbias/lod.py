@@ -8,8 +8,8 @@ import statistics
 import sys
 from dataclasses import dataclass
 
-from .checks.common import CheckError, read_gds, read_summary
-from .tech import GRID, LAYERS
+from .checks.common import CheckError, read_gds, read_summary, region
+from .tech import GRID
 
 TOLERANCE = GRID + 1e-9
 SOURCE = re.compile(r"S\d*")
@@ -43,23 +43,14 @@ def _where(box):
 
 # layout
 
-def _region(layout, cell, layer):
-    import klayout.db as db
-
-    index = layout.find_layer(*LAYERS[layer])
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
 def measure(gds_path, cell_name):
     """Every gate of a cell, with its distances to the ends of its diffusion island."""
     import klayout.db as db
 
     layout, cell = read_gds(gds_path, cell_name)
     scale = layout.dbu
-    diff = _region(layout, cell, "diff")
-    poly = _region(layout, cell, "poly")
+    diff = region(layout, cell, "diff")
+    poly = region(layout, cell, "poly")
     channels = (poly & diff).merged()
     if channels.is_empty():
         raise CheckError(f"{gds_path}: no gate (poly over diff) in {cell_name}")

@@ -92,7 +92,8 @@ def fake_ngspice(folder, text):
 
 
 @pytest.mark.parametrize("output", ["", "vrb = nan", "vrb = 0.06\n", "vrb = -0.06\n" + "\n".join(
-    f"{port} = 1e-8" for port in block.SINKS + block.SOURCES)], ids=["empty", "nan", "no-outputs", "dead-core"])
+    f"{port} = 1e-8" for port in block.SINKS + block.SOURCES), "vrb = 0.06\n" + "\n".join(
+    f"{port} = 1e-8" for port in block.SINKS + block.SOURCES)], ids=["empty", "nan", "no-outputs", "dead-core", "no-supply"])
 def test_sizing_check_fails_on_garbled_output(tmp_path, monkeypatch, output, chosen):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, output) + ":/usr/bin:/bin")
     path = tmp_path / "nbias.spice"
@@ -113,5 +114,8 @@ def test_sizing_check_runs_the_schematic(tmp_path, chosen):
                                          run=str(tmp_path / "run"))
     print("\n".join(lines))
     assert problems == []
-    outputs = [float(line.split()[1]) for line in lines[1:]]
-    assert len(outputs) == 8 and all(9 < value < 11 for value in outputs)
+    outputs = {line.split(":")[0]: float(line.split()[1]) for line in lines[1:]}
+    supply = outputs.pop("supply")
+    assert len(outputs) == 8 and all(9 < value < 11 for value in outputs.values())
+    # 3 I of a core at about 9.7 nA, by hand
+    assert 25 < supply < 35

@@ -38,3 +38,26 @@ def read_gds(path, cell_name):
     if not layout.has_cell(cell_name):
         raise CheckError(f"{path}: no cell {cell_name}")
     return layout, layout.cell(cell_name)
+
+
+def joined_lines(text):
+    """Lines of a SPICE netlist with continuation lines joined to the line they continue."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return lines
+
+
+def region(layout, cell, layer):
+    """The merged shapes of one layer of a cell and its subcells, empty when the layer is absent."""
+    import klayout.db as db
+
+    from ..tech import LAYERS
+
+    index = layout.find_layer(*LAYERS[layer])
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()

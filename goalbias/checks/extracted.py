@@ -3,7 +3,7 @@
 import os
 import re
 
-from .common import CheckError, read_summary
+from .common import CheckError, joined_lines, read_summary
 
 TOLERANCE = 0.01
 SUFFIX = {"": 1.0, "u": 1.0}
@@ -23,12 +23,7 @@ def _number(text, where):
 
 def parse(text, source="netlist"):
     """Ports and transistors of one flat subcircuit."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
+    lines = joined_lines(text)
     ports = None
     devices = []
     ended = False

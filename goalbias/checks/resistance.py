@@ -5,7 +5,7 @@ import os
 import re
 
 from .. import sim
-from .common import CheckError, read_summary
+from .common import CheckError, joined_lines, read_summary
 
 TOLERANCE = 0.02
 VOLTS = 0.1
@@ -17,13 +17,7 @@ CURRENT = re.compile(r"^\s*i\(vr0\)\s*=\s*(\S+)\s*$", re.M | re.I)
 
 def subckt_ports(text, name, source):
     """Ports of the subcircuit name, continuation lines joined."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
+    for line in joined_lines(text):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
             return words[2:]

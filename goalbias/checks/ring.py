@@ -3,27 +3,17 @@
 import os
 
 from ..primitives.ring import WIDTH
-from ..tech import LAYERS
-from .common import read_gds
-
-
-def _region(layout, cell, layer):
-    import klayout.db as db
-
-    index = layout.find_layer(*LAYERS[layer])
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
+from .common import read_gds, region
 
 
 def check_layout(layout, cell):
     """The tap forms one closed loop, strapped in li1 and met1, around every diffusion."""
-    tap = _region(layout, cell, "tap")
-    diff = _region(layout, cell, "diff")
-    li = _region(layout, cell, "li")
-    met1 = _region(layout, cell, "met1")
-    licon = _region(layout, cell, "licon")
-    mcon = _region(layout, cell, "mcon")
+    tap = region(layout, cell, "tap")
+    diff = region(layout, cell, "diff")
+    li = region(layout, cell, "li")
+    met1 = region(layout, cell, "met1")
+    licon = region(layout, cell, "licon")
+    mcon = region(layout, cell, "mcon")
     problems = []
 
     if tap.is_empty():

@@ -33,7 +33,8 @@ def deck(name="nbias"):
     # resistor expressions overflowed in the Newton steps of the first point, and the run took minutes
     lines += [f"Xdut {' '.join(nodes)} {name}", ".option method=gear reltol=1e-4", ".control",
               f"tran 1u {STOP_S:g} uic",
-              f"meas tran vrb avg v(xdut.s2) from={start:g} to={STOP_S:g}"]
+              f"meas tran vrb avg v(xdut.s2) from={start:g} to={STOP_S:g}",
+              f"meas tran ivdd avg i(vdd) from={start:g} to={STOP_S:g}"]
     for port in SINKS + SOURCES:
         lines.append(f"meas tran {port} avg i(v{port}) from={start:g} to={STOP_S:g}")
     lines += [".endc", ".end"]
@@ -41,13 +42,14 @@ def deck(name="nbias"):
 
 
 def simulate(run, schematic_text, rb_ohms, name="nbias", seed=1, mismatch=False):
-    """Core current (VRB over RB at tt) and the eight output currents, in A, at tt and 27 C."""
+    """Core current (VRB over RB at tt), the eight output currents and the supply less the sources, in A."""
     files = {"header.spice": sim.header(sim.corner("tt"), mismatch=mismatch, seed=seed), f"{name}.spice": schematic_text}
     output = sim.run(run, deck(name), files)
     vrb = sim.figures(output, "vrb", 1)[0]
     outputs = {port: abs(sim.figures(output, port, 1)[0]) for port in SINKS + SOURCES}
     if vrb <= 0:
         raise CheckError(f"{run}: VRB = {vrb:g} V, the core has not started")
+    outputs["supply"] = abs(sim.figures(output, "ivdd", 1)[0]) - sum(outputs[port] for port in SOURCES)
     return vrb / rb_ohms, outputs
 
 
