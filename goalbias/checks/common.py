@@ -8,14 +8,18 @@ class CheckError(Exception):
     """An input that is missing or cannot be read; the check fails."""
 
 
-def read_summary(path):
+def read_json(path, missing="missing"):
     if not os.path.isfile(path):
-        raise CheckError(f"{path}: missing")
+        raise CheckError(f"{path}: {missing}")
     try:
         with open(path) as handle:
-            summary = json.load(handle)
+            return json.load(handle)
     except (OSError, ValueError) as error:
         raise CheckError(f"{path}: unreadable ({error})") from None
+
+
+def read_summary(path):
+    summary = read_json(path)
     if not isinstance(summary, dict):
         raise CheckError(f"{path}: not a summary object")
     for key in ("cell", "request", "area_um2", "width_um", "height_um"):

@@ -174,19 +174,11 @@ def compare(request, netlist, tolerance=TOLERANCE):
     want = expected(request)
     if not devices:
         return ["no transistors extracted"], lines
-    worst = {"w": (0.0, None), "l": (0.0, None)}
     for device in devices:
         if device["model"] != want["model"]:
             problems.append(f"{device['name']}: {device['model']}, {want['model']} requested")
-        for key in ("w", "l"):
-            error = abs(device[key] / want[key] - 1)
-            if error > worst[key][0] or worst[key][1] is None:
-                worst[key] = (error, device)
-            if error > tolerance:
-                problems.append(f"{device['name']}: {key} = {device[key]:g} um, {want[key]:g} um requested")
-    for key in ("w", "l"):
-        error, device = worst[key]
-        lines.append(f"{key}: requested {want[key]:g} um, worst {device[key]:g} um ({device['name']}, {100 * error:.2f} %)")
+    size_problems, lines = _sizes(devices, want, tolerance)
+    problems += size_problems
 
     for branch in want["branches"]:
         found = chains(netlist, branch["drain"], branch["gate"])
@@ -213,6 +205,20 @@ def compare(request, netlist, tolerance=TOLERANCE):
     return problems, lines
 
 
+def _sizes(devices, want, tolerance, label=""):
+    """Each device's w and l against the request, and the worst of each, the first where two tie."""
+    problems = []
+    lines = []
+    for key in ("w", "l"):
+        errors = [abs(device[key] / want[key] - 1) for device in devices]
+        worst = max(range(len(devices)), key=errors.__getitem__)
+        lines.append(f"{label}{key}: requested {want[key]:g} um, worst {devices[worst][key]:g} um "
+                     f"({devices[worst]['name']}, {100 * errors[worst]:.2f} %)")
+        problems += [f"{device['name']}: {key} = {device[key]:g} um, {want[key]:g} um requested"
+                     for device, error in zip(devices, errors) if error > tolerance]
+    return problems, lines
+
+
 def compare_mim(request, netlist, tolerance=TOLERANCE):
     """Each unit's w and l, the unit count, and the top plate first on every unit."""
     problems = []
@@ -222,14 +228,7 @@ def compare_mim(request, netlist, tolerance=TOLERANCE):
         return ["no capacitors extracted"], lines
     if any(device["kind"] != "capacitor" for device in devices):
         return [f"{sum(device['kind'] != 'capacitor' for device in devices)} other devices in a MiM array"], lines
-    for key in ("w", "l"):
-        want = request[key]
-        worst = max(devices, key=lambda device: abs(device[key] / want - 1))
-        lines.append(f"unit {key}: requested {want:g} um, worst {worst[key]:g} um "
-                     f"({worst['name']}, {100 * abs(worst[key] / want - 1):.2f} %)")
-        for device in devices:
-            if abs(device[key] / want - 1) > tolerance:
-                problems.append(f"{device['name']}: {key} = {device[key]:g} um, {want:g} um requested")
+    problems, lines = _sizes(devices, request, tolerance, "unit ")
     units = request["rows"] * request["cols"]
     lines.append(f"units: requested {units}, extracted {len(devices)}")
     if len(devices) != units:
@@ -274,15 +273,8 @@ def compare_resistor(request, netlist, tolerance=TOLERANCE):
         return [f"{sum(device['kind'] != 'resistor' for device in devices)} transistors in a resistor"], lines
     legs = [device for device in devices if set(device["nets"]) != {"B"}]
     dummies = len(devices) - len(legs)
-    want = {"w": request["w"], "l": request["l"]}
-    for key in ("w", "l"):
-        worst = max(legs, key=lambda device: abs(device[key] / want[key] - 1)) if legs else None
-        if worst is not None:
-            error = abs(worst[key] / want[key] - 1)
-            lines.append(f"leg {key}: requested {want[key]:g} um, worst {worst[key]:g} um ({worst['name']}, {100 * error:.2f} %)")
-        for device in legs:
-            if abs(device[key] / want[key] - 1) > tolerance:
-                problems.append(f"{device['name']}: {key} = {device[key]:g} um, {want[key]:g} um requested")
+    if legs:
+        problems, lines = _sizes(legs, request, tolerance, "leg ")
 
     # walk the series chain from R0 to R1
     chain = 0

@@ -11,7 +11,7 @@ from concurrent.futures import ProcessPoolExecutor
 import numpy as np
 
 from goalbias import sim
-from goalbias.checks.common import CheckError
+from goalbias.checks.common import CheckError, read_json
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 TABLE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "fit_table.json")
@@ -361,14 +361,7 @@ def check(data, source=TABLE):
 
 def table(path=TABLE):
     """The committed fit, checked for every corner and temperature."""
-    if not os.path.isfile(path):
-        raise CheckError(f"{path}: missing, run python -m goalbias.sizing.fit")
-    try:
-        with open(path) as handle:
-            data = json.load(handle)
-    except (OSError, ValueError) as error:
-        raise CheckError(f"{path}: unreadable ({error})") from None
-    return check(data, path)
+    return check(read_json(path, "missing, run python -m goalbias.sizing.fit"), path)
 
 
 def lookup(data, corner, temp_c, *keys):
