@@ -120,7 +120,7 @@ From Python, `goalbias.pnp(3, 3, emitter="0p68", center=True)`. The array draws 
 
 ### Names and output files
 
-A cell that you name is written under that name. Left out, the name encodes the request (`mirror_nfet_1x1x3_w1_l4_s2`, with `nodummies`, `nodiode`, `separate` or `r5` added where they apply), so two different mirrors never share a name. In Python, `m.gds()`, `m.spice()` and `m.lef()` without a path write `NAME.gds`, `NAME.spice` and `NAME.lef` in the current folder and return the path. The command writes the four views to temporary names and moves them into place together, so an output that cannot be written gives `goalbias: cannot write PATH`, status 2 and no file at all. `goalbias resistor` and `goalbias build nbias` say that they are not built yet.
+A cell that you name is written under that name. Left out, the name encodes the request (`mirror_nfet_1x1x3_w1_l4_s2`, with `nodummies`, `nodiode`, `separate` or `r5` added where they apply), so two different mirrors never share a name. In Python, `m.gds()`, `m.spice()` and `m.lef()` without a path write `NAME.gds`, `NAME.spice` and `NAME.lef` in the current folder and return the path. The command writes the four views to temporary names and moves them into place together, so an output that cannot be written gives `goalbias: cannot write PATH`, status 2 and no file at all. `goalbias build nbias -o FOLDER` writes the block's schematic and says that its layout and LEF are not built yet.
 
 ### Refused requests
 
@@ -154,14 +154,14 @@ Every unit is one gate of 16 um, and the bias diodes are stacks of 8 um gates. S
 | `make sim` | the specification rows, `signoff run --only spec` |
 | `make check-area` | `area_um2` against the bounding box of the written GDS read afresh, within one 5 nm grid step |
 | `make check-extracted` | every extracted transistor's W and L against the request within 1 %, and each branch's unit count, stack and the gate count exactly (after `signoff extract`); an unknown device line or primitive fails |
-| `make check-ring` | the tap ring is one closed loop strapped in li1 and met1 around every diffusion |
+| `make check-ring` | the tap ring is one closed loop strapped in li1 and met1 around every diffusion, for mirrors, pairs, meanders and rings; the MiM arrays have no ring, and the pnp arrays, whose base mesh and collector ring are two loops, are not judged (a listed miss) |
 | `make check-resistance` | each grid meander's extracted netlist simulated in ngspice at tt and 27 C, with the kit's combined models, within 2 % of its requested ohms (after `signoff extract`) |
 | `make check-lod` | every active gate of each grid mirror, measured from its GDS, sees the same sa and sb as the gates at the same place in every other unit |
 | `make check-sizing` | the nbias schematic simulated at tt and 27 C after a supply ramp (gear, reltol 1e-4, currents averaged over the last 100 us); the predicted core current must lie within 10 % of the simulated one |
 | `make compare` | each area row's request drawn with Magic's own device generator in one Magic run, printed beside the goalbias cell with the ratio |
 | `make test` | pytest, the six checks above, `make compare`, and `signoff run` on `signoff/primitives.toml` and `signoff/nbias.toml` |
 
-The primitive grid (`signoff/primitives.toml`, cells from `goalbias/grid.py`) holds the 1:1:3 nfet mirror of the command-line example, the two area cells without dummies (nfet 1:8 and pfet 1:1 at W = 2 um, L = 8 um), the same 1:1 pfet and 1:8 nfet with dummies, a cascode row with its own gate, separate sources and a stack for each branch, a 1:1 mirror at L = 16 um and stack 2 that folds its stacks, a mirror of 26 rows split by an inner tap strip, a mirror whose farthest diffusion lies 14.735 um from the nearest tap contact, two short-gate mirrors, a ptap and an ntap ring, and 24 mirror requests drawn from a fixed seed over every option (`sweep_00` to `sweep_23`). The binding area rows hold the example under 164 um2, the 1:8 under 319.6 um2 and the pfet 1:1 under 83.4 um2.
+The primitive grid (`signoff/primitives.toml`, cells from `goalbias/grid.py`) holds the 1:1:3 nfet mirror of the command-line example, the two area cells without dummies (nfet 1:8 and pfet 1:1 at W = 2 um, L = 8 um), the same 1:1 pfet and 1:8 nfet with dummies, a cascode row with its own gate, separate sources and a stack for each branch, a 1:1 mirror at L = 16 um and stack 2 that folds its stacks, a mirror of 26 rows split by an inner tap strip, a mirror whose farthest diffusion lies 14.735 um from the nearest tap contact, two short-gate mirrors, three pairs, three res_xhigh_po meanders (the 2.4 MOhm divider, a two-leg 100 kOhm and one of w = 1.41 um), a 2 x 2 and a 1 x 4 MiM array, a single pnp and a 3 x 3 pnp array with its centre apart, a ptap and an ntap ring, and 24 mirror requests drawn from a fixed seed over every option (`sweep_00` to `sweep_23`). The binding area rows hold the example under 164 um2, the 1:8 under 319.6 um2 and the pfet 1:1 under 83.4 um2.
 
 Two benches run on the extracted mirrors. `benches/mirror_ratio.sp` is a ratio and connectivity check of three named mirrors (the example, the 1:8 and the pfet 1:1 with dummies): each output, held at its reference's drain voltage, must copy its ratio of a 10 nA reference within 2 % at tt, ss and ff. `benches/mirror_lod.py` measures sa and sb of every gate of the example from its GDS (`python -m goalbias.lod`), puts them on the matching devices of the request netlist by gate position, carries them to the extracted twins of those devices, and holds each copy ratio within 1 % at 10 nA and tt. Two planted faults (`tests/faults/`) break what only the own checks can see, and `signoff run` confirms that each is caught. The ring cells hold no device, and `signoff`'s LVS refuses a schematic without one, so their LVS items stay on the pending list with a `tool:` reason and `make check-ring` stands in.
 
