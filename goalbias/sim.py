@@ -23,7 +23,6 @@ CORNERS = {
 
 # the kit's spinit settings, and one thread
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?(?:nan|inf)"
 
 
 @dataclass(frozen=True)

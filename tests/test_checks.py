@@ -263,7 +263,7 @@ def test_compare_fails_on_an_empty_device_list():
     netlist = netlist_1_1_3()
     netlist["devices"] = []
     problems, _ = extracted.compare(REQUEST_1_1_3, netlist)
-    assert problems == ["no transistors extracted"]
+    assert problems == ["no transistor extracted"]
 
 
 def test_compare_fails_on_stray_gates_with_dummies_off():
@@ -592,9 +592,9 @@ def test_resistor_compare_fails(old, new, expected):
 
 
 def test_resistor_compare_refuses_transistors_and_an_empty_list():
-    assert extracted.compare(REQUEST_RESISTOR, netlist_1_1_3())[0] == ["20 transistors in a resistor"]
+    assert extracted.compare(REQUEST_RESISTOR, netlist_1_1_3())[0] == ["20 devices other than resistor in a resistor"]
     empty = extracted.parse(".subckt r R0 R1 B\n.ends r\n")
-    assert extracted.compare(REQUEST_RESISTOR, empty)[0] == ["no resistors extracted"]
+    assert extracted.compare(REQUEST_RESISTOR, empty)[0] == ["no resistor extracted"]
 
 
 def test_ring_check_fails_on_met1_over_the_outer_half_only(tmp_path):
@@ -645,3 +645,13 @@ def test_pnp_compare_fails(old, new, request_change, expected):
 def test_parse_refuses_a_pnp_with_parameters():
     with pytest.raises(CheckError):
         extracted.parse(PNP.replace("W0p68L0p68\nX1", "W0p68L0p68 area=1\nX1", 1))
+
+
+@pytest.mark.parametrize("request_, text", [
+    (REQUEST_1_1_3, RESISTOR.replace(".subckt r R0 R1 B", ".subckt m G S D2 D3 B")),
+    ({"primitive": "mim", "rows": 1, "cols": 1, "w": 5.0, "l": 5.0}, PNP),
+    (REQUEST_PNP, RESISTOR),
+], ids=["resistors-in-a-mirror", "pnp-in-a-mim", "resistors-in-a-pnp"])
+def test_compare_refuses_devices_of_another_kind(request_, text):
+    problems, _ = extracted.compare(request_, extracted.parse(text))
+    assert len(problems) == 1 and "devices other than" in problems[0]

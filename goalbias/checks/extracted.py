@@ -168,12 +168,11 @@ def compare(request, netlist, tolerance=TOLERANCE):
         return compare_mim(request, netlist, tolerance)
     if primitive == "pnp":
         return compare_pnp(request, netlist)
-    if any(device["kind"] != "transistor" for device in devices):
-        return [f"{sum(device['kind'] != 'transistor' for device in devices)} resistors in a {primitive}"], lines
+    wrong = _kinds(devices, "transistor", primitive)
+    if wrong:
+        return [wrong], lines
 
     want = expected(request)
-    if not devices:
-        return ["no transistors extracted"], lines
     for device in devices:
         if device["model"] != want["model"]:
             problems.append(f"{device['name']}: {device['model']}, {want['model']} requested")
@@ -205,6 +204,14 @@ def compare(request, netlist, tolerance=TOLERANCE):
     return problems, lines
 
 
+def _kinds(devices, kind, primitive):
+    """A problem when nothing was extracted, or when devices of another kind were."""
+    if not devices:
+        return f"no {kind} extracted"
+    others = sum(device["kind"] != kind for device in devices)
+    return f"{others} devices other than {kind} in a {primitive}" if others else None
+
+
 def _sizes(devices, want, tolerance, label=""):
     """Each device's w and l against the request, and the worst of each, the first where two tie."""
     problems = []
@@ -224,10 +231,9 @@ def compare_mim(request, netlist, tolerance=TOLERANCE):
     problems = []
     lines = []
     devices = netlist["devices"]
-    if not devices:
-        return ["no capacitors extracted"], lines
-    if any(device["kind"] != "capacitor" for device in devices):
-        return [f"{sum(device['kind'] != 'capacitor' for device in devices)} other devices in a MiM array"], lines
+    wrong = _kinds(devices, "capacitor", "MiM array")
+    if wrong:
+        return [wrong], lines
     problems, lines = _sizes(devices, request, tolerance, "unit ")
     units = request["rows"] * request["cols"]
     lines.append(f"units: requested {units}, extracted {len(devices)}")
@@ -243,8 +249,9 @@ def compare_pnp(request, netlist):
     """Device kind and emitter, the unit count, and the centre unit on its own emitter when asked."""
     problems = []
     devices = netlist["devices"]
-    if not devices:
-        return ["no pnp extracted"], []
+    wrong = _kinds(devices, "pnp", "pnp array")
+    if wrong:
+        return [wrong], []
     model = f"sky130_fd_pr__pnp_05v5_W{request['emitter']}L{request['emitter']}"
     wrong = [device["name"] for device in devices if device["model"] != model]
     if wrong:
@@ -267,10 +274,9 @@ def compare_resistor(request, netlist, tolerance=TOLERANCE):
     problems = []
     lines = []
     devices = netlist["devices"]
-    if not devices:
-        return ["no resistors extracted"], lines
-    if any(device["kind"] != "resistor" for device in devices):
-        return [f"{sum(device['kind'] != 'resistor' for device in devices)} transistors in a resistor"], lines
+    wrong = _kinds(devices, "resistor", "resistor")
+    if wrong:
+        return [wrong], lines
     legs = [device for device in devices if set(device["nets"]) != {"B"}]
     dummies = len(devices) - len(legs)
     if legs:

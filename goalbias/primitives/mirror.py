@@ -189,7 +189,6 @@ class _Builder:
         cell = self.cell
         self.plan = plan
         self.geometry = geometry = plan.geometry
-        self.occupied = [self._occupied(row) for row in plan.occupant]
         self.gate_nets = [[self.gate_net(plan.order[held[0]].branch) for held in row] for row in plan.occupant]
 
         # place rows in groups until every diffusion is within tap reach
@@ -204,7 +203,7 @@ class _Builder:
 
         # diffusion and column contacts
         for row in rows:
-            row.li = draw_row_columns(cell, geometry, row.y0, self.w, self.occupied[row.index], row.nets)
+            row.li = draw_row_columns(cell, geometry, row.y0, self.w, row.nets)
 
         # gate columns, their contacts and the dummy gates of each group
         strips = []
@@ -274,11 +273,6 @@ class _Builder:
         }
 
     # rows and groups
-    @staticmethod
-    def _occupied(occupant_row):
-        slots = [index for index, held in enumerate(occupant_row) if held is not None]
-        return slots[0], slots[-1]
-
     def _stack_rows(self, groups):
         """Place rows top down, each group between the gaps that hold its gate contacts."""
         plan = self.plan
@@ -342,11 +336,10 @@ class _Builder:
 
     def _row_reach(self, stack, row):
         inner = self._inner(stack)
-        x0, x1 = self.geometry.extent(self.occupied[row.index])
         edges = [inner.y1 + CONTACT_INSET, inner.y0 - CONTACT_INSET]
         for tap_y in stack["taps"]:
             edges += [tap_y + CONTACT_INSET, tap_y + RING_WIDTH - CONTACT_INSET]
-        return reach(Box(x0, row.y0, x1, row.y0 + self.w), (inner.x0 - CONTACT_INSET, inner.x1 + CONTACT_INSET), edges)
+        return reach(Box(0.0, row.y0, self.geometry.length, row.y0 + self.w), (inner.x0 - CONTACT_INSET, inner.x1 + CONTACT_INSET), edges)
 
     def _split_for_reach(self, groups, stack):
         """Start a new group, under an inner tap strip, at the first row out of reach."""

@@ -72,19 +72,6 @@ class Geometry:
         self.length = snap(x)
         self.slot_pitch = snap(gates * l + (gates - 1) * POLY_SPACE + COLUMN)
 
-    def extent(self, occupied):
-        """Diffusion of a row holding slots first to last."""
-        first, last = occupied
-        if self.dummies or (first == 0 and last == self.slots - 1):
-            return 0.0, self.length
-        x0 = 0.0 if first == 0 else self.gate_x[first][0][0] - END
-        x1 = self.length if last == self.slots - 1 else self.gate_x[last][-1][1] + END
-        return x0, x1
-
-
-def track_capacity(w):
-    return max(1, int((w + 2 * LI_OVER + rule("m1.2")) / TRACK_PITCH + 1e-9))
-
 
 def band_extra(w, tracks):
     """Extra height past the column li that a row's tracks need on each side."""
@@ -117,10 +104,9 @@ def reach(diff, contacts_x, contacts_y):
     return min(across, along)
 
 
-def draw_row_columns(cell, geometry, y0, w, occupied, nets):
+def draw_row_columns(cell, geometry, y0, w, nets):
     """Diffusion, licons and li of one row; returns the li box of each contacted column."""
-    x0, x1 = geometry.extent(occupied)
-    cell.rect("diff", Box(x0, y0, x1, y0 + w))
+    cell.rect("diff", Box(0.0, y0, geometry.length, y0 + w))
     boxes = {}
     for column, net in enumerate(nets):
         if net is None:
