@@ -11,7 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from goalbias import lod  # noqa: E402
-from goalbias.checks.common import CheckError  # noqa: E402
+from goalbias.errors import CheckError  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "mirror_lod.sp")
 MODELS = re.compile(r"^\.lib .*$", re.M)

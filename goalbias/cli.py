@@ -6,7 +6,8 @@ import sys
 
 from . import grid, lod
 from .checks import area, extracted, resistance, ring as ring_check
-from .checks.common import CheckError, read_summary
+from .checks.common import read_summary
+from .errors import CheckError
 from .primitives.mim import mim
 from .primitives.mirror import mirror
 from .primitives.pair import PATTERNS, pair

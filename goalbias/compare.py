@@ -9,7 +9,8 @@ import sys
 import tempfile
 from dataclasses import dataclass
 
-from .checks.common import CheckError, read_summary
+from .checks.common import read_summary
+from .errors import CheckError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "benches", "magic_devices.tcl")

@@ -8,7 +8,8 @@ import statistics
 import sys
 from dataclasses import dataclass
 
-from .checks.common import CheckError, read_gds, read_summary, region
+from .checks.common import read_gds, read_summary, region
+from .errors import CheckError
 from .tech import GRID
 
 TOLERANCE = GRID + 1e-9

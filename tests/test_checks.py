@@ -10,7 +10,7 @@ import pytest
 
 import goalbias
 from goalbias.checks import area, extracted, ring as ring_check
-from goalbias.checks.common import CheckError
+from goalbias.errors import CheckError
 from goalbias.draw import Box
 from goalbias.tech import GRID, LAYERS
 

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from goalbias.checks.common import CheckError
+from goalbias.errors import CheckError
 from goalbias.sizing import fit
 
 SWEEP = np.arange(-0.3, 1.8, 0.005)

@@ -10,7 +10,7 @@ import gdstk
 import pytest
 
 from goalbias import lod
-from goalbias.checks.common import CheckError
+from goalbias.errors import CheckError
 from goalbias.tech import LAYERS
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

@@ -56,7 +56,7 @@ def test_extracted_mim_fails(old, new, expected):
 
 
 def test_extracted_mim_refuses_a_capacitor_without_sizes():
-    from goalbias.checks.common import CheckError
+    from goalbias.errors import CheckError
     with pytest.raises(CheckError):
         extracted.parse(EXTRACTED.replace("l=5 w=5\nX1", "w=5\nX1"))
 

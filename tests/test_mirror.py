@@ -6,7 +6,7 @@ import pytest
 
 import goalbias
 from goalbias import lod
-from goalbias.checks.common import CheckError
+from goalbias.errors import CheckError
 from goalbias.draw import Box
 from goalbias.primitives.mirror_rows import REACH, reach
 from goalbias.tech import LAYERS

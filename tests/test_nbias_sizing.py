@@ -7,7 +7,7 @@ import pytest
 
 from goalbias.blocks import nbias as block
 from goalbias.checks import sizing as sizing_check
-from goalbias.checks.common import CheckError
+from goalbias.errors import CheckError
 from goalbias.sizing import fit, nbias as sizing
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

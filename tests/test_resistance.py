@@ -8,7 +8,7 @@ import pytest
 
 import goalbias
 from goalbias.checks import resistance
-from goalbias.checks.common import CheckError
+from goalbias.errors import CheckError
 from goalbias.primitives.resistor import leg_length, leg_ohms
 
 MEANDERS = {

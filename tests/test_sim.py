@@ -3,7 +3,7 @@
 import pytest
 
 from goalbias import sim
-from goalbias.checks.common import CheckError
+from goalbias.errors import CheckError
 
 
 @pytest.mark.parametrize("name, files", [

@@ -4,7 +4,8 @@ import math
 import os
 
 from ..tech import GRID
-from .common import CheckError, read_gds, read_summary
+from ..errors import CheckError
+from .common import read_gds, read_summary
 
 
 def gds_bbox(path, cell_name):

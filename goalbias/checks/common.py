@@ -3,9 +3,7 @@
 import json
 import os
 
-
-class CheckError(Exception):
-    """An input that is missing or cannot be read; the check fails."""
+from ..errors import CheckError
 
 
 def read_json(path, missing="missing"):

@@ -3,7 +3,8 @@
 import os
 import re
 
-from .common import CheckError, joined_lines, read_summary
+from ..errors import CheckError
+from .common import joined_lines, read_summary
 
 TOLERANCE = 0.01
 SUFFIX = {"": 1.0, "u": 1.0}

@@ -5,7 +5,8 @@ import os
 import re
 
 from .. import sim
-from .common import CheckError, joined_lines, read_summary
+from ..errors import CheckError
+from .common import joined_lines, read_summary
 
 TOLERANCE = 0.02
 VOLTS = 0.1

@@ -4,7 +4,7 @@ import os
 
 from .. import sim
 from ..blocks.nbias import PORTS, SINKS, SOURCES
-from .common import CheckError
+from ..errors import CheckError
 
 TOLERANCE = 0.10
 RAMP_S = 10e-6

@@ -11,7 +11,8 @@ from concurrent.futures import ProcessPoolExecutor
 import numpy as np
 
 from goalbias import sim
-from goalbias.checks.common import CheckError, read_json
+from goalbias.checks.common import read_json
+from goalbias.errors import CheckError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 TABLE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "fit_table.json")

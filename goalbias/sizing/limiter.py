@@ -3,7 +3,7 @@
 import math
 import sys
 
-from goalbias.checks.common import CheckError
+from goalbias.errors import CheckError
 from goalbias.requests import RequestError, check_positive
 from goalbias.sizing import fit
 

@@ -7,7 +7,7 @@ import re
 from dataclasses import dataclass
 
 from .. import sim
-from ..checks.common import CheckError
+from ..errors import CheckError
 from ..requests import RequestError, check_choice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
