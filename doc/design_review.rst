@@ -113,14 +113,44 @@ The first drawing of the command-line example measured 376.7 um2 against the 164
      - A 1:1 nfet at W = 2 um, L = 16 um and stack 2 cannot fold into a compact outline, because one stack is 32.21 um long (99.1 x 5.95 um, 16.7 : 1).
      - Medium
      - A stack may be split over two rows, with its inner node contacted in both and joined in li1. The default outline is the smallest of 3 : 1 or squarer, or the squarest where none is, and the cell reports its aspect ratio.
-     - The grid cell mirror_long_stack (four rows of one gate, 50.71 x 10.83 um, 4.68 : 1, reported in its summary), its LVS, and the extracted-size check, which finds both units at stack 2. No outline of this request reaches 3 : 1, because its two dummy gates are 16 um each.
+     - The grid cell mirror_long_stack (four rows of one gate, reported in its summary), its LVS, and the extracted-size check, which finds both units at stack 2. With dummies of length l it was 50.71 x 10.83 um (4.68 : 1), and with the short dummies of DR20 it is 19.01 x 10.83 um (1.76 : 1).
    * - DR14
      - A W = 1 um, L = 4 um, stack 2 unit whose drain-side gate lies 0.285 um from a bare break carries 5.0 % less current at 27 C, and neither LVS nor the benches see it, because netgen drops sa, sb and sd and the request netlist carries none.
      - High
-     - No active gate faces a bare break. A row holds one unit or two mirror-image units, every row is full, and with dummies each row ends in a dummy gate of length l, so every active gate sees the same sa and sb.
-     - ``make check-lod`` measures sa and sb of every gate of each grid mirror from its GDS and fails where a gate differs from the gates at the same place in the other units. The bench ``lod`` (benches/mirror_lod.py) carries the measured sa and sb of the example onto its extracted netlist and holds each copy ratio within 1 % at 10 nA and tt (row mirror_copy_lod). tests/test_mirror.py compares the first gate of a stack with a hand calculation from the drawn coordinates (sa = 4.53 um, sb = 8.74 um).
+     - No active gate faces a bare break. A row holds one unit or two mirror-image units, every row is full, and with dummies each row ends in a dummy gate (of length ``dummy_l`` since DR20), so every active gate sees the same sa and sb.
+     - ``make check-lod`` measures sa and sb of every gate of each grid mirror from its GDS and fails where a gate differs from the gates at the same place in the other units. The bench ``lod`` (benches/mirror_lod.py) carries the measured sa and sb of the example onto its extracted netlist and holds each copy ratio within 1 % at 10 nA and tt (row mirror_copy_lod). tests/test_mirror.py compares the first gate of a stack with a hand calculation from the drawn coordinates (sa = 0.68 um, sb = 4.89 um with the default dummy of 0.15 um).
    * - DR15
      - Magic's LU.2 grows 14.915 um from the tap contacts, so with a 0.43 um ring a diffusion edge 14.80 um from the ring's inner edge fails and 14.78 um passes.
      - Medium
      - Rows are split into groups under inner tap strips by the distance from each diffusion to the nearest tap contact, at most 14.9 um, counting the ring's contacts 0.13 um inside its inner edge.
-     - The grid cell mirror_tap_reach, whose farthest diffusion lies 14.735 um from the nearest tap contact, through Magic's full deck in ``signoff``. tests/test_mirror.py compares its reported reach with a hand calculation and with the least growth of the drawn tap contacts that covers every diffusion, read with the klayout module, and holds a request 14.835 um from the contacts to one group and one at 14.935 um to two. mirror_inner_tap (26 rows in two groups) passes the same deck.
+     - The grid cell mirror_tap_reach (dummies as long as its 6.85 um gates), whose farthest diffusion lies 14.735 um from the nearest tap contact, through Magic's full deck in ``signoff``. tests/test_mirror.py compares its reported reach with a hand calculation and with the least growth of the drawn tap contacts that covers every diffusion, read with the klayout module, and holds a request 14.835 um from the contacts to one group and one at 14.935 um to two. mirror_inner_tap (26 rows in two groups) passes the same deck.
+
+Review of the sized schematic and the grid
+------------------------------------------
+
+The sized schematic and the primitive grid were measured once more before any nbias bench or layout existed. DR16 to DR19 concern the block's benches and start-up, which are not built yet, and stand in signoff/pending. The figures for DR20 come from ``make grid`` and ``make compare`` after the dummy length was added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 28 28
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - DR20
+     - Dummy gates of length l took most of a long-L mirror. The 1:8 nfet at W = 2 um, L = 8 um was 592.4 um2 with dummies against 226.7 um2 without, and the pfet 1:1 171.7 against 66.1 um2. The two banks of nbias at L = 16 um would be 4369 and 3746 um2 with dummies against 1472 and 1233 um2 without.
+     - High
+     - The dummy gate's length is the parameter ``dummy_l``, 0.15 um (the kit's shortest gate) by default and never longer than l. The example is now 90.88 um2 (11.22 x 8.10 um), the 1:8 with dummies 244.20 um2 and the pfet 1:1 with dummies 71.17 um2. The two banks, each as one mirror request with dummies, are 1536.0 um2 (nfet, 19.01 x 80.80 um) and 1286.6 um2 (pfet, 19.12 x 67.29 um), each in one tap group.
+     - The binding rows mirror_area_short_dummies (under 110 um2), mirror_area_1_8_dummies (under 280 um2) and mirror_area_p_1_1_dummies (under 83.4 um2) in signoff/primitives.toml, beside the earlier rows, and ``make compare``, which prints the cells with and without dummies beside Magic's devices. ``make check-lod`` holds every active gate of each grid mirror to the same sa and sb, and the bench ``lod`` holds the example's copy ratios within 1 % with the default dummies. ``make check-extracted`` holds every extracted dummy to its requested ``dummy_l`` within 1 % (tests/test_checks.py has a case just past the limit in each direction, in both orders). The seeded sweep draws dummies at the default length, at l and between.
+   * - DR21
+     - ``goalbias resistor --ohms 1e12`` grew to 24 GB, ``goalbias mirror --w 1e6`` ran 6 minutes and wrote a 1.3 GB GDS, a write cut short by a file-size limit reported success, ``-o /dev/full`` and ``-o .`` wrote files where none belonged, and text and booleans were drawn as sizes from Python.
+     - Medium
+     - FIXME
+     - FIXME
+   * - DR22
+     - With seed 20261220, two of the surviving mutations of the own checks showed missing tests. Magic's output naming the same cell twice was accepted with the last line winning, and the comparison table printed the area in the request column and still exited 0.
+     - Low
+     - Tests for a cell that Magic names twice, with the same figures and with different figures in both orders, and for the columns of the table.
+     - tests/test_compare.py: each order of a repeated ``magic_device`` line fails, the table of two rows with distinct figures is read back column by column under its headings, and ``python -m goalbias.compare`` run end to end with a stand-in for Magic prints every request in its first column and exits 1 when the stand-in repeats a line. On a copy of the code with the repeat check removed, or with the area in the first column, these tests fail.

@@ -36,6 +36,10 @@ def _size(parameter, text):
         raise RequestError(parameter, text, "a number in um") from None
 
 
+def _dummy_l(args):
+    return None if args.dummy_l is None else _size("dummy_l", args.dummy_l)
+
+
 def _count(text):
     return _count_of("rows", text)
 
@@ -67,6 +71,8 @@ def _parser():
     command.add_argument("--stack", default="1", help="series gates in each unit, or one for each branch as 2:4")
     command.add_argument("--dummies", action=argparse.BooleanOptionalAction, default=True,
                          help="dummy gates at the row ends")
+    command.add_argument("--dummy-l", default=None,
+                         help="dummy gate length in um, from 0.15 up to l; the kit's shortest gate, 0.15, when left out")
     command.add_argument("--diode", action=argparse.BooleanOptionalAction, default=True,
                          help="tie the reference drain to the gate")
     command.add_argument("--sources", default="common", help="common or separate")
@@ -86,6 +92,8 @@ def _parser():
                          help="one source S for both devices, else S1 and S2")
     command.add_argument("--dummies", action=argparse.BooleanOptionalAction, default=True,
                          help="dummy gates at the row ends")
+    command.add_argument("--dummy-l", default=None,
+                         help="dummy gate length in um, from 0.15 up to l; the kit's shortest gate, 0.15, when left out")
     command.add_argument("--ring", default=None, help="ptap or ntap; the one that matches the device when left out")
     command.add_argument("--rows", default=None, help="unit rows; the smallest outline of 3:1 or squarer when left out")
     command.add_argument("--name", default=None, help="cell name; one that encodes the request when left out")
@@ -158,12 +166,12 @@ def main(argv=None):
             rows = None if args.rows is None else _count(args.rows)
             cell = mirror(args.dev, ratio=parse_ratio(args.ratio), w=_size("w", args.w), l=_size("l", args.l),
                           stack=_stack(args.stack), dummies=args.dummies, ring=args.ring, diode=args.diode,
-                          sources=args.sources, rows=rows, name=args.name)
+                          sources=args.sources, rows=rows, name=args.name, dummy_l=_dummy_l(args))
         elif args.command == "pair":
             rows = None if args.rows is None else _count(args.rows)
             cell = pair(args.dev, w=_size("w", args.w), l=_size("l", args.l), stack=_count_of("stack", args.stack),
                         units=_units(args.units), pattern=args.pattern, common_source=args.common_source,
-                        dummies=args.dummies, ring=args.ring, rows=rows, name=args.name)
+                        dummies=args.dummies, ring=args.ring, rows=rows, name=args.name, dummy_l=_dummy_l(args))
         elif args.command == "resistor":
             cell = resistor(args.dev, ohms=_size("ohms", args.ohms), w=_size("w", args.w),
                             fold=_count_of("fold", args.fold), dummies=args.dummies, name=args.name)
@@ -259,7 +267,7 @@ CHECKS = {
 SCOPE = {
     "lod": ("mirror", "pair"),
     "resistance": ("resistor",),
-    "ring": ("mirror", "pair", "resistor", "ring"),
+    "ring": ("mirror", "pair", "pnp", "resistor", "ring"),
 }
 
 

@@ -19,9 +19,16 @@ MAGIC_TIMEOUT_S = 300
 
 # goalbias cell and the request it was drawn from
 REQUESTS = {
-    "mirror_1_1_3": {"primitive": "mirror", "dev": "nfet_01v8", "ratio": [1, 1, 3], "w": 1, "l": 4, "stack": 2},
-    "mirror_1_8_bare": {"primitive": "mirror", "dev": "nfet_01v8", "ratio": [1, 8], "w": 2, "l": 8, "stack": 1},
-    "mirror_p_1_1_bare": {"primitive": "mirror", "dev": "pfet_01v8", "ratio": [1, 1], "w": 2, "l": 8, "stack": 1},
+    "mirror_1_1_3": {"primitive": "mirror", "dev": "nfet_01v8", "ratio": [1, 1, 3], "w": 1, "l": 4, "stack": 2,
+                     "dummies": True},
+    "mirror_1_8": {"primitive": "mirror", "dev": "nfet_01v8", "ratio": [1, 8], "w": 2, "l": 8, "stack": 1,
+                   "dummies": True},
+    "mirror_1_8_bare": {"primitive": "mirror", "dev": "nfet_01v8", "ratio": [1, 8], "w": 2, "l": 8, "stack": 1,
+                        "dummies": False},
+    "mirror_p_1_1": {"primitive": "mirror", "dev": "pfet_01v8", "ratio": [1, 1], "w": 2, "l": 8, "stack": 1,
+                     "dummies": True},
+    "mirror_p_1_1_bare": {"primitive": "mirror", "dev": "pfet_01v8", "ratio": [1, 1], "w": 2, "l": 8, "stack": 1,
+                          "dummies": False},
     "res_divider": {"primitive": "resistor", "dev": "res_xhigh_po", "ohms": 2.4e6, "w": 0.35, "fold": 12},
 }
 
@@ -127,7 +134,7 @@ def wanted_request(request):
         return {"primitive": "resistor", "dev": request["dev"], "ohms": float(request["ohms"]),
                 "w": float(request["w"]), "fold": request["fold"]}
     return {"primitive": "mirror", "dev": request["dev"], "ratio": list(request["ratio"]), "w": float(request["w"]),
-            "l": float(request["l"]), "stack": [request["stack"]] * len(request["ratio"])}
+            "l": float(request["l"]), "stack": [request["stack"]] * len(request["ratio"]), "dummies": request["dummies"]}
 
 
 def positive(value):

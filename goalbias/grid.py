@@ -11,6 +11,7 @@ from .primitives.pnp import pnp
 from .primitives.resistor import resistor
 from .primitives.ring import ring
 from .requests import RequestError
+from .tech import snap
 
 CELLS = {
     "mirror_1_1_3": lambda: mirror("nfet_01v8", ratio=[1, 1, 3], w=1, l=4, stack=2, dummies=True, ring="ptap"),
@@ -18,9 +19,11 @@ CELLS = {
     "mirror_1_8": lambda: mirror("nfet_01v8", ratio=[1, 8], w=2, l=8, stack=1, ring="ptap"),
     "mirror_cascode_row": lambda: mirror("nfet_01v8", ratio=[1, 1, 2], w=2, l=2, stack=[1, 1, 2], diode=False,
                                          sources="separate", ring="ptap"),
-    "mirror_inner_tap": lambda: mirror("nfet_01v8", ratio=[1, 25], w=1, l=8, stack=2, rows=26, ring="ptap"),
+    # dummies as long as the gates, the longest allowed, so the rows reach past one tap group
+    "mirror_inner_tap": lambda: mirror("nfet_01v8", ratio=[1, 25], w=1, l=8, stack=2, rows=26, ring="ptap", dummy_l=8),
     # rows of 28.67 um, so the middle of each lies 14.735 um from the side contacts
-    "mirror_tap_reach": lambda: mirror("nfet_01v8", ratio=[1, 22], w=1, l=6.85, stack=2, rows=23, ring="ptap"),
+    "mirror_tap_reach": lambda: mirror("nfet_01v8", ratio=[1, 22], w=1, l=6.85, stack=2, rows=23, ring="ptap",
+                                       dummy_l=6.85),
     "mirror_short_gate": lambda: mirror("nfet_01v8", ratio=[1, 1], w=1, l=0.18, stack=1, dummies=False, rows=2,
                                         ring="ptap"),
     "mirror_p_separate": lambda: mirror("pfet_01v8", ratio=[2, 3, 1], w=4.2, l=0.15, stack=1, sources="separate",
@@ -66,6 +69,13 @@ def sweep_requests(count=24, seed=130):
             w=draw.choice([0.84, 1.0, 1.5, 2.0, 4.2]), l=draw.choice([0.15, 0.18, 0.5, 1.0, 2.0]), stack=stack,
             diode=draw.choice([True, False]), sources=draw.choice(["common", "separate"]),
             dummies=draw.choice([True, False]), rows=draw.choice([None, 2]))
+
+        # dummies at the default length, as long as the gates, or between
+        length = draw.choice(["default", "gate", "between"])
+        if request["dummies"] and length == "gate":
+            request["dummy_l"] = request["l"]
+        elif request["dummies"] and length == "between":
+            request["dummy_l"] = snap((0.15 + request["l"]) / 2)
         if request["rows"]:
             try:
                 mirror(**request)

@@ -17,9 +17,9 @@ from goalbias.tech import GRID, LAYERS
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
 REQUEST_1_1_3 = {"primitive": "mirror", "dev": "nfet_01v8", "ratio": [1, 1, 3], "w": 1.0, "l": 4.0,
-                 "stack": [2, 2, 2], "dummies": True, "diode": True, "sources": "common"}
+                 "stack": [2, 2, 2], "dummies": True, "dummy_l": 4.0, "diode": True, "sources": "common"}
 REQUEST_P_1_1 = {"primitive": "mirror", "dev": "pfet_01v8", "ratio": [1, 1], "w": 2.0, "l": 8.0,
-                 "stack": [1, 1], "dummies": True, "diode": True, "sources": "common"}
+                 "stack": [1, 1], "dummies": True, "dummy_l": 8.0, "diode": True, "sources": "common"}
 
 
 def read_case(name):
@@ -204,7 +204,7 @@ def test_compare_within_tolerance_passes(key, sign):
 @pytest.mark.parametrize("worst", [0, -1], ids=["worst-first", "worst-last"])
 def test_compare_past_tolerance_fails_and_names_worst(key, sign, worst):
     netlist = netlist_1_1_3()
-    devices = netlist["devices"]
+    devices = [device for device in netlist["devices"] if device["nets"][1] == "G"]
     other = -1 - worst
     devices[worst][key] = WANT[key] * (1 + sign * 0.012)
     devices[other][key] = WANT[key] * (1 + sign * 0.008)
@@ -212,6 +212,45 @@ def test_compare_past_tolerance_fails_and_names_worst(key, sign, worst):
     assert problems == [f"{devices[worst]['name']}: {key} = {devices[worst][key]:g} um, {WANT[key]:g} um requested"]
     worst_line = next(line for line in lines if line.startswith(f"{key}: "))
     assert f"({devices[worst]['name']}, 1.20 %)" in worst_line
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["long", "short"])
+@pytest.mark.parametrize("worst", [0, -1], ids=["worst-first", "worst-last"])
+def test_dummy_length_limit_names_the_worst_dummy(sign, worst):
+    netlist = netlist_1_1_3()
+    dummies = [device for device in netlist["devices"] if device["nets"][1] == "B"]
+    dummies[worst]["l"] = 4.0 * (1 + sign * 0.012)
+    dummies[-1 - worst]["l"] = 4.0 * (1 + sign * 0.008)
+    problems, lines = extracted.compare(REQUEST_1_1_3, netlist)
+    assert problems == [f"{dummies[worst]['name']}: l = {dummies[worst]['l']:g} um, 4 um requested"]
+    assert f"({dummies[worst]['name']}, 1.20 %)" in next(line for line in lines if line.startswith("dummy l: "))
+
+
+def test_dummies_are_judged_at_their_own_length():
+    # the case was drawn with dummies as long as the gates, so a request for short dummies must fail
+    problems, _ = extracted.compare(dict(REQUEST_1_1_3, dummy_l=0.15), netlist_1_1_3())
+    assert len(problems) == 10 and all("l = 4 um, 0.15 um requested" in problem for problem in problems)
+    print(f"dummy length: {problems[0]}")
+
+
+def test_active_gates_at_the_dummy_length_fail():
+    netlist = netlist_1_1_3()
+    for device in netlist["devices"]:
+        if device["nets"][1] == "G":
+            device["l"] = 0.15
+    problems, _ = extracted.compare(dict(REQUEST_1_1_3, dummy_l=0.15), netlist)
+    assert len(problems) == 20
+
+
+@pytest.mark.parametrize("value", [None, "0.15", True], ids=["missing", "text", "boolean"])
+def test_dummies_without_a_readable_dummy_length_fail(value):
+    request = dict(REQUEST_1_1_3)
+    if value is None:
+        del request["dummy_l"]
+    else:
+        request["dummy_l"] = value
+    problems, _ = extracted.compare(request, netlist_1_1_3())
+    assert problems == ["the request has no dummy_l for its 10 dummy gates"]
 
 
 def test_compare_fails_on_missing_unit():
@@ -606,7 +645,7 @@ def test_ring_check_fails_on_met1_over_the_outer_half_only(tmp_path):
 
 
 def test_ring_check_passes_a_mirror_with_an_inner_tap_strip(tmp_path):
-    cell = goalbias.mirror("nfet_01v8", ratio=[1, 25], w=1, l=8, stack=2, rows=26, name="tall")
+    cell = goalbias.mirror("nfet_01v8", ratio=[1, 25], w=1, l=8, stack=2, rows=26, dummy_l=8, name="tall")
     assert cell.report["groups"] == 2
     cell.write(str(tmp_path / "tall.gds"))
     assert ring_check.check(tmp_path, "tall")[0] == []
@@ -655,3 +694,152 @@ def test_parse_refuses_a_pnp_with_parameters():
 def test_compare_refuses_devices_of_another_kind(request_, text):
     problems, _ = extracted.compare(request_, extracted.parse(text))
     assert len(problems) == 1 and "devices other than" in problems[0]
+
+
+# ring check on pnp arrays: the collector ring of p+ tap and the base mesh of n+ tap
+
+def write_pnp(folder, rows=1, cols=1, center=False):
+    cell = goalbias.pnp(rows, cols, center=center)
+    cell.write(str(folder / f"{cell.name}.gds"))
+    return cell.name
+
+
+def pnp_boxes(folder, name, layer):
+    """Bounding boxes of the shapes of one layer of a written cell."""
+    library = gdstk.read_gds(str(folder / f"{name}.gds"))
+    cell = next(cell for cell in library.cells if cell.name == name)
+    return [polygon.bounding_box() for polygon in cell.polygons
+            if (polygon.layer, polygon.datatype) == LAYERS[layer]]
+
+
+def pnp_outline(folder, name, layer):
+    boxes = pnp_boxes(folder, name, layer)
+    return (min(b[0][0] for b in boxes), min(b[0][1] for b in boxes),
+            max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))
+
+
+def rewrite_pnp(folder, name, layers, change):
+    """Write the cell's GDS again, each shape of the named layers replaced by change(shape), a list."""
+    path = str(folder / f"{name}.gds")
+    library = gdstk.read_gds(path)
+    cell = next(cell for cell in library.cells if cell.name == name)
+    chosen = {LAYERS[layer] for layer in layers}
+    for polygon in [p for p in cell.polygons if (p.layer, p.datatype) in chosen]:
+        cell.remove(polygon)
+        cell.add(*change(polygon))
+    library.write_gds(path)
+
+
+def cut_pnp(folder, name, box, layers):
+    x0, y0, x1, y1 = box
+    cutter = gdstk.rectangle((x0, y0), (x1, y1))
+    rewrite_pnp(folder, name, layers, lambda polygon: gdstk.boolean(
+        polygon, cutter, "not", layer=polygon.layer, datatype=polygon.datatype))
+
+
+def drop_outside_well(folder, name, layers):
+    x0, y0, x1, y1 = pnp_outline(folder, name, "nwell")
+
+    def inside(polygon):
+        (a, b), (c, d) = polygon.bounding_box()
+        return x0 <= a and y0 <= b and c <= x1 and d <= y1
+    rewrite_pnp(folder, name, layers, lambda polygon: [polygon] if inside(polygon) else [])
+
+
+PNP_ARRAYS = pytest.mark.parametrize("rows, cols, center", [(1, 1, False), (3, 3, True)], ids=["1x1", "3x3"])
+
+
+@PNP_ARRAYS
+def test_ring_check_passes_a_pnp_array(tmp_path, rows, cols, center):
+    name = write_pnp(tmp_path, rows, cols, center)
+    print(f"pnp ring check: {name} as drawn")
+    problems, report = ring_check.check(tmp_path, name)
+    assert problems == []
+    assert report == f"{name}: pnp collector ring and base mesh whole"
+
+
+@PNP_ARRAYS
+def test_ring_check_fails_on_a_gap_in_the_pnp_collector(tmp_path, rows, cols, center):
+    name = write_pnp(tmp_path, rows, cols, center)
+    print(f"pnp ring check: {name} with a gap across the collector's top side")
+    x0, y0, x1, y1 = pnp_outline(tmp_path, name, "tap")
+    middle = (x0 + x1) / 2
+    cut_pnp(tmp_path, name, (middle - 0.1, y1 - 0.3, middle + 0.1, y1 + 0.2), ["tap", "li", "met1", "licon", "mcon"])
+    problems, report = ring_check.check(tmp_path, name)
+    assert problems == ["collector not closed: the p+ tap has no loop around the n-well"]
+    assert report.endswith("faulty")
+
+
+def test_ring_check_fails_on_a_pnp_collector_strapped_in_met1_over_part(tmp_path):
+    name = write_pnp(tmp_path)
+    print(f"pnp ring check: {name} with no met1 over the collector's left side")
+    x0, y0, x1, y1 = pnp_outline(tmp_path, name, "tap")
+    cut_pnp(tmp_path, name, (x0 - 0.1, y0 - 0.1, x0 + 0.23, y1 + 0.1), ["met1"])
+    problems, _ = ring_check.check(tmp_path, name)
+    assert len(problems) == 1 and problems[0].startswith("collector not strapped in met1 over"), problems
+
+
+def column_one_band(folder, name):
+    """A band 0.15 um wide across the whole mesh, between the second mesh column and its emitters."""
+    emitter = sorted(box[0][0] for box in pnp_boxes(folder, name, "diff"))
+    x = sorted(set(emitter))[1]
+    _, y0, _, y1 = pnp_outline(folder, name, "nwell")
+    return (x - 0.22, y0, x - 0.07, y1)
+
+
+def test_ring_check_fails_on_a_pnp_base_mesh_in_two_pieces(tmp_path):
+    name = write_pnp(tmp_path, 3, 3, True)
+    print(f"pnp ring check: {name} with its base mesh cut in two, in tap and li1")
+    cut_pnp(tmp_path, name, column_one_band(tmp_path, name), ["tap", "li", "licon"])
+    problems, _ = ring_check.check(tmp_path, name)
+    assert problems == ["base mesh in 2 pieces, one net expected (joined in n+ tap, or in li1 through licons)"]
+
+
+def test_ring_check_passes_a_pnp_base_mesh_cut_in_tap_under_whole_li1(tmp_path):
+    name = write_pnp(tmp_path, 3, 3, True)
+    print(f"pnp ring check: {name} with its base tap cut in two and li1 left whole over the cut")
+    cut_pnp(tmp_path, name, column_one_band(tmp_path, name), ["tap", "licon"])
+    assert ring_check.check(tmp_path, name)[0] == []
+
+
+@pytest.mark.parametrize("layers", [["tap", "li", "met1", "licon", "mcon", "psdm"], ["psdm"]],
+                         ids=["collector-removed", "psdm-removed"])
+def test_ring_check_fails_on_a_pnp_without_a_collector(tmp_path, layers):
+    name = write_pnp(tmp_path, 3, 3, True)
+    print(f"pnp ring check: {name} with {', '.join(layers)} outside the n-well removed")
+    drop_outside_well(tmp_path, name, layers)
+    problems, _ = ring_check.check(tmp_path, name)
+    assert "no collector: no tap under psdm" in problems
+
+
+@pytest.mark.parametrize("text", [None, '{"cell": "pnp_1x1", "request"', "null\n"],
+                         ids=["missing", "not-json", "not-an-object"])
+def test_ring_check_fails_on_a_pnp_without_a_readable_summary(tmp_path, text):
+    name = write_pnp(tmp_path)
+    print(f"pnp ring check: {name} with its summary {'removed' if text is None else 'garbled'}")
+    path = tmp_path / f"{name}.json"
+    if text is None:
+        os.remove(path)
+    else:
+        path.write_text(text)
+    problems, report = ring_check.check(tmp_path, name)
+    assert len(problems) == 1 and problems[0].startswith(str(path)), problems
+    assert "the layout holds a pnp array" in problems[0]
+    assert report.endswith("faulty")
+
+
+def test_ring_check_follows_the_summary_over_the_layout(tmp_path):
+    name = write_pnp(tmp_path)
+    print(f"pnp ring check: {name} with a summary that asks for a ring")
+    path = tmp_path / f"{name}.json"
+    record = json.loads(path.read_text())
+    record["request"] = {"primitive": "ring", "kind": "ptap"}
+    path.write_text(json.dumps(record))
+    problems, _ = ring_check.check(tmp_path, name)
+    assert problems == ["2 closed tap loops, one expected"]
+
+
+def test_ring_check_scope_holds_the_pnp_arrays_and_not_the_mim_arrays():
+    from goalbias import cli
+    print("pnp ring check: scope of check ring")
+    assert "pnp" in cli.SCOPE["ring"] and "mim" not in cli.SCOPE["ring"]

@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import shutil
 import subprocess
 
@@ -43,6 +44,57 @@ def fake_magic(folder, body):
         handle.write("#!/bin/sh\n" + body + "\n")
     os.chmod(path, 0o755)
     return path
+
+
+# One magic_device line for each device that run_magic lists, with the same
+# figures for every device, and ohms for a resistor.
+STAND_IN = """emit() {
+  case "$2" in sky130_fd_pr__res_*) ohms=" ohms=2.5e+06" ;; *) ohms="" ;; esac
+  echo "magic_device cell=$1 device=$2 w=$3 l=$4 nf=$5 gds_width=4.0000 gds_height=2.5000 gds_area=10.000000 \
+box_width=5.0000 box_height=3.0000 box_area=15.000000$ohms"
+}
+while read cell device w l nf; do emit "$cell" "$device" "$w" "$l" "$nf"; done < "$MAGIC_DEVICES_DIR/devices.txt"
+"""
+STAND_IN_GDS_UM2 = 10.0
+
+
+def table_columns(lines):
+    """Each data line of a table as a dict from heading to the cell that sits under it."""
+    field = re.compile(r"\S+(?: \S+)*")
+    heading, *rows = lines
+    titles = [(match.start(), match.end(), match.group()) for match in field.finditer(heading)]
+    columns = []
+    for row in rows:
+        cells = {}
+        for match in field.finditer(row):
+            over = [title for start, end, title in titles if match.start() < end and start < match.end()]
+            assert len(over) == 1, f"{match.group()!r} sits under {over} in {row!r}"
+            assert over[0] not in cells, f"two cells under {over[0]!r} in {row!r}"
+            cells[over[0]] = match.group()
+        columns.append(cells)
+    return columns
+
+
+def write_summaries(folder):
+    """A summary for every compared cell, each with its own area, from the request that the comparison wants."""
+    areas = {}
+    for index, (name, request) in enumerate(compare.REQUESTS.items()):
+        drawn = compare.wanted_request(request)
+        if request["primitive"] == "resistor":
+            drawn["l"] = LEG_UM
+        areas[name] = 101.25 + 20 * index
+        with open(os.path.join(folder, name + ".json"), "w") as handle:
+            json.dump({"cell": name, "request": drawn, "area_um2": areas[name], "width_um": 30.0 + index,
+                       "height_um": 4.0}, handle)
+    return areas
+
+
+def magicrc_root(folder):
+    # the stand-in ignores the rcfile, so an empty one will do
+    path = os.path.join(folder, compare.MAGIC_RC)
+    os.makedirs(os.path.dirname(path))
+    open(path, "w").close()
+    return folder
 
 
 @pytest.fixture(scope="module")
@@ -257,6 +309,17 @@ def test_device_drawn_otherwise_fails():
         compare.parse_magic(line(nf="3"), [PROBE])
 
 
+@pytest.mark.parametrize("first, second", [
+    ((5.85, 2.99), (5.85, 2.99)),
+    ((5.85, 2.99), (6.20, 3.40)),
+    ((6.20, 3.40), (5.85, 2.99)),
+], ids=["same_figures", "larger_second", "larger_first"])
+def test_cell_printed_twice_fails(first, second):
+    text = line(gds=first) + "\n" + line(gds=second)
+    with pytest.raises(CompareError, match="probe_nfet twice"):
+        compare.parse_magic(text, [PROBE])
+
+
 def test_resistor_line_without_ohms_fails():
     device = Device(RESISTOR, XHIGH, 0.35, LEG_UM, 12)
     text = line(cell=RESISTOR, device=XHIGH, w="0.35", l=f"{LEG_UM:g}", nf="12")
@@ -317,3 +380,60 @@ def test_aspect_is_width_over_height(tmp_path, width, height):
                       height=summary["height_um"], devices=2, gds_area=80.0, box_area=90.0)
     assert row.aspect == pytest.approx(width / height)
     assert f"{width:.3f} x {height:.3f}" in compare.table([row])
+
+
+# table columns
+
+def test_table_puts_each_figure_under_its_heading():
+    rows = [compare.Row(request="mirror_example", area=153.25, width=18.92, height=8.10, devices=6, gds_area=156.26,
+                        box_area=164.05),
+            compare.Row(request="res_example", area=412.60, width=61.5, height=6.71, devices=1, gds_area=388.45,
+                        box_area=455.30)]
+    text = compare.table(rows)
+    print(text)
+    assert table_columns(text.splitlines()) == [
+        {"request": "mirror_example", "goalbias um2": "153.25", "W x H um": "18.920 x 8.100", "W/H": "2.34",
+         "Magic devices": "6", "Magic GDS um2": "156.26", "Magic box um2": "164.05", "goalbias/Magic GDS": "0.98"},
+        {"request": "res_example", "goalbias um2": "412.60", "W x H um": "61.500 x 6.710", "W/H": "9.17",
+         "Magic devices": "1", "Magic GDS um2": "388.45", "Magic box um2": "455.30", "goalbias/Magic GDS": "1.06"},
+    ]
+
+
+# main with a stand-in Magic
+
+def run_main(tmp_path, monkeypatch, body):
+    primitives = tmp_path / "primitives"
+    primitives.mkdir()
+    areas = write_summaries(str(primitives))
+    monkeypatch.setenv("PDK_ROOT", magicrc_root(str(tmp_path / "pdk")))
+    magic = fake_magic(str(tmp_path), body)
+    status = compare.main(["--magic", magic, "--primitives", str(primitives), "--out", str(tmp_path / "compare")])
+    return status, areas
+
+
+def test_main_prints_a_row_for_each_request(tmp_path, monkeypatch, capsys):
+    status, areas = run_main(tmp_path, monkeypatch, STAND_IN)
+    captured = capsys.readouterr()
+    print(captured.out, captured.err)
+    assert status == 0, captured.err
+
+    lines = captured.out.splitlines()
+    (start,) = [index for index, text in enumerate(lines) if text.split()[:1] == ["request"]]
+    columns = table_columns(lines[start:start + 1 + len(compare.REQUESTS)])
+    assert [cells["request"] for cells in columns] == list(compare.REQUESTS)
+    for cells, (name, request) in zip(columns, compare.REQUESTS.items()):
+        summary = {"request": {"l": LEG_UM}}
+        devices = len(compare.magic_devices(name, request, summary))
+        assert cells["goalbias um2"] == f"{areas[name]:.2f}"
+        assert cells["Magic devices"] == str(devices)
+        assert cells["Magic GDS um2"] == f"{devices * STAND_IN_GDS_UM2:.2f}"
+
+
+def test_main_fails_on_cell_printed_twice(tmp_path, monkeypatch, capsys):
+    repeat = ('head -n 1 "$MAGIC_DEVICES_DIR/devices.txt" | '
+              'while read cell device w l nf; do emit "$cell" "$device" "$w" "$l" "$nf"; done')
+    status, _ = run_main(tmp_path, monkeypatch, STAND_IN + repeat)
+    captured = capsys.readouterr()
+    print(captured.out, captured.err)
+    assert status == 1
+    assert "twice" in captured.err and "goalbias/Magic" not in captured.out

@@ -69,7 +69,7 @@ def tap_contact_reach(path, name):
 @pytest.fixture(scope="module")
 def reach_cell(tmp_path_factory):
     folder = tmp_path_factory.mktemp("reach")
-    cell = goalbias.mirror("nfet_01v8", ratio=[1, 22], w=1, l=6.85, stack=2, rows=23, name="reach")
+    cell = goalbias.mirror("nfet_01v8", ratio=[1, 22], w=1, l=6.85, stack=2, rows=23, dummy_l=6.85, name="reach")
     cell.write(str(folder / "reach.gds"))
     return folder, cell
 
@@ -92,14 +92,14 @@ def test_reported_reach_matches_drawn_contacts(reach_cell):
 
 @pytest.mark.parametrize("l, groups", [(6.9, 1), (6.95, 2)], ids=["within", "past"])
 def test_inner_tap_strip_starts_just_past_the_reach(l, groups):
-    # rows of 4 l + 1.27 um: 14.835 um of reach at l = 6.9, and 14.935 um at l = 6.95
-    cell = goalbias.mirror("nfet_01v8", ratio=[1, 22], w=1, l=l, stack=2, rows=23)
+    # rows of 4 l + 1.27 um with dummies as long as the gates: 14.835 um of reach at l = 6.9, and 14.935 um at l = 6.95
+    cell = goalbias.mirror("nfet_01v8", ratio=[1, 22], w=1, l=l, stack=2, rows=23, dummy_l=l)
     assert cell.report["groups"] == groups
     assert cell.report["tap_reach_um"] <= REACH
 
 
 def test_inner_tap_strip_reach_matches_drawn_contacts(tmp_path):
-    cell = goalbias.mirror("nfet_01v8", ratio=[1, 22], w=1, l=6.95, stack=2, rows=23, name="split")
+    cell = goalbias.mirror("nfet_01v8", ratio=[1, 22], w=1, l=6.95, stack=2, rows=23, dummy_l=6.95, name="split")
     cell.write(str(tmp_path / "split.gds"))
     assert tap_contact_reach(tmp_path / "split.gds", "split") == pytest.approx(cell.report["tap_reach_um"], abs=0.01)
 
@@ -145,15 +145,15 @@ def example(tmp_path_factory):
 
 
 def test_first_gate_of_a_stack_matches_hand_calculation(example):
-    # each row is 0.25 floating, a 4 um dummy, a 0.28 um contact column, gates of 4 um 0.21 um apart,
-    # a column, a dummy and 0.25 um: 17.27 um. The first active gate starts at 0.25 + 4 + 0.28 = 4.53 um,
-    # so sa = 4.53 um and sb = 17.27 - 4.53 - 4 = 8.74 um.
+    # each row is 0.25 floating, a 0.15 um dummy, a 0.28 um contact column, gates of 4 um 0.21 um apart,
+    # a column, a dummy and 0.25 um: 9.57 um. The first active gate starts at 0.25 + 0.15 + 0.28 = 0.68 um,
+    # so sa = 0.68 um and sb = 9.57 - 0.68 - 4 = 4.89 um.
     folder, cell = example
     gates = lod.measure(str(folder / "example.gds"), "example")
     boxes = json.loads((folder / "example.json").read_text())["gates"]
     first = next(device for device in cell.devices if device["nets"][1] == "G")
     gate = next(gate for gate in gates if all(abs(a - b) < 1e-6 for a, b in zip(gate.box, boxes[first["name"]])))
-    assert sorted((gate.sa, gate.sb)) == pytest.approx([4.53, 8.74], abs=1e-6)
+    assert sorted((gate.sa, gate.sb)) == pytest.approx([0.68, 4.89], abs=1e-6)
 
 
 def test_every_unit_of_the_example_sees_the_same_surroundings(example, tmp_path):
@@ -206,3 +206,89 @@ def test_transfer_fails_when_twins_differ():
 def test_transfer_fails_on_a_netlist_that_does_not_match(old, new, message):
     with pytest.raises(CheckError, match=message):
         lod.transfer(EXTRACTED.replace(old, new), REQUEST)
+
+
+# dummy gate length
+
+def dummies_of(cell):
+    return [device for device in cell.devices if device["nets"][1] == "B"]
+
+
+def test_dummies_default_to_the_shortest_gate():
+    cell = goalbias.mirror("nfet_01v8", ratio=[1, 8], w=2, l=8)
+    print(f"dummy length: default {cell.request['dummy_l']} um")
+    assert cell.request["dummy_l"] == 0.15
+    assert {device["params"]["L"] for device in dummies_of(cell)} == {0.15}
+    assert {device["params"]["L"] for device in cell.devices if device["nets"][1] == "G"} == {8.0}
+
+
+@pytest.mark.parametrize("dummy_l", [0.15, 1.5, 8.0], ids=["shortest", "between", "as-long-as-l"])
+def test_netlist_writes_each_dummy_at_its_drawn_length(dummy_l):
+    cell = goalbias.mirror("pfet_01v8", ratio=[1, 1], w=2, l=8, dummy_l=dummy_l)
+    lengths = {round(device["gate"].width, 6) for device in dummies_of(cell)}
+    assert lengths == {dummy_l}
+    assert f"L={dummy_l:g} W=2" in cell.spice_text()
+
+
+def test_row_grows_by_twice_the_dummy_length():
+    # one row of a pfet 1:1 holds both units, so each step of dummy_l widens the cell twice
+    short = goalbias.mirror("pfet_01v8", ratio=[1, 1], w=2, l=8)
+    long = goalbias.mirror("pfet_01v8", ratio=[1, 1], w=2, l=8, dummy_l=8)
+    assert long.bbox().width - short.bbox().width == pytest.approx(2 * (8 - 0.15), abs=1e-6)
+    assert long.bbox().height == pytest.approx(short.bbox().height)
+
+
+def test_short_gate_takes_a_dummy_no_longer_than_itself():
+    cell = goalbias.mirror("nfet_01v8", ratio=[1, 1], w=1, l=0.15)
+    assert cell.request["dummy_l"] == 0.15
+
+
+@pytest.mark.parametrize("changes, allowed", [
+    (dict(dummy_l=8.005), "at most l = 8 um"),
+    (dict(dummy_l=0.145), "at least 0.15 um"),
+    (dict(dummy_l=1.003), "on the 5 nm grid"),
+    (dict(dummy_l=float("nan")), "a finite number"),
+    (dict(dummy_l=1.0, dummies=False), "left out when dummies is false"),
+], ids=["past-l", "under-kit", "off-grid", "nan", "without-dummies"])
+def test_bad_dummy_length_is_refused(changes, allowed):
+    with pytest.raises(goalbias.RequestError) as refusal:
+        goalbias.mirror("nfet_01v8", ratio=[1, 8], w=2, l=8, **changes)
+    assert refusal.value.parameter == "dummy_l"
+    assert allowed in str(refusal.value)
+
+
+def test_dummy_length_at_l_is_accepted():
+    assert goalbias.mirror("nfet_01v8", ratio=[1, 8], w=2, l=8, dummy_l=8).request["dummy_l"] == 8
+
+
+def test_pair_takes_a_dummy_length():
+    cell = goalbias.pair("nfet_01v8", w=1, l=2, units=[1, 2], dummy_l=0.5)
+    assert {device["params"]["L"] for device in dummies_of(cell)} == {0.5}
+    assert cell.name.endswith("_d0p5")
+    with pytest.raises(goalbias.RequestError, match="at most l = 2 um"):
+        goalbias.pair("nfet_01v8", w=1, l=2, dummy_l=2.5)
+
+
+def test_default_name_tells_dummy_lengths_apart():
+    names = {goalbias.mirror("nfet_01v8", ratio=[1, 1], w=1, l=4, **extra).name
+             for extra in (dict(), dict(dummy_l=0.15), dict(dummy_l=4), dict(dummies=False))}
+    assert names == {"mirror_nfet_1x1_w1_l4_s1", "mirror_nfet_1x1_w1_l4_s1_d4", "mirror_nfet_1x1_w1_l4_s1_nodummies"}
+
+
+def test_command_line_takes_the_dummy_length(tmp_path):
+    import subprocess
+    import sys
+
+    base = [sys.executable, "-m", "goalbias.cli", "mirror", "--dev", "nfet_01v8", "--ratio", "1:1", "--w", "1",
+            "--l", "4"]
+    result = subprocess.run(base + ["--dummy-l", "2", "-o", str(tmp_path / "m.gds")], capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    summary = json.loads((tmp_path / "m.json").read_text())
+    assert summary["request"]["dummy_l"] == 2
+    assert "L=2 W=1" in (tmp_path / "m.spice").read_text()
+
+    result = subprocess.run(base + ["--dummy-l", "4.5", "-o", str(tmp_path / "n.gds")], capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "refused: dummy_l = 4.5 is not allowed; dummy_l must be at most l = 4 um" in result.stderr
+    assert not (tmp_path / "n.gds").exists()

@@ -146,7 +146,8 @@ def expected(request):
     gates = {}
     for branch in branches:
         gates[branch["gate"]] = gates.get(branch["gate"], 0) + branch["units"] * branch["stack"]
-    return {"model": model, "w": request["w"], "l": request["l"], "branches": branches, "gates": gates}
+    return {"model": model, "w": request["w"], "l": request["l"], "branches": branches, "gates": gates,
+            "dummy_l": request.get("dummy_l")}
 
 
 def compare(request, netlist, tolerance=TOLERANCE):
@@ -177,8 +178,19 @@ def compare(request, netlist, tolerance=TOLERANCE):
     for device in devices:
         if device["model"] != want["model"]:
             problems.append(f"{device['name']}: {device['model']}, {want['model']} requested")
-    size_problems, lines = _sizes(devices, want, tolerance)
+    active = [device for device in devices if device["nets"][1] in want["gates"]]
+    dummies = [device for device in devices if device["nets"][1] not in want["gates"]]
+    size_problems, lines = _sizes(active, want, tolerance) if active else ([], [])
     problems += size_problems
+
+    # dummy gates keep the unit's width at their own length
+    if request.get("dummies") and dummies:
+        if not isinstance(want["dummy_l"], (int, float)) or isinstance(want["dummy_l"], bool):
+            problems.append(f"the request has no dummy_l for its {len(dummies)} dummy gates")
+        else:
+            dummy_problems, dummy_lines = _sizes(dummies, dict(want, l=want["dummy_l"]), tolerance, "dummy ")
+            problems += dummy_problems
+            lines += dummy_lines
 
     for branch in want["branches"]:
         found = chains(netlist, branch["drain"], branch["gate"])
@@ -195,13 +207,12 @@ def compare(request, netlist, tolerance=TOLERANCE):
         lines.append(f"gates on {gate}: requested {requested}, extracted {active}")
         if active != requested:
             problems.append(f"{active} gates on {gate}, {requested} requested")
-    dummies = sum(1 for device in devices if device["nets"][1] not in want["gates"])
     if request.get("dummies"):
-        if dummies == 0:
+        if not dummies:
             problems.append("no dummy gates extracted")
     elif dummies:
-        problems.append(f"{dummies} gates off {' and '.join(want['gates'])} where no dummies were requested")
-    lines.append(f"dummy gates: {dummies}")
+        problems.append(f"{len(dummies)} gates off {' and '.join(want['gates'])} where no dummies were requested")
+    lines.append(f"dummy gates: {len(dummies)}")
     return problems, lines
 
 

@@ -2,8 +2,9 @@
 
 import os
 
+from ..errors import CheckError
 from ..primitives.ring import WIDTH
-from .common import read_gds, region
+from .common import read_gds, read_summary, region
 
 
 def check_layout(layout, cell):
@@ -49,6 +50,140 @@ def check_layout(layout, cell):
 
 
 def check(folder, cell_name):
+    """A pnp array, told by its summary's request, is judged by check_pnp, any other cell by check_layout.
+
+    Without a readable summary, a layout that holds a pnp array fails, and any other layout is
+    judged as a ring, as the drawn cases without a summary are.
+    """
     layout, cell = read_gds(os.path.join(folder, cell_name + ".gds"), cell_name)
+    path = os.path.join(folder, cell_name + ".json")
+    try:
+        request = read_summary(path)["request"]
+        if not isinstance(request, dict):
+            raise CheckError(f"{path}: request is not an object")
+        pnp = request.get("primitive") == "pnp"
+        problems = []
+    except CheckError as error:
+        pnp = looks_like_pnp(layout, cell)
+        problems = [f"{error}; the layout holds a pnp array, which is judged only with its summary"] if pnp else []
+    if pnp:
+        problems += check_pnp(layout, cell)
+        return problems, f"{cell_name}: pnp collector ring and base mesh {'whole' if not problems else 'faulty'}"
     problems = check_layout(layout, cell)
     return problems, f"{cell_name}: guard ring {'closed' if not problems else 'open'}"
+
+
+# pnp arrays: a collector ring of p+ tap around the n-well, and a base mesh of n+ tap inside it
+
+def check_pnp(layout, cell):
+    """The p+ tap collector is one closed loop around the n-well, strapped in li1 and met1 all round,
+    and the n+ tap base mesh is one net inside the collector's hole and inside one n-well."""
+    import klayout.db as db
+
+    tap = region(layout, cell, "tap")
+    psdm = region(layout, cell, "psdm")
+    nsdm = region(layout, cell, "nsdm")
+    nwell = region(layout, cell, "nwell")
+    diff = region(layout, cell, "diff")
+    li = region(layout, cell, "li")
+    met1 = region(layout, cell, "met1")
+    licon = region(layout, cell, "licon")
+    mcon = region(layout, cell, "mcon")
+    collector = tap & psdm
+    base = tap & nsdm
+    problems = []
+
+    bare = tap - psdm - nsdm
+    if not bare.is_empty():
+        problems.append(f"tap under neither psdm nor nsdm over {bare.area() * layout.dbu ** 2:.3f} um2")
+    if not (tap & psdm & nsdm).is_empty():
+        problems.append("tap under both psdm and nsdm")
+    if nwell.is_empty():
+        problems.append("no n-well drawn")
+
+    inside = None
+    if collector.is_empty():
+        problems.append("no collector: no tap under psdm")
+    else:
+        loops = [polygon for polygon in collector.each() if polygon.holes() > 0]
+        if not loops:
+            problems.append("collector not closed: the p+ tap has no loop around the n-well")
+        elif len(loops) > 1:
+            problems.append(f"collector not one loop: {len(loops)} closed p+ tap loops, one expected")
+        else:
+            ring = db.Region(loops[0])
+            inside = db.Region(db.Polygon(list(loops[0].each_point_hull()))) - ring
+            others = collector.count() - 1
+            if others:
+                problems.append(f"{others} p+ tap shapes apart from the collector ring")
+            outside = nwell - inside
+            if not outside.is_empty():
+                problems.append(f"n-well outside the collector's hole over {outside.area() * layout.dbu ** 2:.3f} um2")
+            outside = diff - inside
+            if not outside.is_empty():
+                problems.append(f"{outside.count()} diffusion shapes outside the collector's hole")
+            for name, strap in (("li1", li), ("met1", met1)):
+                open_part = ring - strap
+                if not open_part.is_empty():
+                    problems.append(f"collector not strapped in {name} over "
+                                    f"{open_part.area() * layout.dbu ** 2:.3f} um2")
+            if (licon & ring).is_empty():
+                problems.append("collector has no licon")
+            if (mcon & ring).is_empty():
+                problems.append("collector has no mcon")
+
+    if base.is_empty():
+        problems.append("no base mesh: no tap under nsdm")
+        return problems
+    if inside is not None and not (base - inside).is_empty():
+        problems.append("base tap outside the collector's hole")
+    outside = base - nwell
+    if not outside.is_empty():
+        problems.append(f"base tap outside the n-well over {outside.area() * layout.dbu ** 2:.3f} um2")
+    wells = [well for well in nwell.each() if not (db.Region(well) & base).is_empty()]
+    if len(wells) > 1:
+        problems.append(f"base tap spread over {len(wells)} n-wells, one expected")
+    # The base is one net when its tap pieces touch, or when li1 joins them through licons on each
+    # side of a cut, since every mesh line is contacted along its length. met1 is not counted:
+    # it straps only the outer loop, so it cannot stand in for a mesh line cut in tap and li1.
+    pieces = [db.Region(polygon) for polygon in base.each()]
+    strips = [db.Region(polygon) for polygon in li.each()]
+    parent = list(range(len(pieces) + len(strips)))
+
+    def root(node):
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for index, piece in enumerate(pieces):
+        contacts = licon & piece
+        if contacts.is_empty():
+            continue
+        for offset, strip in enumerate(strips):
+            if not (contacts & strip).is_empty():
+                parent[root(index)] = root(len(pieces) + offset)
+    nets = {root(index) for index in range(len(pieces))}
+    if len(nets) > 1:
+        problems.append(f"base mesh in {len(nets)} pieces, one net expected (joined in n+ tap, or in li1 through licons)")
+    if (licon & base).is_empty():
+        problems.append("base mesh has no licon")
+    if (mcon & base).is_empty():
+        problems.append("base mesh has no mcon")
+    return problems
+
+
+def looks_like_pnp(layout, cell):
+    """A PNPID marker, or n+ tap in an n-well inside a loop of p+ tap."""
+    import klayout.db as db
+
+    if not region(layout, cell, "pnp_id").is_empty():
+        return True
+    tap = region(layout, cell, "tap")
+    base = tap & region(layout, cell, "nsdm") & region(layout, cell, "nwell")
+    if base.is_empty():
+        return False
+    for polygon in (tap & region(layout, cell, "psdm")).each():
+        if polygon.holes() and not (base & db.Region(db.Polygon(list(polygon.each_point_hull())))).is_empty():
+            return True
+    return False

@@ -20,7 +20,7 @@ SQUARENESS = 0.1       # area weight of each step of aspect ratio among those
 
 
 def mirror(dev, ratio=(1, 1), w=2.0, l=8.0, stack=1, dummies=True, ring=None, diode=True,
-           sources="common", rows=None, name=None):
+           sources="common", rows=None, name=None, dummy_l=None):
     check_choice("dev", dev, DEVICES)
     info = DEVICES[dev]
     ratio = parse_ratio(ratio)
@@ -31,6 +31,7 @@ def mirror(dev, ratio=(1, 1), w=2.0, l=8.0, stack=1, dummies=True, ring=None, di
     check_choice("sources", sources, ("common", "separate"))
     if not isinstance(dummies, bool):
         raise RequestError("dummies", dummies, "true or false")
+    dummy_l = check_dummy_l(info, l, dummies, dummy_l)
     if not isinstance(diode, bool):
         raise RequestError("diode", diode, "true or false")
     if rows is not None:
@@ -41,10 +42,11 @@ def mirror(dev, ratio=(1, 1), w=2.0, l=8.0, stack=1, dummies=True, ring=None, di
         for _ in range(count):
             units.append(Unit(branch, stacks[branch], len(units)))
 
-    cell = Cell(name or _default_name(dev, ratio, w, l, stacks, dummies, diode, sources, rows))
+    cell = Cell(name or _default_name(dev, ratio, w, l, stacks, dummies, diode, sources, rows, dummy_l))
     cell.request = {"primitive": "mirror", "dev": dev, "ratio": ratio, "w": w, "l": l, "stack": stacks,
-                    "dummies": dummies, "ring": ring, "diode": diode, "sources": sources, "rows": rows}
-    plan = choose_outline(units, w, l, dummies, diode, sources, rows)
+                    "dummies": dummies, "dummy_l": dummy_l, "ring": ring, "diode": diode, "sources": sources,
+                    "rows": rows}
+    plan = choose_outline(units, w, l, dummies, diode, sources, rows, dummy_l=dummy_l)
     ports = ["G"] + (["S"] if sources == "common" else [f"S{b + 1}" for b in range(len(ratio))])
     ports += [drain_net(b, diode) for b in range(len(ratio)) if drain_net(b, diode) != "G"] + ["B"]
     _Builder(cell, info, len(ratio), w, l, dummies, ring, sources).build(plan, ports)
@@ -72,17 +74,41 @@ def check_unit(info, w, l, ring):
     return w, l, ring
 
 
+def default_dummy_l(info, l):
+    return min(info["l_min"], l)
+
+
+def check_dummy_l(info, l, dummies, dummy_l):
+    """The dummy gate length: the kit's shortest gate by default, never longer than the unit's own."""
+    if not dummies:
+        if dummy_l is not None:
+            raise RequestError("dummy_l", dummy_l, "left out when dummies is false")
+        return None
+    if dummy_l is None:
+        return default_dummy_l(info, l)
+    dummy_l = check_positive("dummy_l", dummy_l)
+    if dummy_l < info["l_min"] - 1e-9:
+        raise RequestError("dummy_l", dummy_l, f"at least {info['l_min']:g} um")
+    if dummy_l > l + 1e-9:
+        raise RequestError("dummy_l", dummy_l, f"at most l = {l:g} um")
+    if abs(snap(dummy_l) - dummy_l) > 1e-6:
+        raise RequestError("dummy_l", dummy_l, "on the 5 nm grid")
+    return dummy_l
+
+
 def _default_number(value):
     return f"{value:g}".replace(".", "p")
 
 
-def _default_name(dev, ratio, w, l, stacks, dummies, diode, sources, rows):
+def _default_name(dev, ratio, w, l, stacks, dummies, diode, sources, rows, dummy_l):
     """A name that tells every request apart, as mirror_nfet_1x1x3_w1_l4_s2."""
     stack = str(stacks[0]) if len(set(stacks)) == 1 else "x".join(map(str, stacks))
     parts = [f"mirror_{dev.split('_')[0]}", "x".join(map(str, ratio)), f"w{_default_number(w)}",
              f"l{_default_number(l)}", f"s{stack}"]
     if not dummies:
         parts.append("nodummies")
+    elif dummy_l != default_dummy_l(DEVICES[dev], l):
+        parts.append(f"d{_default_number(dummy_l)}")
     if not diode:
         parts.append("nodiode")
     if sources != "common":
@@ -115,7 +141,8 @@ def _estimate(geometry, rows, w):
     return width, height
 
 
-def choose_outline(units, w, l, dummies, diode, sources, rows, gate_net=None, arranger=None, centroid_first=False):
+def choose_outline(units, w, l, dummies, diode, sources, rows, gate_net=None, arranger=None, centroid_first=False,
+                   dummy_l=None):
     """The smallest outline of 3 : 1 or squarer, or the squarest if none is; then the first arrangement without clashes.
 
     arranger(units, gates, slots, rows, pitch_x, pitch_y) gives an arrangement in place of the
@@ -134,7 +161,7 @@ def choose_outline(units, w, l, dummies, diode, sources, rows, gate_net=None, ar
             # two slots a row at most, and every row full, so each unit is the mirror image of every other
             if slots > MAX_SLOTS or count * slots != slots_needed:
                 continue
-            geometry = Geometry(gates, slots, l, dummies)
+            geometry = Geometry(gates, slots, l, dummies, dummy_l)
             width, height = _estimate(geometry, count, w)
             candidates.append((width * height, max(width, height) / min(width, height), gates, slots, count, geometry))
     if not candidates:
@@ -392,7 +419,7 @@ class _Builder:
                     count += 1
                     floats += 1
                     self.cell.add_device(f"M{count}", model, [net, "B", f"f{floats}", "B"],
-                                         gate=Box(x0, row.y0, x1, row.y0 + self.w), L=self.l, W=self.w)
+                                         gate=Box(x0, row.y0, x1, row.y0 + self.w), L=geometry.dummy_l, W=self.w)
 
     def centroids(self):
         """Each branch's gate centroid from the centre of every active gate, in um."""

@@ -40,16 +40,17 @@ CONTACT_INSET = (RING_WIDTH - CONTACT) / 2
 class Geometry:
     """x positions of one row, with x = 0 at the left end of its diffusion."""
 
-    def __init__(self, gates, slots, l, dummies):
+    def __init__(self, gates, slots, l, dummies, dummy_l=None):
         self.gates = gates
         self.slots = slots
         self.l = l
         self.dummies = dummies
+        self.dummy_l = dummy_l if dummies else None
         x = 0.0
         self.dummy_x = []
         if dummies:
-            self.dummy_x.append((FLOAT, FLOAT + l))
-            x = FLOAT + l
+            self.dummy_x.append((FLOAT, FLOAT + dummy_l))
+            x = FLOAT + dummy_l
             self.column_x = [x + COLUMN / 2]
         else:
             self.column_x = [END - GATE_CLEAR - CONTACT / 2]
@@ -65,8 +66,8 @@ class Geometry:
             self.column_x.append(x + COLUMN / 2)
         if dummies:
             x += COLUMN
-            self.dummy_x.append((x, x + l))
-            x += l + FLOAT
+            self.dummy_x.append((x, x + dummy_l))
+            x += dummy_l + FLOAT
         else:
             x += END
         self.length = snap(x)

@@ -3,14 +3,14 @@
 from ..cell import Cell
 from ..requests import RequestError, check_choice, check_count
 from ..tech import DEVICES
-from .mirror import _Builder, _default_number, check_unit, choose_outline
+from .mirror import _Builder, _default_number, check_dummy_l, check_unit, choose_outline, default_dummy_l
 from .mirror_order import Arrangement, Unit, arrange, evaluate
 
 PATTERNS = ("interdigitated", "common_centroid")
 
 
 def pair(dev, w=2.0, l=8.0, stack=1, units=(1, 1), pattern="common_centroid", common_source=True, dummies=True,
-         ring=None, rows=None, name=None):
+         ring=None, rows=None, name=None, dummy_l=None):
     check_choice("dev", dev, DEVICES)
     info = DEVICES[dev]
     w, l, ring = check_unit(info, w, l, ring)
@@ -23,6 +23,7 @@ def pair(dev, w=2.0, l=8.0, stack=1, units=(1, 1), pattern="common_centroid", co
         raise RequestError("common_source", common_source, "true or false")
     if not isinstance(dummies, bool):
         raise RequestError("dummies", dummies, "true or false")
+    dummy_l = check_dummy_l(info, l, dummies, dummy_l)
     if rows is not None:
         rows = check_count("rows", rows)
     sources = "common" if common_source else "separate"
@@ -32,9 +33,10 @@ def pair(dev, w=2.0, l=8.0, stack=1, units=(1, 1), pattern="common_centroid", co
         for _ in range(count):
             all_units.append(Unit(device, stack, len(all_units)))
 
-    cell = Cell(name or _default_name(dev, counts, w, l, stack, pattern, common_source, dummies, rows))
+    cell = Cell(name or _default_name(dev, counts, w, l, stack, pattern, common_source, dummies, rows, dummy_l))
     cell.request = {"primitive": "pair", "dev": dev, "units": counts, "w": w, "l": l, "stack": [stack, stack],
-                    "pattern": pattern, "common_source": common_source, "dummies": dummies, "ring": ring, "rows": rows}
+                    "pattern": pattern, "common_source": common_source, "dummies": dummies, "dummy_l": dummy_l,
+                    "ring": ring, "rows": rows}
 
     def gate_net(device):
         return f"G{device + 1}"
@@ -46,7 +48,7 @@ def pair(dev, w=2.0, l=8.0, stack=1, units=(1, 1), pattern="common_centroid", co
         return evaluate(Arrangement(gates, slots, count, order), sources, False, pitch_x, pitch_y)
 
     plan = choose_outline(all_units, w, l, dummies, False, sources, rows, gate_net, arranger,
-                          centroid_first=pattern == "common_centroid")
+                          centroid_first=pattern == "common_centroid", dummy_l=dummy_l)
     ports = ["G1", "G2"] + (["S"] if common_source else ["S1", "S2"]) + ["D1", "D2", "B"]
     _Builder(cell, info, 2, w, l, dummies, ring, sources, gate_net).build(plan, ports)
     return cell
@@ -71,13 +73,15 @@ def interdigitated(units, slots, rows):
     return [unit for row, items in enumerate(rows_of) for unit in (items if row % 2 == 0 else items[::-1])]
 
 
-def _default_name(dev, counts, w, l, stack, pattern, common_source, dummies, rows):
+def _default_name(dev, counts, w, l, stack, pattern, common_source, dummies, rows, dummy_l):
     parts = [f"pair_{dev.split('_')[0]}", "x".join(map(str, counts)), f"w{_default_number(w)}",
              f"l{_default_number(l)}", f"s{stack}", "cc" if pattern == "common_centroid" else "id"]
     if not common_source:
         parts.append("separate")
     if not dummies:
         parts.append("nodummies")
+    elif dummy_l != default_dummy_l(DEVICES[dev], l):
+        parts.append(f"d{_default_number(dummy_l)}")
     if rows:
         parts.append(f"r{rows}")
     return "_".join(parts)

@@ -47,7 +47,9 @@ The same call from Python:
 
 Every unit is drawn at its full width W as one stack of series gates, with a contacted column at each end. The units lie in rows of one or two, and two units in a row share their middle column (a drain within one branch, or the common source). Every row holds the same pattern, so the gate poly runs as one column from the bottom row to the gate strip over the top row, where one poly bar, licon row, li bar and met1 line join every gate. Because each row holds one unit or two mirror-image units and every row is full, each active gate sees exactly the same length of diffusion (sa and sb). Units are placed in a snake, row by row, to bring each branch's centroid to the centre, and `m.report` gives each branch's centroid offset in um and the outline's aspect ratio. A stack that is long beside W is split over two or more rows, with the inner node contacted in both rows and joined in li1 (the 1:1 mirror at L = 16 um and stack 2 is drawn that way).
 
-With `dummies`, a dummy gate of length L sits at each row end, with floating diffusion beyond it. The dummy gates are joined into one column with the rows and tied in li1 straight up into the ring, so they sit on the ring net `B`. This saves a source strip under the rows, and in a cascode row with separate sources no single source serves every row. One tap ring encloses the array (ptap for nfet, ntap in an n-well for pfet). Where the farthest diffusion would lie more than 14.9 um from a tap contact (Magic's LU.2 grows 14.915 um from the contacts), the rows are split into groups with an inner tap strip between them, each group under its own gate strip; `m.report["tap_reach_um"]` gives the greatest distance.
+With `dummies`, a dummy gate of length `dummy_l` sits at each row end, with floating diffusion beyond it. The dummy gates are joined into one column with the rows and tied in li1 straight up into the ring, so they sit on the ring net `B`. This saves a source strip under the rows, and in a cascode row with separate sources no single source serves every row. One tap ring encloses the array (ptap for nfet, ntap in an n-well for pfet). Where the farthest diffusion would lie more than 14.9 um from a tap contact (Magic's LU.2 grows 14.915 um from the contacts), the rows are split into groups with an inner tap strip between them, each group under its own gate strip; `m.report["tap_reach_um"]` gives the greatest distance.
+
+`dummy_l` defaults to the kit's shortest gate, 0.15 um, and may be anything from 0.15 um up to `l` on the 5 nm grid. A dummy only has to give the outer gate of each row a poly neighbour at the same spacing as inside the row, and to end the diffusion at the same distance from every unit. Every unit of a row is a mirror image of the others, so the dummy's length sets sa and sb alike for every active gate and changes no copy ratio (`make check-lod` and the length-of-diffusion bench hold this). Its length moves the current of every unit alike through the kit's stress terms, so a dummy of length L only costs area: the 1:8 nfet mirror at W = 2 um, L = 8 um is 244.2 um2 with the default and 592.4 um2 with `dummy_l = 8`. The dummy is off (its gate is on `B`) and its outer diffusion floats, so it leaks only into that node's junction. The netlist writes each dummy at its drawn length, and `make check-extracted` holds the extracted dummies to `dummy_l`.
 
 | parameter | meaning |
 |---|---|
