@@ -147,8 +147,8 @@ The sized schematic and the primitive grid were measured once more before any nb
    * - DR21
      - ``goalbias resistor --ohms 1e12`` grew to 24 GB, ``goalbias mirror --w 1e6`` ran 6 minutes and wrote a 1.3 GB GDS, a write cut short by a file-size limit reported success, ``-o /dev/full`` and ``-o .`` wrote files where none belonged, and text and booleans were drawn as sizes from Python.
      - Medium
-     - FIXME
-     - FIXME
+     - Every size and count of every primitive has an upper bound, refused before anything is drawn (the table under "Refused requests" in the README). Text and booleans are refused as sizes and counts from Python. Each view is read back from its temporary file before the four are moved into place, and ``-o`` must name a file ending in ``.gds`` that is not a folder or a device.
+     - tests/test_requests.py: a request just past each bound is refused with the parameter and the bound named, one at the bound is drawn, every text and boolean case is refused, and ``goalbias resistor --ohms 1e12`` and ``goalbias mirror --ratio 1:1 --w 1e6 --l 4`` exit 2 with no file. tests/test_cli.py: a GDS cut short by a file-size limit in a subprocess, a GDS and each text view cut short after writing, ``-o .``, ``-o /dev/full``, ``-o out.txt`` and a ``.gds`` that is a folder or a device each give status 2 and leave no file, and every ``--help`` gives its bounds. gdstk 1.0.2 reported no error when its write was cut short and left a GDS of exactly the size limit, which the read-back refuses.
    * - DR22
      - With seed 20261220, two of the surviving mutations of the own checks showed missing tests. Magic's output naming the same cell twice was accepted with the last line winning, and the comparison table printed the area in the request column and still exited 0.
      - Low

@@ -1,7 +1,10 @@
 # Cell: layout, ports, intended devices and views
 
+import contextlib
 import json
 import os
+import sys
+from collections import Counter
 
 import gdstk
 
@@ -158,8 +161,9 @@ class Cell:
     def write(self, base):
         """Write base.gds, base.spice, base.lef and the summary base.json, all or none.
 
-        Each view goes to a temporary name first and the set is moved into place once every
-        one is written, so a folder that cannot be written is left without a partial set.
+        Each view goes to a temporary name first and is read back there. The set is moved into
+        place once every view reads back as meant, so a folder that cannot be written, or a write
+        cut short, leaves no partial set and raises OSError.
         """
         stem = base[:-4] if base.endswith(".gds") else base
         final = [stem + suffix for suffix in (".gds", ".spice", ".lef", ".json")]
@@ -167,11 +171,10 @@ class Cell:
         moved = []
         try:
             self.gds(temporary[0])
-            self.spice(temporary[1])
-            self.lef(temporary[2])
-            with open(temporary[3], "w") as handle:
-                json.dump(self.summary(), handle, indent=1)
-                handle.write("\n")
+            _check_gds(temporary[0], self.layout)
+            texts = [self.spice_text(), self.lef_text(), json.dumps(self.summary(), indent=1) + "\n"]
+            for path, text in zip(temporary[1:], texts):
+                _write_text(path, text)
             for source, target in zip(temporary, final):
                 os.replace(source, target)
                 moved.append(target)
@@ -193,6 +196,52 @@ def _lef_shape(points):
         return f"      RECT {_number(xs[0])} {_number(ys[0])} {_number(xs[1])} {_number(ys[1])} ;"
     flat = " ".join(f"{_number(x)} {_number(y)}" for x, y in points)
     return f"      POLYGON {flat} ;"
+
+
+def _shape_counts(cell):
+    polygons = Counter((polygon.layer, polygon.datatype) for polygon in cell.polygons)
+    labels = Counter((label.text, label.layer, label.texttype) for label in cell.labels)
+    return polygons, labels
+
+
+@contextlib.contextmanager
+def _quiet_stderr():
+    """Hold back what gdstk's C reader prints on fd 2; the caller reports the failure itself."""
+    sys.stderr.flush()
+    saved = os.dup(2)
+    try:
+        with open(os.devnull, "w") as null:
+            os.dup2(null.fileno(), 2)
+        yield
+    finally:
+        os.dup2(saved, 2)
+        os.close(saved)
+
+
+def _check_gds(path, layout):
+    """Read a written GDS back and hold its cell to the drawn one.
+
+    gdstk's writer does not report a failed write (a file-size limit leaves a short file and no
+    error), so the file itself is the only evidence.
+    """
+    try:
+        with _quiet_stderr():
+            cells = gdstk.read_gds(path).cells
+    except (OSError, RuntimeError, ValueError) as error:
+        raise OSError(f"{path}: cannot read the GDS back ({error})") from None
+    if [cell.name for cell in cells] != [layout.name]:
+        raise OSError(f"{path}: holds cells {[cell.name for cell in cells]}, not {layout.name}")
+    if _shape_counts(cells[0]) != _shape_counts(layout):
+        raise OSError(f"{path}: the polygons or labels read back differ from those drawn")
+
+
+def _write_text(path, text):
+    _parent(path)
+    with open(path, "w") as handle:
+        handle.write(text)
+    with open(path) as handle:
+        if handle.read() != text:
+            raise OSError(f"{path}: the text read back differs from the text written")
 
 
 def _parent(path):

@@ -2,20 +2,33 @@
 
 import argparse
 import os
+import stat
 import sys
 
 from . import grid, lod
 from .checks import area, extracted, resistance, ring as ring_check
 from .checks.common import read_summary
 from .errors import CheckError
-from .primitives.mim import mim
-from .primitives.mirror import mirror
+from .primitives.mim import MAX_SIDE as MIM_SIDE, MAX_UNITS as MIM_UNITS, UNIT_MAX as MIM_MAX, UNIT_MIN as MIM_MIN, mim
+from .primitives.mirror import (MAX_BRANCH_UNITS, MAX_BRANCHES, MAX_GATES, MAX_ROWS, MAX_STACK, MAX_UNITS,
+                                mirror)
 from .primitives.pair import PATTERNS, pair
-from .primitives.pnp import EMITTERS, pnp
-from .primitives.resistor import DEVICES as RESISTORS, WIDTHS, resistor
-from .primitives.ring import IMPLANT, ring
+from .primitives.pnp import EMITTERS, MAX_SIDE as PNP_SIDE, pnp
+from .primitives.resistor import DEVICES as RESISTORS, L_MAX, L_MIN, MAX_FOLD, MAX_OHMS, WIDTHS, resistor
+from .primitives.ring import IMPLANT, INNER_MAX, INNER_MIN, ring
 from .requests import RequestError, parse_ratio
-from .tech import DEVICES
+from .tech import DEVICES, MAX_GATE_L, MAX_UNIT_W, rule
+
+PRIMITIVES = ("mirror", "pair", "resistor", "mim", "pnp", "ring")
+OUTPUT = "a path to a file ending in .gds"
+
+# help texts that give each bound
+GRID_NOTE = "Sizes are in um, on the 5 nm grid."
+UNIT_W = f"unit width in um, {rule('difftap.2'):g} to {MAX_UNIT_W:g}, on the 5 nm grid"
+UNIT_L = (f"gate length in um, {min(info['l_min'] for info in DEVICES.values()):g} to {MAX_GATE_L:g}, "
+          "on the 5 nm grid")
+ROWS = f"unit rows, 1 to {MAX_ROWS}; the smallest outline of 3:1 or squarer when left out"
+OUTPUT_HELP = "GDS path NAME.gds, where NAME does not start with a dot; the .spice, .lef and .json go beside it"
 
 NOT_BUILT = {}
 
@@ -58,17 +71,37 @@ def _units(text):
     return [_count_of("units", part) for part in parts]
 
 
+def _output(path):
+    """The -o path of a primitive: a file NAME.gds, where NAME does not start with a dot."""
+    name = os.path.basename(path)
+    if not name.endswith(".gds"):
+        raise RequestError("-o", path, OUTPUT)
+    if name == ".gds" or name.startswith("."):
+        raise RequestError("-o", path, OUTPUT + ", with a name before .gds that does not start with a dot")
+    try:
+        mode = os.stat(path).st_mode
+    except OSError:
+        return path
+    if not stat.S_ISREG(mode):
+        raise RequestError("-o", path, OUTPUT + ", not a folder or a device")
+    return path
+
+
 def _parser():
     parser = argparse.ArgumentParser(prog="goalbias", description="SKY130 layout primitives for nanoamp analog circuits")
     commands = parser.add_subparsers(dest="command", required=True)
     defaults = argparse.ArgumentDefaultsHelpFormatter
 
-    command = commands.add_parser("mirror", help="stacked shared-diffusion mirror", formatter_class=defaults)
+    command = commands.add_parser("mirror", help="stacked shared-diffusion mirror", formatter_class=defaults,
+                                  description=GRID_NOTE)
     command.add_argument("--dev", required=True, help="device: " + ", ".join(DEVICES))
-    command.add_argument("--ratio", required=True, help="branch unit counts, reference first, as 1:1:3")
-    command.add_argument("--w", required=True, help="unit width in um, at least 0.42")
-    command.add_argument("--l", required=True, help="gate length in um, at most 16")
-    command.add_argument("--stack", default="1", help="series gates in each unit, or one for each branch as 2:4")
+    command.add_argument("--ratio", required=True, help=f"branch unit counts, reference first, as 1:1:3; 2 to "
+                         f"{MAX_BRANCHES} branches of 1 to {MAX_BRANCH_UNITS} units, at most {MAX_UNITS} units "
+                         f"and {MAX_GATES} gates in all")
+    command.add_argument("--w", required=True, help=UNIT_W)
+    command.add_argument("--l", required=True, help=UNIT_L)
+    command.add_argument("--stack", default="1", help=f"series gates in each unit, 1 to {MAX_STACK}, or one for "
+                         "each branch as 2:4")
     command.add_argument("--dummies", action=argparse.BooleanOptionalAction, default=True,
                          help="dummy gates at the row ends")
     command.add_argument("--dummy-l", default=None,
@@ -77,16 +110,17 @@ def _parser():
                          help="tie the reference drain to the gate")
     command.add_argument("--sources", default="common", help="common or separate")
     command.add_argument("--ring", default=None, help="ptap or ntap; the one that matches the device when left out")
-    command.add_argument("--rows", default=None, help="unit rows; the smallest outline of 3:1 or squarer when left out")
+    command.add_argument("--rows", default=None, help=ROWS)
     command.add_argument("--name", default=None, help="cell name; one that encodes the request when left out")
-    command.add_argument("-o", "--output", required=True, help="GDS path; the .spice, .lef and .json go beside it")
+    command.add_argument("-o", "--output", required=True, help=OUTPUT_HELP)
 
-    command = commands.add_parser("pair", help="matched pair", formatter_class=defaults)
+    command = commands.add_parser("pair", help="matched pair", formatter_class=defaults, description=GRID_NOTE)
     command.add_argument("--dev", required=True, help="device: " + ", ".join(DEVICES))
-    command.add_argument("--w", required=True, help="unit width in um, at least 0.42")
-    command.add_argument("--l", required=True, help="gate length in um, at most 16")
-    command.add_argument("--stack", default="1", help="series gates in each unit")
-    command.add_argument("--units", default="1:1", help="unit counts of the two devices, as 1:8")
+    command.add_argument("--w", required=True, help=UNIT_W)
+    command.add_argument("--l", required=True, help=UNIT_L)
+    command.add_argument("--stack", default="1", help=f"series gates in each unit, 1 to {MAX_STACK}")
+    command.add_argument("--units", default="1:1", help=f"unit counts of the two devices, as 1:8; 1 to "
+                         f"{MAX_BRANCH_UNITS} each, at most {MAX_UNITS} units and {MAX_GATES} gates together")
     command.add_argument("--pattern", default="common_centroid", help="pattern: " + ", ".join(PATTERNS))
     command.add_argument("--common-source", action=argparse.BooleanOptionalAction, default=True,
                          help="one source S for both devices, else S1 and S2")
@@ -95,42 +129,47 @@ def _parser():
     command.add_argument("--dummy-l", default=None,
                          help="dummy gate length in um, from 0.15 up to l; the kit's shortest gate, 0.15, when left out")
     command.add_argument("--ring", default=None, help="ptap or ntap; the one that matches the device when left out")
-    command.add_argument("--rows", default=None, help="unit rows; the smallest outline of 3:1 or squarer when left out")
+    command.add_argument("--rows", default=None, help=ROWS)
     command.add_argument("--name", default=None, help="cell name; one that encodes the request when left out")
-    command.add_argument("-o", "--output", required=True, help="GDS path; the .spice, .lef and .json go beside it")
+    command.add_argument("-o", "--output", required=True, help=OUTPUT_HELP)
 
-    command = commands.add_parser("resistor", help="res_xhigh_po meander", formatter_class=defaults)
+    command = commands.add_parser("resistor", help="res_xhigh_po meander", formatter_class=defaults,
+                                  description="The leg length is solved from ohms and drawn on the 5 nm grid.")
     command.add_argument("--dev", required=True, help="device: " + ", ".join(RESISTORS))
-    command.add_argument("--ohms", required=True, help="resistance at the typical corner")
+    command.add_argument("--ohms", required=True, help=f"resistance at the typical corner, above 0 and at most "
+                         f"{MAX_OHMS:g} ohm, with each leg's body {L_MIN:g} to {L_MAX:g} um long")
     command.add_argument("--w", default="0.35", help="leg width in um: " + ", ".join(f"{w:g}" for w in WIDTHS))
-    command.add_argument("--fold", default="1", help="legs in series")
+    command.add_argument("--fold", default="1", help=f"legs in series, 1 to {MAX_FOLD}")
     command.add_argument("--dummies", action=argparse.BooleanOptionalAction, default=True,
                          help="a dummy leg on each side, on the ring net")
     command.add_argument("--name", default=None, help="cell name; one that encodes the request when left out")
-    command.add_argument("-o", "--output", required=True, help="GDS path; the .spice, .lef and .json go beside it")
+    command.add_argument("-o", "--output", required=True, help=OUTPUT_HELP)
 
-    command = commands.add_parser("mim", help="cap_mim_m3_1 array", formatter_class=defaults)
-    command.add_argument("--rows", default="1", help="unit rows")
-    command.add_argument("--cols", default="1", help="unit columns")
-    command.add_argument("--w", default="5", help="unit width in um, at least 2")
-    command.add_argument("--l", default="5", help="unit length in um, at least 2")
+    command = commands.add_parser("mim", help="cap_mim_m3_1 array", formatter_class=defaults, description=GRID_NOTE)
+    mim_side = f"1 to {MIM_SIDE}, at most {MIM_UNITS} units in all"
+    command.add_argument("--rows", default="1", help=f"unit rows, {mim_side}")
+    command.add_argument("--cols", default="1", help=f"unit columns, {mim_side}")
+    command.add_argument("--w", default="5", help=f"unit width in um, {MIM_MIN:g} to {MIM_MAX:g}, on the 5 nm grid")
+    command.add_argument("--l", default="5", help=f"unit length in um, {MIM_MIN:g} to {MIM_MAX:g}, on the 5 nm grid")
     command.add_argument("--name", default=None, help="cell name; one that encodes the request when left out")
-    command.add_argument("-o", "--output", required=True, help="GDS path; the .spice, .lef and .json go beside it")
+    command.add_argument("-o", "--output", required=True, help=OUTPUT_HELP)
 
-    command = commands.add_parser("pnp", help="pnp_05v5 array", formatter_class=defaults)
-    command.add_argument("--rows", default="1", help="unit rows")
-    command.add_argument("--cols", default="1", help="unit columns")
+    command = commands.add_parser("pnp", help="pnp_05v5 array", formatter_class=defaults,
+                                  description="The emitter sizes are the kit's own, and every shape lies on the 5 nm grid.")
+    command.add_argument("--rows", default="1", help=f"unit rows, 1 to {PNP_SIDE}")
+    command.add_argument("--cols", default="1", help=f"unit columns, 1 to {PNP_SIDE}")
     command.add_argument("--emitter", default="0p68", help="emitter: " + ", ".join(EMITTERS))
     command.add_argument("--center", action=argparse.BooleanOptionalAction, default=False,
                          help="wire the centre unit's emitter apart, as EC")
     command.add_argument("--name", default=None, help="cell name; one that encodes the request when left out")
-    command.add_argument("-o", "--output", required=True, help="GDS path; the .spice, .lef and .json go beside it")
+    command.add_argument("-o", "--output", required=True, help=OUTPUT_HELP)
 
-    command = commands.add_parser("ring", help="closed tap ring", formatter_class=defaults)
+    command = commands.add_parser("ring", help="closed tap ring", formatter_class=defaults, description=GRID_NOTE)
     command.add_argument("--kind", required=True, help="tap kind: " + ", ".join(IMPLANT))
-    command.add_argument("--inner", nargs=2, required=True, metavar=("W", "H"), help="clear inside in um, at least 1")
+    command.add_argument("--inner", nargs=2, required=True, metavar=("W", "H"),
+                         help=f"clear inside in um, {INNER_MIN:g} to {INNER_MAX:g} each, on the 5 nm grid")
     command.add_argument("--name", default=None, help="cell name; one that encodes the request when left out")
-    command.add_argument("-o", "--output", required=True, help="GDS path; the .spice, .lef and .json go beside it")
+    command.add_argument("-o", "--output", required=True, help=OUTPUT_HELP)
 
     command = commands.add_parser("size", help="nbias sizing report, or its check against a simulation",
                                   formatter_class=defaults)
@@ -162,6 +201,8 @@ def main(argv=None):
         return 2
     args = _parser().parse_args(argv)
     try:
+        if args.command in PRIMITIVES:
+            _output(args.output)
         if args.command == "mirror":
             rows = None if args.rows is None else _count(args.rows)
             cell = mirror(args.dev, ratio=parse_ratio(args.ratio), w=_size("w", args.w), l=_size("l", args.l),

@@ -1,6 +1,7 @@
 # Request checks
 
 import math
+import numbers
 
 class RequestError(ValueError):
     """A request the kit cannot draw; names the parameter and what is allowed."""
@@ -18,40 +19,57 @@ def check_choice(parameter, value, choices):
     return value
 
 
-def check_positive(parameter, value, minimum=None, maximum=None):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise RequestError(parameter, value, "a number") from None
+def _is_number(value):
+    """A number as Python code passes it; text and booleans are refused as they are on the command line."""
+    return isinstance(value, numbers.Real) and not isinstance(value, bool)
+
+
+def check_positive(parameter, value, minimum=None, maximum=None, unit=""):
+    if not _is_number(value):
+        raise RequestError(parameter, value, "a number" + (f" in{unit}" if unit else ""))
+    number = float(value)
     if not math.isfinite(number):
         raise RequestError(parameter, value, "a finite number")
     if minimum is not None and number < minimum - 1e-9:
-        raise RequestError(parameter, value, f"at least {minimum:g}")
+        raise RequestError(parameter, value, f"at least {minimum:g}{unit}")
     if maximum is not None and number > maximum + 1e-9:
-        raise RequestError(parameter, value, f"at most {maximum:g}")
+        raise RequestError(parameter, value, f"at most {maximum:g}{unit}")
     if number <= 0:
         raise RequestError(parameter, value, "greater than 0")
     return number
 
 
-def check_count(parameter, value, minimum=1):
-    if isinstance(value, bool) or not isinstance(value, int):
-        try:
-            if float(value) != int(value):
-                raise ValueError
-            value = int(value)
-        except (TypeError, ValueError):
-            raise RequestError(parameter, value, f"a whole number of at least {minimum}") from None
-    if value < minimum:
-        raise RequestError(parameter, value, f"a whole number of at least {minimum}")
-    return value
+def _whole(value):
+    """The whole number that value holds, or None."""
+    if not _is_number(value):
+        return None
+    if isinstance(value, numbers.Integral):
+        return int(value)
+    number = float(value)
+    if not math.isfinite(number) or number != int(number):
+        return None
+    return int(number)
 
 
-def parse_ratio(value):
+def check_count(parameter, value, minimum=1, maximum=None):
+    allowed = f"a whole number of at least {minimum}" + ("" if maximum is None else f" and at most {maximum}")
+    count = _whole(value)
+    if count is None or count < minimum or (maximum is not None and count > maximum):
+        raise RequestError(parameter, value, allowed)
+    return count
+
+
+def parse_ratio(value, maximum=None):
     """Accept [1, 1, 3], (1, 1, 3) or '1:1:3'."""
-    allowed = "whole numbers of at least 1, as a list or as 1:1:3"
+    each = "" if maximum is None else f" and at most {maximum} each"
+    allowed = f"whole numbers of at least 1{each}, as a list or as 1:1:3"
     if isinstance(value, str):
-        parts = value.split(":")
+        parts = []
+        for part in value.split(":"):
+            try:
+                parts.append(float(part))
+            except ValueError:
+                raise RequestError("ratio", value, allowed) from None
     elif isinstance(value, (list, tuple)):
         parts = list(value)
     else:
@@ -60,11 +78,8 @@ def parse_ratio(value):
         raise RequestError("ratio", value, allowed)
     ratio = []
     for part in parts:
-        try:
-            number = float(part)
-        except (TypeError, ValueError):
-            raise RequestError("ratio", value, allowed) from None
-        if number != int(number) or number < 1:
+        count = _whole(part)
+        if count is None or count < 1 or (maximum is not None and count > maximum):
             raise RequestError("ratio", value, allowed)
-        ratio.append(int(number))
+        ratio.append(count)
     return ratio

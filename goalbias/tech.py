@@ -106,6 +106,10 @@ RULES = {
 # single gate length limit; the kit's ss section aborts ngspice above it
 MAX_GATE_L = 16.0
 
+# Widest unit. The corner models in libs.ref/sky130_fd_pr/spice (sky130_fd_pr__nfet_01v8__tt.pm3.spice and the
+# pfet's, which libs.tech/ngspice loads) bin W up to wmax = 1e-4 m; the combined models go on to 1010 um.
+MAX_UNIT_W = 100.0
+
 # model bins of the 1.8 V devices, length in um
 DEVICES = {
     "nfet_01v8": {"kind": "nfet", "model": "sky130_fd_pr__nfet_01v8", "l_min": 0.15, "l_max": 100.0},

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -63,6 +64,98 @@ def test_a_view_that_cannot_be_moved_leaves_no_partial_set(tmp_path):
     assert sorted(os.listdir(tmp_path)) == ["m.lef"]
 
 
+MIRROR_13 = ["mirror", "--dev", "nfet_01v8", "--ratio", "1:1:3", "--w", "1", "--l", "4", "--stack", "2"]
+
+
+def test_a_gds_cut_short_by_a_file_size_limit_leaves_nothing(tmp_path):
+    # The example's GDS is over 20 kB, so a limit of 2000 bytes cuts it short; gdstk reports no error.
+    limit = 2000
+    target = tmp_path / "m.gds"
+    result = subprocess.run([sys.executable, "-m", "goalbias.cli", *MIRROR_13, "-o", str(target)], cwd=ROOT,
+                            capture_output=True, text=True,
+                            preexec_fn=lambda: resource.setrlimit(resource.RLIMIT_FSIZE, (limit, limit)))
+    print(result.stdout, result.stderr)
+    assert result.returncode == 2
+    assert result.stderr.strip() == f"goalbias: cannot write {target}"
+    assert "wrote" not in result.stdout
+    assert list(tmp_path.iterdir()) == []
+
+    unlimited = run_cli(*MIRROR_13, "-o", str(target))
+    assert unlimited.returncode == 0
+    assert target.stat().st_size > 10 * limit
+
+
+def test_a_gds_cut_short_after_writing_leaves_nothing(tmp_path, monkeypatch, capsys):
+    from goalbias import cli
+    from goalbias.cell import Cell
+
+    written = Cell.gds
+
+    def cut_short(self, path=None):
+        path = written(self, path)
+        os.truncate(path, os.path.getsize(path) // 2)
+        print(f"cut {path} to half")
+        return path
+
+    monkeypatch.setattr(Cell, "gds", cut_short)
+    target = tmp_path / "m.gds"
+    assert cli.main([*MIRROR_13, "-o", str(target)]) == 2
+    captured = capsys.readouterr()
+    assert captured.err.strip() == f"goalbias: cannot write {target}"
+    assert "wrote" not in captured.out
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("view", ["spice", "lef", "json"])
+def test_a_text_view_cut_short_leaves_nothing(tmp_path, monkeypatch, view):
+    import builtins
+    from goalbias import cell as cell_module
+
+    def short_open(path, mode="r", *args, **kwargs):
+        handle = builtins.open(path, mode, *args, **kwargs)
+        if "w" in mode and f".{view}." in os.path.basename(path):
+            write = handle.write
+            handle.write = lambda text: write(text[:len(text) // 2])
+        return handle
+
+    monkeypatch.setattr(cell_module, "open", short_open, raising=False)
+    cell = goalbias.ring("ptap", inner=(5, 3), name="r")
+    with pytest.raises(OSError, match="read back"):
+        cell.write(str(tmp_path / "r.gds"))
+    assert list(tmp_path.iterdir()) == []
+
+
+# output path
+
+@pytest.mark.parametrize("output, allowed", [
+    (".", "a path to a file ending in .gds"),
+    ("/dev/full", "a path to a file ending in .gds"),
+    ("out.txt", "a path to a file ending in .gds"),
+    ("build/", "a path to a file ending in .gds"),
+    (".gds", "a path to a file ending in .gds, with a name before .gds that does not start with a dot"),
+    ("build/.hidden.gds", "a path to a file ending in .gds, with a name before .gds that does not start with a dot"),
+], ids=["dot", "dev-full", "txt", "folder", "bare-suffix", "hidden"])
+def test_output_that_is_not_a_gds_file_is_refused(tmp_path, output, allowed):
+    result = run_cli(*MIRROR_13, "-o", output, cwd=tmp_path)
+    assert result.returncode == 2
+    assert result.stderr.strip() == f"goalbias: refused: -o = {output!r} is not allowed; -o must be {allowed}"
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("kind", ["folder", "device"])
+def test_output_gds_that_is_a_folder_or_device_is_refused(tmp_path, kind):
+    target = tmp_path / "m.gds"
+    if kind == "folder":
+        target.mkdir()
+    else:
+        target.symlink_to("/dev/null")
+    result = run_cli("ring", "--kind", "ptap", "--inner", "5", "5", "-o", str(target))
+    assert result.returncode == 2
+    assert result.stderr.strip() == (f"goalbias: refused: -o = {str(target)!r} is not allowed; -o must be a path to "
+                                     "a file ending in .gds, not a folder or a device")
+    assert sorted(os.listdir(tmp_path)) == ["m.gds"]
+
+
 # refused sizes
 
 @pytest.mark.parametrize("parameter, args", [
@@ -114,6 +207,24 @@ def test_help_shows_devices_and_defaults():
         assert default in text
     ring = " ".join(run_cli("ring", "--help").stdout.split())
     assert "ptap, ntap" in ring
+
+
+@pytest.mark.parametrize("command, bounds", [
+    ("mirror", ["0.42 to 100", "0.15 to 16", "1 to 32", "2 to 16 branches of 1 to 31 units",
+                "at most 32 units and 64 gates in all", "unit rows, 1 to 64"]),
+    ("pair", ["0.42 to 100", "0.15 to 16", "1 to 32", "1 to 31 each, at most 32 units and 64 gates",
+              "unit rows, 1 to 64"]),
+    ("resistor", ["above 0 and at most 1e+08 ohm", "0.5 to 1000 um", "1 to 256", "0.35, 0.69, 1.41, 2.85, 5.73"]),
+    ("mim", ["unit rows, 1 to 8, at most 32 units", "unit columns, 1 to 8", "2 to 30"]),
+    ("pnp", ["unit rows, 1 to 24", "unit columns, 1 to 24", "0p68, 3p40"]),
+    ("ring", ["1 to 1000 each"]),
+])
+def test_help_gives_every_bound_and_the_grid(command, bounds):
+    result = run_cli(command, "--help")
+    assert result.returncode == 0
+    text = " ".join(result.stdout.split())
+    for bound in bounds + ["5 nm grid", "NAME.gds, where NAME does not start with a dot"]:
+        assert bound in text, bound
 
 
 # names and paths

@@ -33,7 +33,7 @@ def write_summary(folder, name, request, area=100.0, width=50.0, height=2.0, leg
     else:
         drawn = {"primitive": "mirror", "dev": request["dev"], "ratio": list(request["ratio"]),
                  "w": float(request["w"]), "l": float(request["l"]),
-                 "stack": [request["stack"]] * len(request["ratio"])}
+                 "stack": [request["stack"]] * len(request["ratio"]), "dummies": request["dummies"]}
     with open(os.path.join(folder, name + ".json"), "w") as handle:
         json.dump({"cell": name, "request": drawn, "area_um2": area, "width_um": width, "height_um": height}, handle)
 
@@ -254,6 +254,15 @@ def test_resistor_summary_from_another_request_fails(tmp_path, key, value):
     write_summary(str(tmp_path), RESISTOR, request)
     with pytest.raises(CompareError, match=f"has {key} = "):
         compare.read_cell(str(tmp_path), RESISTOR, compare.REQUESTS[RESISTOR])
+
+
+@pytest.mark.parametrize("name", ["mirror_1_8", "mirror_1_8_bare"])
+def test_summary_with_the_other_dummy_choice_fails(tmp_path, name):
+    # the cells with and without dummies share every other key, so only this flag tells them apart
+    request = compare.REQUESTS[name]
+    write_summary(str(tmp_path), name, dict(request, dummies=not request["dummies"]))
+    with pytest.raises(CompareError, match="has dummies = "):
+        compare.read_cell(str(tmp_path), name, request)
 
 
 def test_resistor_summary_without_leg_length_fails(tmp_path):

@@ -9,6 +9,8 @@ from ..tech import snap
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 UNIT_MIN = 2.0          # the kit's smallest cap_mim_m3_1 side
 UNIT_MAX = 30.0
+MAX_SIDE = 8            # rows or cols
+MAX_UNITS = 32          # each unit of 30 um holds over 5000 via3, so the array is bounded as a whole too
 SPACE = 0.84            # capm.2a
 M3_OVER = 0.14          # capm.3: met3 past the capm
 VIA3 = 0.2
@@ -20,10 +22,13 @@ CAPACITANCE = 2e-15     # F per um2 at the typical corner, on w + 0.15 by l + 0.
 
 
 def mim(rows=1, cols=1, w=5.0, l=5.0, name=None):
-    rows = check_count("rows", rows)
-    cols = check_count("cols", cols)
-    w = check_positive("w", w)
-    l = check_positive("l", l)
+    rows = check_count("rows", rows, maximum=MAX_SIDE)
+    cols = check_count("cols", cols, maximum=MAX_SIDE)
+    if rows * cols > MAX_UNITS:
+        raise RequestError("cols", cols, f"at most {MAX_UNITS // rows} for {rows} rows, so that the array holds "
+                           f"at most {MAX_UNITS} units")
+    w = check_positive("w", w, unit=" um")
+    l = check_positive("l", l, unit=" um")
     for parameter, value in (("w", w), ("l", l)):
         if value < UNIT_MIN - 1e-9:
             raise RequestError(parameter, value, f"at least the kit minimum {UNIT_MIN:g} um")

@@ -6,7 +6,7 @@ from .. import draw
 from ..cell import Cell
 from ..draw import Box
 from ..requests import RequestError, check_choice, check_count, check_positive, parse_ratio
-from ..tech import DEVICES, GRID, MAX_GATE_L, RINGS, rule, snap
+from ..tech import DEVICES, GRID, MAX_GATE_L, MAX_UNIT_W, RINGS, rule, snap
 from . import mirror_route as route
 from .mirror_order import Unit, arrange, drain_net
 from .mirror_gates import draw_contacts, gap_height, li_span, line_box, pad_rows, plan_columns
@@ -18,15 +18,29 @@ MAX_SLOTS = 2
 PACKABLE = 3.0         # outlines up to this aspect ratio compete on area
 SQUARENESS = 0.1       # area weight of each step of aspect ratio among those
 
+# Request bounds. The unit order search grows with the square of the unit count times the rows,
+# so these keep the largest request to a few seconds.
+MAX_STACK = 32
+MAX_BRANCHES = 16
+MAX_UNITS = 32         # units of every branch together
+MAX_BRANCH_UNITS = MAX_UNITS - 1
+MAX_GATES = 64         # active gates of every unit together
+MAX_ROWS = MAX_GATES   # every row holds a gate or more
+
 
 def mirror(dev, ratio=(1, 1), w=2.0, l=8.0, stack=1, dummies=True, ring=None, diode=True,
            sources="common", rows=None, name=None, dummy_l=None):
     check_choice("dev", dev, DEVICES)
     info = DEVICES[dev]
-    ratio = parse_ratio(ratio)
+    ratio = parse_ratio(ratio, MAX_BRANCH_UNITS)
     if len(ratio) < 2:
         raise RequestError("ratio", ratio, "at least two branches, as 1:1 or longer")
+    if len(ratio) > MAX_BRANCHES:
+        raise RequestError("ratio", ratio, f"at most {MAX_BRANCHES} branches")
+    if sum(ratio) > MAX_UNITS:
+        raise RequestError("ratio", ratio, f"at most {MAX_UNITS} units in all branches together")
     stacks = _stacks(stack, len(ratio))
+    check_gates("stack", stack, [(count, stacks[branch]) for branch, count in enumerate(ratio)])
     w, l, ring = check_unit(info, w, l, ring)
     check_choice("sources", sources, ("common", "separate"))
     if not isinstance(dummies, bool):
@@ -35,7 +49,7 @@ def mirror(dev, ratio=(1, 1), w=2.0, l=8.0, stack=1, dummies=True, ring=None, di
     if not isinstance(diode, bool):
         raise RequestError("diode", diode, "true or false")
     if rows is not None:
-        rows = check_count("rows", rows)
+        rows = check_count("rows", rows, maximum=MAX_ROWS)
 
     units = []
     for branch, count in enumerate(ratio):
@@ -55,12 +69,14 @@ def mirror(dev, ratio=(1, 1), w=2.0, l=8.0, stack=1, dummies=True, ring=None, di
 
 def check_unit(info, w, l, ring):
     """The unit's width and length and the ring, as the kit allows them."""
-    w = check_positive("w", w)
+    w = check_positive("w", w, unit=" um")
     if w < rule("difftap.2") - 1e-9:
         raise RequestError("w", w, f"at least the kit minimum {rule('difftap.2'):g} um")
+    if w > MAX_UNIT_W + 1e-9:
+        raise RequestError("w", w, f"at most {MAX_UNIT_W:g} um, the widest bin of the kit's models")
     if abs(snap(w) - w) > 1e-6:
         raise RequestError("w", w, "on the 5 nm grid")
-    l = check_positive("l", l)
+    l = check_positive("l", l, unit=" um")
     if l < info["l_min"] - 1e-9:
         raise RequestError("l", l, f"at least {info['l_min']:g} um")
     if l > MAX_GATE_L + 1e-9:
@@ -122,8 +138,16 @@ def _stacks(stack, branches):
     if isinstance(stack, (list, tuple)):
         if len(stack) != branches:
             raise RequestError("stack", stack, f"one whole number of at least 1, or a list of {branches}, one for each branch")
-        return [check_count("stack", value) for value in stack]
-    return [check_count("stack", stack)] * branches
+        return [check_count("stack", value, maximum=MAX_STACK) for value in stack]
+    return [check_count("stack", stack, maximum=MAX_STACK)] * branches
+
+
+def check_gates(parameter, value, groups):
+    """Refuse a request whose units, (count, stack) in groups, hold more than MAX_GATES gates."""
+    gates = sum(count * stack for count, stack in groups)
+    if gates > MAX_GATES:
+        raise RequestError(parameter, value, f"low enough that the units hold at most {MAX_GATES} gates "
+                           f"together (this request holds {gates})")
 
 
 # outline choice

@@ -3,7 +3,8 @@
 from ..cell import Cell
 from ..requests import RequestError, check_choice, check_count
 from ..tech import DEVICES
-from .mirror import _Builder, _default_number, check_dummy_l, check_unit, choose_outline, default_dummy_l
+from .mirror import (MAX_BRANCH_UNITS, MAX_ROWS, MAX_STACK, MAX_UNITS, _Builder, _default_number, check_dummy_l,
+                     check_gates, check_unit, choose_outline, default_dummy_l)
 from .mirror_order import Arrangement, Unit, arrange, evaluate
 
 PATTERNS = ("interdigitated", "common_centroid")
@@ -14,10 +15,13 @@ def pair(dev, w=2.0, l=8.0, stack=1, units=(1, 1), pattern="common_centroid", co
     check_choice("dev", dev, DEVICES)
     info = DEVICES[dev]
     w, l, ring = check_unit(info, w, l, ring)
-    stack = check_count("stack", stack)
+    stack = check_count("stack", stack, maximum=MAX_STACK)
     if not isinstance(units, (list, tuple)) or len(units) != 2:
         raise RequestError("units", units, "two whole numbers of at least 1, as [1, 8]")
-    counts = [check_count("units", count) for count in units]
+    counts = [check_count("units", count, maximum=MAX_BRANCH_UNITS) for count in units]
+    if sum(counts) > MAX_UNITS:
+        raise RequestError("units", units, f"at most {MAX_UNITS} units in both devices together")
+    check_gates("stack", stack, [(count, stack) for count in counts])
     check_choice("pattern", pattern, PATTERNS)
     if not isinstance(common_source, bool):
         raise RequestError("common_source", common_source, "true or false")
@@ -25,7 +29,7 @@ def pair(dev, w=2.0, l=8.0, stack=1, units=(1, 1), pattern="common_centroid", co
         raise RequestError("dummies", dummies, "true or false")
     dummy_l = check_dummy_l(info, l, dummies, dummy_l)
     if rows is not None:
-        rows = check_count("rows", rows)
+        rows = check_count("rows", rows, maximum=MAX_ROWS)
     sources = "common" if common_source else "separate"
 
     all_units = []

@@ -24,10 +24,12 @@ PORT_SPAN = 0.5
 # Keep emitter pads narrower than 3 um, because wider met1 needs 0.28 um to the base strap (met1.3b).
 PAD_MAX = 2.9
 
+MAX_SIDE = 24           # rows or cols
+
 
 def pnp(rows, cols, emitter="0p68", center=False, name=None):
-    rows = check_count("rows", rows)
-    cols = check_count("cols", cols)
+    rows = check_count("rows", rows, maximum=MAX_SIDE)
+    cols = check_count("cols", cols, maximum=MAX_SIDE)
     check_choice("emitter", emitter, EMITTERS)
     if not isinstance(center, bool):
         raise RequestError("center", center, "true or false")

@@ -20,6 +20,11 @@ DW_NARROW = 0.0672
 DL = 0.0592
 L_MIN = 0.5
 
+# request bounds
+L_MAX = 1000.0         # leg body, as tall as the largest ring
+MAX_OHMS = 100e6
+MAX_FOLD = 256
+
 # head: one row of 0.19 x 2.0 um licon slots, 0.08 um inside the poly
 SLOT_W = 0.19
 SLOT_L = 2.0
@@ -50,11 +55,11 @@ def leg_length(ohms, w):
 
 def resistor(dev, ohms, w=0.35, fold=1, dummies=True, ring="ptap", name=None):
     check_choice("dev", dev, DEVICES)
-    ohms = check_positive("ohms", ohms)
+    ohms = check_positive("ohms", ohms, maximum=MAX_OHMS, unit=" ohm")
     w = check_positive("w", w)
     if not any(abs(w - allowed) < 1e-9 for allowed in WIDTHS):
         raise RequestError("w", w, "one of " + ", ".join(f"{allowed:g}" for allowed in WIDTHS) + " um")
-    fold = check_count("fold", fold)
+    fold = check_count("fold", fold, maximum=MAX_FOLD)
     if not isinstance(dummies, bool):
         raise RequestError("dummies", dummies, "true or false")
     check_choice("ring", ring, ("ptap",))
@@ -62,6 +67,9 @@ def resistor(dev, ohms, w=0.35, fold=1, dummies=True, ring="ptap", name=None):
     if l < L_MIN - 1e-9:
         raise RequestError("ohms", ohms, f"at least {fold * leg_ohms(w, L_MIN):.4g} ohm for {fold} legs of "
                            f"w = {w:g} um, so that each leg's body is {L_MIN:g} um or longer between its heads")
+    if l > L_MAX + 1e-9:
+        raise RequestError("ohms", ohms, f"at most {fold * leg_ohms(w, L_MAX):.6g} ohm with fold = {fold} and "
+                           f"w = {w:g} um, so that each leg's body is {L_MAX:g} um or shorter between its heads")
 
     cell = Cell(name or f"resistor_xhigh_{_tag(ohms)}_w{_tag(w)}_f{fold}" + ("" if dummies else "_nodummies"))
     cell.request = {"primitive": "resistor", "dev": dev, "ohms": ohms, "w": w, "fold": fold, "dummies": dummies,

@@ -4,9 +4,11 @@ from .. import draw
 from ..cell import Cell
 from ..draw import Box
 from ..requests import RequestError, check_choice, check_positive
-from ..tech import rule
+from ..tech import rule, snap
 
 WIDTH = 0.43
+INNER_MIN = 1.0
+INNER_MAX = 1000.0
 IMPLANT = {"ptap": "psdm", "ntap": "nsdm"}
 
 
@@ -54,12 +56,13 @@ def draw_ring(cell, kind, inner, port=None, use="GROUND"):
 
 def ring(kind, inner=(10.0, 5.0), name=None):
     check_choice("kind", kind, IMPLANT)
-    try:
-        width, height = (float(value) for value in inner)
-    except (TypeError, ValueError):
-        raise RequestError("inner", inner, "two sizes in um, width and height") from None
-    check_positive("inner width", width, minimum=1.0)
-    check_positive("inner height", height, minimum=1.0)
+    if not isinstance(inner, (list, tuple)) or len(inner) != 2:
+        raise RequestError("inner", inner, "two sizes in um, width and height")
+    width, height = (check_positive(f"inner {side}", value, minimum=INNER_MIN, maximum=INNER_MAX, unit=" um")
+                     for side, value in zip(("width", "height"), inner))
+    for side, value in (("width", width), ("height", height)):
+        if abs(snap(value) - value) > 1e-6:
+            raise RequestError(f"inner {side}", value, "on the 5 nm grid")
 
     cell = Cell(name or f"ring_{kind}_{_tag(width)}x{_tag(height)}")
     cell.request = {"primitive": "ring", "kind": kind, "inner": [width, height]}

@@ -49,15 +49,16 @@ Every unit is drawn at its full width W as one stack of series gates, with a con
 
 With `dummies`, a dummy gate of length `dummy_l` sits at each row end, with floating diffusion beyond it. The dummy gates are joined into one column with the rows and tied in li1 straight up into the ring, so they sit on the ring net `B`. This saves a source strip under the rows, and in a cascode row with separate sources no single source serves every row. One tap ring encloses the array (ptap for nfet, ntap in an n-well for pfet). Where the farthest diffusion would lie more than 14.9 um from a tap contact (Magic's LU.2 grows 14.915 um from the contacts), the rows are split into groups with an inner tap strip between them, each group under its own gate strip; `m.report["tap_reach_um"]` gives the greatest distance.
 
-`dummy_l` defaults to the kit's shortest gate, 0.15 um, and may be anything from 0.15 um up to `l` on the 5 nm grid. A dummy only has to give the outer gate of each row a poly neighbour at the same spacing as inside the row, and to end the diffusion at the same distance from every unit. Every unit of a row is a mirror image of the others, so the dummy's length sets sa and sb alike for every active gate and changes no copy ratio (`make check-lod` and the length-of-diffusion bench hold this). Its length moves the current of every unit alike through the kit's stress terms, so a dummy of length L only costs area: the 1:8 nfet mirror at W = 2 um, L = 8 um is 244.2 um2 with the default and 592.4 um2 with `dummy_l = 8`. The dummy is off (its gate is on `B`) and its outer diffusion floats, so it leaks only into that node's junction. The netlist writes each dummy at its drawn length, and `make check-extracted` holds the extracted dummies to `dummy_l`.
+`dummy_l` defaults to the kit's shortest gate, 0.15 um, and may be as long as `l`. A dummy only has to give the outer gate of each row a poly neighbour at the same spacing as inside the row, and to end the diffusion at the same distance from every unit. Every unit of a row is a mirror image of the others, so the dummy's length sets sa and sb alike for every active gate and changes no copy ratio (`make check-lod` and the length-of-diffusion bench hold this). Its length moves the current of every unit alike through the kit's stress terms, so a dummy of length L only costs area: the 1:8 nfet mirror at W = 2 um, L = 8 um is 244.2 um2 with the default and 592.4 um2 with `dummy_l = 8`. The dummy is off (its gate is on `B`) and its outer diffusion floats, so it leaks only into that node's junction. The netlist writes each dummy at its drawn length, and `make check-extracted` holds the extracted dummies to `dummy_l`.
 
 | parameter | meaning |
 |---|---|
 | `dev` | `nfet_01v8` or `pfet_01v8` |
 | `ratio` | unit count of each branch, reference first |
-| `w`, `l` | unit width (at least 0.42 um, on the 5 nm grid) and gate length (at most 16 um) |
+| `w`, `l` | unit width and gate length in um |
 | `stack` | series gates in each unit, one number or one for each branch (`2:4`) |
 | `dummies` | dummy gates at the row ends (default on) |
+| `dummy_l` | dummy gate length in um (`--dummy-l`), 0.15 um when left out |
 | `diode` | tie the reference drain to the gate (default on); `--no-diode` leaves `D1` a port of its own |
 | `sources` | `common` (one source net `S`) or `separate` (one source `Sk` for each branch), for cascode rows; a row of two units then holds one branch |
 | `ring` | `ptap` or `ntap`, the one that matches the device |
@@ -69,9 +70,13 @@ Against Magic's own devices for the same requests, placed side by side and not r
 
 | request | goalbias | outline | Magic's devices |
 |---|---|---|---|
-| nfet 1:1:3, W = 1, L = 4, stack 2, dummies | 153.25 um2 | 18.92 x 8.10 um | six devices, 156.26 um2 |
+| nfet 1:1:3, W = 1, L = 4, stack 2, dummies | 90.88 um2 | 11.22 x 8.10 um | six devices, 156.26 um2 |
+| nfet 1:8, W = 2, L = 8, dummies | 244.20 um2 | 11.01 x 22.18 um | nf = 1 and nf = 8, 310.14 um2 |
 | nfet 1:8, W = 2, L = 8, no dummies | 226.68 um2 | 10.22 x 22.18 um | nf = 1 and nf = 8, 310.14 um2 |
+| pfet 1:1, W = 2, L = 8, dummies | 71.17 um2 | 11.12 x 6.40 um | two devices, 83.46 um2 |
 | pfet 1:1, W = 2, L = 8, no dummies | 66.11 um2 | 10.33 x 6.40 um | two devices, 83.46 um2 |
+
+The dummies in this table are of the default length. Magic's devices carry none, so the rows with dummies compare a cell that has them with bare devices.
 
 Magic's figures are the bounding boxes of the GDS that Magic writes. Magic's own cell box is larger for an nfet (164.05 and 319.6 um2), because it covers the pwell that the generator paints around the tap ring, which is not written to GDS.
 
@@ -94,25 +99,25 @@ The grid holds the 1:8 pair of the core (`pair_1_8`, rows B B B B A B B B B), a 
 
     goalbias resistor --dev res_xhigh_po --ohms 2.4e6 --w 0.35 --fold 12 -o build/rdiv.gds
 
-From Python, `goalbias.resistor("res_xhigh_po", ohms=2.4e6, w=0.35, fold=12, dummies=True)`. The meander draws `fold` legs of width `w` (0.35, 0.69, 1.41, 2.85 or 5.73 um) side by side, 0.21 um apart, under one urpm, npc and p+ cover. Each leg is a separate resistor with poly.res (66/13) over its body and a contact head at each end, whose licons are 0.19 x 2.0 um slots. li1 straps join alternate heads, so the legs run in series from `R0` to `R1`, and the body `B` is the ring. With `dummies`, a dummy leg on each side has both heads tied in li1 to the ring. The resistor poly stays 0.48 um from the ring's tap (poly.9 in Magic's deck).
+From Python, `goalbias.resistor("res_xhigh_po", ohms=2.4e6, w=0.35, fold=12, dummies=True)`. The meander draws `fold` legs of width `w` (one of the kit's five widths) side by side, 0.21 um apart, under one urpm, npc and p+ cover. Each leg is a separate resistor with poly.res (66/13) over its body and a contact head at each end, whose licons are 0.19 x 2.0 um slots. li1 straps join alternate heads, so the legs run in series from `R0` to `R1`, and the body `B` is the ring. With `dummies`, a dummy leg on each side has both heads tied in li1 to the ring. The resistor poly stays 0.48 um from the ring's tap (poly.9 in Magic's deck).
 
 The leg length is solved from the kit's own expression, with its effective width and length and its head resistance, and never from the drawn width:
 
     R_leg = 2000 (l - 0.0592) / weff + 2 x 188.2 / (weff + 1.41),  weff = w - 0.056 - 0.0672 max(0.69 - w, 0)
 
-A leg of w = 0.35 um and l = 100 um is 737.4 kOhm. The netlist writes `fold` legs of that l and w, and the dummies with both ends on `B`. A request is refused for another width, for ohms of zero or below, for a fold below 1, and where a leg's body would be shorter than 0.5 um between its heads.
+A leg of w = 0.35 um and l = 100 um is 737.4 kOhm. The netlist writes `fold` legs of that l and w, and the dummies with both ends on `B`. Because the leg's body has bounds of its own, each fold and width allows only a range of ohms, and a request outside it is refused on `ohms` with that range in the message. At w = 0.35 um, for example, 100 MOhm needs a fold of 14 or more.
 
 ### MiM array
 
     goalbias mim --rows 2 --cols 2 --w 5 --l 5 -o build/mim.gds
 
-From Python, `goalbias.mim(rows=2, cols=2, w=5, l=5)`. The array places cap_mim_m3_1 units (capm over met3) of `w` by `l` um (2 to 30 um) 0.84 um apart on one met3 bottom plate, which extends 0.14 um past every capm. Each unit's top plate is contacted by a via3 array 0.2 um inside its capm, and one met4 sheet over the array joins the top plates, because separate straps leave notches that the wide-metal spacing of met4 refuses. The ports are `TOP` on met4 and `BOT` on met3, and the netlist writes one `sky130_fd_pr__cap_mim_m3_1` per unit with the top plate first. `m.report["capacitance_f"]` gives the kit's 2 fF/um2 on (w + 0.15) by (l + 0.15) um for every unit at the typical corner.
+From Python, `goalbias.mim(rows=2, cols=2, w=5, l=5)`. The array places cap_mim_m3_1 units (capm over met3) of `w` by `l` um 0.84 um apart on one met3 bottom plate, which extends 0.14 um past every capm. Each unit's top plate is contacted by a via3 array 0.2 um inside its capm, and one met4 sheet over the array joins the top plates, because separate straps leave notches that the wide-metal spacing of met4 refuses. The ports are `TOP` on met4 and `BOT` on met3, and the netlist writes one `sky130_fd_pr__cap_mim_m3_1` per unit with the top plate first. `m.report["capacitance_f"]` gives the kit's 2 fF/um2 on (w + 0.15) by (l + 0.15) um for every unit at the typical corner.
 
 ### pnp array
 
     goalbias pnp --rows 3 --cols 3 --emitter 0p68 --center -o build/pnp.gds
 
-From Python, `goalbias.pnp(3, 3, emitter="0p68", center=True)`. The array draws sky130_fd_pr__pnp_05v5 units itself, with no kit cell read: each unit is a p+ emitter (0.68 or 3.40 um square) in one shared n-well base, with a mesh of n+ tap lines between the units as the base contact and a p+ tap ring around the well as the collector. Each unit carries its own PNPID marker (82/44), because Magic extracts one device for each marked region of the well. The ports are `E` (every emitter, or the outer ones), `EC` (the centre unit's emitter, with `center`, so a 3 x 3 array is 1:8), `B` and `C`, all on met1, and the netlist writes `C B E` for every unit. A unit of 0.68 um is 2.77 x 2.77 um (7.67 um2), against 15.84 um2 for Magic's own device. Zero rows or columns, another emitter, and a centre on an array without one (an even count, or fewer than three rows or columns) are refused.
+From Python, `goalbias.pnp(3, 3, emitter="0p68", center=True)`. The array draws sky130_fd_pr__pnp_05v5 units itself, with no kit cell read: each unit is a p+ emitter (0.68 or 3.40 um square) in one shared n-well base, with a mesh of n+ tap lines between the units as the base contact and a p+ tap ring around the well as the collector. Each unit carries its own PNPID marker (82/44), because Magic extracts one device for each marked region of the well. The ports are `E` (every emitter, or the outer ones), `EC` (the centre unit's emitter, with `center`, so a 3 x 3 array is 1:8), `B` and `C`, all on met1, and the netlist writes `C B E` for every unit. A unit of 0.68 um is 2.77 x 2.77 um (7.67 um2), against 15.84 um2 for Magic's own device. A centre on an array without one (an even count, or fewer than three rows or columns) is refused.
 
 ### Tap ring
 
@@ -122,11 +127,40 @@ From Python, `goalbias.pnp(3, 3, emitter="0p68", center=True)`. The array draws 
 
 ### Names and output files
 
-A cell that you name is written under that name. Left out, the name encodes the request (`mirror_nfet_1x1x3_w1_l4_s2`, with `nodummies`, `nodiode`, `separate` or `r5` added where they apply), so two different mirrors never share a name. In Python, `m.gds()`, `m.spice()` and `m.lef()` without a path write `NAME.gds`, `NAME.spice` and `NAME.lef` in the current folder and return the path. The command writes the four views to temporary names and moves them into place together, so an output that cannot be written gives `goalbias: cannot write PATH`, status 2 and no file at all. `goalbias build nbias -o FOLDER` writes the block's schematic and says that its layout and LEF are not built yet.
+A cell that you name is written under that name. Left out, the name encodes the request (`mirror_nfet_1x1x3_w1_l4_s2`, with `nodummies`, `nodiode`, `separate`, `r5` or a dummy length other than the default such as `d4` added where they apply), so two different mirrors never share a name. In Python, `m.gds()`, `m.spice()` and `m.lef()` without a path write `NAME.gds`, `NAME.spice` and `NAME.lef` in the current folder and return the path. On the command line, `-o` names the GDS file, and the SPICE netlist, LEF and JSON summary go beside it under the same name. It must end in `.gds` after a name that is not empty and does not start with a dot, and it must not be an existing folder or device, so `-o .`, `-o build/`, `-o out.txt` and `-o /dev/full` are refused before anything is drawn.
+
+The command writes the four views to temporary names beside the target and reads each one back before any is moved into place. The GDS is read with gdstk and must hold exactly one cell of the requested name, with the drawn number of polygons on every layer and the same labels. The SPICE, LEF and JSON files must read back as exactly the text written. Only when every view passes are the four moved into place together. This read-back is needed because gdstk reports no error when its write is cut short (by a full disk or a file-size limit such as `ulimit -f`) and leaves a short GDS behind. An output that cannot be written or does not read back gives `goalbias: cannot write PATH` (the `-o` argument), status 2 and no file at all, temporary files included. `goalbias build nbias -o FOLDER` writes the block's schematic and says that its layout and LEF are not built yet.
 
 ### Refused requests
 
-A request that the kit cannot draw is refused before anything is written, with a message that names the parameter and the allowed values, and the command exits with status 2. This covers an unknown device, a ratio with a zero or in the wrong form, a stack below 1, a size that is not a finite number (NaN, infinity or text, named by its own parameter), a width below 0.42 um, a gate longer than 16 um, a ring that does not match the device, and a row count that the mirror cannot fill with one or two units in every row.
+A request that the kit cannot draw, or that lies outside the bounds below, is refused before anything is drawn or written. The message names the parameter and what is allowed, and the command exits with status 2:
+
+    goalbias: refused: w = 1000000.0 is not allowed; w must be at most 100 um, the widest bin of the kit's models
+
+Every size is in um and must lie on the 5 nm grid. Sizes and counts must be numbers, so NaN, infinity, text and booleans (`w="1"`, `stack=True`) are refused from Python as they are on the command line, each named by its own parameter. A ratio may still be given as text in the form `"1:1:3"`.
+
+| primitive | parameter | lower bound | upper bound |
+|---|---|---|---|
+| mirror, pair | `w` | 0.42 um | 100 um |
+| mirror, pair | `l` | 0.15 um | 16 um |
+| mirror, pair | `dummy_l` | 0.15 um | `l` |
+| mirror, pair | `stack` | 1 | 32 |
+| mirror | `ratio` | 2 branches, 1 unit each | 16 branches, 31 units each |
+| pair | `units` | 1 each | 31 each |
+| mirror, pair | units of every branch together | 2 | 32 |
+| mirror, pair | gates of every unit together | 2 | 64 |
+| mirror, pair | `rows` | 1 | 64 |
+| resistor | `ohms` | above 0 | 100 MOhm |
+| resistor | `fold` | 1 | 256 |
+| resistor | leg body between its heads | 0.5 um | 1000 um |
+| resistor | `w` | 0.35, 0.69, 1.41, 2.85 or 5.73 um | |
+| mim | `w`, `l` | 2 um | 30 um |
+| mim | `rows`, `cols` | 1 | 8 |
+| mim | units | 1 | 32 |
+| pnp | `rows`, `cols` | 1 | 24 |
+| ring | inner width and height | 1 um | 1000 um |
+
+The widest unit is the widest W bin of the kit's 1.8 V corner models, and a longer gate than 16 um makes the kit's ss section abort ngspice. The other upper bounds keep the largest request under ten seconds and 120 MB (the slowest requests found took 8.4 s and the largest 114 MB, drawn and written under `/usr/bin/time -v`). The mirror's search for its unit order grows with the square of the unit count times the rows, so its bounds are the tightest. Requests are also refused for an unknown device, a ring that does not match the device, and a row count that the mirror cannot fill with one or two units in every row.
 
 ## nbias
 
@@ -155,17 +189,17 @@ Every unit is one gate of 16 um, and the bias diodes are stacks of 8 um gates. S
 | `make drc`, `make lvs`, `make pex` | the matching groups of `signoff run` on both configurations |
 | `make sim` | the specification rows, `signoff run --only spec` |
 | `make check-area` | `area_um2` against the bounding box of the written GDS read afresh, within one 5 nm grid step |
-| `make check-extracted` | every extracted transistor's W and L against the request within 1 %, and each branch's unit count, stack and the gate count exactly (after `signoff extract`); an unknown device line or primitive fails |
-| `make check-ring` | the tap ring is one closed loop strapped in li1 and met1 around every diffusion, for mirrors, pairs, meanders and rings; the MiM arrays have no ring, and the pnp arrays, whose base mesh and collector ring are two loops, are not judged (a listed miss) |
+| `make check-extracted` | every extracted transistor's W and L against the request within 1 % (the dummies' L against `dummy_l`), and each branch's unit count, stack and the gate count exactly (after `signoff extract`); an unknown device line or primitive fails |
+| `make check-ring` | the tap ring is one closed loop strapped in li1 and met1 around every diffusion, for mirrors, pairs, meanders and rings; for a pnp array, the p+ collector ring is one closed loop around the n-well, strapped in li1 and met1, and the n+ base mesh is one net inside it (joined in tap, or in li1 through licons); the MiM arrays have no ring |
 | `make check-resistance` | each grid meander's extracted netlist simulated in ngspice at tt and 27 C, with the kit's combined models, within 2 % of its requested ohms (after `signoff extract`) |
 | `make check-lod` | every active gate of each grid mirror, measured from its GDS, sees the same sa and sb as the gates at the same place in every other unit |
 | `make check-sizing` | the nbias schematic simulated at tt and 27 C after a supply ramp (gear, reltol 1e-4, currents averaged over the last 100 us); the predicted core current must lie within 10 % of the simulated one |
 | `make compare` | each area row's request drawn with Magic's own device generator in one Magic run, printed beside the goalbias cell with the ratio |
 | `make test` | pytest, the six checks above, `make compare`, and `signoff run` on `signoff/primitives.toml` and `signoff/nbias.toml` |
 
-The primitive grid (`signoff/primitives.toml`, cells from `goalbias/grid.py`) holds the 1:1:3 nfet mirror of the command-line example, the two area cells without dummies (nfet 1:8 and pfet 1:1 at W = 2 um, L = 8 um), the same 1:1 pfet and 1:8 nfet with dummies, a cascode row with its own gate, separate sources and a stack for each branch, a 1:1 mirror at L = 16 um and stack 2 that folds its stacks, a mirror of 26 rows split by an inner tap strip, a mirror whose farthest diffusion lies 14.735 um from the nearest tap contact, two short-gate mirrors, three pairs, three res_xhigh_po meanders (the 2.4 MOhm divider, a two-leg 100 kOhm and one of w = 1.41 um), a 2 x 2 and a 1 x 4 MiM array, a single pnp and a 3 x 3 pnp array with its centre apart, a ptap and an ntap ring, and 24 mirror requests drawn from a fixed seed over every option (`sweep_00` to `sweep_23`). The binding area rows hold the example under 164 um2, the 1:8 under 319.6 um2 and the pfet 1:1 under 83.4 um2.
+The primitive grid (`signoff/primitives.toml`, cells from `goalbias/grid.py`) holds the 1:1:3 nfet mirror of the command-line example, the two area cells without dummies (nfet 1:8 and pfet 1:1 at W = 2 um, L = 8 um), the same 1:1 pfet and 1:8 nfet with dummies of the default length, a cascode row with its own gate, separate sources and a stack for each branch, a 1:1 mirror at L = 16 um and stack 2 that folds its stacks, a mirror of 26 rows split by an inner tap strip and a mirror whose farthest diffusion lies 14.735 um from the nearest tap contact (both with dummies as long as their gates), two short-gate mirrors, three pairs, three res_xhigh_po meanders (the 2.4 MOhm divider, a two-leg 100 kOhm and one of w = 1.41 um), a 2 x 2 and a 1 x 4 MiM array, a single pnp and a 3 x 3 pnp array with its centre apart, a ptap and an ntap ring, and 24 mirror requests drawn from a fixed seed over every option, the dummy length included (`sweep_00` to `sweep_23`). The binding area rows hold the example under 164 um2 and, with its default dummies, under 110 um2, the 1:8 under 319.6 um2 bare and under 280 um2 with dummies, and the pfet 1:1 under 83.4 um2 both bare and with dummies.
 
-Two benches run on the extracted mirrors. `benches/mirror_ratio.sp` is a ratio and connectivity check of three named mirrors (the example, the 1:8 and the pfet 1:1 with dummies): each output, held at its reference's drain voltage, must copy its ratio of a 10 nA reference within 2 % at tt, ss and ff. `benches/mirror_lod.py` measures sa and sb of every gate of the example from its GDS (`python -m goalbias.lod`), puts them on the matching devices of the request netlist by gate position, carries them to the extracted twins of those devices, and holds each copy ratio within 1 % at 10 nA and tt. Two planted faults (`tests/faults/`) break what only the own checks can see, and `signoff run` confirms that each is caught. The ring cells hold no device, and `signoff`'s LVS refuses a schematic without one, so their LVS items stay on the pending list with a `tool:` reason and `make check-ring` stands in.
+Two benches run on the extracted mirrors. `benches/mirror_ratio.sp` is a ratio and connectivity check of three named mirrors (the example, the 1:8 and the pfet 1:1 with dummies): each output, held at its reference's drain voltage, must copy its ratio of a 10 nA reference within 2 % at tt, ss and ff. `benches/mirror_lod.py` measures sa and sb of every gate of the example from its GDS (`python -m goalbias.lod`), puts them on the matching devices of the request netlist by gate position, carries them to the extracted twins of those devices, and holds each copy ratio within 1 % at 10 nA and tt. Three planted faults (`tests/faults/`) break what only the own checks can see (a mirror drawn at stack 1 whatever was asked, a gap in every tap ring, and a gap in the pnp collector ring), and `signoff run` confirms that each is caught. The ring cells hold no device, and `signoff`'s LVS refuses a schematic without one, so their LVS items stay on the pending list with a `tool:` reason and `make check-ring` stands in.
 
 ngspice drops the body tempco of res_xhigh_po, so every simulated current through a meander misses it. `goalbias.sizing.tempco.correction(corner, temp_c)` returns the factor that restores it (1.1234 at -20 C and 0.8525 at 85 C at the high-resistor corner), and `benches/rb_tempco.py` runs the kit's leg beside a plain resistor that carries the kit's TC1 and TC2 as a second simulation. The run and its figures are in `doc/rb_tempco.rst`.
 
