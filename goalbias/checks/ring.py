@@ -38,15 +38,22 @@ def check_layout(layout, cell):
         problems.append("diffusion overlaps the ring")
     # inner tap strips are strapped in li1 alone, because met1 risers cross them
     band = hull - hull.sized(-int(round(WIDTH / layout.dbu)))
-    for name, strap, part in (("li1", li, ring_region), ("met1", met1, ring_region & band)):
+    problems += strap_problems("ring", (("li1", li, ring_region), ("met1", met1, ring_region & band)), layout.dbu)
+    return problems + contact_problems("ring", ring_region, licon, mcon)
+
+
+def strap_problems(name, parts, dbu):
+    """Each (layer, strap, part) whose part of a tap loop lies outside its strap."""
+    problems = []
+    for layer, strap, part in parts:
         bare = part - strap
         if not bare.is_empty():
-            problems.append(f"ring not strapped in {name} over {bare.area() * layout.dbu ** 2:.3f} um2")
-    if (licon & ring_region).is_empty():
-        problems.append("ring has no licon")
-    if (mcon & ring_region).is_empty():
-        problems.append("ring has no mcon")
+            problems.append(f"{name} not strapped in {layer} over {bare.area() * dbu ** 2:.3f} um2")
     return problems
+
+
+def contact_problems(name, part, licon, mcon):
+    return [f"{name} has no {layer}" for layer, cuts in (("licon", licon), ("mcon", mcon)) if (cuts & part).is_empty()]
 
 
 def check(folder, cell_name):
@@ -122,15 +129,8 @@ def check_pnp(layout, cell):
             outside = diff - inside
             if not outside.is_empty():
                 problems.append(f"{outside.count()} diffusion shapes outside the collector's hole")
-            for name, strap in (("li1", li), ("met1", met1)):
-                open_part = ring - strap
-                if not open_part.is_empty():
-                    problems.append(f"collector not strapped in {name} over "
-                                    f"{open_part.area() * layout.dbu ** 2:.3f} um2")
-            if (licon & ring).is_empty():
-                problems.append("collector has no licon")
-            if (mcon & ring).is_empty():
-                problems.append("collector has no mcon")
+            problems += strap_problems("collector", (("li1", li, ring), ("met1", met1, ring)), layout.dbu)
+            problems += contact_problems("collector", ring, licon, mcon)
 
     if base.is_empty():
         problems.append("no base mesh: no tap under nsdm")
@@ -166,11 +166,7 @@ def check_pnp(layout, cell):
     nets = {root(index) for index in range(len(pieces))}
     if len(nets) > 1:
         problems.append(f"base mesh in {len(nets)} pieces, one net expected (joined in n+ tap, or in li1 through licons)")
-    if (licon & base).is_empty():
-        problems.append("base mesh has no licon")
-    if (mcon & base).is_empty():
-        problems.append("base mesh has no mcon")
-    return problems
+    return problems + contact_problems("base mesh", base, licon, mcon)
 
 
 def looks_like_pnp(layout, cell):

@@ -69,20 +69,10 @@ def mirror(dev, ratio=(1, 1), w=2.0, l=8.0, stack=1, dummies=True, ring=None, di
 
 def check_unit(info, w, l, ring):
     """The unit's width and length and the ring, as the kit allows them."""
-    w = check_positive("w", w, unit=" um")
-    if w < rule("difftap.2") - 1e-9:
-        raise RequestError("w", w, f"at least the kit minimum {rule('difftap.2'):g} um")
-    if w > MAX_UNIT_W + 1e-9:
-        raise RequestError("w", w, f"at most {MAX_UNIT_W:g} um, the widest bin of the kit's models")
-    if abs(snap(w) - w) > 1e-6:
-        raise RequestError("w", w, "on the 5 nm grid")
-    l = check_positive("l", l, unit=" um")
-    if l < info["l_min"] - 1e-9:
-        raise RequestError("l", l, f"at least {info['l_min']:g} um")
-    if l > MAX_GATE_L + 1e-9:
-        raise RequestError("l", l, f"at most {MAX_GATE_L:g} um for one gate; ask for a longer stack instead")
-    if abs(snap(l) - l) > 1e-6:
-        raise RequestError("l", l, "on the 5 nm grid")
+    w = _check_length("w", w, rule("difftap.2"), f"at least the kit minimum {rule('difftap.2'):g} um",
+                      MAX_UNIT_W, f"at most {MAX_UNIT_W:g} um, the widest bin of the kit's models")
+    l = _check_length("l", l, info["l_min"], f"at least {info['l_min']:g} um",
+                      MAX_GATE_L, f"at most {MAX_GATE_L:g} um for one gate; ask for a longer stack instead")
     ring = ring or ("ptap" if info["kind"] == "nfet" else "ntap")
     check_choice("ring", ring, RINGS)
     if (info["kind"], ring) not in (("nfet", "ptap"), ("pfet", "ntap")):
@@ -102,14 +92,19 @@ def check_dummy_l(info, l, dummies, dummy_l):
         return None
     if dummy_l is None:
         return default_dummy_l(info, l)
-    dummy_l = check_positive("dummy_l", dummy_l)
-    if dummy_l < info["l_min"] - 1e-9:
-        raise RequestError("dummy_l", dummy_l, f"at least {info['l_min']:g} um")
-    if dummy_l > l + 1e-9:
-        raise RequestError("dummy_l", dummy_l, f"at most l = {l:g} um")
-    if abs(snap(dummy_l) - dummy_l) > 1e-6:
-        raise RequestError("dummy_l", dummy_l, "on the 5 nm grid")
-    return dummy_l
+    return _check_length("dummy_l", dummy_l, info["l_min"], f"at least {info['l_min']:g} um", l, f"at most l = {l:g} um")
+
+
+def _check_length(parameter, value, least, least_text, most, most_text):
+    """A size in um between two bounds and on the 5 nm grid."""
+    value = check_positive(parameter, value, unit=" um")
+    if value < least - 1e-9:
+        raise RequestError(parameter, value, least_text)
+    if value > most + 1e-9:
+        raise RequestError(parameter, value, most_text)
+    if abs(snap(value) - value) > 1e-6:
+        raise RequestError(parameter, value, "on the 5 nm grid")
+    return value
 
 
 def _default_number(value):
