@@ -27,6 +27,14 @@ def read_case(name):
         return handle.read()
 
 
+def with_key(request, key, value):
+    """A copy of the request with key set, or left out for None."""
+    changed = {name: item for name, item in request.items() if name != key}
+    if value is not None:
+        changed[key] = value
+    return changed
+
+
 def netlist_1_1_3():
     return extracted.parse(read_case("mirror_1_1_3.spice"), "mirror_1_1_3.spice")
 
@@ -244,11 +252,7 @@ def test_active_gates_at_the_dummy_length_fail():
 
 @pytest.mark.parametrize("value", [None, "0.15", True], ids=["missing", "text", "boolean"])
 def test_dummies_without_a_readable_dummy_length_fail(value):
-    request = dict(REQUEST_1_1_3)
-    if value is None:
-        del request["dummy_l"]
-    else:
-        request["dummy_l"] = value
+    request = with_key(REQUEST_1_1_3, "dummy_l", value)
     problems, _ = extracted.compare(request, netlist_1_1_3())
     assert problems == ["the request has no dummy_l for its 10 dummy gates"]
 
@@ -338,11 +342,7 @@ def test_parse_accepts_wiring_and_substrate_ties():
 
 @pytest.mark.parametrize("primitive", [None, "npn", "nokit"], ids=["missing", "not-built", "unknown"])
 def test_compare_fails_on_a_primitive_it_does_not_know(primitive):
-    request = dict(REQUEST_1_1_3)
-    if primitive is None:
-        del request["primitive"]
-    else:
-        request["primitive"] = primitive
+    request = with_key(REQUEST_1_1_3, "primitive", primitive)
     problems, _ = extracted.compare(request, netlist_1_1_3())
     assert len(problems) == 1 and "is not one of mim, mirror, pair, pnp, resistor, ring" in problems[0]
 

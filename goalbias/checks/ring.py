@@ -9,17 +9,12 @@ from .common import read_gds, read_summary, region
 
 def check_layout(layout, cell):
     """The tap forms one closed loop, strapped in li1 and met1, around every diffusion."""
-    tap = region(layout, cell, "tap")
-    diff = region(layout, cell, "diff")
-    li = region(layout, cell, "li")
-    met1 = region(layout, cell, "met1")
-    licon = region(layout, cell, "licon")
-    mcon = region(layout, cell, "mcon")
+    tap, diff, li, met1, licon, mcon = regions(layout, cell, "tap", "diff", "li", "met1", "licon", "mcon")
     problems = []
 
     if tap.is_empty():
         return ["no tap drawn"]
-    loops = [polygon for polygon in tap.each() if polygon.holes() > 0]
+    loops = closed_loops(tap)
     if len(loops) != 1:
         problems.append(f"{len(loops)} closed tap loops, one expected")
         return problems
@@ -30,7 +25,7 @@ def check_layout(layout, cell):
     if others:
         problems.append(f"{others} tap shapes apart from the ring")
     ring_region = db.Region(ring)
-    hull = db.Region(db.Polygon(list(ring.each_point_hull())))
+    hull = outline(ring)
     outside = diff - hull
     if not outside.is_empty():
         problems.append(f"{outside.count()} diffusion shapes outside the ring")
@@ -87,15 +82,8 @@ def check_pnp(layout, cell):
     and the n+ tap base mesh is one net inside the collector's hole and inside one n-well."""
     import klayout.db as db
 
-    tap = region(layout, cell, "tap")
-    psdm = region(layout, cell, "psdm")
-    nsdm = region(layout, cell, "nsdm")
-    nwell = region(layout, cell, "nwell")
-    diff = region(layout, cell, "diff")
-    li = region(layout, cell, "li")
-    met1 = region(layout, cell, "met1")
-    licon = region(layout, cell, "licon")
-    mcon = region(layout, cell, "mcon")
+    tap, psdm, nsdm, nwell, diff, li, met1, licon, mcon = regions(
+        layout, cell, "tap", "psdm", "nsdm", "nwell", "diff", "li", "met1", "licon", "mcon")
     collector = tap & psdm
     base = tap & nsdm
     problems = []
@@ -112,14 +100,14 @@ def check_pnp(layout, cell):
     if collector.is_empty():
         problems.append("no collector: no tap under psdm")
     else:
-        loops = [polygon for polygon in collector.each() if polygon.holes() > 0]
+        loops = closed_loops(collector)
         if not loops:
             problems.append("collector not closed: the p+ tap has no loop around the n-well")
         elif len(loops) > 1:
             problems.append(f"collector not one loop: {len(loops)} closed p+ tap loops, one expected")
         else:
             ring = db.Region(loops[0])
-            inside = db.Region(db.Polygon(list(loops[0].each_point_hull()))) - ring
+            inside = outline(loops[0]) - ring
             others = collector.count() - 1
             if others:
                 problems.append(f"{others} p+ tap shapes apart from the collector ring")
@@ -171,15 +159,25 @@ def check_pnp(layout, cell):
 
 def looks_like_pnp(layout, cell):
     """A PNPID marker, or n+ tap in an n-well inside a loop of p+ tap."""
-    import klayout.db as db
-
     if not region(layout, cell, "pnp_id").is_empty():
         return True
     tap = region(layout, cell, "tap")
     base = tap & region(layout, cell, "nsdm") & region(layout, cell, "nwell")
     if base.is_empty():
         return False
-    for polygon in (tap & region(layout, cell, "psdm")).each():
-        if polygon.holes() and not (base & db.Region(db.Polygon(list(polygon.each_point_hull())))).is_empty():
-            return True
-    return False
+    return any(not (base & outline(loop)).is_empty() for loop in closed_loops(tap & region(layout, cell, "psdm")))
+
+
+def regions(layout, cell, *layers):
+    return tuple(region(layout, cell, layer) for layer in layers)
+
+
+def closed_loops(shapes):
+    return [polygon for polygon in shapes.each() if polygon.holes() > 0]
+
+
+def outline(polygon):
+    """A polygon with its holes filled."""
+    import klayout.db as db
+
+    return db.Region(db.Polygon(list(polygon.each_point_hull())))
