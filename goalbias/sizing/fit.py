@@ -23,8 +23,9 @@ CORNERS = tuple(sim.CORNERS)
 TEMPS_C = (-20.0, 27.0, 85.0)
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 
-UNIT_W = 2.0
-UNIT_L = 8.0
+# the block's nfet unit, inside its model bin
+UNIT_W = 5.5
+UNIT_L = 16.0
 RATIO = 8
 PAIR_CURRENT = 10e-9
 PAIR_DRAIN = 0.5

@@ -4,7 +4,7 @@ import math
 
 from ..blocks.nbias import Device, Sizing
 from ..primitives.resistor import leg_length, leg_ohms
-from . import fit, tempco
+from . import bins, fit, tempco
 
 TARGET_A = 10e-9
 NOMINAL_RANGE_A = (7.6e-9, 12.5e-9)
@@ -17,16 +17,20 @@ MAX_GATE_L = 16.0
 # chosen devices
 # The units are as large as the 300-run Monte Carlo needs (doc/mismatch_300.rst), each one gate of 16 um,
 # because stacked units left floating inner nodes that made the ff, 85 C transient take 20 times longer.
-UNIT_N = Device(5.0, 16.0)
-UNIT_P = Device(7.0, 16.0)
-CASCODE_N = Device(4.0, 0.5)
-CASCODE_P = Device(4.0, 0.5)
-# Bias diodes are stacks of 8 um gates; a 0.42 um wide gate of 16 um length lies at a model bin edge
-# where ngspice needed 30 iterations a time point.
-DIODE_N = Device(0.42, 8.0, 8)
-DIODE_P = Device(0.42, 8.0, 8)
-KICK = Device(0.42, 8.0, 2)
-CAP = Device(5.0, 5.0)
+# Every size lies at least 2 % inside its model bin (goalbias/sizing/bins.py): at W = 7 um the pfet unit took a bin
+# whose pclm is negative at ff, and every ff run stopped.
+UNIT_N = Device(5.5, 16.0)
+UNIT_P = Device(7.5, 16.0)
+CASCODE_N = Device(4.0, 0.6)
+CASCODE_P = Device(4.0, 0.6)
+# Bias diodes are stacks of 9.5 um gates, 0.5 um wide, near the W/L of the 0.42 um by 8 um gates they replace;
+# a 0.42 um wide gate of 16 um length needed 30 iterations a time point.
+DIODE_N = Device(0.5, 9.5, 8)
+DIODE_P = Device(0.5, 9.5, 8)
+# The kick keeps the start-up of the 0.42 um by 8 um gates it replaces (tt, -20 C: 211 us against 203 us). At the
+# same W/L, 0.5 um by 9.5 um gates kicked half as hard and started the block in 327 us.
+KICK = Device(0.5, 7.5, 2)
+CAP = Device(5.5, 5.0)
 RB_W = 0.35
 RB_FOLD = 16
 
@@ -50,6 +54,14 @@ def choose(table=None):
         if device.l > MAX_GATE_L:
             raise ValueError(f"a gate of {device.l:g} um, longer than {MAX_GATE_L:g} um")
     return sizing
+
+
+def devices(sizing):
+    """Every fet geometry of the block as (kind, w, l)."""
+    n, p = sizing.nunit, sizing.punit
+    found = [("nfet", n), ("pfet", p), ("nfet", sizing.ncascode), ("pfet", sizing.pcascode), ("nfet", sizing.ndiode),
+             ("pfet", sizing.pdiode), ("pfet", sizing.kick), ("nfet", sizing.cap)]
+    return list(dict.fromkeys((kind, device.w, device.l) for kind, device in found))
 
 
 def rb_ohms(sizing, corner):
@@ -139,6 +151,9 @@ def report(sizing=None, table=None):
                 problems.append(f"{corner}, -20 C: {simulated * 1e9:.3f} nA, under {COLD_MIN_A * 1e9:g} nA")
             if temp_c == 85 and simulated > HOT_MAX_A:
                 problems.append(f"{corner}, 85 C: {simulated * 1e9:.3f} nA, over {HOT_MAX_A * 1e9:g} nA")
+
+    # model bins
+    problems += bins.edge_problems(devices(sizing))
 
     # supply and margins
     margins = mirror_margins(sizing, table)
