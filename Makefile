@@ -7,7 +7,7 @@ PYTHON ?= $$( [ -x $(VENV)/bin/python ] && echo $(VENV)/bin/python || echo pytho
 GOALBIAS = $(PYTHON) -m goalbias.cli
 SIGNOFF ?= signoff
 
-.PHONY: all setup grid nbias drc lvs pex sim check check-area check-ring check-extracted check-resistance check-lod check-sizing compare pytest test clean
+.PHONY: all setup grid nbias drc lvs pex sim check check-area check-ring check-extracted check-resistance check-lod check-sizing check-transient check-tempco compare pytest test clean
 
 all: grid
 
@@ -24,6 +24,12 @@ nbias:
 
 check-sizing: nbias
 	$(GOALBIAS) size check --schematic build/nbias/nbias.spice
+
+check-transient: nbias
+	$(PYTHON) -m goalbias.checks.transient --schematic build/nbias/nbias.spice
+
+check-tempco: nbias
+	$(PYTHON) -m goalbias.checks.tempco --schematic build/nbias/nbias.spice
 
 # nbias has no layout until its cell names one, and signoff fails a run that judges nothing
 NBIAS_LAID_OUT = $(shell grep -q '^layout = ""' signoff/nbias.toml || echo yes)
@@ -57,7 +63,7 @@ check-resistance: grid
 check-lod: grid
 	$(GOALBIAS) check lod
 
-check: check-area check-ring check-extracted check-resistance check-lod check-sizing
+check: check-area check-ring check-extracted check-resistance check-lod check-sizing check-transient check-tempco
 
 compare: grid
 	$(PYTHON) -m goalbias.compare

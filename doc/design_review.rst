@@ -16,17 +16,17 @@ The plan of nbias was reviewed three times before any layout existed, each time 
      - After a 10 us ramp to 1.8 V at tt and 27 C, MS1 pulls VBN up but VCN is still at 0.09 V after 1 ms, because VCN is fed from VBP, which falls only once the NMOS cascodes conduct. The outputs carry 0.002 to 0.016 nA, and at ss, high resistors and -20 C the block was still off after 20 ms.
      - High
      - A second start-up PMOS, MS2, with its gate on X drives VCN from VDD. With it, ss, high resistors and -20 C reached 90 % 33 us after the fast ramp and was settled at the end of the slow ramp.
-     - The schematic has MS2 from VDD into VCN with its gate on X (goalbias/blocks/nbias.py), and every run of ``make check-sizing`` and of the mismatch study starts from 0 V with a supply ramp. The startup bench (both ramps, every corner and temperature) and a case with MS2 removed are not built yet (nbias:spec:startup_fast_ramp, nbias:spec:startup_slow_ramp in signoff/pending).
+     - The schematic has MS2 from VDD into VCN with its gate on X (goalbias/blocks/nbias.py). The startup bench (benches/nbias_startup.sp) runs both ramps at every corner and temperature. After the fast ramp the schematic misses the 200 us row at -20 C (272.4 us at sf, 251.5 us at ss, 216.3 us at tt) and meets it elsewhere; nbias:spec:startup_fast_ramp/schematic lists the miss, and the start-up is redesigned in the next release. A case with MS2 removed alone is not built yet.
    * - DR2
      - In the dead core of DR1 at ss and -20 C, a sink reads 0.1324 nA at 210 us and 0.1314 nA at 2 ms, which is already within 10 % of its own settled value when the ramp ends. The start-up time is 0 us, and both start-up rows pass while the block is off.
      - High
      - The settled value is the average over the last 100 us of a window that ends at least 1 ms after the ramp. A settled value below 5 nA gives no value, which fails the row.
-     - Not built yet. A startup-bench case with MS1 and MS2 removed must fail both start-up rows, and a case that starts 300 us after the ramp must fail (nbias:spec:startup_fast_ramp, nbias:spec:startup_slow_ramp).
+     - goalbias/startup.py computes the figure from the settled value over the last 100 us of a window ending 1.2 ms after the ramp and gives no value under 5 nA. tests/test_startup.py holds a dead output to no value, an output that starts 300 us after the ramp to about 300 us, one inside the band to 0 and an overshoot that settles late to its hand figure, and runs the schematic with MS1 and MS2 removed, which gives no value on both ramps.
    * - DR3
      - RB was sized from n UT ln K with n = 1.6 and from the drawn resistor width. The body effect of M2 lowers the drop across RB to 68 mV and a leg of w = 0.35 um draws 1.21 times the requested resistance, so the outputs came to 4.8 nA at ss, high resistors and -20 C, under the 5 nA limit.
      - High
      - The drop across RB is fitted from a simulated 1 : K pair with its real bulk connections, and the leg length is solved from the kit's full expression with its heads (about 6.8 MOhm, 930 um at w = 0.35 um). The sizing check is tightened to 10 %.
-     - The meander solves each leg from the kit's expression (goalbias/primitives/resistor.py). tests/test_resistance.py simulates one leg of each solved length in ngspice within 1 % of its target, and ``make check-resistance`` simulates the extracted netlist of each grid meander (res_divider, res_100k, res_w1p41) at tt and 27 C within 2 % of its request. goalbias/sizing/fit.py fits the drop across RB from a simulated 1 : 8 pair with both bulks on VSS (67.6 mV at tt and 27 C, 1.256 U_T ln K), and ``make check-sizing`` holds the predicted core current at tt and 27 C within 10 % of the simulated schematic (10.00 nA against 9.74 nA when it was sized). The op bench at ss with high resistors and -20 C waits for the block's benches (nbias:spec:output_current_cold).
+     - The meander solves each leg from the kit's expression (goalbias/primitives/resistor.py). tests/test_resistance.py simulates one leg of each solved length in ngspice within 1 % of its target, and ``make check-resistance`` simulates the extracted netlist of each grid meander (res_divider, res_100k, res_w1p41) at tt and 27 C within 2 % of its request. goalbias/sizing/fit.py fits the drop across RB from a simulated 1 : 8 pair of the block's nfet unit with both bulks on VSS (65.9 mV at tt and 27 C, 1.225 U_T ln K), and ``make check-sizing`` holds the predicted core current at tt and 27 C within 10 % of the simulated schematic (10.00 nA against 9.94 nA). The op bench gives 7.343 nA at ss, high resistors and -20 C (output_current_cold/schematic).
    * - DR4
      - In the 1:1:3 mirror with stack 2 and dummies, a unit placed between units of other branches needs a source at both ends, so LVS merges their drains, and a stacked dummy with floating inner diffusion appears as an extra device. M1 and M2 of the core have different sources (VSS and RB) and cannot share diffusion.
      - High
@@ -36,22 +36,22 @@ The plan of nbias was reviewed three times before any layout existed, each time 
      - ngspice ignores the TC1 and TC2 of res_xhigh_po, and a leg of w = 0.35 um and l = 100 um reads 737.4 kOhm at -20, 27 and 85 C. The simulated output range of 0.74 to 1.40 of nominal is 0.655 to 1.605 with the tempco.
      - Medium
      - Two locked rows hold every simulated output at 5.62 nA or more at -20 C and at 17.05 nA or less at 85 C, which are the specification limits with the tempco of the high-resistor corner put back. The tempco figure is computed with the tempco restored, and the datasheet states this.
-     - The study in doc/rb_tempco.rst runs the kit's leg beside a plain resistor carrying its TC1 and TC2 at -20, 27 and 85 C, and goalbias/sizing/tempco.py returns the correction factor, held by tests/test_tempco.py to 1.1234 at -20 C and 0.8525 at 85 C for the high-resistor corner. The rows output_current_cold and output_current_hot wait for the op bench (nbias:spec:output_current_cold, nbias:spec:output_current_hot).
+     - The study in doc/rb_tempco.rst runs the kit's leg beside a plain resistor carrying its TC1 and TC2, and goalbias/sizing/tempco.py returns the correction factor (tests/test_tempco.py: 1.1234 at -20 C and 0.8525 at 85 C for the high-resistor corner). The op bench holds every output at 7.343 nA or more at -20 C (ss) and 13.95 nA or less at 85 C (ff) on the schematic (output_current_cold/schematic and output_current_hot/schematic). The temp bench restores the tempco for its corner's resistors, and ``make check-tempco`` re-simulates it at tt with a copy of the resistor model that carries TC1 and TC2 (+5805 ppm/K restored against +5901 re-simulated, within 300 ppm/K).
    * - DR6
      - At ff, low resistors and 85 C the sink current jumps between 9.0 and 14.7 nA from step to step while VBN is steady. At tt a 2 ms end-point read gave 7.34 nA against a true 7.81 nA.
      - Medium
      - The simulator options are method=gear and reltol=1e-4, and every current is averaged over the last 100 us of its window.
-     - Not built yet. The op bench against a DC operating point seeded from its end state (goalbias:check:transient_reads).
+     - ``make check-transient`` holds every output of the op bench within 0.5 % of a DC operating point seeded with every node of the transient's end state, at tt and 27 C and at ff, low resistors and 85 C (tests/test_transient.py). On the current schematic the two agree to the six digits that the bench prints at both points.
    * - DR7
      - With whole units feeding VCN and VCP, the supply current less the sourced outputs is 4.15 I (41.5 nA at 10 nA) instead of the planned 30 nA. The 41.5 nA grows to the 50 nA limit with a core 20.5 % high (50 / 41.5 = 1.205).
      - Medium
      - Both bias branches are fed from half-units, which brings the total to about 3 I.
-     - The schematic feeds VCN and VCP from half-units (goalbias/blocks/nbias.py). ``goalbias size nbias`` predicts 3 I = 30.0 nA at tt and 27 C, and ``make check-sizing`` measured the schematic's supply at about 31 nA less the sourced outputs when it was sized. The supply_current row waits for the op bench (nbias:spec:supply_current).
+     - The schematic feeds VCN and VCP from half-units (goalbias/blocks/nbias.py). ``goalbias size nbias`` predicts 3 I = 30.0 nA at tt and 27 C, and the op bench gives 31.80 nA (supply_current/schematic). tests/test_benches.py holds the printed supply to the bench's own measures by hand and within 10 % of three times the mean output.
    * - DR8
      - The sinks mirror M1, which carries about 1.38 times the M3 to M4 error, and a 200-run Monte Carlo gave 4.4 to 4.6 % for the sinks. A 40-run estimate spreads by about 11 %, so a true 4.5 % reads over 5 % about one time in seven.
      - Medium
      - M1, M3, M4 and the sink units are grown to a true sigma of 3.5 % or less on every output, sized from a 300-run schematic Monte Carlo. Growing M3 and M4 alone by four reached only 4.0 %.
-     - The 300-run schematic Monte Carlo of ``python -m goalbias.sizing.mismatch``, recorded in doc/mismatch_300.rst, set the units at nfet W = 5 um, L = 16 um and pfet W = 7 um, L = 16 um. The eight 40-run mismatch rows wait for the mc bench (nbias:spec:mismatch_*).
+     - The 300-run schematic Monte Carlo of ``python -m goalbias.sizing.mismatch``, recorded in doc/mismatch_300.rst, gives 2.61 to 2.70 % for the sinks and 1.83 to 1.90 % for the sources with nfet W = 5.5 um, L = 16 um and pfet W = 7.5 um, L = 16 um. The eight 40-run mc rows give 1.74 to 2.99 % on the schematic (mismatch_*/schematic).
    * - DR9
      - The meander cover had urpm, psdm and npc but no poly.res (66/13) over the leg bodies. Magic then reads the poly under urpm as contact head and extracts no resistor.
      - Medium
@@ -61,12 +61,12 @@ The plan of nbias was reviewed three times before any layout existed, each time 
      - A pfet_01v8 of W = 0.42 um and L = 20 um aborts ngspice in the kit's ss section ("Pclm is not positive"), which voids the run. An over-strong MS1 drove the sinks to about 760 nA for 20 us.
      - Medium
      - Longer devices are drawn as stacks of gates no longer than 16 um, and MS1 and MS2 are sized to keep the kick short.
-     - The mirror refuses a single gate longer than 16 um (tests/test_requests.py), and no gate of the nbias schematic is longer than 16 um (tests/test_nbias_sizing.py); MS1 and MS2 are stacks of two 8 um gates. The startup bench at ss and its peak-output print are not built yet (nbias:spec:startup_fast_ramp).
+     - The mirror refuses a single gate longer than 16 um (tests/test_requests.py), and no gate of the nbias schematic is longer than 16 um (tests/test_nbias_sizing.py); MS1 and MS2 are stacks of two 7.5 um gates. The startup bench prints each output's kick peak: the sinks reach 56 nA (sf, -20 C) to 201 nA (ff, 85 C) after the fast ramp, and the sources stay under 15 nA.
    * - DR11
      - Bias diodes at 1/18 of the cascode W/L left 77 to 83 mV of drain-source voltage on the mirror devices, against the planned 150 mV.
      - Low
      - The bias diodes are sized for at least 100 mV (about 4 UT) at tt and 27 C.
-     - ``goalbias size nbias`` predicts 190 mV on the nfet mirror devices and 216 mV on the pfet ones at tt and 27 C from the fit, and fails under 100 mV. The schematic simulated 182 mV on M1, 119 mV on M2 and 268 mV on M3 when it was sized. The printed VDS of the op bench waits for that bench (nbias:spec:supply_current).
+     - ``goalbias size nbias`` predicts 184 mV on the nfet mirror devices and 214 mV on the pfet ones at tt and 27 C from the fit, and fails under 100 mV. The op bench prints the drain voltage of M1 and of one sink unit (``vds_m1_mv`` and ``vds_sink_mv``).
 
 Second review
 -------------
@@ -128,7 +128,7 @@ The first drawing of the command-line example measured 376.7 um2 against the 164
 Review of the sized schematic and the grid
 ------------------------------------------
 
-The sized schematic and the primitive grid were measured once more before any nbias bench or layout existed. DR16 to DR19 concern the block's benches and start-up, which are not built yet, and stand in signoff/pending. The figures for DR20 come from ``make grid`` and ``make compare`` after the dummy length was added.
+The sized schematic and the primitive grid were measured once more before any nbias bench or layout existed. DR17 and DR18 concern the start-up, which the next release redesigns, and stand in signoff/pending. The figures for DR20 come from ``make grid`` and ``make compare`` after the dummy length was added.
 
 .. list-table::
    :header-rows: 1
@@ -139,6 +139,16 @@ The sized schematic and the primitive grid were measured once more before any nb
      - Severity
      - Fix
      - Covered by
+   * - DR16
+     - The pfet unit at W = 7 um, L = 16 um lies on the border of two bins of the kit's pfet_01v8. The bin of W = 5 to 7 um has pclm = -0.561 + 3.93e-6 / Weff, which is negative just under 7 um, and the independent run of the schematic stopped at every ff temperature with "Fatal: Pclm = -0.00207926 is not positive". On this machine the same schematic simulated at ff, because ngspice's rounding put it in the other bin.
+     - High
+     - Every device lies at least 2 % inside its bin: units nfet W = 5.5 um and pfet W = 7.5 um at L = 16 um, cascodes L = 0.6 um, bias diodes 0.5 um by 9.5 um and the kick 0.5 um by 7.5 um. The fit was redone at the nfet unit and RB solved again (6.588 MOhm), and the 300-run Monte Carlo was run again.
+     - ``goalbias size nbias`` reads the bins from the kit's model file and refuses a size within 2 % of an edge (tests/test_bins.py: cases just inside and just past each edge, the first pfet unit refused), then runs every distinct geometry of the schematic in an operating point at the five corners and -20, 27 and 85 C and refuses on any ngspice error. tests/test_bins.py runs the same operating points on the committed schematic (eight geometries) and fails an nfet of W = 0.3 um, which no bin holds. ngspice's "Fatal" lines now fail every run of goalbias.sim.
+   * - DR19
+     - At tt the outputs rise from 8.32 nA at -20 C to 11.57 nA at 85 C, +3170 ppm/K as simulated and about +5800 ppm/K with RB's tempco restored, against the 1000 ppm/K stretch row.
+     - Medium
+     - The temp bench reports the restored figure. A compensation study from the project's own primitives records three attempts, and until one meets the row it stays listed with its best figure.
+     - The temp bench (benches/nbias_temp.sp and benches/nbias_temp.py) gives +5621 (ff) to +5989 ppm/K (ss) on the schematic, and ``make check-tempco`` re-simulates the tt point with the tempco in a copy of the resistor model. The row stands in signoff/pending as goalbias:stretch:tempco. The compensation study is not run yet.
    * - DR20
      - Dummy gates of length l took most of a long-L mirror. The 1:8 nfet at W = 2 um, L = 8 um was 592.4 um2 with dummies against 226.7 um2 without, and the pfet 1:1 171.7 against 66.1 um2. The two banks of nbias at L = 16 um would be 4369 and 3746 um2 with dummies against 1472 and 1233 um2 without.
      - High

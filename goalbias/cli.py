@@ -7,7 +7,7 @@ import sys
 
 from . import grid, lod
 from .checks import area, extracted, resistance, ring as ring_check
-from .checks.common import read_summary
+from .checks.common import read_summary, verdict
 from .errors import CheckError
 from .primitives.mim import MAX_SIDE as MIM_SIDE, MAX_UNITS as MIM_UNITS, UNIT_MAX as MIM_MAX, UNIT_MIN as MIM_MIN, mim
 from .primitives.mirror import (MAX_BRANCH_UNITS, MAX_BRANCHES, MAX_GATES, MAX_ROWS, MAX_STACK, MAX_UNITS,
@@ -257,18 +257,25 @@ def _size_nbias(what, schematic_path):
     lines, problems = sizing.report()
     if what == "nbias":
         print("\n".join(lines))
-        return 1 if problems else 0
+        return _simulate_geometries(sizing.choose()) if not problems else 1
     chosen = sizing.choose()
+    return verdict("sizing", lambda: sizing_check.check(schematic_path, sizing.core_current(chosen, "tt", 27),
+                                                        sizing.rb_ohms(chosen, "tt")))
+
+
+def _simulate_geometries(chosen):
+    from .blocks.nbias import schematic
+    from .sizing import bins
+
+    devices = bins.geometries(schematic(chosen))
+    print(f"\noperating point of {len(devices)} device geometries at {len(bins.points())} corners and temperatures")
     try:
-        problems, lines = sizing_check.check(schematic_path, sizing.core_current(chosen, "tt", 27),
-                                             sizing.rb_ohms(chosen, "tt"))
+        problems = bins.simulate(devices)
     except CheckError as error:
-        print(f"check sizing: cannot run: {error}")
-        return 1
-    print("\n".join(lines))
+        problems = [str(error)]
     for problem in problems:
-        print(f"check sizing: FAIL {problem}")
-    print(f"check sizing: {'failed' if problems else 'passed'}")
+        print(f"size nbias: does not simulate: {problem}")
+    print(f"size nbias: {'refused' if problems else 'every geometry simulates'}")
     return 1 if problems else 0
 
 

@@ -8,7 +8,7 @@ import statistics
 import sys
 from dataclasses import dataclass
 
-from .checks.common import read_gds, read_summary, region
+from .checks.common import read_gds, read_summary, read_text, region
 from .errors import CheckError
 from .tech import GRID
 
@@ -353,21 +353,11 @@ def _positions(summary, path):
     return positions
 
 
-def _read_text(path):
-    if not os.path.isfile(path):
-        raise CheckError(f"{path}: missing")
-    try:
-        with open(path) as handle:
-            return handle.read()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CheckError(f"{path}: unreadable ({error})") from None
-
-
 def run(cell, folder, output):
     stem = os.path.join(folder, cell)
     positions = _positions(read_summary(stem + ".json"), stem + ".json")
     gates = measure(stem + ".gds", cell)
-    text = _read_text(stem + ".spice")
+    text = read_text(stem + ".spice")
 
     ports, devices = read_netlist(text, stem + ".spice")
     found = match(devices, positions, gates)

@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from dataclasses import dataclass
 
 from .errors import CheckError
@@ -102,9 +103,20 @@ def run(folder, deck, files=None, timeout=TIMEOUT):
         handle.write(output)
     if result.returncode != 0:
         raise CheckError(f"{folder}: ngspice exited {result.returncode}, see ngspice.out")
-    if re.search(r"^\s*Error", output, re.M | re.I):
+    if re.search(r"^\s*(Error|Fatal)", output, re.M | re.I):
         raise CheckError(f"{folder}: ngspice reported an error, see ngspice.out")
     return output
+
+
+def number(text, what, source):
+    """A finite number read from text, or a CheckError that names what it was."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise CheckError(f"{source}: {what} = {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise CheckError(f"{source}: {what} = {text} is not finite")
+    return value
 
 
 def figures(output, name, count=None, source="ngspice output"):
@@ -112,15 +124,41 @@ def figures(output, name, count=None, source="ngspice output"):
     values = []
     # a measure line carries its window after the value
     for match in re.finditer(rf"^\s*{re.escape(name)}\s*=\s*(\S+)(?:\s+from=\s*\S+\s+to=\s*\S+)?\s*$", output, re.M):
-        try:
-            value = float(match.group(1))
-        except ValueError:
-            raise CheckError(f"{source}: {name} = {match.group(1)!r} is not a number") from None
-        if not math.isfinite(value):
-            raise CheckError(f"{source}: {name} = {match.group(1)} is not finite")
-        values.append(value)
+        values.append(number(match.group(1), name, source))
     if not values:
         raise CheckError(f"{source}: no {name}")
     if count is not None and len(values) != count:
         raise CheckError(f"{source}: {len(values)} values of {name}, {count} expected")
     return values
+
+
+def spice_options(config):
+    """The simulator options that signoff adds to every run of a configuration, empty when it names none."""
+    if not os.path.isfile(config):
+        raise CheckError(f"{config}: missing")
+    try:
+        with open(config, "rb") as handle:
+            settings = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CheckError(f"{config}: unreadable ({error})") from None
+    spice = settings.get("spice", {})
+    options = spice.get("options", "") if isinstance(spice, dict) else None
+    if not isinstance(options, str):
+        raise CheckError(f"{config}: spice.options is not text")
+    return options
+
+
+def bench_head(title, options, includes=("nbias.spice",), vdd=1.8):
+    """The lines that signoff puts in front of a bench: its title, the models, the options, vdd and the netlists."""
+    lines = [title, ".include header.spice"]
+    if options.strip():
+        lines.append(f".option {options.strip()}")
+    return lines + [f".param vdd={vdd:g}"] + [f".include {name}" for name in includes]
+
+
+def bench_deck(text, options, includes=("nbias.spice",), vdd=1.8, source="bench"):
+    """A bench deck as signoff runs it; the deck must begin with its title line."""
+    lines = text.splitlines()
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith((".", "*")):
+        raise CheckError(f"{source}: no title line")
+    return "\n".join(bench_head(lines[0], options, includes, vdd) + lines[1:]) + "\n"

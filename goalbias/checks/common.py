@@ -2,6 +2,7 @@
 
 import json
 import os
+import time
 
 from ..errors import CheckError
 
@@ -13,6 +14,16 @@ def read_json(path, missing="missing"):
         with open(path) as handle:
             return json.load(handle)
     except (OSError, ValueError) as error:
+        raise CheckError(f"{path}: unreadable ({error})") from None
+
+
+def read_text(path, missing="missing"):
+    if not os.path.isfile(path):
+        raise CheckError(f"{path}: {missing}")
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except (OSError, UnicodeDecodeError) as error:
         raise CheckError(f"{path}: unreadable ({error})") from None
 
 
@@ -63,3 +74,18 @@ def region(layout, cell, layer):
     if index is None:
         return db.Region()
     return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def verdict(name, run, start=None):
+    """Run a check that returns (problems, lines), print its lines, each problem and its verdict; 1 on a fail."""
+    try:
+        problems, lines = run()
+    except (CheckError, OSError) as error:
+        print(f"check {name}: cannot run: {error}")
+        return 1
+    print("\n".join(lines))
+    for problem in problems:
+        print(f"check {name}: FAIL {problem}")
+    took = "" if start is None else f" in {time.monotonic() - start:.1f} s"
+    print(f"check {name}: {'failed' if problems else 'passed'}{took}")
+    return 1 if problems else 0

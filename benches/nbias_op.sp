@@ -1,0 +1,44 @@
+nbias output and supply currents after a supply ramp
+
+* supply ramp, outputs held at half the supply
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Ehalf half 0 vdd 0 0.5
+Vzcd_st half zcd_st 0
+Vzcd_dd half zcd_dd 0
+Vilim_ref half ilim_ref 0
+Vilim_sns half ilim_sns 0
+Vmppt mppt half 0
+Vuvlo uvlo half 0
+Vldo_ea ldo_ea half 0
+Vldo_safe ldo_safe half 0
+Xdut vdd 0 zcd_st zcd_dd ilim_ref ilim_sns mppt uvlo ldo_ea ldo_safe nbias
+
+.control
+tran 1u 2.01m uic
+
+* average each current over the last 100 us
+meas tran zcd_st avg i(vzcd_st) from=1.91m to=2.01m
+meas tran zcd_dd avg i(vzcd_dd) from=1.91m to=2.01m
+meas tran ilim_ref avg i(vilim_ref) from=1.91m to=2.01m
+meas tran ilim_sns avg i(vilim_sns) from=1.91m to=2.01m
+meas tran mppt avg i(vmppt) from=1.91m to=2.01m
+meas tran uvlo avg i(vuvlo) from=1.91m to=2.01m
+meas tran ldo_ea avg i(vldo_ea) from=1.91m to=2.01m
+meas tran ldo_safe avg i(vldo_safe) from=1.91m to=2.01m
+meas tran vdd_in avg i(vdd) from=1.91m to=2.01m
+meas tran vds_m1 avg v(xdut.n1) from=1.91m to=2.01m
+meas tran vds_sink avg v(xdut.k1) from=1.91m to=2.01m
+
+* one line for each output
+foreach out zcd_st zcd_dd ilim_ref ilim_sns mppt uvlo ldo_ea ldo_safe
+  let value = $out * 1e9
+  echo "iout_na = $&value"
+end
+let supply = (-vdd_in - mppt - uvlo - ldo_ea - ldo_safe) * 1e9
+echo "isupply_na = $&supply"
+let vds = vds_m1 * 1e3
+echo "vds_m1_mv = $&vds"
+let vds = vds_sink * 1e3
+echo "vds_sink_mv = $&vds"
+.endc
+.end

@@ -15,7 +15,7 @@ The `make` targets find the environment themselves. To type `goalbias` or `pytho
 
     . build/venv/bin/activate
 
-`make drc`, `make lvs` and `make pex` run on the primitive grid and say that nbias has no layout yet. `make sim` runs the specification rows of both configurations, and the nbias rows stay open until its benches exist.
+`make drc`, `make lvs` and `make pex` run on the primitive grid and say that nbias has no layout yet. `make sim` runs the specification rows of both configurations. The nbias rows are judged on its schematic until the layout exists.
 
 ## Tools
 
@@ -178,9 +178,45 @@ The block is sized in Python before any netlist exists:
     make nbias                   # the report, then build/nbias/nbias.spice
     make check-sizing            # the schematic simulated at tt and 27 C against the prediction
 
-`goalbias/sizing/fit.py` fits n, V_T0 and I_spec of one unit of each kind, and the drop across RB of a 1 : 8 nfet pair with both bulks on VSS, at the five corners and at -20, 27 and 85 C (`python -m goalbias.sizing.fit` writes `goalbias/sizing/fit_table.json`, which is committed with it). The drop is 67.6 mV at tt and 27 C, 1.256 U_T ln K, not n U_T ln K. `goalbias/sizing/nbias.py` solves RB for 10 nA from it through the meander's own solver, predicts every output at every corner and temperature with and without RB's tempco restored, and holds the nominal to 7.6 to 12.5 nA, the cold outputs to 5.62 nA or more and the hot ones to 17.05 nA or less. It also predicts the drain-source voltage that the cascodes leave on the mirror devices, which must be 100 mV or more at tt. `goalbias/blocks/nbias.py` writes the schematic from the sizing; `goalbias build nbias -o cells` writes the committed copy `cells/nbias.spice`, and a `[[rebuilt]]` entry holds it equal to the fresh build. `python -m goalbias.sizing.limiter` recomputes the offset of the power-manager paper's 1:3 current limiter beside its quoted 25 mV, and `python -m goalbias.sizing.mismatch` runs the 300-run Monte Carlo study recorded in `doc/mismatch_300.rst`.
+`goalbias/sizing/fit.py` fits n, V_T0 and I_spec of one unit of each kind, and the drop across RB of a 1 : 8 nfet pair with both bulks on VSS, at the five corners and at -20, 27 and 85 C (`python -m goalbias.sizing.fit` writes `goalbias/sizing/fit_table.json`, which is committed with it). The fit uses the block's nfet unit (W = 5.5 um, L = 16 um). The drop is 65.9 mV at tt and 27 C, 1.225 U_T ln K, not n U_T ln K. `goalbias/sizing/nbias.py` solves RB for 10 nA from it through the meander's own solver, predicts every output at every corner and temperature with and without RB's tempco restored, and holds the nominal to 7.6 to 12.5 nA, the cold outputs to 5.62 nA or more and the hot ones to 17.05 nA or less. It also predicts the drain-source voltage that the cascodes leave on the mirror devices, which must be 100 mV or more at tt. `goalbias/blocks/nbias.py` writes the schematic from the sizing; `goalbias build nbias -o cells` writes the committed copy `cells/nbias.spice`, and a `[[rebuilt]]` entry holds it equal to the fresh build. `python -m goalbias.sizing.limiter` recomputes the offset of the power-manager paper's 1:3 current limiter beside its quoted 25 mV, and `python -m goalbias.sizing.mismatch` runs the 300-run Monte Carlo study recorded in `doc/mismatch_300.rst`.
 
-Every unit is one gate of 16 um, and the bias diodes are stacks of 8 um gates. Stacked units left floating inner nodes that made the ff, 85 C transient take about 20 times longer, and a 0.42 um gate of 16 um sits at a model bin edge where ngspice needed some 30 iterations a time point.
+Every unit is one gate of 16 um (nfet W = 5.5 um, pfet W = 7.5 um), the bias diodes are stacks of eight 9.5 um gates 0.5 um wide, and MS1 and MS2 are stacks of two 7.5 um gates 0.5 um wide. Stacked units left floating inner nodes that made the ff, 85 C transient take about 20 times longer, and a 0.42 um gate of 16 um needed some 30 iterations a time point. Every width and length lies at least 2 % inside its bin of the kit's models (`goalbias/sizing/bins.py` reads the bins from the kit's model file). ngspice picks a bin by comparing sizes scaled to metres, so a size on an edge can land in either bin, and the pfet bin of W = 5 to 7 um has a pclm that turns negative just under 7 um, where every ff run stopped. `goalbias size nbias` refuses a size nearer an edge than that, then runs every distinct device geometry of the schematic in an operating point at the five corners and -20, 27 and 85 C, and refuses the sizing when any run gives an ngspice error.
+
+### Benches
+
+The benches are plain ngspice decks in `benches/`, judged by `signoff run signoff/nbias.toml` against the locked rows. Each ramps VDD from 0 V with `uic`, because the block's zero-current state is also a DC solution, holds every output at VDD / 2 and averages every current over the last 100 us of its window. Sinks and sources both read positive in their normal direction. Until the block is laid out, `signoff` judges each row on the committed schematic as the item ROW/schematic, and the row itself stays on the pending list.
+
+| bench | deck | what it does | figures |
+|---|---|---|---|
+| op | `nbias_op.sp` | 10 us ramp, outputs averaged from 1.91 to 2.01 ms | `iout_na` (eight), `isupply_na` (VDD current less the four sources), `vds_m1_mv` and `vds_sink_mv` |
+| line | `nbias_line.sp` | start-up at 1.95 V, then a slow fall through holds at 1.8, 1.6 and 1.4 V | `sens_pct_per_v` = (max - min) / I(1.8 V) / 0.55 V, eight values |
+| mc | `nbias_mc.sp` | the op bench with the kit's mismatch, 40 seeds | `i_zcd_st` to `i_ldo_safe`, one name for each output |
+| startup | `nbias_startup.sp` with `nbias_startup.py` | 10 us and 10 ms ramps, each run to 1.2 ms after its end | `t90_fast_us`, `t90_slow_us`, `kick_peak_*_na`, `settled_*_na`, eight values each |
+| temp | `nbias_temp.sp` with `nbias_temp.py` | the op bench at -20, 27 and 85 C | `tc_ppm_per_k` with RB's tempco restored, and the restored currents |
+| compliance | `nbias_compliance.sp` | every output at VDD / 2, at 0.3 V and at 0.3 V under VDD | `spread_pct`, eight values |
+
+The start-up time of an output is the last time after the end of the ramp at which it lies outside 90 to 110 % of its settled value, 0 if it never leaves that band. The settled value is the average over the last 100 us of the window, which ends 1.2 ms after the ramp, and a settled value under 5 nA gives `none`, which fails the row, because a core left off is settled too. The kick peak is the highest value of each output before the averaging window. `goalbias/startup.py` computes these from the traces that the deck writes, and `tests/test_startup.py` holds the reader to hand figures (an overshoot that settles late, a dead output, one inside the band, one that starts 300 us late) and fails a garbled or missing trace. The same tests run the schematic without MS1 and MS2, which settles near 1 pA and gives no value on either ramp. The 85 C runs of the start-up bench take 1 to 3 minutes, because ngspice takes very small steps while the slow ramp is still near 0 V.
+
+The temp bench divides each simulated current by `goalbias.sizing.tempco.correction` for its resistor corner and prints (I(85 C) - I(-20 C)) / (I(27 C) x 105 K). The compliance spread of an output is its largest departure, at any of the three voltages, from the mean of all eight outputs at VDD / 2. That row has no limit in the specification, so it is only printed. The tempco row is a stretch row and is listed as `goalbias:stretch:tempco` while it is unmet.
+
+Results on the schematic from `signoff run signoff/nbias.toml` (run on 2026-12-20 at 23:59 UTC on the sources of this commit), worst value with its corner:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| supply_current | at most 50 nA | 31.80 nA | tt |
+| output_current | 5 to 20 nA | 7.343 nA and 13.95 nA | ss, -20 C and ff, 85 C |
+| output_current_cold | at least 5.62 nA | 7.343 nA | ss, -20 C |
+| output_current_hot | at most 17.05 nA | 13.95 nA | ff, 85 C |
+| line_sensitivity | at most 3 %/V | 0.308 %/V | tt |
+| mismatch (eight rows) | sigma / mean at most 5 % | 2.99 % (`zcd_st`) | tt, 40 seeds |
+| startup_fast_ramp | at most 200 us | 272.4 us, missed | sf, -20 C |
+| startup_slow_ramp | at most 200 us | 0 us | every corner |
+| tempco (stretch) | at most 1000 ppm/K | +5989 ppm/K, missed | ss |
+| compliance_matching (stretch) | none | 0.20 % | ff |
+
+The fast ramp also misses at ss (251.5 us) and tt (216.3 us), both at -20 C, and meets the row at 27 and 85 C and at ff and fs. The start-up is redesigned in the next release. During the fast kick the sinks peak at 56 nA (sf, -20 C) to 201 nA (ff, 85 C), and the sources stay within 15 nA.
+
+`make check-transient` runs the op bench at tt and 27 C and at ff with low resistors and 85 C, then an operating point of the same circuit seeded with `.nodeset` from every node of the transient's end state, and holds each output's average within 0.5 % of that operating point. `make check-tempco` runs the temp bench at tt with the kit's RB and again with a copy of the kit's res_xhigh_po_0p35 model whose body carries TC1 and TC2, and holds the restored tempco of each output within 300 ppm/K of the re-simulated one.
 
 ## Checks
 
@@ -194,8 +230,10 @@ Every unit is one gate of 16 um, and the bias diodes are stacks of 8 um gates. S
 | `make check-resistance` | each grid meander's extracted netlist simulated in ngspice at tt and 27 C, with the kit's combined models, within 2 % of its requested ohms (after `signoff extract`) |
 | `make check-lod` | every active gate of each grid mirror, measured from its GDS, sees the same sa and sb as the gates at the same place in every other unit |
 | `make check-sizing` | the nbias schematic simulated at tt and 27 C after a supply ramp (gear, reltol 1e-4, currents averaged over the last 100 us); the predicted core current must lie within 10 % of the simulated one |
+| `make check-transient` | each output of the nbias op bench against a DC operating point seeded from the transient's end state, within 0.5 %, at tt and 27 C and at ff, low resistors and 85 C |
+| `make check-tempco` | the tempco of the nbias temp bench with RB's tempco restored against a run with the tempco in a copy of the resistor model, within 300 ppm/K at tt |
 | `make compare` | each area row's request drawn with Magic's own device generator in one Magic run, printed beside the goalbias cell with the ratio |
-| `make test` | pytest, the six checks above, `make compare`, and `signoff run` on `signoff/primitives.toml` and `signoff/nbias.toml` |
+| `make test` | pytest, the eight checks above, `make compare`, and `signoff run` on `signoff/primitives.toml` and `signoff/nbias.toml` |
 
 The primitive grid (`signoff/primitives.toml`, cells from `goalbias/grid.py`) holds the 1:1:3 nfet mirror of the command-line example, the two area cells without dummies (nfet 1:8 and pfet 1:1 at W = 2 um, L = 8 um), the same 1:1 pfet and 1:8 nfet with dummies of the default length, a cascode row with its own gate, separate sources and a stack for each branch, a 1:1 mirror at L = 16 um and stack 2 that folds its stacks, a mirror of 26 rows split by an inner tap strip and a mirror whose farthest diffusion lies 14.735 um from the nearest tap contact (both with dummies as long as their gates), two short-gate mirrors, three pairs, three res_xhigh_po meanders (the 2.4 MOhm divider, a two-leg 100 kOhm and one of w = 1.41 um), a 2 x 2 and a 1 x 4 MiM array, a single pnp and a 3 x 3 pnp array with its centre apart, a ptap and an ntap ring, and 24 mirror requests drawn from a fixed seed over every option, the dummy length included (`sweep_00` to `sweep_23`). The binding area rows hold the example under 164 um2 and, with its default dummies, under 110 um2, the 1:8 under 319.6 um2 bare and under 280 um2 with dummies, and the pfet 1:1 under 83.4 um2 both bare and with dummies.
 
