@@ -214,7 +214,7 @@ Results on the schematic from `signoff run signoff/nbias.toml` (run on 2026-12-2
 | tempco (stretch) | at most 1000 ppm/K | +5989 ppm/K, missed | ss |
 | compliance_matching (stretch) | none | 0.20 % | ff |
 
-The fast ramp also misses at ss (251.5 us) and tt (216.3 us), both at -20 C, and meets the row at 27 and 85 C and at ff and fs. The start-up is redesigned in the next release. During the fast kick the sinks peak at 56 nA (sf, -20 C) to 201 nA (ff, 85 C), and the sources stay within 15 nA.
+The fast ramp also misses at ss (251.5 us) and tt (216.3 us), both at -20 C, and meets the row at 27 and 85 C and at ff and fs. The start-up is redesigned in the next release. During the fast kick the sinks peak at 56 nA (sf, -20 C) to 201 nA (ff, 85 C), and the sources stay within 15 nA. After the slow ramp the printed peak is the settled value at most corners, but at 85 C (tt, ff and fs) it reads 44 to 152 nA from two to six samples in the first 15 us, while VDD is still under 3 mV, which are the solver's first steps rather than a kick.
 
 `make check-transient` runs the op bench at tt and 27 C and at ff with low resistors and 85 C, then an operating point of the same circuit seeded with `.nodeset` from every node of the transient's end state, and holds each output's average within 0.5 % of that operating point. `make check-tempco` runs the temp bench at tt with the kit's RB and again with a copy of the kit's res_xhigh_po_0p35 model whose body carries TC1 and TC2, and holds the restored tempco of each output within 300 ppm/K of the re-simulated one.
 
@@ -234,6 +234,8 @@ The fast ramp also misses at ss (251.5 us) and tt (216.3 us), both at -20 C, and
 | `make check-tempco` | the tempco of the nbias temp bench with RB's tempco restored against a run with the tempco in a copy of the resistor model, within 300 ppm/K at tt |
 | `make compare` | each area row's request drawn with Magic's own device generator in one Magic run, printed beside the goalbias cell with the ratio |
 | `make test` | pytest, the eight checks above, `make compare`, and `signoff run` on `signoff/primitives.toml` and `signoff/nbias.toml` |
+
+On this machine `.ci/run` took 5 min 51 s on 8 cores and 9 min 32 s pinned to two cores with `taskset -c 0,1`, and the nbias specification rows of `signoff run signoff/nbias.toml` took 176 s and 348 s of that (CI runs of 2026-12-21 on commit 4d12ad8). Every ngspice run uses one thread. The start-up bench's 85 C runs take the longest, up to about 3 minutes each.
 
 The primitive grid (`signoff/primitives.toml`, cells from `goalbias/grid.py`) holds the 1:1:3 nfet mirror of the command-line example, the two area cells without dummies (nfet 1:8 and pfet 1:1 at W = 2 um, L = 8 um), the same 1:1 pfet and 1:8 nfet with dummies of the default length, a cascode row with its own gate, separate sources and a stack for each branch, a 1:1 mirror at L = 16 um and stack 2 that folds its stacks, a mirror of 26 rows split by an inner tap strip and a mirror whose farthest diffusion lies 14.735 um from the nearest tap contact (both with dummies as long as their gates), two short-gate mirrors, three pairs, three res_xhigh_po meanders (the 2.4 MOhm divider, a two-leg 100 kOhm and one of w = 1.41 um), a 2 x 2 and a 1 x 4 MiM array, a single pnp and a 3 x 3 pnp array with its centre apart, a ptap and an ntap ring, and 24 mirror requests drawn from a fixed seed over every option, the dummy length included (`sweep_00` to `sweep_23`). The binding area rows hold the example under 164 um2 and, with its default dummies, under 110 um2, the 1:8 under 319.6 um2 bare and under 280 um2 with dummies, and the pfet 1:1 under 83.4 um2 both bare and with dummies.
 
