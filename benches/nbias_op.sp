@@ -28,6 +28,7 @@ meas tran ldo_safe avg i(vldo_safe) from=1.91m to=2.01m
 meas tran vdd_in avg i(vdd) from=1.91m to=2.01m
 meas tran vds_m1 avg v(xdut.n1) from=1.91m to=2.01m
 meas tran vds_sink avg v(xdut.k1) from=1.91m to=2.01m
+meas tran vrb avg v(xdut.s2) from=1.91m to=2.01m
 
 * one line for each output
 foreach out zcd_st zcd_dd ilim_ref ilim_sns mppt uvlo ldo_ea ldo_safe

@@ -17,6 +17,35 @@ BENCH = os.path.join(ROOT, "benches", "nbias_op.sp")
 CONFIG = os.path.join(ROOT, "signoff", "nbias.toml")
 TT = (("tt", 27.0),)
 
+# a two-point end state in ngspice's ASCII raw form, kept as text here rather than as a waveform file
+END_STATE = (
+    'Title: ramp into two resistors\n'
+    'Date: Sun Dec 20 23:27:20  2026\n'
+    'Plotname: Transient Analysis\n'
+    'Flags: real\n'
+    'No. Variables: 5\n'
+    'No. Points: 2\n'
+    'Variables:\n'
+    '\t0\ttime\ttime\n'
+    '\t1\tv(in)\tvoltage\n'
+    '\t2\tv(xdut.mid)\tvoltage\n'
+    '\t3\ti(v1)\tcurrent\n'
+    '\t4\tv(m.xdut.xm1.msky130_fd_pr__nfet_01v8#body)\tvoltage\n'
+    'Values:\n'
+    ' 0\t0.000000000000000e+00\n'
+    '\t0.000000000000000e+00\n'
+    '\t0.000000000000000e+00\n'
+    '\t0.000000000000000e+00\n'
+    '\t0.000000000000000e+00\n'
+    '\n'
+    ' 1\t1.000000000000000e-04\n'
+    '\t1.200000000000000e+00\n'
+    '\t6.000000000000000e-01\n'
+    '\t-6.000000000000000e-04\n'
+    '\t1.000000000000000e-02\n'
+    '\n'
+)
+
 
 def read_case(name):
     with open(os.path.join(CASES, name)) as handle:
@@ -103,8 +132,10 @@ def test_read_currents_fails_on_missing_or_garbled_output(output):
 
 # end state
 
-def test_read_end_state_takes_the_last_point():
-    end, state = transient.read_end_state(os.path.join(CASES, "end_state.raw"))
+def test_read_end_state_takes_the_last_point(tmp_path):
+    path = tmp_path / "end_state.raw"
+    path.write_text(END_STATE)
+    end, state = transient.read_end_state(str(path))
     assert end == pytest.approx(1e-4)
     assert state == {"in": 1.2, "xdut.mid": 0.6, "m.xdut.xm1.msky130_fd_pr__nfet_01v8#body": 0.01}
 
@@ -120,7 +151,7 @@ def test_read_end_state_takes_the_last_point():
     (" 1\t1.000", " 0\t1.000"),
 ], ids=["text", "nan", "short", "columns", "no-values", "complex", "no-kind", "numbering"])
 def test_read_end_state_fails_on_a_garbled_file(tmp_path, old, new):
-    text = read_case("end_state.raw")
+    text = END_STATE
     assert old in text
     path = tmp_path / "end_state.raw"
     path.write_text(text.replace(old, new, 1))

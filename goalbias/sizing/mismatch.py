@@ -48,8 +48,9 @@ def write_report(chosen, figures, seeds, elapsed_s, command, path=REPORT):
         "====================",
         "",
         f"The schematic of nbias (``cells/nbias.spice``) was simulated {len(seeds)} times at tt and 27 C with the "
-        "kit's mismatch models switched on, one seed a run. Each run ramps VDD to 1.8 V in 10 us, holds every output "
-        "at VDD / 2 and averages each output current over the last 100 us of 2 ms. The sizing target is a sigma over "
+        "kit's mismatch models switched on, one seed a run. Each run is the op bench (``benches/nbias_op.sp``): VDD "
+        "ramps to 1.8 V in 10 us, every output is held at VDD / 2, and each output current is averaged from 1.91 to "
+        "2.01 ms. The sizing target is a sigma over "
         f"mean of {100 * TARGET:g} % or less for every output, so that the specification's 40-run rows (5 %) hold with "
         "margin.",
         "",

@@ -229,7 +229,7 @@ The fast ramp also misses at ss (251.5 us) and tt (216.3 us), both at -20 C, and
 | `make check-ring` | the tap ring is one closed loop strapped in li1 and met1 around every diffusion, for mirrors, pairs, meanders and rings; for a pnp array, the p+ collector ring is one closed loop around the n-well, strapped in li1 and met1, and the n+ base mesh is one net inside it (joined in tap, or in li1 through licons); the MiM arrays have no ring |
 | `make check-resistance` | each grid meander's extracted netlist simulated in ngspice at tt and 27 C, with the kit's combined models, within 2 % of its requested ohms (after `signoff extract`) |
 | `make check-lod` | every active gate of each grid mirror, measured from its GDS, sees the same sa and sb as the gates at the same place in every other unit |
-| `make check-sizing` | the nbias schematic simulated at tt and 27 C after a supply ramp (gear, reltol 1e-4, currents averaged over the last 100 us); the predicted core current must lie within 10 % of the simulated one |
+| `make check-sizing` | the op bench (`benches/nbias_op.sp`) on the nbias schematic at tt and 27 C, run as `signoff` runs it; the predicted core current must lie within 10 % of the simulated drop across RB over RB |
 | `make check-transient` | each output of the nbias op bench against a DC operating point seeded from the transient's end state, within 0.5 %, at tt and 27 C and at ff, low resistors and 85 C |
 | `make check-tempco` | the tempco of the nbias temp bench with RB's tempco restored against a run with the tempco in a copy of the resistor model, within 300 ppm/K at tt |
 | `make compare` | each area row's request drawn with Magic's own device generator in one Magic run, printed beside the goalbias cell with the ratio |
