@@ -50,14 +50,18 @@ def rect(cell, layer, box):
 
 
 def cut_positions(start, stop, size, space, enclosure):
-    """Centres of as many cuts as fit in [start, stop] after the enclosure, centred."""
+    """Centres of as many cuts as fit in [start, stop] after the enclosure, centred.
+
+    The first cut's edge is snapped before the centres are taken from it, so every cut edge
+    and every edge that a caller sets a rule away from one lies on the grid.
+    """
     room = stop - start - 2 * enclosure
     if room < size - 1e-9:
         return []
     count = int(math.floor((room - size) / (size + space) + 1e-9)) + 1
     span = count * size + (count - 1) * space
-    first = start + (stop - start - span) / 2 + size / 2
-    return [first + index * (size + space) for index in range(count)]
+    edge = snap(start + (stop - start - span) / 2)
+    return [edge + size / 2 + index * (size + space) for index in range(count)]
 
 
 def cuts(cell, layer, box, size, space, enclose_x, enclose_y):
@@ -65,12 +69,9 @@ def cuts(cell, layer, box, size, space, enclose_x, enclose_y):
     xs = cut_positions(box.x0, box.x1, size, space, enclose_x)
     ys = cut_positions(box.y0, box.y1, size, space, enclose_y)
     half = size / 2
-    pitch = size + space
-    for column in range(len(xs)):
-        for row in range(len(ys)):
-            x0 = snap(xs[0] - half) + column * pitch
-            y0 = snap(ys[0] - half) + row * pitch
-            rect(cell, layer, Box(x0, y0, x0 + size, y0 + size))
+    for x in xs:
+        for y in ys:
+            rect(cell, layer, Box(x - half, y - half, x + half, y + half))
     return len(xs) * len(ys)
 
 

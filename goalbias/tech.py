@@ -1,5 +1,7 @@
 # SKY130 layers and drawn rules
 
+import math
+
 KIT = "sky130A"
 GRID = 0.005
 
@@ -120,7 +122,17 @@ RINGS = ("ptap", "ntap")
 
 
 def snap(value):
-    return round(round(value / GRID) * GRID, 3)
+    """The nearest grid point.
+
+    A value halfway between two grid points always goes up. Plain rounding took either
+    neighbour by float error, so two edges of one centred shape could round apart.
+    """
+    return round(math.floor(value / GRID + 0.5 + 1e-6) * GRID, 3)
+
+
+def snap_up(value):
+    """The grid point at or above value."""
+    return round(math.ceil(value / GRID - 1e-6) * GRID, 3)
 
 
 def rule(name):

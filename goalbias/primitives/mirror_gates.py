@@ -112,8 +112,8 @@ def _bars(gap, gate_x, spans):
         x0 = min(x for x, _ in gate_x[column.slot])
         x1 = max(x for _, x in gate_x[column.slot])
         if x1 - x0 < PAD:
-            middle = (x0 + x1) / 2
-            x0, x1 = snap(middle - PAD / 2), snap(middle + PAD / 2)
+            middle = snap((x0 + x1) / 2)
+            x0, x1 = middle - PAD / 2, middle + PAD / 2
         bars.append([x0, x1, y0 - (LICON_NEAR - BAR_NEAR), y1 + (BAR_FAR - LICON_FAR)])
 
     # merge bars at one height that would stand closer than the poly spacing
@@ -159,5 +159,5 @@ def draw_contacts(cell, gap, gate_x, spans):
 
 def line_box(li):
     """The met1 line over a gap's li bar, centred on it, tall enough to land a via."""
-    middle = (li.y0 + li.y1) / 2
-    return Box(li.x0, snap(middle - 0.13), li.x1, snap(middle + 0.13))
+    middle = snap(li.cy)
+    return Box(li.x0, middle - 0.13, li.x1, middle + 0.13)

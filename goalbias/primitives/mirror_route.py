@@ -142,8 +142,9 @@ def track_centres(row, w, count):
 
 
 def spine_positions(nets, x0, x1):
-    middle = (x0 + x1) / 2
-    return {net: snap(middle + (index - (len(nets) - 1) / 2) * SPINE_PITCH) for index, net in enumerate(nets)}
+    # one snapped start, so every spine stays a whole pitch from the next
+    first = snap((x0 + x1 - (len(nets) - 1) * SPINE_PITCH) / 2)
+    return {net: first + index * SPINE_PITCH for index, net in enumerate(nets)}
 
 
 def draw_tracks(cell, rows, w, tracks, spine_x, column_x):
@@ -162,7 +163,8 @@ def draw_tracks(cell, rows, w, tracks, spine_x, column_x):
                 xs.append(spine_x[net])
             x0, x1 = min(xs) - TRACK_END, max(xs) + TRACK_END
             if x1 - x0 < MIN_TRACK:
-                x0, x1 = (x0 + x1) / 2 - MIN_TRACK / 2, (x0 + x1) / 2 + MIN_TRACK / 2
+                middle = snap((x0 + x1) / 2)
+                x0, x1 = middle - MIN_TRACK / 2, middle + MIN_TRACK / 2
             boxes[(row_index, net)] = cell.rect("met1", Box(x0, y - TRACK / 2, x1, y + TRACK / 2))
             for column in columns:
                 cx = column_x[column]

@@ -2,7 +2,7 @@
 
 from .. import draw
 from ..draw import Box
-from ..tech import rule, snap
+from ..tech import rule, snap, snap_up
 from .ring import WIDTH as RING_WIDTH
 
 CONTACT = 0.17
@@ -77,7 +77,7 @@ class Geometry:
 def band_extra(w, tracks):
     """Extra height past the column li that a row's tracks need on each side."""
     need = tracks * TRACK_PITCH - rule("m1.2")
-    return snap(max(0.0, (need - w - 2 * LI_OVER) / 2))
+    return snap_up(max(0.0, (need - w - 2 * LI_OVER) / 2))
 
 
 def gap_between(extra_upper, extra_lower):
