@@ -8,6 +8,8 @@ import goalbias
 from goalbias import lod
 from goalbias.errors import CheckError
 from goalbias.draw import Box
+from goalbias.primitives import mirror_order as order
+from goalbias.primitives.mirror_order import Arrangement, Unit
 from goalbias.primitives.mirror_rows import REACH, reach
 from goalbias.tech import LAYERS
 
@@ -159,6 +161,44 @@ def test_first_gate_of_a_stack_matches_hand_calculation(example):
 def test_every_unit_of_the_example_sees_the_same_surroundings(example, tmp_path):
     folder, _ = example
     assert lod.run("example", str(folder), str(tmp_path / "example.spice")) == []
+
+
+# like surroundings in every row
+
+def two_rows(top, bottom):
+    """Four units of stack 2 in two rows of two slots, every unit's first terminal given in snake order."""
+    units = [Unit(0, 2, 0), Unit(0, 2, 1), Unit(2, 2, 2), Unit(4, 2, 3)]
+    arrangement = Arrangement(2, 2, 2, units)
+    occupant = [[(0, 0), (1, 0)], [(3, 0), (2, 0)]] if top else [[(2, 0), (3, 0)], [(1, 0), (0, 0)]]
+    return arrangement, occupant
+
+
+@pytest.mark.parametrize("top", [True, False], ids=["shared-drain-row-first", "shared-drain-row-last"])
+def test_rows_of_opposite_orientation_are_counted(top):
+    # S D S in the row of branch A, D S D in the other: both stack places sit at the row end in one row
+    # and beside the middle column in the other
+    arrangement, occupant = two_rows(top, None)
+    mixed = ["S", "D", "D", "S"] if top else ["D", "S", "S", "D"]
+    alike = ["D", "S", "D", "S"] if top else ["S", "D", "S", "D"]
+    assert order.lod_mismatches(arrangement, mixed, occupant) == 2
+    assert order.lod_mismatches(arrangement, alike, occupant) == 0
+
+
+def test_orientation_takes_like_rows_when_they_exist():
+    units = [Unit(0, 2, 0), Unit(0, 2, 1), Unit(2, 2, 2), Unit(4, 2, 3)]
+    result = order.evaluate(Arrangement(2, 2, 2, units), "common", False, 1.0, 1.0)
+    assert result.violations == result.mismatches == 0
+    assert [row[0] for row in result.columns] == ["D1", "D5"] and [row[1] for row in result.columns] == ["S", "S"]
+
+
+@pytest.mark.parametrize("w, l", [(2.345, 3.585), (2.0, 4.0)], ids=["odd-sizes", "even-sizes"])
+def test_mirror_of_shared_drain_and_shared_source_rows_sees_like_surroundings(w, l, tmp_path):
+    # the order of sweep_odd_15, whose rows AA and BB once shared a drain and the rest a source
+    cell = goalbias.mirror("pfet_01v8", ratio=[4, 3, 1, 1, 1], w=w, l=l, stack=2, dummies=False, name="rows")
+    cell.write(str(tmp_path / "rows.gds"))
+    rows = cell.report["rows"]
+    assert "AA" in rows and any(row[0] != row[1] for row in rows)
+    assert lod.run("rows", str(tmp_path), str(tmp_path / "rows_lod.spice")) == []
 
 
 # carrying sa and sb to an extracted netlist

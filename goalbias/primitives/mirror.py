@@ -162,7 +162,7 @@ def _estimate(geometry, rows, w):
 
 def choose_outline(units, w, l, dummies, diode, sources, rows, gate_net=None, arranger=None, centroid_first=False,
                    dummy_l=None):
-    """The smallest outline of 3 : 1 or squarer, or the squarest if none is; then the first arrangement without clashes.
+    """The smallest outline of 3 : 1 or squarer, or the squarest if none is; then the first arrangement without violations.
 
     arranger(units, gates, slots, rows, pitch_x, pitch_y) gives an arrangement in place of the
     centroid search, and gate_net(branch) names each branch's gate, so that a row whose gate
@@ -212,7 +212,8 @@ def choose_outline(units, w, l, dummies, diode, sources, rows, gate_net=None, ar
         return best
     if rows:
         raise RequestError("rows", rows, "a count whose rows let every unit share its source or drain with its "
-                           "neighbours; leave it out to let the mirror choose")
+                           "neighbours and see the same surroundings as the others; leave it out to let the mirror "
+                           "choose")
     raise RequestError("sources", sources, "common, or a ratio whose rows can hold one branch each")
 
 

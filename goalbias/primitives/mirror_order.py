@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 BIG = 1e6
 JOIN_WEIGHT = 1e-3
+PREFER_WEIGHT = 1.0     # a row whose outer column is not of the preferred kind, more than any joins
 
 
 @dataclass(frozen=True)
@@ -28,7 +29,8 @@ class Arrangement:
     first: list = None          # 'S' or 'D', each unit's first terminal in snake order
     columns: list = None        # per row, the net of each of slots + 1 columns (None where no slot)
     occupant: list = None       # per row, (unit, segment) of each slot or None
-    violations: int = 0
+    violations: int = 0         # shared columns that disagree, and stack places of unlike surroundings
+    mismatches: int = 0         # the stack places alone
     joins: int = 0
     cost: float = 0.0
 
@@ -99,22 +101,26 @@ def _row_places(occupant_row, row):
     return places
 
 
-def orient(arrangement, sources, diode):
-    """Choose each unit's first terminal, row by row, for the fewest clashes and most joins.
+def _kind(net):
+    """S for a source, D for a drain, None for a node inside a stack."""
+    if net is None or net.startswith("i"):
+        return None
+    return "S" if net.startswith("S") else "D"
 
-    Inside a row the orientation alternates, because neighbours share a column; only the
-    first unit of a row that does not continue a folded unit is free.
+
+def _orient_rows(arrangement, occupant, places, sources, diode, prefer):
+    """Each unit's first terminal by dynamic programming over the rows.
+
+    With prefer set to S or D, a row whose leftmost column holds a terminal of the other kind costs
+    PREFER_WEIGHT, which steers every row towards the same orientation.
     """
     order = arrangement.order
-    occupant = _segments(order, arrangement.gates, arrangement.slots, arrangement.rows)
-    rows = arrangement.rows
-    places = [_row_places(occupant[row], row) for row in range(rows)]
 
-    # each state: (cost, firsts, columns per row, clashes)
-    states = {None: (0.0, [None] * len(order), [], 0)}
-    for row in range(rows):
+    # each state: (cost, firsts, columns per row, clashes, joins)
+    states = {None: (0.0, [None] * len(order), [], 0, 0)}
+    for row in range(arrangement.rows):
         following = {}
-        for _, (cost, firsts, columns, clashes) in states.items():
+        for _, (cost, firsts, columns, clashes, joins) in states.items():
             row_places = places[row]
             carried = firsts[row_places[0]] if row_places and firsts[row_places[0]] is not None else None
             for start in ([carried] if carried else ["S", "D"]):
@@ -125,21 +131,73 @@ def orient(arrangement, sources, diode):
                         trial[place] = flip
                     flip = "D" if trial[place] == "S" else "S"
                 nets, clash = _row_columns(row, occupant[row], order, trial, arrangement.gates, sources, diode)
-                joins = _joins(columns[-1], nets) if columns else 0
+                gained = _joins(columns[-1], nets) if columns else 0
                 if row == 0:
-                    joins += sum(1 for column, net in enumerate(nets) if net == "G" and 0 < column < len(nets) - 1)
-                total = cost + clash * BIG - joins * JOIN_WEIGHT
+                    gained += sum(1 for column, net in enumerate(nets) if net == "G" and 0 < column < len(nets) - 1)
+                kind = _kind(nets[0])
+                penalty = PREFER_WEIGHT if prefer and kind and kind != prefer else 0.0
+                total = cost + clash * BIG - gained * JOIN_WEIGHT + penalty
                 last = trial[row_places[-1]] if row_places else None
                 key = (row_places[-1] if row_places else None, last, tuple(nets))
                 if key not in following or total < following[key][0]:
-                    following[key] = (total, trial, columns + [nets], clashes + clash)
+                    following[key] = (total, trial, columns + [nets], clashes + clash, joins + gained)
         states = following
-    cost, firsts, columns, clashes = min(states.values(), key=lambda state: state[0])
+    _, firsts, columns, clashes, joins = min(states.values(), key=lambda state: state[0])
+    return firsts, columns, clashes, joins
+
+
+def lod_mismatches(arrangement, firsts, occupant):
+    """Stack places whose gates lie at more than one distance from the ends of their rows.
+
+    Every row spans the same diffusion and ends alike on both sides, so a gate's sa and sb follow
+    from its position folded about the middle of the row. Gates are compared by their place from the
+    source in units of one stack, as the length-of-diffusion check compares them.
+    """
+    gates, slots = arrangement.gates, arrangement.slots
+    width = gates * slots
+    folded = {}
+    for row, occupant_row in enumerate(occupant):
+        for slot, held in enumerate(occupant_row):
+            if held is None:
+                continue
+            place, segment = held
+            unit = arrangement.order[place]
+            for gate in range(gates):
+                along = segment * gates + (gate if row % 2 == 0 else gates - 1 - gate)
+                from_source = along if firsts[place] == "S" else unit.stack - 1 - along
+                position = slot * gates + gate
+                folded.setdefault((unit.stack, from_source), set()).add(min(position, width - 1 - position))
+    return sum(len(positions) - 1 for positions in folded.values())
+
+
+def orient(arrangement, sources, diode):
+    """Choose each unit's first terminal, row by row, for the fewest clashes, like surroundings and most joins.
+
+    Inside a row the orientation alternates, because neighbours share a column; only the
+    first unit of a row that does not continue a folded unit is free. A gate whose stack place sits
+    nearer a row end in one unit than in another carries a different current (DR14), so stack places
+    of unlike surroundings count as violations, like clashes. When the plain choice leaves some and
+    no clash, each row is steered to a source and then to a drain at its outer end, and the better
+    result is kept.
+    """
+    occupant = _segments(arrangement.order, arrangement.gates, arrangement.slots, arrangement.rows)
+    places = [_row_places(occupant[row], row) for row in range(arrangement.rows)]
+    chosen = None
+    for prefer in (None, "S", "D"):
+        firsts, columns, clashes, joins = _orient_rows(arrangement, occupant, places, sources, diode, prefer)
+        mismatches = lod_mismatches(arrangement, firsts, occupant)
+        score = (clashes + mismatches, -joins)
+        if chosen is None or score < chosen[0]:
+            chosen = (score, firsts, columns, clashes, joins, mismatches)
+        if clashes or chosen[0][0] == 0:
+            break
+    _, firsts, columns, clashes, joins, mismatches = chosen
     arrangement.first = firsts
     arrangement.columns = columns
     arrangement.occupant = occupant
-    arrangement.violations = clashes
-    arrangement.joins = round(-(cost - clashes * BIG) / JOIN_WEIGHT)
+    arrangement.mismatches = mismatches
+    arrangement.violations = clashes + mismatches
+    arrangement.joins = joins
     return arrangement
 
 
