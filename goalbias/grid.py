@@ -11,7 +11,7 @@ from .primitives.pnp import pnp
 from .primitives.resistor import resistor
 from .primitives.ring import ring
 from .requests import RequestError
-from .tech import snap
+from .tech import GRID, snap
 
 CELLS = {
     "mirror_1_1_3": lambda: mirror("nfet_01v8", ratio=[1, 1, 3], w=1, l=4, stack=2, dummies=True, ring="ptap"),
@@ -49,6 +49,17 @@ CELLS = {
     "pnp_3x3": lambda: pnp(3, 3, center=True),
     "ring_ptap": lambda: ring("ptap", inner=(20, 10)),
     "ring_ntap": lambda: ring("ntap", inner=(20, 10)),
+    # sizes on odd multiples of 5 nm that drew DRC errors before centres were snapped (DR24)
+    "mirror_odd_separate": lambda: mirror("nfet_01v8", ratio=[7, 3, 5, 2, 5], w=4.455, l=4.035, stack=1, dummies=True,
+                                          diode=True, sources="separate"),
+    "pair_odd_interdigitated": lambda: pair("nfet_01v8", w=4.625, l=3.355, stack=2, units=[3, 4],
+                                            pattern="interdigitated", common_source=True, dummies=True, dummy_l=1.15),
+    "mirror_odd_mixed_stacks": lambda: mirror("nfet_01v8", ratio=[8, 8, 2, 7], w=3.49, l=0.915, stack=[1, 3, 2, 2],
+                                              dummies=True, dummy_l=0.75, diode=False, sources="common"),
+    "mirror_odd_narrow": lambda: mirror("nfet_01v8", ratio=[7, 6, 1, 7, 5], w=0.495, l=4.955, stack=1, dummies=False,
+                                        ring="ptap", diode=True, sources="separate"),
+    "mirror_odd_common": lambda: mirror("nfet_01v8", ratio=[6, 7, 6, 3, 5], w=2.715, l=1.68, stack=1, dummies=True,
+                                        dummy_l=0.695, ring="ptap", diode=True, sources="common"),
 }
 
 
@@ -85,7 +96,40 @@ def sweep_requests(count=24, seed=130):
     return requests
 
 
+def odd_size(draw, low, high):
+    """A size in um between low and high that is an odd multiple of the 5 nm grid."""
+    first, last = round(low / GRID), round(high / GRID)
+    steps = draw.randint(first, last)
+    if steps % 2 == 0:
+        steps += 1 if steps < last else -1
+    return round(steps * GRID, 3)
+
+
+def odd_requests(count=16, seed=505):
+    """Mirror and pair requests whose every size is an odd multiple of 5 nm, drawn from a fixed seed."""
+    draw = random.Random(seed)
+    requests = {}
+    for index in range(count):
+        dev = draw.choice(["nfet_01v8", "pfet_01v8"])
+        request = dict(dev=dev, w=odd_size(draw, 0.425, 5.0), l=odd_size(draw, 0.155, 5.0),
+                       dummies=draw.choice([True, False]))
+        if request["dummies"] and draw.random() < 0.7:
+            request["dummy_l"] = odd_size(draw, 0.155, request["l"]) if request["l"] > 0.16 else 0.15
+        if draw.random() < 0.6:
+            branches = draw.randint(2, 5)
+            request.update(primitive=mirror, ratio=[draw.randint(1, 4) for _ in range(branches)],
+                           stack=draw.choice([1, 2, [draw.randint(1, 3) for _ in range(branches)]]),
+                           diode=draw.choice([True, False]), sources=draw.choice(["common", "separate"]))
+        else:
+            request.update(primitive=pair, units=[draw.randint(1, 6), draw.randint(1, 6)], stack=draw.randint(1, 2),
+                           pattern=draw.choice(["interdigitated", "common_centroid"]),
+                           common_source=draw.choice([True, False]))
+        requests[f"sweep_odd_{index:02d}"] = request
+    return requests
+
+
 CELLS.update({name: functools.partial(mirror, **request) for name, request in sweep_requests().items()})
+CELLS.update({name: functools.partial(request.pop("primitive"), **request) for name, request in odd_requests().items()})
 
 
 def build(folder="build/primitives", names=None):

@@ -45,7 +45,7 @@ The same call from Python:
     m.gds("build/m.gds"); m.spice("build/m.spice"); m.lef("build/m.lef")
     m.area_um2
 
-Every unit is drawn at its full width W as one stack of series gates, with a contacted column at each end. The units lie in rows of one or two, and two units in a row share their middle column (a drain within one branch, or the common source). Every row holds the same pattern, so the gate poly runs as one column from the bottom row to the gate strip over the top row, where one poly bar, licon row, li bar and met1 line join every gate. Because each row holds one unit or two mirror-image units and every row is full, each active gate sees exactly the same length of diffusion (sa and sb). Units are placed in a snake, row by row, to bring each branch's centroid to the centre, and `m.report` gives each branch's centroid offset in um and the outline's aspect ratio. A stack that is long beside W is split over two or more rows, with the inner node contacted in both rows and joined in li1 (the 1:1 mirror at L = 16 um and stack 2 is drawn that way).
+Every unit is drawn at its full width W as one stack of series gates, with a contacted column at each end. The units lie in rows of one or two, and two units in a row share their middle column (a drain within one branch, or the common source). Every row holds the same pattern, so the gate poly runs as one column from the bottom row to the gate strip over the top row, where one poly bar, licon row, li bar and met1 line join every gate. Each row holds one unit or two mirror-image units, every row is full, and every row turns the same way, so each active gate sees exactly the same length of diffusion (sa and sb) as the gates at its place in the other units. Where a row of two branches must share its source, a row of one branch shares its source too, although it could share its drain, because the first gate of each stack would otherwise lie at the row end in one row and beside the middle column in the next. The unit order counts such stack places as faults, like two nets on one column. Units are placed in a snake, row by row, to bring each branch's centroid to the centre, and `m.report` gives each branch's centroid offset in um and the outline's aspect ratio. A stack that is long beside W is split over two or more rows, with the inner node contacted in both rows and joined in li1 (the 1:1 mirror at L = 16 um and stack 2 is drawn that way).
 
 With `dummies`, a dummy gate of length `dummy_l` sits at each row end, with floating diffusion beyond it. The dummy gates are joined into one column with the rows and tied in li1 straight up into the ring, so they sit on the ring net `B`. This saves a source strip under the rows, and in a cascode row with separate sources no single source serves every row. One tap ring encloses the array (ptap for nfet, ntap in an n-well for pfet). Where the farthest diffusion would lie more than 14.9 um from a tap contact (Magic's LU.2 grows 14.915 um from the contacts), the rows are split into groups with an inner tap strip between them, each group under its own gate strip; `m.report["tap_reach_um"]` gives the greatest distance.
 
@@ -137,7 +137,7 @@ A request that the kit cannot draw, or that lies outside the bounds below, is re
 
     goalbias: refused: w = 1000000.0 is not allowed; w must be at most 100 um, the widest bin of the kit's models
 
-Every size is in um and must lie on the 5 nm grid. Sizes and counts must be numbers, so NaN, infinity, text and booleans (`w="1"`, `stack=True`) are refused from Python as they are on the command line, each named by its own parameter. A ratio may still be given as text in the form `"1:1:3"`.
+Every size is in um and must lie on the 5 nm grid. Any size on the grid is drawn, odd multiples of 5 nm included. A contact, pad or spine centred on a span of odd length would sit halfway between grid points, so the generators snap such a centre, or the first edge of a contact array, before they set other edges from it, and a value halfway between grid points always rounds up. Sizes and counts must be numbers, so NaN, infinity, text and booleans (`w="1"`, `stack=True`) are refused from Python as they are on the command line, each named by its own parameter. A ratio may still be given as text in the form `"1:1:3"`.
 
 | primitive | parameter | lower bound | upper bound |
 |---|---|---|---|
@@ -237,7 +237,7 @@ The fast ramp also misses at ss (251.5 us) and tt (216.3 us), both at -20 C, and
 
 On this machine `.ci/run` took 5 min 51 s on 8 cores and 9 min 32 s pinned to two cores with `taskset -c 0,1`, and the nbias specification rows of `signoff run signoff/nbias.toml` took 176 s and 348 s of that (CI runs of 2026-12-21 on commit 4d12ad8). Every ngspice run uses one thread. The start-up bench's 85 C runs take the longest, up to about 3 minutes each.
 
-The primitive grid (`signoff/primitives.toml`, cells from `goalbias/grid.py`) holds the 1:1:3 nfet mirror of the command-line example, the two area cells without dummies (nfet 1:8 and pfet 1:1 at W = 2 um, L = 8 um), the same 1:1 pfet and 1:8 nfet with dummies of the default length, a cascode row with its own gate, separate sources and a stack for each branch, a 1:1 mirror at L = 16 um and stack 2 that folds its stacks, a mirror of 26 rows split by an inner tap strip and a mirror whose farthest diffusion lies 14.735 um from the nearest tap contact (both with dummies as long as their gates), two short-gate mirrors, three pairs, three res_xhigh_po meanders (the 2.4 MOhm divider, a two-leg 100 kOhm and one of w = 1.41 um), a 2 x 2 and a 1 x 4 MiM array, a single pnp and a 3 x 3 pnp array with its centre apart, a ptap and an ntap ring, and 24 mirror requests drawn from a fixed seed over every option, the dummy length included (`sweep_00` to `sweep_23`). The binding area rows hold the example under 164 um2 and, with its default dummies, under 110 um2, the 1:8 under 319.6 um2 bare and under 280 um2 with dummies, and the pfet 1:1 under 83.4 um2 both bare and with dummies.
+The primitive grid (`signoff/primitives.toml`, cells from `goalbias/grid.py`) holds the 1:1:3 nfet mirror of the command-line example, the two area cells without dummies (nfet 1:8 and pfet 1:1 at W = 2 um, L = 8 um), the same 1:1 pfet and 1:8 nfet with dummies of the default length, a cascode row with its own gate, separate sources and a stack for each branch, a 1:1 mirror at L = 16 um and stack 2 that folds its stacks, a mirror of 26 rows split by an inner tap strip and a mirror whose farthest diffusion lies 14.735 um from the nearest tap contact (both with dummies as long as their gates), two short-gate mirrors, three pairs, three res_xhigh_po meanders (the 2.4 MOhm divider, a two-leg 100 kOhm and one of w = 1.41 um), a 2 x 2 and a 1 x 4 MiM array, a single pnp and a 3 x 3 pnp array with its centre apart, a ptap and an ntap ring, and 24 mirror requests drawn from a fixed seed over every option, the dummy length included (`sweep_00` to `sweep_23`). Sizes on odd multiples of 5 nm have cells of their own: five requests that drew DRC errors before centres were snapped (`mirror_odd_separate`, `pair_odd_interdigitated`, `mirror_odd_mixed_stacks`, `mirror_odd_narrow` and `mirror_odd_common`), and 16 mirrors and pairs drawn from a second fixed seed with every width, length and dummy length an odd multiple of 5 nm (`sweep_odd_00` to `sweep_odd_15`). The binding area rows hold the example under 164 um2 and, with its default dummies, under 110 um2, the 1:8 under 319.6 um2 bare and under 280 um2 with dummies, and the pfet 1:1 under 83.4 um2 both bare and with dummies.
 
 Two benches run on the extracted mirrors. `benches/mirror_ratio.sp` is a ratio and connectivity check of three named mirrors (the example, the 1:8 and the pfet 1:1 with dummies): each output, held at its reference's drain voltage, must copy its ratio of a 10 nA reference within 2 % at tt, ss and ff. `benches/mirror_lod.py` measures sa and sb of every gate of the example from its GDS (`python -m goalbias.lod`), puts them on the matching devices of the request netlist by gate position, carries them to the extracted twins of those devices, and holds each copy ratio within 1 % at 10 nA and tt. Three planted faults (`tests/faults/`) break what only the own checks can see (a mirror drawn at stack 1 whatever was asked, a gap in every tap ring, and a gap in the pnp collector ring), and `signoff run` confirms that each is caught. The ring cells hold no device, and `signoff`'s LVS refuses a schematic without one, so their LVS items stay on the pending list with a `tool:` reason and `make check-ring` stands in.
 
