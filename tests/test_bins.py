@@ -2,6 +2,7 @@
 
 import dataclasses
 import os
+import re
 
 import pytest
 
@@ -21,6 +22,7 @@ def case_bins():
 
 def test_reads_both_bins_of_the_case(case_bins):
     first, second = case_bins["nfet"]
+    assert (first.name, second.name) == ("nshort_model.1", "nshort_model.2")
     assert (first.lmin, first.lmax, first.wmin, first.wmax) == pytest.approx((8, 20.2, 5, 7))
     assert (second.lmin, second.lmax) == pytest.approx((4, 8))
 
@@ -30,6 +32,8 @@ def test_reads_the_kit(case_bins):
         table = bins.read_bins(kind)
         print(f"{kind}: {len(table)} bins")
         assert len(table) > 10
+        assert len({entry.name for entry in table}) == len(table)
+        assert all(re.fullmatch(rf"{kind[0]}short_model\.\d+", entry.name) for entry in table)
         assert bins.find(kind, 7.5, 16, table)[0].wmin == pytest.approx(7)
 
 
@@ -46,6 +50,11 @@ def test_margin_from_each_edge(case_bins, w, l, fails):
     problems = bins.edge_problems([("nfet", w, l)], case_bins)
     print(problems)
     assert bool(problems) == fails
+
+
+def test_a_problem_names_the_bin_by_its_model(case_bins):
+    problems = bins.edge_problems([("nfet", 6, 8)], case_bins)
+    assert len(problems) == 1 and "edge of bin nshort_model.1 (W 5 to 7 um, L 8 to 20.2 um)" in problems[0]
 
 
 def test_every_device_is_judged_whatever_its_place(case_bins):

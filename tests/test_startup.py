@@ -1,6 +1,7 @@
 # nbias start-up figure tests
 
 import os
+import re
 import subprocess
 import sys
 
@@ -8,6 +9,7 @@ import numpy as np
 import pytest
 
 from goalbias import sim, startup
+from goalbias.checks import transient
 from goalbias.errors import CheckError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -220,6 +222,44 @@ def test_bad_file_fails(tmp_path, kind):
     garble(good_file(tmp_path), kind)
     with pytest.raises(CheckError):
         startup.read(str(tmp_path), "fast")
+
+
+def test_garbled_header_names_the_columns_it_found(tmp_path):
+    path = good_file(tmp_path)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0].replace("uvlo", "uvl0"), *lines[1:]]) + "\n")
+    with pytest.raises(CheckError) as error:
+        startup.read(str(tmp_path), "fast")
+    found = " ".join(["time", *startup.OUTPUTS]).replace("uvlo", "uvl0")
+    assert f"columns {found}, expected time zcd_st" in str(error.value)
+
+
+def deck_ramps():
+    """The tramp and the tran stop time in force when the deck writes each trace file."""
+    with open(startup.DECK) as handle:
+        lines = handle.read().splitlines()
+    tramp = stop = None
+    written = {}
+    for line in lines:
+        words = line.split()
+        ramp = re.match(r"\s*(?:\.param|alterparam)\s+tramp\s*=\s*(\S+)\s*$", line, re.I)
+        if ramp:
+            tramp = transient.spice_number(ramp.group(1))
+        elif words and words[0].lower() == "tran":
+            stop = transient.spice_number(words[2])
+        elif words and words[0].lower() == "wrdata":
+            written[words[1]] = (tramp, stop)
+    return written
+
+
+def test_reader_ramps_and_windows_follow_the_deck():
+    written = deck_ramps()
+    print(written)
+    assert sorted(written) == sorted(startup.filename(ramp) for ramp in startup.RAMPS_S)
+    for ramp, ramp_s in startup.RAMPS_S.items():
+        tramp, stop = written[startup.filename(ramp)]
+        assert ramp_s == pytest.approx(tramp, rel=1e-9)
+        assert ramp_s + startup.SETTLE_S == pytest.approx(stop, rel=1e-9)
 
 
 def test_unknown_ramp_fails(tmp_path):

@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from goalbias import tempco_bench
+from goalbias import sim, tempco_bench
 from goalbias.checks import tempco as tempco_check
 from goalbias.checks.resistance import subckt_ports
 from goalbias.errors import CheckError
@@ -255,6 +255,14 @@ def test_comparison_limit(sign, end, step, fails):
         assert problems == []
 
 
+@pytest.mark.parametrize("sign", [1, -1], ids=["restored-above", "restored-below"])
+def test_comparison_passes_a_difference_of_exactly_the_limit(sign):
+    limit = tempco_check.TOLERANCE_PPM_PER_K
+    problems, lines = tempco_check.compare(tcs(5900.0 + sign * limit, 5900.0, 5900.0), tcs(5900.0, 5900.0, 5900.0))
+    assert lines[-1].startswith(f"worst: {OUTPUTS[0]}, {sign * limit:+.1f} ppm/K")
+    assert problems == []
+
+
 def test_comparison_names_every_miss():
     problems, _ = tempco_check.compare(tcs(5000.0, 6500.0), tcs(5900.0, 5900.0, 5800.0))
     assert [problem.split(":")[0] for problem in problems] == [OUTPUTS[0], OUTPUTS[-1]]
@@ -357,6 +365,21 @@ def test_check_fails_on_a_miss(monkeypatch, capsys):
     monkeypatch.setattr(tempco_check, "check", lambda schematic, runs: (["zcd_st: off"], ["table"]))
     assert tempco_check.main([]) == 1
     assert "FAIL zcd_st: off" in capsys.readouterr().out
+
+
+def test_both_runs_of_the_check_are_at_tt(tmp_path, monkeypatch):
+    # stand in for ngspice with a recorded log, and keep the header that each run was given
+    headers = []
+
+    def run(folder, deck, files=None, timeout=None):
+        headers.append(files["header.spice"])
+        return read_case()
+
+    monkeypatch.setattr(tempco_check.sim, "run", run)
+    tempco_check.check(runs=str(tmp_path))
+    tt = sim.header(sim.corner("tt"))
+    assert tt != sim.header(sim.corner("ss"))
+    assert headers == [tt, tt]
 
 
 def test_check_end_to_end(tmp_path, capsys):

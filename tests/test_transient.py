@@ -1,5 +1,6 @@
 # Transient reads of nbias against a seeded operating point
 
+import concurrent.futures
 import os
 import re
 import shutil
@@ -197,13 +198,44 @@ def test_operating_deck_seeds_the_nodes_and_reads_the_measures():
     ("ramp into two resistors\n", ".option method=gear\n", "no title"),
     ("R3 step 0 1k", "R3 step 0 1k\nI1 step 0 pwl(0 0 1u 1n)", "current source"),
     ("V1 in 0", "V1 top 0", "no end state for its node top"),
-], ids=["find", "two-tran", "no-control", "no-title", "current-ramp", "unknown-node"])
+    ("tran 1u 100u uic", "tran 1u", "gives no stop time"),
+], ids=["find", "two-tran", "no-control", "no-title", "current-ramp", "unknown-node", "no-stop-time"])
 def test_operating_deck_fails_on_what_it_cannot_read(old, new, message):
     bench = read_case("ramp_bench.sp")
     assert old in bench
     state = {"in": 1.2, "mid": 0.6, "step": 0.0}
     with pytest.raises(CheckError, match=message):
         transient.operating_deck(bench.replace(old, new, 1), "", state)
+
+
+def test_transient_deck_fails_on_a_tran_without_a_stop_time():
+    bench = read_case("ramp_bench.sp").replace("tran 1u 100u uic", "tran 1u", 1)
+    with pytest.raises(CheckError, match="gives no stop time"):
+        transient.transient_deck(bench, "")
+
+
+@pytest.mark.parametrize("ground", ["0", "gnd", "GND"])
+def test_a_source_to_ground_is_seeded_from_its_node_alone(ground):
+    line = transient.with_dc(f"V1 in {ground} pwl(0 0 10u 1.8)", {"in": 1.2})
+    assert line == f"V1 in {ground} dc 1.2 pwl(0 0 10u 1.8)"
+    line = transient.with_dc(f"Vneg {ground} in pwl(0 0 10u 1.8)", {"in": 1.2})
+    assert line == f"Vneg {ground} in dc -1.2 pwl(0 0 10u 1.8)"
+
+
+def test_main_runs_tt_and_ff_with_low_resistors_at_85_c(tmp_path, monkeypatch, capsys):
+    # run the points in threads, so the stand-in below sees each call
+    seen = []
+
+    def point(process, temp, *rest):
+        seen.append((process, temp))
+        return [], [f"{process}, {temp:g} C: stand-in"], None
+
+    monkeypatch.setattr(transient, "check_point", point)
+    monkeypatch.setattr(transient, "ProcessPoolExecutor", concurrent.futures.ThreadPoolExecutor)
+    assert transient.main(["--runs", str(tmp_path)]) == 0
+    print(capsys.readouterr().out)
+    assert sorted(seen) == [("ff", 85.0), ("tt", 27.0)]
+    assert sim.corner("ff", 85.0).passives == "low" and sim.corner("tt").passives == "typical"
 
 
 @pytest.mark.parametrize("end, fails", [(2.01e-3 * (1 - 0.5e-6), False), (2.01e-3 * (1 - 2e-6), True),
