@@ -51,7 +51,7 @@ The plan of nbias was reviewed three times before any layout existed, each time 
      - The sinks mirror M1, which carries about 1.38 times the M3 to M4 error, and a 200-run Monte Carlo gave 4.4 to 4.6 % for the sinks. A 40-run estimate spreads by about 11 %, so a true 4.5 % reads over 5 % about one time in seven.
      - Medium
      - M1, M3, M4 and the sink units are grown to a true sigma of 3.5 % or less on every output, sized from a 300-run schematic Monte Carlo. Growing M3 and M4 alone by four reached only 4.0 %.
-     - The 300-run schematic Monte Carlo of ``python -m goalbias.sizing.mismatch``, recorded in doc/mismatch_300.rst, gives 2.61 to 2.70 % for the sinks and 1.83 to 1.90 % for the sources with nfet W = 5.5 um, L = 16 um and pfet W = 7.5 um, L = 16 um. The eight 40-run mc rows give 1.74 to 2.99 % on the schematic (mismatch_*/schematic).
+     - The 300-run schematic Monte Carlo of ``python -m goalbias.sizing.mismatch``, recorded in doc/mismatch_300.rst, gives 2.61 to 2.70 % for the sinks and 1.83 to 1.90 % for the sources with nfet W = 5.5 um, L = 16 um and pfet W = 7.5 um, L = 16 um. The eight 40-run mc rows give 1.74 to 2.99 % on the schematic (mismatch_zcd_st/schematic to mismatch_ldo_safe/schematic).
    * - DR9
      - The meander cover had urpm, psdm and npc but no poly.res (66/13) over the leg bodies. Magic then reads the poly under urpm as contact head and extracts no resistor.
      - Medium
@@ -117,8 +117,8 @@ The first drawing of the command-line example measured 376.7 um2 against the 164
    * - DR14
      - A W = 1 um, L = 4 um, stack 2 unit whose drain-side gate lies 0.285 um from a bare break carries 5.0 % less current at 27 C, and neither LVS nor the benches see it, because netgen drops sa, sb and sd and the request netlist carries none.
      - High
-     - No active gate faces a bare break. A row holds one unit or two mirror-image units, every row is full, and with dummies each row ends in a dummy gate (of length ``dummy_l`` since DR20), so every active gate sees the same sa and sb.
-     - ``make check-lod`` measures sa and sb of every gate of each grid mirror from its GDS and fails where a gate differs from the gates at the same place in the other units. The bench ``lod`` (benches/mirror_lod.py) carries the measured sa and sb of the example onto its extracted netlist and holds each copy ratio within 1 % at 10 nA and tt (row mirror_copy_lod). tests/test_mirror.py compares the first gate of a stack with a hand calculation from the drawn coordinates (sa = 0.68 um, sb = 4.89 um with the default dummy of 0.15 um).
+     - No active gate faces a bare break. A row holds one unit or two mirror-image units, every row is full, and with dummies each row ends in a dummy gate (of length ``dummy_l`` since DR20), so every active gate sees the same sa and sb. Every row turns the same way: the unit order counts a stack place whose gates lie at different distances from the row ends as a fault, like a clash of nets (added with DR24, whose odd-size sweep drew a common-source mirror with rows of one branch sharing a drain beside rows of two branches sharing a source).
+     - ``make check-lod`` measures sa and sb of every gate of each grid mirror from its GDS and fails where a gate differs from the gates at the same place in the other units. The bench ``lod`` (benches/mirror_lod.py) carries the measured sa and sb of the example onto its extracted netlist and holds each copy ratio within 1 % at 10 nA and tt (row mirror_copy_lod). tests/test_mirror.py compares the first gate of a stack with a hand calculation from the drawn coordinates (sa = 0.68 um, sb = 4.89 um with the default dummy of 0.15 um), counts two rows of opposite turn in either order as two faulty stack places, and holds the mirror of sweep_odd_15 (pfet 4:3:1:1:1, stack 2, no dummies) to like surroundings at odd and even sizes, which the unit order before DR24 failed.
    * - DR15
      - Magic's LU.2 grows 14.915 um from the tap contacts, so with a 0.43 um ring a diffusion edge 14.80 um from the ring's inner edge fails and 14.78 um passes.
      - Medium
@@ -164,3 +164,28 @@ The sized schematic and the primitive grid were measured once more before any nb
      - Low
      - Tests for a cell that Magic names twice, with the same figures and with different figures in both orders, and for the columns of the table.
      - tests/test_compare.py: each order of a repeated ``magic_device`` line fails, the table of two rows with distinct figures is read back column by column under its headings, and ``python -m goalbias.compare`` run end to end with a stand-in for Magic prints every request in its first column and exits 1 when the stand-in repeats a line. On a copy of the code with the repeat check removed, or with the area in the first column, these tests fail.
+
+Review of the crossings, a fresh draw and the layout plan
+---------------------------------------------------------
+
+The third round looked where the benches and the grid did not: the schematic at the crossings of the specification's ranges, forty primitive requests with sizes anywhere on the 5 nm grid, and a one-line mutation probe of the code added for the benches. DR23 and DR26 to DR28 concern the start-up, the layout and the CI time of the block and stand in signoff/pending until that work lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 28 28
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - DR24
+     - 15 of 37 accepted requests of a fresh draw (seed 1221) failed the kit's DRC (li.5, licon.1 to licon.3, met2.2), each with a width or length that is an odd multiple of 5 nm. A centre fell halfway between grid points, and edges set from it were rounded apart by float error: li1 0.075 um past a licon, gate licons 0.165 um wide or apart, met2 spines 0.135 um apart. The grid's own cells used even sizes, so CI never drew one.
+     - High
+     - ``snap`` sends a value halfway between grid points up, whatever its float error, and ``snap_up`` rounds the track bands up. A contact array snaps its first edge before its centres are taken, so the li and met1 set from the centres stay a rule away. The mirror snaps the centre of each narrow gate pad, the met1 line over a gate strip, a short track and the first met2 spine before it sets edges from them, and the spines follow at a whole pitch.
+     - Five requests of the draw are grid cells (mirror_odd_separate, pair_odd_interdigitated, mirror_odd_mixed_stacks, mirror_odd_narrow, mirror_odd_common), and the seeded sweep sweep_odd_00 to sweep_odd_15 (seed 505) draws mirrors and pairs whose every width, length and dummy length is an odd multiple of 5 nm. All 21 pass drc, lvs, pex and lef in ``signoff run signoff/primitives.toml`` and every own check. tests/test_draw.py holds ``snap`` and ``snap_up`` at halfway values with float error either way and the cut arrays to the grid and their enclosure on spans of odd length, and 18 of its 42 cases for ``snap`` and the cut arrays fail on the helpers before the fix, which had no ``snap_up``. The sweep also drew a common-source mirror whose rows turned opposite ways, which ``make check-lod`` failed at odd and even sizes alike (DR14).
+   * - DR25
+     - With seed 20261221, 29 of 40 one-line mutations of the start-up reader, the transient-reads check, the tempco check and the bin reader were caught. Eight of the survivors showed missing cases: a ``tran`` line without a stop time crashed the transient check, a source to ``gnd`` was not seeded as to ``0``, the ff point at 85 C could be dropped from the transient check, the tempco re-simulation could move from tt to ss, a tempco difference of exactly 300 ppm/K failed, the reader's slow ramp could differ from the deck's, and two error messages named the wrong thing (a garbled header by the last row's numbers, a bin by the last word of its card).
+     - Medium
+     - A short test for each.
+     - tests/test_transient.py: a ``tran`` line without a stop time fails with the check's own message in both decks, sources to ``0``, ``gnd`` and ``GND`` on either side are seeded from the other node, and ``main`` runs exactly tt at 27 C and ff with low resistors at 85 C. tests/test_tempco_bench.py: both runs of the tempco check get the tt header, and a difference of exactly the limit passes in either sign. tests/test_startup.py: the reader's ramps and windows equal the deck's ``tramp`` and ``tran`` stop times, and a renamed column is reported with the columns found. tests/test_bins.py: the bins are named by their model names (nshort_model.1 and nshort_model.2 in the case, distinct names in the kit), and an edge problem names its bin. Each of the eight mutations, applied alone to a copy, fails its test.
