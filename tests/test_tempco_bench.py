@@ -240,7 +240,8 @@ def tcs(first, last, middle=5800.0, count=8):
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["restored-above", "restored-below"])
 @pytest.mark.parametrize("end", ["first", "last"])
-@pytest.mark.parametrize("step, fails", [(299.9, False), (300.1, True)], ids=["inside", "past"])
+@pytest.mark.parametrize("step, fails", [(299.9, False), (tempco_check.TOLERANCE_PPM_PER_K, False), (300.1, True)],
+                         ids=["inside", "at", "past"])
 def test_comparison_limit(sign, end, step, fails):
     simulated = tcs(5900.0, 5900.0, 5900.0)
     off = 5900.0 + sign * step
@@ -253,14 +254,6 @@ def test_comparison_limit(sign, end, step, fails):
         assert len(problems) == 1 and problems[0].startswith(f"{worst}:")
     else:
         assert problems == []
-
-
-@pytest.mark.parametrize("sign", [1, -1], ids=["restored-above", "restored-below"])
-def test_comparison_passes_a_difference_of_exactly_the_limit(sign):
-    limit = tempco_check.TOLERANCE_PPM_PER_K
-    problems, lines = tempco_check.compare(tcs(5900.0 + sign * limit, 5900.0, 5900.0), tcs(5900.0, 5900.0, 5900.0))
-    assert lines[-1].startswith(f"worst: {OUTPUTS[0]}, {sign * limit:+.1f} ppm/K")
-    assert problems == []
 
 
 def test_comparison_names_every_miss():
