@@ -53,13 +53,14 @@ XMDP_1_5 mdp_1_4 vcp mdp_1_5 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=9.5
 XMDP_1_6 mdp_1_5 vcp mdp_1_6 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=9.5
 XMDP_1_7 mdp_1_6 vcp mdp_1_7 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=9.5
 XMDP_1_8 mdp_1_7 vcp VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=9.5
-* start-up: X charged to VDD by a unit on VBP; MS1 and MS2 kick VBN and VCN while X is low
-XMSX_1 x vbp VDD VDD sky130_fd_pr__pfet_01v8 W=7.5 L=16
-XCX_1 VSS x VSS VSS sky130_fd_pr__nfet_01v8 W=5.5 L=5
-XMS1_1_1 vbn x ms1_1_1 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=7.5
-XMS1_1_2 ms1_1_1 x VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=7.5
-XMS2_1_1 vcn x ms2_1_1 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=7.5
-XMS2_1_2 ms2_1_1 x VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=7.5
+* start-up: X follows VDD up through CX, and a unit on VBN discharges it once the core runs
+* while X is high, MS1 pulls VBP and MS2 pulls VCP towards VSS
+XMSX_1 x vbn VSS VSS sky130_fd_pr__nfet_01v8 W=5.5 L=16
+XCX_1 x VDD sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XMS1_1_1 vbp x ms1_1_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=7.5
+XMS1_1_2 ms1_1_1 x VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=7.5
+XMS2_1_1 vcp x ms2_1_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=7.5
+XMS2_1_2 ms2_1_1 x VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=7.5
 * sinks on VBN and VCN, sources on VBP and VCP
 XMK_1 k1 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=5.5 L=16
 XMKC_1 isnk_zcd_st vcn k1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.6

@@ -16,12 +16,12 @@ The plan of nbias was reviewed three times before any layout existed, each time 
      - After a 10 us ramp to 1.8 V at tt and 27 C, MS1 pulls VBN up but VCN is still at 0.09 V after 1 ms, because VCN is fed from VBP, which falls only once the NMOS cascodes conduct. The outputs carry 0.002 to 0.016 nA, and at ss, high resistors and -20 C the block was still off after 20 ms.
      - High
      - A second start-up PMOS, MS2, with its gate on X drives VCN from VDD. With it, ss, high resistors and -20 C reached 90 % 33 us after the fast ramp and was settled at the end of the slow ramp.
-     - The schematic has MS2 from VDD into VCN with its gate on X (goalbias/blocks/nbias.py). The startup bench (benches/nbias_startup.sp) runs both ramps at every corner and temperature. After the fast ramp the schematic misses the 200 us row at -20 C (272.4 us at sf, 251.5 us at ss, 216.3 us at tt) and meets it elsewhere; nbias:spec:startup_fast_ramp/schematic lists the miss, and the start-up is redesigned in the next release. A case with MS2 removed alone is not built yet.
+     - The redesigned start-up (DR17, DR23) pulls VBP down, which turns on the VCN half-unit, so VCN needs no kick of its own. The pfet cascode line VCP does, and MS2 is now an nfet that pulls VCP down while X is high (goalbias/blocks/nbias.py). The startup bench (benches/nbias_startup.sp) runs both ramps at the five corners, the six resistor crossings and -20, 27 and 85 C, at 1.8 V (startup_fast_ramp, startup_slow_ramp) and at 1.4 and 1.95 V (startup_fast_ramp_range, startup_slow_ramp_range): 141.6 us at most after the fast ramp and 0 us after the slow one. The planted fault cascode_kick_removed (tests/faults/cascode_kick_removed.patch) leaves MS2 out, and startup_fast_ramp fails.
    * - DR2
      - In the dead core of DR1 at ss and -20 C, a sink reads 0.1324 nA at 210 us and 0.1314 nA at 2 ms, which is already within 10 % of its own settled value when the ramp ends. The start-up time is 0 us, and both start-up rows pass while the block is off.
      - High
      - The settled value is the average over the last 100 us of a window that ends at least 1 ms after the ramp. A settled value below 5 nA gives no value, which fails the row.
-     - goalbias/startup.py computes the figure from the settled value over the last 100 us of a window ending 1.2 ms after the ramp and gives no value under 5 nA. tests/test_startup.py holds a dead output to no value, an output that starts 300 us after the ramp to about 300 us, one inside the band to 0 and an overshoot that settles late to its hand figure, and runs the schematic with MS1 and MS2 removed, which gives no value on both ramps.
+     - goalbias/startup.py computes the figure from the settled value over the last 100 us of a window ending 1.2 ms after the ramp and gives no value under 5 nA. tests/test_startup.py holds a dead output to no value, an output that starts 300 us after the ramp to about 300 us, one inside the band to 0 and an overshoot that settles late to its hand figure, and runs the schematic with MS1 and MS2 removed, which gives no value on both ramps. The planted fault startup_removed leaves every start-up device out of the schematic, and startup_fast_ramp fails.
    * - DR3
      - RB was sized from n UT ln K with n = 1.6 and from the drawn resistor width. The body effect of M2 lowers the drop across RB to 68 mV and a leg of w = 0.35 um draws 1.21 times the requested resistance, so the outputs came to 4.8 nA at ss, high resistors and -20 C, under the 5 nA limit.
      - High
@@ -61,7 +61,7 @@ The plan of nbias was reviewed three times before any layout existed, each time 
      - A pfet_01v8 of W = 0.42 um and L = 20 um aborts ngspice in the kit's ss section ("Pclm is not positive"), which voids the run. An over-strong MS1 drove the sinks to about 760 nA for 20 us.
      - Medium
      - Longer devices are drawn as stacks of gates no longer than 16 um, and MS1 and MS2 are sized to keep the kick short.
-     - The mirror refuses a single gate longer than 16 um (tests/test_requests.py), and no gate of the nbias schematic is longer than 16 um (tests/test_nbias_sizing.py); MS1 and MS2 are stacks of two 7.5 um gates. The startup bench prints each output's kick peak: the sinks reach 56 nA (sf, -20 C) to 201 nA (ff, 85 C) after the fast ramp, and the sources stay under 15 nA.
+     - The mirror refuses a single gate longer than 16 um (tests/test_requests.py), and no gate of the nbias schematic is longer than 16 um (tests/test_nbias_sizing.py); MS1 and MS2 are nfet stacks of two 7.5 um gates. The startup bench prints each output's kick peak: after the fast ramp the sources reach 0.52 to 0.81 uA at 1.4 V and up to 2.50 uA at 1.95 V. Stacks of four gates lowered the peak by about 40 % at 1.4 V but restarted the block more slowly after a dip to 0.8 V (doc/startup_study.rst). The planted fault weak_kick draws MS1 and MS2 as stacks of sixteen 16 um gates, and startup_fast_ramp fails.
    * - DR11
      - Bias diodes at 1/18 of the cascode W/L left 77 to 83 mV of drain-source voltage on the mirror devices, against the planned 150 mV.
      - Low
@@ -71,7 +71,7 @@ The plan of nbias was reviewed three times before any layout existed, each time 
 Second review
 -------------
 
-Two more cases were found later by reading the plan, with no simulation. Case 7.1 changes the definition of the start-up figure, which the startup bench will use when it is built. Case 7.2 was fixed in the mirror primitive.
+Two more cases were found later by reading the plan, with no simulation. Case 7.1 changed the definition of the start-up figure, which the startup and dip benches use. Case 7.2 was fixed in the mirror primitive.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +84,7 @@ Two more cases were found later by reading the plan, with no simulation. Case 7.
    * - 7.1
      - The start-up time stops at the first 90 % crossing of each output, and the kick itself produces that crossing before the output has settled.
      - The start-up figure is the last time each output is outside 90 to 110 % of its settled value, counted from the end of the ramp. It is 0 only if the output stays inside that band from then on.
-     - Not built yet. The startup bench will report this figure, and the rule stands in the reasons of nbias:spec:startup_fast_ramp and nbias:spec:startup_slow_ramp in signoff/pending. A case whose output overshoots past 110 % after the ramp and settles later must give a non-zero time.
+     - goalbias/startup.py computes the figure for both ramps of the startup bench and for the return of each dip of the dip bench (benches/nbias_dip.sp). tests/test_startup.py and tests/test_dip.py hold an output that overshoots past 110 % after the ramp or the return and settles later to its hand figure (42 us), and an output inside the band from the end of the ramp on to 0.
    * - 7.2
      - The mirror primitive always diode-connects its reference branch and ties every source to one rail. The cascoded banks need branches gated from a bias line and cascode rows whose sources sit on the drains below, and the primitive cannot build them.
      - The mirror has its own gate port G, an option to diode-connect the reference branch, a stack count for each branch and an option for separate sources in cascode rows.
@@ -128,7 +128,7 @@ The first drawing of the command-line example measured 376.7 um2 against the 164
 Review of the sized schematic and the grid
 ------------------------------------------
 
-The sized schematic and the primitive grid were measured once more before any nbias bench or layout existed. DR17 and DR18 concern the start-up, which the next release redesigns, and stand in signoff/pending. The figures for DR20 come from ``make grid`` and ``make compare`` after the dummy length was added.
+The sized schematic and the primitive grid were measured once more before any nbias bench or layout existed. The start-up of DR17 and DR18 was redesigned later, with DR23. The figures for DR20 come from ``make grid`` and ``make compare`` after the dummy length was added.
 
 .. list-table::
    :header-rows: 1
@@ -143,12 +143,22 @@ The sized schematic and the primitive grid were measured once more before any nb
      - The pfet unit at W = 7 um, L = 16 um lies on the border of two bins of the kit's pfet_01v8. The bin of W = 5 to 7 um has pclm = -0.561 + 3.93e-6 / Weff, which is negative just under 7 um, and the independent run of the schematic stopped at every ff temperature with "Fatal: Pclm = -0.00207926 is not positive". On this machine the same schematic simulated at ff, because ngspice's rounding put it in the other bin.
      - High
      - Every device lies at least 2 % inside its bin: units nfet W = 5.5 um and pfet W = 7.5 um at L = 16 um, cascodes L = 0.6 um, bias diodes 0.5 um by 9.5 um and the kick 0.5 um by 7.5 um. The fit was redone at the nfet unit and RB solved again (6.588 MOhm), and the 300-run Monte Carlo was run again.
-     - ``goalbias size nbias`` reads the bins from the kit's model file and refuses a size within 2 % of an edge (tests/test_bins.py: cases just inside and just past each edge, the first pfet unit refused), then runs every distinct geometry of the schematic in an operating point at the five corners and -20, 27 and 85 C and refuses on any ngspice error. tests/test_bins.py runs the same operating points on the committed schematic (eight geometries) and fails an nfet of W = 0.3 um, which no bin holds. ngspice's "Fatal" lines now fail every run of goalbias.sim.
+     - ``goalbias size nbias`` reads the bins from the kit's model file and refuses a size within 2 % of an edge (tests/test_bins.py: cases just inside and just past each edge, the first pfet unit refused), then runs every distinct geometry of the schematic in an operating point at the five corners and -20, 27 and 85 C and refuses on any ngspice error. tests/test_bins.py runs the same operating points on the committed schematic (seven geometries) and fails an nfet of W = 0.3 um, which no bin holds. ngspice's "Fatal" lines now fail every run of goalbias.sim.
+   * - DR17
+     - After the 10 us ramp the last output left 90 to 110 % of its settled value 220 us (tt), 239 us (ss, high resistors) and 257 us (sf) after the ramp at -20 C. MS1 and MS2 kicked VBN and VCN only, and VBP, which carries the gates of every pfet unit, was pulled down by M2's branch alone at about 7 mV/us. The sinks meanwhile ran at 5.6 to 14 times their settled value for 50 to 180 us.
+     - High
+     - The start-up pulls VBP down directly. X sits on a 0.98 pF MiM plate to VDD, and two nfets gated by X pull VBP (MS1) and VCP (MS2) towards VSS until an nfet unit on VBN discharges X. The aim of 100 us is met only with low resistors at 85 C, and at 27 C from 1.8 V. Elsewhere the core's own slowest mode, about 40 us at -20 C by hand, sets 100 to 142 us whatever the kick (README, section Start-up).
+     - The startup bench at 1.8 V: 73.7 to 132.3 us after the fast ramp (startup_fast_ramp/schematic) and 0 us after the slow ramp at every corner and temperature. The startup bench prints every output's kick peak, and the sources reach 1.66 to 2.30 uA at 1.8 V.
+   * - DR18
+     - Dips from 1.8 V to 0.6 V for 1 ms, or to 0 V for 100 us, recovered in 202 to 250 us at tt, 27 C and in 309 to 542 us at ss, high resistors, -20 C, because X followed VDD down only to about 0.6 V. With X at VDD and the core off, the block stays off, because that is a DC solution.
+     - Medium
+     - X now sits on a capacitor to VDD, so a dip takes it below VSS, MSX and its drain junction pull it back during the dip, and it returns above the nfet threshold with VDD. The dip bench (benches/nbias_dip.sp) settles the block, takes VDD to 0, 0.6 or 0.8 V in 10 us, holds it for 1 ms and brings it back in 10 us. A core stopped while VDD stays up still restarts only after a dip, because a start-up with no static current cannot sense the core.
+     - restart_after_dip, a row of the project's own (signoff/nbias.toml): every output within 200 us of the return after dips to 0 V and 0.6 V, from 1.4 and 1.8 V, at every corner and temperature, 145.7 us at most on the schematic. restart_after_shallow_dip holds the dip to 0.8 V and misses it from 1.4 V at -20 and 27 C (397.3 us at ss, -20 C), because X swings back by at most the 0.6 V depth of the dip, under the nfet threshold. It stands in signoff/pending with the attempts of doc/startup_study.rst.
    * - DR19
      - At tt the outputs rise from 8.32 nA at -20 C to 11.57 nA at 85 C, +3170 ppm/K as simulated and about +5800 ppm/K with RB's tempco restored, against the 1000 ppm/K stretch row.
      - Medium
      - The temp bench reports the restored figure. A compensation study from the project's own primitives records three attempts, and until one meets the row it stays listed with its best figure.
-     - The temp bench (benches/nbias_temp.sp and benches/nbias_temp.py) gives +5621 (ff) to +5989 ppm/K (ss) on the schematic, and ``make check-tempco`` re-simulates the tt point with the tempco in a copy of the resistor model. The row stands in signoff/pending as goalbias:stretch:tempco. The compensation study is not run yet.
+     - The temp bench (benches/nbias_temp.sp and benches/nbias_temp.py) gives +5609 (fs_res_low) to +6005 ppm/K (sf_res_high) on the schematic, and ``make check-tempco`` re-simulates the tt point with the tempco in a copy of the resistor model. The row stands in signoff/pending as goalbias:stretch:tempco. The compensation study is not run yet.
    * - DR20
      - Dummy gates of length l took most of a long-L mirror. The 1:8 nfet at W = 2 um, L = 8 um was 592.4 um2 with dummies against 226.7 um2 without, and the pfet 1:1 171.7 against 66.1 um2. The two banks of nbias at L = 16 um would be 4369 and 3746 um2 with dummies against 1472 and 1233 um2 without.
      - High
@@ -168,7 +178,7 @@ The sized schematic and the primitive grid were measured once more before any nb
 Review of the crossings, a fresh draw and the layout plan
 ---------------------------------------------------------
 
-The third round looked where the benches and the grid did not: the schematic at the crossings of the specification's ranges, forty primitive requests with sizes anywhere on the 5 nm grid, and a one-line mutation probe of the code added for the benches. DR23 and DR26 to DR28 concern the start-up, the layout and the CI time of the block and stand in signoff/pending until that work lands.
+The third round looked where the benches and the grid did not: the schematic at the crossings of the specification's ranges, forty primitive requests with sizes anywhere on the 5 nm grid, and a one-line mutation probe of the code added for the benches. DR26 and DR27 concern the layout of the block and stand in signoff/pending until it lands.
 
 .. list-table::
    :header-rows: 1
@@ -179,6 +189,16 @@ The third round looked where the benches and the grid did not: the schematic at 
      - Severity
      - Fix
      - Covered by
+   * - DR23
+     - At sf with high resistors, -20 C and 1.4 V, the ramp lifted X to 0.43 V through the gate capacitance of the pfet kicks while CX, an nfet gate at that level, was in depletion, and MS1 raised VBN at about 0.3 mV/us. The last output settled 2780 us after the ramp (ss 1885 us, ff 1482 us, fs 1113 us, all with high resistors at -20 C), and dips from 1.4 V restarted in up to 2785 us.
+     - High
+     - The kicks are nfets, because the pfet threshold reaches 1.15 V at -20 C and leaves a pfet gated from 1.4 V almost no overdrive. X follows VDD on a MiM plate, 1.242 V after a ramp to 1.4 V against the 124 fF of the kick gates, and ``goalbias size nbias`` holds it at least 0.3 V above the nfet threshold at every corner at -20 C (631 mV least, fs). Own rows hold the start-up at 1.4 and 1.95 V, and six corners of the project's own pair ss with low resistors, ff with high ones and sf and fs with both.
+     - startup_fast_ramp_range and startup_slow_ramp_range (signoff/nbias.toml) at 1.4 and 1.95 V, at the eleven corners and -20, 27 and 85 C: 141.6 us at most (sf_res_high, -20 C, 1.4 V) and 0 us. doc/startup_study.rst runs the start-up of commit 9e68c3b and four other attempts at 1.4 V and -20 C; the old one never settled at ss and sf with high resistors. tests/test_nbias_sizing.py holds X's level by hand and the overdrive limit with a case just past it and the worst corner in both orders.
+   * - DR28
+     - ``signoff sim signoff/nbias.toml startup --corner tt --schematic`` took 19 s at -20 C and 126 s at 85 C on one core, where the slow ramp alone took 122 s because the deck forced 1 us steps for 11.2 ms.
+     - Medium
+     - A pulse source in the startup and dip decks puts a breakpoint every microsecond from the end of the ramp or of the return on, where the figures are read, and the step may grow to 10 us before that.
+     - On one core, ``goalbias.startup.simulate`` ran both ramps at tt, 85 C and 1.8 V in 12.2 s, and ``goalbias.startup.simulate_dips`` ran the three dips at ff, low resistors, 85 C and 1.8 V in 14.3 s. tests/test_startup.py and tests/test_dip.py hold the readers' ramps, levels and windows to the decks. The README gives ``signoff run signoff/nbias.toml`` and ``.ci/run`` on 8 and 2 cores.
    * - DR24
      - 15 of 37 accepted requests of a fresh draw (seed 1221) failed the kit's DRC (li.5, licon.1 to licon.3, met2.2), each with a width or length that is an odd multiple of 5 nm. A centre fell halfway between grid points, and edges set from it were rounded apart by float error: li1 0.075 um past a licon, gate licons 0.165 um wide or apart, met2 spines 0.135 um apart. The grid's own cells used even sizes, so CI never drew one.
      - High

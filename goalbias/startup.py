@@ -11,6 +11,7 @@ from .errors import CheckError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "nbias_startup.sp")
+DIP_DECK = os.path.join(ROOT, "benches", "nbias_dip.sp")
 CONFIG = os.path.join(ROOT, "signoff", "nbias.toml")
 
 OUTPUTS = ("zcd_st", "zcd_dd", "ilim_ref", "ilim_sns", "mppt", "uvlo", "ldo_ea", "ldo_safe")
@@ -22,6 +23,12 @@ BAND = (0.9, 1.1)
 
 # allow for rounding of the stop time in the file
 END_TOLERANCE = 1e-9
+
+# supply dips: the level of each run, and the times of the dip bench's supply
+DIPS_V = {"zero": 0.0, "mid": 0.6, "shallow": 0.8}
+DIP_AT_S = 1.01e-3
+DIP_EDGE_S = 10e-6
+DIP_HOLD_S = 1e-3
 
 
 @dataclass(frozen=True)
@@ -135,12 +142,68 @@ def read(folder, ramp):
     return [figure(name, time, currents[name], RAMPS_S[ramp]) for name in OUTPUTS]
 
 
-def simulate(folder, schematic, at, vdd=1.8):
-    """Run the bench on a schematic as sign-off sets it up and read both ramps."""
-    with open(DECK) as handle:
+@dataclass(frozen=True)
+class Restart:
+    output: str
+    floor_na: float
+    peak_na: float
+    settled_na: float
+    restart_us: float | None
+
+
+def dip_filename(dip):
+    if dip not in DIPS_V:
+        raise CheckError(f"dip {dip!r} is not one of {', '.join(DIPS_V)}")
+    return f"dip_{dip}.txt"
+
+
+def dip_times():
+    """Start of the return edge and its end, when the restart is counted from."""
+    back = DIP_AT_S + DIP_EDGE_S + DIP_HOLD_S
+    return back, back + DIP_EDGE_S
+
+
+def restart(output, time, current):
+    """Current at the end of the dip, and the peak, settled value and restart time after the supply returns."""
+    back, returned = dip_times()
+    if time[0] > DIP_AT_S:
+        raise CheckError(f"{output}: the trace starts at {time[0]:g} s, after the dip starts at {DIP_AT_S:g} s")
+
+    # average the last 100 us of the dip
+    floor_time, floor_current = _span(time, current, back - AVERAGE_S, back)
+    floor = _trapezoid(floor_time, floor_current) / AVERAGE_S
+
+    # read the return as a start-up from the end of its edge
+    after = time >= back
+    result = figure(output, np.concatenate(([back], time[after])),
+                    np.concatenate(([np.interp(back, time, current)], current[after])), returned)
+    return Restart(output, floor * 1e9, result.kick_peak_na, result.settled_na, result.t90_us)
+
+
+def read_dip(folder, dip):
+    """One Restart for each output, in port order, from the dip's file in a run folder."""
+    path = os.path.join(folder, dip_filename(dip))
+    time, currents = read_traces(path)
+    return [restart(name, time, currents[name]) for name in OUTPUTS]
+
+
+def _run(deck_path, folder, schematic, at, vdd):
+    """Run a bench on a schematic as sign-off sets it up."""
+    with open(deck_path) as handle:
         text = handle.read()
     if not os.path.isfile(schematic):
         raise CheckError(f"{schematic}: missing")
-    deck = sim.bench_deck(text, sim.spice_options(CONFIG), [os.path.abspath(schematic)], vdd, DECK)
+    deck = sim.bench_deck(text, sim.spice_options(CONFIG), [os.path.abspath(schematic)], vdd, deck_path)
     sim.run(folder, deck, {"header.spice": sim.header(at)})
+
+
+def simulate_dips(folder, schematic, at, vdd=1.8):
+    """Run the dip bench and read every dip."""
+    _run(DIP_DECK, folder, schematic, at, vdd)
+    return {dip: read_dip(folder, dip) for dip in DIPS_V}
+
+
+def simulate(folder, schematic, at, vdd=1.8):
+    """Run the startup bench and read both ramps."""
+    _run(DECK, folder, schematic, at, vdd)
     return {ramp: read(folder, ramp) for ramp in RAMPS_S}

@@ -38,7 +38,7 @@ def measure(output, name):
 
 
 def test_every_deck_starts_with_a_title_and_uses_vdd():
-    for name in DECKS + ("nbias_startup", "nbias_temp"):
+    for name in DECKS + ("nbias_startup", "nbias_dip", "nbias_temp"):
         with open(os.path.join(ROOT, "benches", f"{name}.sp")) as handle:
             text = handle.read()
         first = text.splitlines()[0]

@@ -65,10 +65,13 @@ def test_schematic_ports_and_devices(chosen):
     devices = [line for line in text.splitlines() if line.startswith("X")]
     nfets = [line for line in devices if "nfet" in line]
     resistors = [line for line in devices if "res_xhigh_po" in line]
-    # M1, K M2, 2 cascodes, VCP half-unit and diode, X capacitor, 4 sinks and their cascodes
-    expected_n = (1 + chosen.k + 2 + 4 + 4) * chosen.nunit.stack + 2 * chosen.nunit.stack + chosen.ndiode.stack + 1
+    capacitors = [line for line in devices if "cap_mim_m3_1" in line]
+    # M1, K M2, 2 cascodes, 4 sinks and their cascodes, the X discharger, VCP half-unit and diode, MS1 and MS2
+    expected_n = ((1 + chosen.k + 2 + 4 + 4 + 1) * chosen.nunit.stack + 2 * chosen.nunit.stack + chosen.ndiode.stack
+                  + 2 * chosen.kick.stack)
     assert len(nfets) == expected_n
     assert len(resistors) == chosen.rb_fold
+    assert capacitors == [f"XCX_1 x VDD sky130_fd_pr__cap_mim_m3_1 W={chosen.cap.w:g} L={chosen.cap.l:g}"]
 
 
 def test_committed_schematic_equals_a_fresh_build(chosen):
@@ -119,3 +122,47 @@ def test_sizing_check_runs_the_schematic(tmp_path, chosen):
     assert len(outputs) == 8 and all(9 < value < 11 for value in outputs.values())
     # 3 I of a core at about 9.7 nA, by hand
     assert 25 < supply < 35
+
+
+# start-up sizing
+
+def test_x_start_by_hand(chosen):
+    # CX = 2 fF/um2 * 22.15 um * 22.15 um = 981.2 fF; kick gates 2 * 2 * 0.5 um * 7.5 um * 8.3 fF/um2 = 124.5 fF
+    assert sizing.x_capacitance(chosen) == pytest.approx(981.2e-15, rel=1e-3)
+    assert sizing.x_load(chosen) == pytest.approx(124.5e-15, rel=1e-3)
+    assert sizing.x_start(chosen, 1.4) == pytest.approx(1.4 * 981.2 / (981.2 + 124.5), rel=1e-3)
+
+
+def table_with_thresholds(**thresholds):
+    return {"points": {corner: {"-20": {"nfet": {"vt0_v": vt0}}} for corner, vt0 in thresholds.items()}}
+
+
+@pytest.mark.parametrize("thresholds, worst", [({"tt": 0.60, "ss": 0.65}, "ss"), ({"tt": 0.65, "ss": 0.60}, "tt")])
+def test_kick_overdrive_picks_the_highest_threshold(chosen, thresholds, worst):
+    margins, found = sizing.kick_overdrive(chosen, table_with_thresholds(**thresholds))
+    assert found == worst
+    assert margins[worst] == pytest.approx(sizing.x_start(chosen, 1.4) - 0.65)
+
+
+@pytest.mark.parametrize("margin, fails", [(0.3001, False), (0.2999, True)])
+def test_report_holds_the_kick_overdrive_limit(chosen, monkeypatch, margin, fails):
+    table = fit.table()
+    level = sizing.x_start(chosen, sizing.VDD_MIN)
+    real = fit.lookup
+
+    def lookup(data, corner, temp_c, *keys):
+        if keys == ("nfet", "vt0_v") and temp_c == sizing.COLD_C and corner == "sf":
+            return level - margin
+        return real(data, corner, temp_c, *keys)
+
+    monkeypatch.setattr(fit, "lookup", lookup)
+    _, problems = sizing.report(chosen, table)
+    print(problems)
+    assert any(problem.startswith("kick overdrive") and "at sf" in problem for problem in problems) == fails
+
+
+def test_kick_overdrive_fails_on_a_table_without_thresholds(chosen):
+    with pytest.raises(KeyError):
+        sizing.kick_overdrive(chosen, {"points": {"tt": {"-20": {"nfet": {"n": 1.45}}}}})
+    with pytest.raises(ValueError, match="no corner"):
+        sizing.kick_overdrive(chosen, {"points": {}})

@@ -9,6 +9,7 @@ SOURCES = PORTS[6:]
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
+CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 
 
 @dataclass(frozen=True)
@@ -20,9 +21,16 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Capacitor:
+    """A cap_mim_m3_1 plate of w by l um."""
+    w: float
+    l: float
+
+
+@dataclass(frozen=True)
 class Sizing:
-    nunit: Device            # M1, M2 units, sinks, VCP bias half-unit (at twice the stack)
-    punit: Device            # M3, M4, sources, VCN bias half-unit, start-up charger
+    nunit: Device            # M1, M2 units, sinks, start-up discharger, VCP bias half-unit (at twice the stack)
+    punit: Device            # M3, M4, sources, VCN bias half-unit
     k: int                   # M2 units
     ncascode: Device
     pcascode: Device
@@ -30,8 +38,8 @@ class Sizing:
     pdiode: Device           # VCP bias diode
     rb_leg_l: float          # leg body length of RB, w = 0.35 um
     rb_fold: int
-    kick: Device             # MS1 and MS2
-    cap: Device              # X capacitor, an nfet gate over VSS
+    kick: Device             # MS1 and MS2, nfets gated by X
+    cap: Capacitor           # CX, from X to VDD
 
 
 class _Writer:
@@ -57,6 +65,9 @@ class _Writer:
         nodes = [top] + [f"{prefix.lower()}_{index}" for index in range(1, legs)] + [bottom]
         for index in range(legs):
             self.lines.append(f"X{prefix}_{index + 1} {nodes[index]} {nodes[index + 1]} {body} {RESISTOR} L={l:g}")
+
+    def capacitor(self, prefix, top, bottom, capacitor):
+        self.lines.append(f"X{self.name(prefix)} {top} {bottom} {CAPACITOR} W={capacitor.w:g} L={capacitor.l:g}")
 
     def comment(self, text):
         self.lines.append(f"* {text}")
@@ -85,11 +96,12 @@ def schematic(sizing, name="nbias"):
     out.fet("MBN_", NFET, "vcp", "vbn", "VSS", "VSS", n, stack=2 * n.stack)
     out.fet("MDP_", PFET, "vcp", "vcp", "VDD", "VDD", sizing.pdiode)
 
-    out.comment("start-up: X charged to VDD by a unit on VBP; MS1 and MS2 kick VBN and VCN while X is low")
-    out.fet("MSX_", PFET, "x", "vbp", "VDD", "VDD", p)
-    out.fet("CX_", NFET, "VSS", "x", "VSS", "VSS", sizing.cap)
-    out.fet("MS1_", PFET, "vbn", "x", "VDD", "VDD", sizing.kick)
-    out.fet("MS2_", PFET, "vcn", "x", "VDD", "VDD", sizing.kick)
+    out.comment("start-up: X follows VDD up through CX, and a unit on VBN discharges it once the core runs")
+    out.comment("while X is high, MS1 pulls VBP and MS2 pulls VCP towards VSS")
+    out.fet("MSX_", NFET, "x", "vbn", "VSS", "VSS", n)
+    out.capacitor("CX_", "x", "VDD", sizing.cap)
+    out.fet("MS1_", NFET, "vbp", "x", "VSS", "VSS", sizing.kick)
+    out.fet("MS2_", NFET, "vcp", "x", "VSS", "VSS", sizing.kick)
 
     out.comment("sinks on VBN and VCN, sources on VBP and VCP")
     for index, port in enumerate(SINKS):

@@ -2,7 +2,8 @@
 
 import math
 
-from ..blocks.nbias import Device, Sizing
+from ..blocks.nbias import Capacitor, Device, Sizing
+from ..primitives import mim
 from ..primitives.resistor import leg_length, leg_ohms
 from . import bins, fit, tempco
 
@@ -27,12 +28,19 @@ CASCODE_P = Device(4.0, 0.6)
 # a 0.42 um wide gate of 16 um length needed 30 iterations a time point.
 DIODE_N = Device(0.5, 9.5, 8)
 DIODE_P = Device(0.5, 9.5, 8)
-# The kick keeps the start-up of the 0.42 um by 8 um gates it replaces (tt, -20 C: 211 us against 203 us). At the
-# same W/L, 0.5 um by 9.5 um gates kicked half as hard and started the block in 327 us.
+# The start-up kicks with nfets, because the pfet threshold reaches 1.15 V at -20 C (fit_table.json) and leaves
+# a pfet gated from 1.4 V almost no overdrive. Two 7.5 um gates in series hold the sources under 2.5 uA at 1.95 V.
+# Four lowered that peak by 40 % but slowed the restart after a dip to 0.8 V (doc/startup_study.rst).
 KICK = Device(0.5, 7.5, 2)
-CAP = Device(5.5, 5.0)
+CAP = Capacitor(22.0, 22.0)
 RB_W = 0.35
 RB_FOLD = 16
+
+# start-up targets
+VDD_MIN = 1.4
+COLD_C = -20
+COX_F_PER_UM2 = 8.3e-15       # 1.8 V gate oxide in inversion, the kick gates while X is high
+KICK_OVERDRIVE_MIN = 0.3
 
 # resistor corner of each process corner, as the specification pairs them
 RES_CORNER = {"tt": "typical", "ss": "high", "ff": "low", "sf": "typical", "fs": "typical"}
@@ -50,7 +58,7 @@ def choose(table=None):
     leg = leg_length(rb / RB_FOLD, RB_W)
     sizing = Sizing(nunit=UNIT_N, punit=UNIT_P, k=K, ncascode=CASCODE_N, pcascode=CASCODE_P, ndiode=DIODE_N,
                     pdiode=DIODE_P, rb_leg_l=leg, rb_fold=RB_FOLD, kick=KICK, cap=CAP)
-    for device in (UNIT_N, UNIT_P, CASCODE_N, CASCODE_P, DIODE_N, DIODE_P, KICK, CAP):
+    for device in (UNIT_N, UNIT_P, CASCODE_N, CASCODE_P, DIODE_N, DIODE_P, KICK):
         if device.l > MAX_GATE_L:
             raise ValueError(f"a gate of {device.l:g} um, longer than {MAX_GATE_L:g} um")
     return sizing
@@ -60,7 +68,7 @@ def devices(sizing):
     """Every fet geometry of the block as (kind, w, l)."""
     n, p = sizing.nunit, sizing.punit
     found = [("nfet", n), ("pfet", p), ("nfet", sizing.ncascode), ("pfet", sizing.pcascode), ("nfet", sizing.ndiode),
-             ("pfet", sizing.pdiode), ("pfet", sizing.kick), ("nfet", sizing.cap)]
+             ("pfet", sizing.pdiode), ("nfet", sizing.kick)]
     return list(dict.fromkeys((kind, device.w, device.l) for kind, device in found))
 
 
@@ -102,6 +110,34 @@ def gate_voltage(table, corner, temp_c, kind, device, current):
     return vt0 + 2 * n * ut * math.log(math.expm1(math.sqrt(current / _ispec(table, corner, temp_c, kind, device))))
 
 
+def x_capacitance(sizing):
+    """CX in F at the typical corner."""
+    return mim.CAPACITANCE * (sizing.cap.w + 0.15) * (sizing.cap.l + 0.15)
+
+
+def x_load(sizing):
+    """Gate capacitance that holds X to VSS: the gates of MS1 and MS2 in inversion."""
+    kick = sizing.kick
+    return 2 * kick.stack * kick.w * kick.l * COX_F_PER_UM2
+
+
+def x_start(sizing, vdd):
+    """X after a fast supply ramp, shared between CX and the kick gates."""
+    cx = x_capacitance(sizing)
+    return vdd * cx / (cx + x_load(sizing))
+
+
+def kick_overdrive(sizing, table=None, vdd=VDD_MIN, temp_c=COLD_C):
+    """X's starting level over the nfet threshold at each corner, and the corner where it is least."""
+    table = table or fit.table()
+    level = x_start(sizing, vdd)
+    margins = {corner: level - fit.lookup(table, corner, temp_c, "nfet", "vt0_v") for corner in fit_corners(table)}
+    if not margins:
+        raise ValueError("the fit table holds no corner")
+    worst = min(margins, key=margins.get)
+    return margins, worst
+
+
 def mirror_margins(sizing, table=None, corner="tt", temp_c=27):
     """Drain-source voltage left on the nfet and pfet mirror devices under their cascodes."""
     table = table or fit.table()
@@ -129,9 +165,10 @@ def report(sizing=None, table=None):
                                                                                         2 * sizing.punit.stack), 1),
             ("VCP half-unit (nfet)", Device(sizing.nunit.w, sizing.nunit.l, 2 * sizing.nunit.stack), 1),
             ("VCN diode (nfet)", sizing.ndiode, 1), ("VCP diode (pfet)", sizing.pdiode, 1),
-            ("X charger (pfet unit)", sizing.punit, 1), ("MS1, MS2 (pfet)", sizing.kick, 2), ("X capacitor (nfet)", sizing.cap, 1)]
+            ("X discharger (nfet unit)", sizing.nunit, 1), ("MS1, MS2 (nfet)", sizing.kick, 2)]
     for label, device, count in rows:
         lines.append(f"| {label} | {device.w:g} | {device.l:g} | {device.stack} | {count} |")
+    lines.append(f"| CX (cap_mim_m3_1) | {sizing.cap.w:g} | {sizing.cap.l:g} | | 1 |")
     lines += ["", f"K = {sizing.k}; RB = {rb / 1e6:.4f} MOhm at tt, {sizing.rb_fold} legs of res_xhigh_po, "
                   f"w = {RB_W:g} um, l = {sizing.rb_leg_l:g} um",
               f"VRB at tt, 27 C = {fit.lookup(table, 'tt', 27, 'vrb_v') * 1e3:.2f} mV "
@@ -158,7 +195,7 @@ def report(sizing=None, table=None):
     # supply and margins
     margins = mirror_margins(sizing, table)
     lines += ["", f"supply current at tt, 27 C: core 2 I + two half-unit bias branches 0.5 I each = 3 I = "
-                  f"{3 * nominal * 1e9:.1f} nA (start-up draws leakage only once X is at VDD)",
+                  f"{3 * nominal * 1e9:.1f} nA (start-up draws leakage only once X is at VSS)",
               f"nfet mirror VDS under its cascode at tt, 27 C: {margins['nfet_vds_v'] * 1e3:.0f} mV "
               f"(VCN = {margins['vcn_v']:.3f} V)",
               f"pfet mirror VSD over its cascode at tt, 27 C: {margins['pfet_vsd_v'] * 1e3:.0f} mV "
@@ -166,6 +203,16 @@ def report(sizing=None, table=None):
     for label in ("nfet_vds_v", "pfet_vsd_v"):
         if margins[label] < VDS_MIN:
             problems.append(f"{label} {margins[label] * 1e3:.0f} mV, under {VDS_MIN * 1e3:g} mV")
+
+    # start-up
+    margins, worst = kick_overdrive(sizing, table)
+    lines += ["", f"X after a ramp to {VDD_MIN:g} V: {x_start(sizing, VDD_MIN):.3f} V (CX {x_capacitance(sizing) * 1e15:.0f} fF "
+                  f"against {x_load(sizing) * 1e15:.0f} fF of kick gates)",
+              f"kick overdrive over the nfet threshold at {VDD_MIN:g} V and {COLD_C} C: "
+              + ", ".join(f"{corner} {margin * 1e3:.0f} mV" for corner, margin in margins.items())]
+    if margins[worst] < KICK_OVERDRIVE_MIN:
+        problems.append(f"kick overdrive {margins[worst] * 1e3:.0f} mV at {worst}, {VDD_MIN:g} V and {COLD_C} C, "
+                        f"under {KICK_OVERDRIVE_MIN * 1e3:g} mV")
     lines += ["", "problems: " + ("; ".join(problems) if problems else "none")]
     return lines, problems
 

@@ -164,7 +164,7 @@ The widest unit is the widest W bin of the kit's 1.8 V corner models, and a long
 
 ## nbias
 
-nbias is a weak-inversion beta multiplier. M1 (one nfet unit) and M2 (K = 8 units) share the gate line VBN, RB lies between the source of M2 and VSS, and the pfet pair M3 and M4 on VBP forces equal currents, so the core current is the drop across RB over RB. Every core device is cascoded (VCN and VCP), each bias line is fed from a half-unit into a long diode, and a start-up node X on a MOS capacitor kicks VBN and VCN through MS1 and MS2 until a unit on VBP charges it to VDD. Four sinks (nfet unit under an nfet cascode) and four sources (pfet unit under a pfet cascode) copy the core current 1:1.
+nbias is a weak-inversion beta multiplier. M1 (one nfet unit) and M2 (K = 8 units) share the gate line VBN, RB lies between the source of M2 and VSS, and the pfet pair M3 and M4 on VBP forces equal currents, so the core current is the drop across RB over RB. Every core device is cascoded (VCN and VCP), each bias line is fed from a half-unit into a long diode, and a start-up node X on a MiM capacitor to VDD pulls VBP and VCP down through two nfets, MS1 and MS2, until an nfet unit on VBN discharges it. Four sinks (nfet unit under an nfet cascode) and four sources (pfet unit under a pfet cascode) copy the core current 1:1.
 
 | port | kind | nominal |
 |---|---|---|
@@ -178,9 +178,27 @@ The block is sized in Python before any netlist exists:
     make nbias                   # the report, then build/nbias/nbias.spice
     make check-sizing            # the schematic simulated at tt and 27 C against the prediction
 
-`goalbias/sizing/fit.py` fits n, V_T0 and I_spec of one unit of each kind, and the drop across RB of a 1 : 8 nfet pair with both bulks on VSS, at the five corners and at -20, 27 and 85 C (`python -m goalbias.sizing.fit` writes `goalbias/sizing/fit_table.json`, which is committed with it). The fit uses the block's nfet unit (W = 5.5 um, L = 16 um). The drop is 65.9 mV at tt and 27 C, 1.225 U_T ln K, not n U_T ln K. `goalbias/sizing/nbias.py` solves RB for 10 nA from it through the meander's own solver, predicts every output at every corner and temperature with and without RB's tempco restored, and holds the nominal to 7.6 to 12.5 nA, the cold outputs to 5.62 nA or more and the hot ones to 17.05 nA or less. It also predicts the drain-source voltage that the cascodes leave on the mirror devices, which must be 100 mV or more at tt. `goalbias/blocks/nbias.py` writes the schematic from the sizing; `goalbias build nbias -o cells` writes the committed copy `cells/nbias.spice`, and a `[[rebuilt]]` entry holds it equal to the fresh build. `python -m goalbias.sizing.limiter` recomputes the offset of the power-manager paper's 1:3 current limiter beside its quoted 25 mV, and `python -m goalbias.sizing.mismatch` runs the 300-run Monte Carlo study recorded in `doc/mismatch_300.rst`.
+`goalbias/sizing/fit.py` fits n, V_T0 and I_spec of one unit of each kind, and the drop across RB of a 1 : 8 nfet pair with both bulks on VSS, at the five corners and at -20, 27 and 85 C (`python -m goalbias.sizing.fit` writes `goalbias/sizing/fit_table.json`, which is committed with it). The fit uses the block's nfet unit (W = 5.5 um, L = 16 um). The drop is 65.9 mV at tt and 27 C, 1.225 U_T ln K, not n U_T ln K. `goalbias/sizing/nbias.py` solves RB for 10 nA from it through the meander's own solver, predicts every output at every corner and temperature with and without RB's tempco restored, and holds the nominal to 7.6 to 12.5 nA, the cold outputs to 5.62 nA or more and the hot ones to 17.05 nA or less. It also predicts the drain-source voltage that the cascodes leave on the mirror devices, which must be 100 mV or more at tt. `goalbias/blocks/nbias.py` writes the schematic from the sizing; `goalbias build nbias -o cells` writes the committed copy `cells/nbias.spice`, and a `[[rebuilt]]` entry holds it equal to the fresh build. `python -m goalbias.sizing.limiter` recomputes the offset of the power-manager paper's 1:3 current limiter beside its quoted 25 mV, and `python -m goalbias.sizing.mismatch` runs the 300-run Monte Carlo study recorded in `doc/mismatch_300.rst`. `python -m goalbias.sizing.startup_study` runs five start-ups at 1.4 V and -20 C through the startup and dip benches and writes `doc/startup_study.rst`.
 
-Every unit is one gate of 16 um (nfet W = 5.5 um, pfet W = 7.5 um), the bias diodes are stacks of eight 9.5 um gates 0.5 um wide, and MS1 and MS2 are stacks of two 7.5 um gates 0.5 um wide. Stacked units left floating inner nodes that made the ff, 85 C transient take about 20 times longer, and a 0.42 um gate of 16 um needed some 30 iterations a time point. Every width and length lies at least 2 % inside its bin of the kit's models (`goalbias/sizing/bins.py` reads the bins from the kit's model file). ngspice picks a bin by comparing sizes scaled to metres, so a size on an edge can land in either bin, and the pfet bin of W = 5 to 7 um has a pclm that turns negative just under 7 um, where every ff run stopped. `goalbias size nbias` refuses a size nearer an edge than that, then runs every distinct device geometry of the schematic in an operating point at the five corners and -20, 27 and 85 C, and refuses the sizing when any run gives an ngspice error.
+Every unit is one gate of 16 um (nfet W = 5.5 um, pfet W = 7.5 um), the bias diodes are stacks of eight 9.5 um gates 0.5 um wide, and MS1 and MS2 are nfet stacks of two 7.5 um gates 0.5 um wide. Stacked units left floating inner nodes that made the ff, 85 C transient take about 20 times longer, and a 0.42 um gate of 16 um needed some 30 iterations a time point. Every width and length lies at least 2 % inside its bin of the kit's models (`goalbias/sizing/bins.py` reads the bins from the kit's model file). ngspice picks a bin by comparing sizes scaled to metres, so a size on an edge can land in either bin, and the pfet bin of W = 5 to 7 um has a pclm that turns negative just under 7 um, where every ff run stopped. `goalbias size nbias` refuses a size nearer an edge than that, then runs every distinct device geometry of the schematic in an operating point at the five corners and -20, 27 and 85 C, and refuses the sizing when any run gives an ngspice error.
+
+### Start-up
+
+The start-up is a node X on CX, a 22 um by 22 um cap_mim_m3_1 plate (0.98 pF) to VDD, and three nfets. While VDD ramps, X follows it through CX, and MS1 and MS2, two stacks of 7.5 um gates with their gates on X, pull VBP and VCP towards VSS. With VBP low, the pfet units and the VCN half-unit conduct, and with VCP low the pfet cascodes pass M3's current into VBN. MSX, an nfet unit on VBN, then discharges X under the nfet threshold, and both kicks stop. Once the core runs, X sits at VSS and MSX has no voltage across it, so the start-up draws leakage only. For the layout, MS1 and MS2 form one nfet request with their sources on VSS, MSX is one more unit of the nfet bank, and CX is a MiM plate that can lie over a bank.
+
+The kicks are nfets because the kit's pfet threshold is 1.15 V at -20 C (`goalbias/sizing/fit_table.json`), which leaves a pfet with its gate at 0 V under 0.3 V of overdrive from a 1.4 V supply. The start-up of commit 9e68c3b kicked VBN and VCN with pfets and never settled above 5 nA within 1.2 ms at ss and sf with high resistors, -20 C and 1.4 V. `goalbias size nbias` holds X's level at the end of a ramp to 1.4 V (1.242 V, CX against the 124 fF of the kick gates) at least 0.3 V above the nfet threshold at every corner at -20 C (631 mV least, fs).
+
+X sits on a capacitor to VDD, not to VSS, so that a supply dip resets it. When VDD falls, X falls below VSS with it, and MSX and its drain junction pull X back up during the dip. When VDD returns, X rises by the depth of the dip and kicks again. An X on a capacitor to VSS that is charged from VDD only falls to about one pfet threshold during a dip, and at 1.4 V and -20 C the kick that follows is too weak (doc/startup_study.rst, attempt "inverter", which never settled after a dip to 0.6 V).
+
+The plan kicked the nfet cascode line VCN too (MS2 of DR1). Here VCN needs no kick, because the VCN half-unit sits on VBP and conducts as soon as MS1 pulls VBP down. The pfet cascode line VCP does need one. Without MS2, VBP is pulled down while VCP stays near VDD, the pfet cascodes stay off, nothing pulls VBP back up, and the block does not start. The planted fault `cascode_kick_removed` leaves MS2 out and must fail startup_fast_ramp.
+
+The last output reaches its band 92 to 142 us after the fast ramp, and the design aims at 100 us. The time is set by the core's own slowest mode, not by the kick. In doc/startup_study.rst, halving the kick's strength or making CX four times larger moves the start-up time at 1.4 V and -20 C by 18 us at most. A hand estimate shows why. At ss and -20 C the outputs settle at 7.3 nA, so each line's gm is I / (n U_T) = 7.3 nA / (1.45 x 21.8 mV) = 0.23 uS. VBN carries 16 nfet unit gates (1408 um2), about 3.6 pF in weak inversion, taken as the share (n - 1) / n of Cox = 8.3 fF/um2, so the line alone settles with C / gm = 16 us. The loop of VBN and VBP has a gain of 1 / (1 + VRB / (n U_T)) = 0.36, and its slowest mode decays with (16 us) / (1 - 0.6), about 40 us. The kick leaves the outputs at two to three times their final value, and the last 10 % takes two to three of those time constants. The sources peak at 0.5 to 0.8 uA after a ramp to 1.4 V and at up to 2.5 uA after a ramp to 1.95 V. MS1 and MS2 of four gates lower that peak by about 40 % but restart more slowly after a dip to 0.8 V (doc/startup_study.rst).
+
+A core stopped while VDD stays up restarts only after a dip deep enough to swing X above the nfet threshold, because a start-up that draws no static current cannot sense the core. From 1.8 V every dip from 0 to 0.8 V restarts the block within 129 us. From 1.4 V, a dip to 0.8 V swings X back by 0.6 V at most, under the nfet threshold at -20 C, while the core has already stopped, and the block then takes up to 397 us to come back. The row restart_after_shallow_dip holds that case and stays on the pending list.
+
+Three planted faults on the schematic, `tests/faults/startup_removed.patch`, `cascode_kick_removed.patch` and `weak_kick.patch`, are `[[fault]]` entries of `signoff/nbias.toml`, and each must fail startup_fast_ramp. In `signoff run signoff/nbias.toml --only faults` on this machine, no run at the eleven corners and three temperatures settled without the start-up or without MS2, and the block with MS1 and MS2 as stacks of sixteen 16 um gates started in 235 to 414 us.
+
+The schematic's drain and source nodes have no junctions, so the configuration adds `rshunt=1e12` (1 TOhm from every node to ground) to the simulator options. Without it, the node between M1 and its cascode jumped to 13 V within 1 ns in one dip run (ss_res_low, -20 C, 1.4 V) and left the block off. The shunts add 0.24 nA to the supply current (32.04 against 31.80 nA) and 0.07 %/V to the line sensitivity (0.379 against 0.306 %/V) at tt, which was measured with `signoff run signoff/nbias.toml --only spec` on this machine with and without the option.
 
 ### Benches
 
@@ -192,29 +210,36 @@ The benches are plain ngspice decks in `benches/`, judged by `signoff run signof
 | line | `nbias_line.sp` | start-up at 1.95 V, then a slow fall through holds at 1.8, 1.6 and 1.4 V | `sens_pct_per_v` = (max - min) / I(1.8 V) / 0.55 V, eight values |
 | mc | `nbias_mc.sp` | the op bench with the kit's mismatch, 40 seeds | `i_zcd_st` to `i_ldo_safe`, one name for each output |
 | startup | `nbias_startup.sp` with `nbias_startup.py` | 10 us and 10 ms ramps, each run to 1.2 ms after its end | `t90_fast_us`, `t90_slow_us`, `kick_peak_*_na`, `settled_*_na`, eight values each |
+| dip | `nbias_dip.sp` with `nbias_dip.py` | 10 us ramp and 1 ms settle, VDD down in 10 us to 0, 0.6 and 0.8 V (three runs), held for 1 ms, back in 10 us, 1.2 ms more | `t_restart_us` (0 and 0.6 V, sixteen values), `t_restart_shallow_us` (0.8 V, eight), `floor_*_na`, `peak_*_na`, `settled_*_na` |
 | temp | `nbias_temp.sp` with `nbias_temp.py` | the op bench at -20, 27 and 85 C | `tc_ppm_per_k` with RB's tempco restored, and the restored currents |
 | compliance | `nbias_compliance.sp` | every output at VDD / 2, at 0.3 V and at 0.3 V under VDD | `spread_pct`, eight values |
 
-The start-up time of an output is the last time after the end of the ramp at which it lies outside 90 to 110 % of its settled value, 0 if it never leaves that band. The settled value is the average over the last 100 us of the window, which ends 1.2 ms after the ramp, and a settled value under 5 nA gives `none`, which fails the row, because a core left off is settled too. The kick peak is the highest value of each output before the averaging window. `goalbias/startup.py` computes these from the traces that the deck writes, and `tests/test_startup.py` holds the reader to hand figures (an overshoot that settles late, a dead output, one inside the band, one that starts 300 us late) and fails a garbled or missing trace. The same tests run the schematic without MS1 and MS2, which settles near 1 pA and gives no value on either ramp. The 85 C runs of the start-up bench take 1 to 3 minutes, because ngspice takes very small steps while the slow ramp is still near 0 V.
+The start-up time of an output is the last time after the end of the ramp at which it lies outside 90 to 110 % of its settled value, 0 if it never leaves that band. The settled value is the average over the last 100 us of the window, which ends 1.2 ms after the ramp, and a settled value under 5 nA gives `none`, which fails the row, because a core left off is settled too. The kick peak is the highest value of each output before the averaging window. `goalbias/startup.py` computes these from the traces that the deck writes, and `tests/test_startup.py` holds the reader to hand figures (an overshoot that settles late, a dead output, one inside the band, one that starts 300 us late) and fails a garbled or missing trace. The same tests run the schematic without MS1 and MS2, which settles near 1 pA and gives no value on either ramp. A pulse source in the deck puts a breakpoint every microsecond from the end of the ramp on, so the step is at most 1 us where the figures are read, and during the slow ramp the step may grow to 10 us. On one core, `goalbias.startup.simulate` ran both ramps at tt, 85 C and 1.8 V in 12.2 s, where 1 us steps through the whole slow ramp took up to 126 s at 85 C.
+
+The restart time after a dip is the same figure counted from the end of the return edge, over the trace from the start of that edge. The dip floor is the average of each output over the last 100 us of the dip, which shows that the core has stopped (about 0.2 nA at 0.6 V, the discharge of VBN through M1, against 7 to 14 nA running). `tests/test_dip.py` holds the reader to hand figures (an overshoot after the return, a late restart, a core left off, the floor and a peak before the dip that must not count) and fails a garbled or missing trace, and it checks that the deck's dip levels and times are the reader's.
 
 The temp bench divides each simulated current by `goalbias.sizing.tempco.correction` for its resistor corner and prints (I(85 C) - I(-20 C)) / (I(27 C) x 105 K). The compliance spread of an output is its largest departure, at any of the three voltages, from the mean of all eight outputs at VDD / 2. That row has no limit in the specification, so it is only printed. The tempco row is a stretch row and is listed as `goalbias:stretch:tempco` while it is unmet.
 
-Results on the schematic from `signoff run signoff/nbias.toml` (run on 2026-12-20 at 23:59 UTC on the sources of this commit), worst value with its corner:
+Results on the schematic from `signoff run signoff/nbias.toml --only spec` (run on 2026-12-21 at 04:32 UTC on the sources of this commit, at the five corners of the specification and the six resistor crossings), worst value with its corner:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| supply_current | at most 50 nA | 31.80 nA | tt |
-| output_current | 5 to 20 nA | 7.343 nA and 13.95 nA | ss, -20 C and ff, 85 C |
-| output_current_cold | at least 5.62 nA | 7.343 nA | ss, -20 C |
-| output_current_hot | at most 17.05 nA | 13.95 nA | ff, 85 C |
-| line_sensitivity | at most 3 %/V | 0.308 %/V | tt |
+| supply_current | at most 50 nA | 32.04 nA | tt |
+| output_current | 5 to 20 nA | 7.328 nA and 13.98 nA | ff_res_high, -20 C and ss_res_low, 85 C |
+| output_current_cold | at least 5.62 nA | 7.328 nA | ff_res_high, -20 C |
+| output_current_hot | at most 17.05 nA | 13.98 nA | ss_res_low, 85 C |
+| line_sensitivity | at most 3 %/V | 0.379 %/V | tt |
 | mismatch (eight rows) | sigma / mean at most 5 % | 2.99 % (`zcd_st`) | tt, 40 seeds |
-| startup_fast_ramp | at most 200 us | 272.4 us, missed | sf, -20 C |
+| startup_fast_ramp | at most 200 us | 132.3 us | sf_res_high, -20 C |
 | startup_slow_ramp | at most 200 us | 0 us | every corner |
-| tempco (stretch) | at most 1000 ppm/K | +5989 ppm/K, missed | ss |
-| compliance_matching (stretch) | none | 0.20 % | ff |
+| startup_fast_ramp_range (own) | at most 200 us | 141.6 us | sf_res_high, -20 C, 1.4 V |
+| startup_slow_ramp_range (own) | at most 200 us | 0 us | every corner, 1.4 and 1.95 V |
+| restart_after_dip (own) | at most 200 us | 145.7 us | ss, -20 C, from 1.4 V to 0.6 V |
+| restart_after_shallow_dip (own) | at most 200 us | 397.3 us, missed | ss, -20 C, from 1.4 V to 0.8 V |
+| tempco (stretch) | at most 1000 ppm/K | +6005 ppm/K, missed | sf_res_high |
+| compliance_matching (stretch) | none | 0.22 % | ff |
 
-The fast ramp also misses at ss (251.5 us) and tt (216.3 us), both at -20 C, and meets the row at 27 and 85 C and at ff and fs. The start-up is redesigned in the next release. During the fast kick the sinks peak at 56 nA (sf, -20 C) to 201 nA (ff, 85 C), and the sources stay within 15 nA. After the slow ramp the printed peak is the settled value at most corners, but at 85 C (tt, ff and fs) it reads 44 to 152 nA from two to six samples in the first 15 us, while VDD is still under 3 mV, which are the solver's first steps rather than a kick.
+The rows marked own are the project's (`signoff/nbias.toml`). They run the start-up at 1.4 and 1.95 V and the dips from 1.4 and 1.8 V, at every corner and at -20, 27 and 85 C, and the six corners of the project's own pair ss with low resistors, ff with high ones, and sf and fs with both. The locked rows run at those corners too. After the fast ramp the sources peak at 0.52 to 0.81 uA at 1.4 V, 1.66 to 2.30 uA at 1.8 V and 1.94 to 2.50 uA at 1.95 V. After the slow ramp the printed peak is the settled value at most corners, but at 85 C some runs read 123 to 365 nA from a few samples in the first microseconds, while VDD is still under a few millivolts, which are the solver's first steps rather than a kick.
 
 `make check-transient` runs the op bench at tt and 27 C and at ff with low resistors and 85 C, then an operating point of the same circuit seeded with `.nodeset` from every node of the transient's end state, and holds each output's average within 0.5 % of that operating point. `make check-tempco` runs the temp bench at tt with the kit's RB and again with a copy of the kit's res_xhigh_po_0p35 model whose body carries TC1 and TC2, and holds the restored tempco of each output within 300 ppm/K of the re-simulated one.
 
