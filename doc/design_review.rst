@@ -61,7 +61,7 @@ The plan of nbias was reviewed three times before any layout existed, each time 
      - A pfet_01v8 of W = 0.42 um and L = 20 um aborts ngspice in the kit's ss section ("Pclm is not positive"), which voids the run. An over-strong MS1 drove the sinks to about 760 nA for 20 us.
      - Medium
      - Longer devices are drawn as stacks of gates no longer than 16 um, and MS1 and MS2 are sized to keep the kick short.
-     - The mirror refuses a single gate longer than 16 um (tests/test_requests.py), and no gate of the nbias schematic is longer than 16 um (tests/test_nbias_sizing.py); MS1 and MS2 are nfet stacks of two 7.5 um gates. The startup bench prints each output's kick peak: after the fast ramp the sources reach 0.52 to 0.81 uA at 1.4 V and up to 2.50 uA at 1.95 V. Stacks of four gates lowered the peak by about 40 % at 1.4 V but restarted the block more slowly after a dip to 0.8 V (doc/startup_study.rst). The planted fault weak_kick draws MS1 and MS2 as stacks of sixteen 16 um gates, and startup_fast_ramp fails.
+     - The mirror refuses a single gate longer than 16 um (tests/test_requests.py), and no gate of the nbias schematic is longer than 16 um (tests/test_nbias_sizing.py); MS1 and MS2 are nfet stacks of two 7.5 um gates. The startup bench prints each output's kick peak: after the fast ramp the sources reach 0.52 to 0.81 uA at 1.4 V and up to 2.50 uA at 1.95 V. Stacks of four gates lowered the peak by about 40 % at 1.4 V but restarted the block more slowly after a dip to 0.8 V (doc/startup_study.rst). The planted fault weak_kick draws MS1 as a stack of twenty-four 16 um gates, and startup_fast_ramp fails.
    * - DR11
      - Bias diodes at 1/18 of the cascode W/L left 77 to 83 mV of drain-source voltage on the mirror devices, against the planned 150 mV.
      - Low

@@ -196,7 +196,7 @@ The last output reaches its band 92 to 142 us after the fast ramp, and the desig
 
 A core stopped while VDD stays up restarts only after a dip deep enough to swing X above the nfet threshold, because a start-up that draws no static current cannot sense the core. From 1.8 V every dip from 0 to 0.8 V restarts the block within 129 us. From 1.4 V, a dip to 0.8 V swings X back by 0.6 V at most, under the nfet threshold at -20 C, while the core has already stopped, and the block then takes up to 397 us to come back. The row restart_after_shallow_dip holds that case and stays on the pending list.
 
-Three planted faults on the schematic, `tests/faults/startup_removed.patch`, `cascode_kick_removed.patch` and `weak_kick.patch`, are `[[fault]]` entries of `signoff/nbias.toml`, and each must fail startup_fast_ramp. In `signoff run signoff/nbias.toml --only faults` on this machine, no run at the eleven corners and three temperatures settled without the start-up or without MS2, and the block with MS1 and MS2 as stacks of sixteen 16 um gates started in 235 to 414 us.
+Three planted faults on the schematic, `tests/faults/startup_removed.patch`, `cascode_kick_removed.patch` and `weak_kick.patch`, are `[[fault]]` entries of `signoff/nbias.toml`, and each must fail startup_fast_ramp. In `signoff run signoff/nbias.toml --only faults` and in the CI run, no run at the eleven corners and three temperatures settled without the start-up or without MS2, and the block with MS1 as a stack of twenty-four 16 um gates, a kick about 26 times weaker, started in 265 to 367 us.
 
 The schematic's drain and source nodes have no junctions, so the configuration adds `rshunt=1e12` (1 TOhm from every node to ground) to the simulator options. Without it, the node between M1 and its cascode jumped to 13 V within 1 ns in one dip run (ss_res_low, -20 C, 1.4 V) and left the block off. The shunts add 0.24 nA to the supply current (32.04 against 31.80 nA) and 0.07 %/V to the line sensitivity (0.379 against 0.306 %/V) at tt, which was measured with `signoff run signoff/nbias.toml --only spec` on this machine with and without the option.
 
@@ -239,7 +239,7 @@ Results on the schematic from `signoff run signoff/nbias.toml --only spec` (run 
 | tempco (stretch) | at most 1000 ppm/K | +6005 ppm/K, missed | sf_res_high |
 | compliance_matching (stretch) | none | 0.22 % | ff |
 
-The rows marked own are the project's (`signoff/nbias.toml`). They run the start-up at 1.4 and 1.95 V and the dips from 1.4 and 1.8 V, at every corner and at -20, 27 and 85 C, and the six corners of the project's own pair ss with low resistors, ff with high ones, and sf and fs with both. The locked rows run at those corners too. After the fast ramp the sources peak at 0.52 to 0.81 uA at 1.4 V, 1.66 to 2.30 uA at 1.8 V and 1.94 to 2.50 uA at 1.95 V. After the slow ramp the printed peak is the settled value at most corners, but at 85 C some runs read 123 to 365 nA from a few samples in the first microseconds, while VDD is still under a few millivolts, which are the solver's first steps rather than a kick.
+The rows marked own are the project's (`signoff/nbias.toml`). They run the start-up at 1.4 and 1.95 V and the dips from 1.4 and 1.8 V, at every corner and at -20, 27 and 85 C, and the six corners of the project's own pair ss with low resistors, ff with high ones, and sf and fs with both. The locked rows run at those corners too. After the fast ramp the sources peak at 0.52 to 0.81 uA at 1.4 V, 1.66 to 2.30 uA at 1.8 V and 1.94 to 2.50 uA at 1.95 V. After the slow ramp the printed peak is the settled value at most corners, but at 85 C nine runs read 123 to 365 nA from two to five samples in the first 6.2 us, while VDD is still under 1 mV, which are the solver's first steps rather than a kick.
 
 `make check-transient` runs the op bench at tt and 27 C and at ff with low resistors and 85 C, then an operating point of the same circuit seeded with `.nodeset` from every node of the transient's end state, and holds each output's average within 0.5 % of that operating point. `make check-tempco` runs the temp bench at tt with the kit's RB and again with a copy of the kit's res_xhigh_po_0p35 model whose body carries TC1 and TC2, and holds the restored tempco of each output within 300 ppm/K of the re-simulated one.
 
