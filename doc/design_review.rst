@@ -147,7 +147,7 @@ The sized schematic and the primitive grid were measured once more before any nb
    * - DR17
      - After the 10 us ramp the last output left 90 to 110 % of its settled value 220 us (tt), 239 us (ss, high resistors) and 257 us (sf) after the ramp at -20 C. MS1 and MS2 kicked VBN and VCN only, and VBP, which carries the gates of every pfet unit, was pulled down by M2's branch alone at about 7 mV/us. The sinks meanwhile ran at 5.6 to 14 times their settled value for 50 to 180 us.
      - High
-     - The start-up pulls VBP down directly. X sits on a 0.98 pF MiM plate to VDD, and two nfets gated by X pull VBP (MS1) and VCP (MS2) towards VSS until an nfet unit on VBN discharges X. The aim of 100 us is met only with low resistors at 85 C, and at 27 C from 1.8 V. Elsewhere the core's own slowest mode, about 40 us at -20 C by hand, sets 100 to 142 us whatever the kick (README, section Start-up).
+     - The start-up pulls VBP down directly. X sits on a 0.98 pF MiM plate to VDD, and two nfets gated by X pull VBP (MS1) and VCP (MS2) towards VSS until an nfet unit on VBN discharges X. The aim of 100 us is met with low resistors at 27 and 85 C from 1.8 V up and at 85 C at 1.4 V, lies within 1 us with low resistors at -20 C from 1.8 V up, and is missed by up to 42 us elsewhere. Elsewhere the core's own slowest mode, about 40 us at -20 C by hand, sets 100 to 142 us whatever the kick (README, section Start-up).
      - The startup bench at 1.8 V: 73.7 to 132.3 us after the fast ramp (startup_fast_ramp/schematic) and 0 us after the slow ramp at every corner and temperature. The startup bench prints every output's kick peak, and the sources reach 1.66 to 2.30 uA at 1.8 V.
    * - DR18
      - Dips from 1.8 V to 0.6 V for 1 ms, or to 0 V for 100 us, recovered in 202 to 250 us at tt, 27 C and in 309 to 542 us at ss, high resistors, -20 C, because X followed VDD down only to about 0.6 V. With X at VDD and the core off, the block stays off, because that is a DC solution.

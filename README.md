@@ -260,7 +260,18 @@ The rows marked own are the project's (`signoff/nbias.toml`). They run the start
 | `make compare` | each area row's request drawn with Magic's own device generator in one Magic run, printed beside the goalbias cell with the ratio |
 | `make test` | pytest, the eight checks above, `make compare`, and `signoff run` on `signoff/primitives.toml` and `signoff/nbias.toml` |
 
-On this machine `.ci/run` took 13 min 0 s on 8 cores and 18 min 40 s pinned to two cores with `taskset -c 0,1`, and the nbias specification rows of `signoff run signoff/nbias.toml` took 368 s and 655 s of that (CI runs of 2026-12-21 on commit 9df8afc, with 68 grid cells). The runs of 4d12ad8, with 47 grid cells and the same nbias benches, took 5 min 51 s and 9 min 32 s, of which the nbias rows took 176 s and 348 s. Every ngspice run uses one thread. The start-up bench's 85 C runs take the longest, up to about 3 minutes each.
+On this machine `.ci/run` took 39 min 56 s pinned to two cores with `taskset -c 0,1` (CI run of 2026-12-21 on commit 6130f44), and `signoff run signoff/nbias.toml` took 1179 s for the specification rows and 788 s for the three start-up faults of that. The same nbias run on 8 cores, in the same clone, took 13 min 32 s (440 s and 368 s). signoff runs each fault's simulations one at a time, so the faults take about as long on 8 cores as the slowest of them alone. The commit before this start-up (9df8afc, 68 grid cells, five corners and no dip bench) took 13 min 0 s on 8 cores and 18 min 40 s on two, with 368 s and 655 s for the nbias rows. Every ngspice run uses one thread. In the two-core CI run of f5b2ccd, which has the same benches, the runs of each bench took:
+
+| bench | runs | total | longest run |
+|---|---|---|---|
+| op | 34 | 194 s | 9 s |
+| line | 1 | 8 s | 8 s |
+| mc | 40 | 208 s | 7 s |
+| startup | 99 | 872 s | 144 s |
+| dip | 66 | 745 s | 16 s |
+| temp | 11 | 173 s | 19 s |
+| compliance | 11 | 73 s | 8 s |
+
 
 The primitive grid (`signoff/primitives.toml`, cells from `goalbias/grid.py`) holds the 1:1:3 nfet mirror of the command-line example, the two area cells without dummies (nfet 1:8 and pfet 1:1 at W = 2 um, L = 8 um), the same 1:1 pfet and 1:8 nfet with dummies of the default length, a cascode row with its own gate, separate sources and a stack for each branch, a 1:1 mirror at L = 16 um and stack 2 that folds its stacks, a mirror of 26 rows split by an inner tap strip and a mirror whose farthest diffusion lies 14.735 um from the nearest tap contact (both with dummies as long as their gates), two short-gate mirrors, three pairs, three res_xhigh_po meanders (the 2.4 MOhm divider, a two-leg 100 kOhm and one of w = 1.41 um), a 2 x 2 and a 1 x 4 MiM array, a single pnp and a 3 x 3 pnp array with its centre apart, a ptap and an ntap ring, and 24 mirror requests drawn from a fixed seed over every option, the dummy length included (`sweep_00` to `sweep_23`). Sizes on odd multiples of 5 nm have cells of their own: five requests that drew DRC errors before centres were snapped (`mirror_odd_separate`, `pair_odd_interdigitated`, `mirror_odd_mixed_stacks`, `mirror_odd_narrow` and `mirror_odd_common`), and 16 mirrors and pairs drawn from a second fixed seed with every width, length and dummy length an odd multiple of 5 nm (`sweep_odd_00` to `sweep_odd_15`). The binding area rows hold the example under 164 um2 and, with its default dummies, under 110 um2, the 1:8 under 319.6 um2 bare and under 280 um2 with dummies, and the pfet 1:1 under 83.4 um2 both bare and with dummies.
 
