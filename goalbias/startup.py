@@ -174,7 +174,7 @@ def restart(output, time, current):
     floor = _trapezoid(floor_time, floor_current) / AVERAGE_S
 
     # read the return as a start-up from the end of its edge
-    after = time >= back
+    after = time > back
     result = figure(output, np.concatenate(([back], time[after])),
                     np.concatenate(([np.interp(back, time, current)], current[after])), returned)
     return Restart(output, floor * 1e9, result.kick_peak_na, result.settled_na, result.t90_us)
