@@ -14,7 +14,7 @@ Vldo_safe ldo_safe level 0
 Xdut vdd 0 zcd_st zcd_dd ilim_ref ilim_sns mppt uvlo ldo_ea ldo_safe nbias
 
 .control
-tran 1u 3.03m uic
+tran 1u 3.03m 0 10u uic
 
 * average each output over the last 100 us of each level
 meas tran zcd_st_half avg i(vzcd_st) from=1.91m to=2.01m

@@ -14,7 +14,7 @@ Vldo_safe ldo_safe half 0
 Xdut vdd 0 zcd_st zcd_dd ilim_ref ilim_sns mppt uvlo ldo_ea ldo_safe nbias
 
 .control
-tran 1u 2.01m uic
+tran 1u 2.01m 0 10u uic
 
 * average each current over the last 100 us
 meas tran zcd_st avg i(vzcd_st) from=1.91m to=2.01m
@@ -26,8 +26,9 @@ meas tran uvlo avg i(vuvlo) from=1.91m to=2.01m
 meas tran ldo_ea avg i(vldo_ea) from=1.91m to=2.01m
 meas tran ldo_safe avg i(vldo_safe) from=1.91m to=2.01m
 meas tran vdd_in avg i(vdd) from=1.91m to=2.01m
-meas tran vds_m1 avg v(xdut.n1) from=1.91m to=2.01m
-meas tran vds_sink avg v(xdut.k1) from=1.91m to=2.01m
+* under their cascodes: M1 is unit 0 of nbias_nunits, the first sink unit 9 after the eight units of M2
+meas tran vds_m1 avg v(xdut.xnunits.u0_c) from=1.91m to=2.01m
+meas tran vds_sink avg v(xdut.xnunits.u9_c) from=1.91m to=2.01m
 meas tran vrb avg v(xdut.s2) from=1.91m to=2.01m
 
 * one line for each output

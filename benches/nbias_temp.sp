@@ -18,7 +18,7 @@ Xdut vdd 0 zcd_st zcd_dd ilim_ref ilim_sns mppt uvlo ldo_ea ldo_safe nbias
 * tempco of RB. benches/nbias_temp.py restores it and prints the figures.
 foreach celsius -20 27 85
   option temp=$celsius
-  tran 1u 2.01m uic
+  tran 1u 2.01m 0 10u uic
 
   * average each current over the last 100 us
   meas tran zcd_st avg i(vzcd_st) from=1.91m to=2.01m

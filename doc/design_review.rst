@@ -16,7 +16,7 @@ The plan of nbias was reviewed three times before any layout existed, each time 
      - After a 10 us ramp to 1.8 V at tt and 27 C, MS1 pulls VBN up but VCN is still at 0.09 V after 1 ms, because VCN is fed from VBP, which falls only once the NMOS cascodes conduct. The outputs carry 0.002 to 0.016 nA, and at ss, high resistors and -20 C the block was still off after 20 ms.
      - High
      - A second start-up PMOS, MS2, with its gate on X drives VCN from VDD. With it, ss, high resistors and -20 C reached 90 % 33 us after the fast ramp and was settled at the end of the slow ramp.
-     - The redesigned start-up (DR17, DR23) pulls VBP down, which turns on the VCN half-unit, so VCN needs no kick of its own. The pfet cascode line VCP does, and MS2 is now an nfet that pulls VCP down while X is high (goalbias/blocks/nbias.py). The startup bench (benches/nbias_startup.sp) runs both ramps at the five corners, the six resistor crossings and -20, 27 and 85 C, at 1.8 V (startup_fast_ramp, startup_slow_ramp) and at 1.4 and 1.95 V (startup_fast_ramp_range, startup_slow_ramp_range): 141.6 us at most after the fast ramp and 0 us after the slow one. The planted fault cascode_kick_removed (tests/faults/cascode_kick_removed.patch) leaves MS2 out, and startup_fast_ramp fails.
+     - The redesigned start-up (DR17, DR23) pulls VBP down, which turns on the VCN half-unit, so VCN needs no kick of its own. The pfet cascode line VCP does, and MS2 is now an nfet that pulls VCP down while X is high (goalbias/blocks/nbias.py). The startup bench (benches/nbias_startup.sp) runs both ramps at the five corners, the six resistor crossings and -20, 27 and 85 C, at 1.8 V (startup_fast_ramp, startup_slow_ramp) and at 1.4 and 1.95 V (startup_fast_ramp_range, startup_slow_ramp_range): 141.4 us at most after the fast ramp and 0 us after the slow one. The planted fault cascode_kick_removed (tests/faults/cascode_kick_removed.patch) leaves MS2 out, and startup_fast_ramp fails.
    * - DR2
      - In the dead core of DR1 at ss and -20 C, a sink reads 0.1324 nA at 210 us and 0.1314 nA at 2 ms, which is already within 10 % of its own settled value when the ramp ends. The start-up time is 0 us, and both start-up rows pass while the block is off.
      - High
@@ -26,7 +26,7 @@ The plan of nbias was reviewed three times before any layout existed, each time 
      - RB was sized from n UT ln K with n = 1.6 and from the drawn resistor width. The body effect of M2 lowers the drop across RB to 68 mV and a leg of w = 0.35 um draws 1.21 times the requested resistance, so the outputs came to 4.8 nA at ss, high resistors and -20 C, under the 5 nA limit.
      - High
      - The drop across RB is fitted from a simulated 1 : K pair with its real bulk connections, and the leg length is solved from the kit's full expression with its heads (about 6.8 MOhm, 930 um at w = 0.35 um). The sizing check is tightened to 10 %.
-     - The meander solves each leg from the kit's expression (goalbias/primitives/resistor.py). tests/test_resistance.py simulates one leg of each solved length in ngspice within 1 % of its target, and ``make check-resistance`` simulates the extracted netlist of each grid meander (res_divider, res_100k, res_w1p41) at tt and 27 C within 2 % of its request. goalbias/sizing/fit.py fits the drop across RB from a simulated 1 : 8 pair of the block's nfet unit with both bulks on VSS (65.9 mV at tt and 27 C, 1.225 U_T ln K), and ``make check-sizing`` holds the predicted core current at tt and 27 C within 10 % of the simulated schematic (10.00 nA against 9.94 nA). The op bench gives 7.343 nA at ss, high resistors and -20 C (output_current_cold/schematic).
+     - The meander solves each leg from the kit's expression (goalbias/primitives/resistor.py). tests/test_resistance.py simulates one leg of each solved length in ngspice within 1 % of its target, and ``make check-resistance`` simulates the extracted netlist of each grid meander (res_divider, res_100k, res_w1p41) at tt and 27 C within 2 % of its request. goalbias/sizing/fit.py fits the drop across RB from a simulated 1 : 8 pair of the block's nfet unit with both bulks on VSS (65.9 mV at tt and 27 C, 1.225 U_T ln K), and ``make check-sizing`` holds the predicted core current at tt and 27 C within 10 % of the simulated schematic (10.00 nA against 10.03 nA). The op bench gives 7.462 nA at ss, high resistors and -20 C (output_current_cold/schematic).
    * - DR4
      - In the 1:1:3 mirror with stack 2 and dummies, a unit placed between units of other branches needs a source at both ends, so LVS merges their drains, and a stacked dummy with floating inner diffusion appears as an extra device. M1 and M2 of the core have different sources (VSS and RB) and cannot share diffusion.
      - High
@@ -36,7 +36,7 @@ The plan of nbias was reviewed three times before any layout existed, each time 
      - ngspice ignores the TC1 and TC2 of res_xhigh_po, and a leg of w = 0.35 um and l = 100 um reads 737.4 kOhm at -20, 27 and 85 C. The simulated output range of 0.74 to 1.40 of nominal is 0.655 to 1.605 with the tempco.
      - Medium
      - Two locked rows hold every simulated output at 5.62 nA or more at -20 C and at 17.05 nA or less at 85 C, which are the specification limits with the tempco of the high-resistor corner put back. The tempco figure is computed with the tempco restored, and the datasheet states this.
-     - The study in doc/rb_tempco.rst runs the kit's leg beside a plain resistor carrying its TC1 and TC2, and goalbias/sizing/tempco.py returns the correction factor (tests/test_tempco.py: 1.1234 at -20 C and 0.8525 at 85 C for the high-resistor corner). The op bench holds every output at 7.343 nA or more at -20 C (ss) and 13.95 nA or less at 85 C (ff) on the schematic (output_current_cold/schematic and output_current_hot/schematic). The temp bench restores the tempco for its corner's resistors, and ``make check-tempco`` re-simulates it at tt with a copy of the resistor model that carries TC1 and TC2 (+5805 ppm/K restored against +5901 re-simulated, within 300 ppm/K).
+     - The study in doc/rb_tempco.rst runs the kit's leg beside a plain resistor carrying its TC1 and TC2, and goalbias/sizing/tempco.py returns the correction factor (tests/test_tempco.py: 1.1234 at -20 C and 0.8525 at 85 C for the high-resistor corner). The op bench holds every output at 7.446 nA or more at -20 C (ff_res_high) and 14.12 nA or less at 85 C (ss_res_low) on the schematic (output_current_cold/schematic and output_current_hot/schematic). The temp bench restores the tempco for its corner's resistors, and ``make check-tempco`` re-simulates it at tt with a copy of the resistor model that carries TC1 and TC2 (+5805 ppm/K restored against +5901 re-simulated, within 300 ppm/K).
    * - DR6
      - At ff, low resistors and 85 C the sink current jumps between 9.0 and 14.7 nA from step to step while VBN is steady. At tt a 2 ms end-point read gave 7.34 nA against a true 7.81 nA.
      - Medium
@@ -51,7 +51,7 @@ The plan of nbias was reviewed three times before any layout existed, each time 
      - The sinks mirror M1, which carries about 1.38 times the M3 to M4 error, and a 200-run Monte Carlo gave 4.4 to 4.6 % for the sinks. A 40-run estimate spreads by about 11 %, so a true 4.5 % reads over 5 % about one time in seven.
      - Medium
      - M1, M3, M4 and the sink units are grown to a true sigma of 3.5 % or less on every output, sized from a 300-run schematic Monte Carlo. Growing M3 and M4 alone by four reached only 4.0 %.
-     - The 300-run schematic Monte Carlo of ``python -m goalbias.sizing.mismatch``, recorded in doc/mismatch_300.rst, gives 2.61 to 2.70 % for the sinks and 1.83 to 1.90 % for the sources with nfet W = 5.5 um, L = 16 um and pfet W = 7.5 um, L = 16 um. The eight 40-run mc rows give 1.74 to 2.99 % on the schematic (mismatch_zcd_st/schematic to mismatch_ldo_safe/schematic).
+     - The 300-run schematic Monte Carlo of ``python -m goalbias.sizing.mismatch``, recorded in doc/mismatch_300.rst, gives 2.65 to 2.81 % for the sinks and 1.90 to 1.96 % for the sources with nfet W = 5.5 um, L = 16 um and pfet W = 7.5 um, L = 16 um. The eight 40-run mc rows give 1.69 to 2.69 % on the schematic (mismatch_zcd_st/schematic to mismatch_ldo_safe/schematic).
    * - DR9
      - The meander cover had urpm, psdm and npc but no poly.res (66/13) over the leg bodies. Magic then reads the poly under urpm as contact head and extracts no resistor.
      - Medium
@@ -148,12 +148,12 @@ The sized schematic and the primitive grid were measured once more before any nb
      - After the 10 us ramp the last output left 90 to 110 % of its settled value 220 us (tt), 239 us (ss, high resistors) and 257 us (sf) after the ramp at -20 C. MS1 and MS2 kicked VBN and VCN only, and VBP, which carries the gates of every pfet unit, was pulled down by M2's branch alone at about 7 mV/us. The sinks meanwhile ran at 5.6 to 14 times their settled value for 50 to 180 us.
      - High
      - The start-up pulls VBP down directly. X sits on a 0.98 pF MiM plate to VDD, and two nfets gated by X pull VBP (MS1) and VCP (MS2) towards VSS until an nfet unit on VBN discharges X. The aim of 100 us is met with low resistors at 27 and 85 C from 1.8 V up and at 85 C at 1.4 V, lies within 1 us with low resistors at -20 C from 1.8 V up, and is missed by up to 42 us elsewhere. Elsewhere the core's own slowest mode, about 40 us at -20 C by hand, sets 100 to 142 us whatever the kick (README, section Start-up).
-     - The startup bench at 1.8 V: 73.7 to 132.3 us after the fast ramp (startup_fast_ramp/schematic) and 0 us after the slow ramp at every corner and temperature. The startup bench prints every output's kick peak, and the sources reach 1.66 to 2.30 uA at 1.8 V.
+     - The startup bench at 1.8 V: 74.0 to 131.2 us after the fast ramp (startup_fast_ramp/schematic) and 0 us after the slow ramp at every corner and temperature. The startup bench prints every output's kick peak, and the sources reach 1.62 to 2.29 uA at 1.8 V.
    * - DR18
      - Dips from 1.8 V to 0.6 V for 1 ms, or to 0 V for 100 us, recovered in 202 to 250 us at tt, 27 C and in 309 to 542 us at ss, high resistors, -20 C, because X followed VDD down only to about 0.6 V. With X at VDD and the core off, the block stays off, because that is a DC solution.
      - Medium
      - X now sits on a capacitor to VDD, so a dip takes it below VSS, MSX and its drain junction pull it back during the dip, and it returns above the nfet threshold with VDD. The dip bench (benches/nbias_dip.sp) settles the block, takes VDD to 0, 0.6 or 0.8 V in 10 us, holds it for 1 ms and brings it back in 10 us. A core stopped while VDD stays up still restarts only after a dip, because a start-up with no static current cannot sense the core.
-     - restart_after_dip, a row of the project's own (signoff/nbias.toml): every output within 200 us of the return after dips to 0 V and 0.6 V, from 1.4 and 1.8 V, at every corner and temperature, 145.7 us at most on the schematic. restart_after_shallow_dip holds the dip to 0.8 V and misses it from 1.4 V at -20 and 27 C (397.3 us at ss, -20 C), because X swings back by at most the 0.6 V depth of the dip, under the nfet threshold. It stands in signoff/pending with the attempts of doc/startup_study.rst.
+     - restart_after_dip, a row of the project's own (signoff/nbias.toml): every output within 200 us of the return after dips to 0 V and 0.6 V, from 1.4 and 1.8 V, at every corner and temperature, 145.7 us at most on the schematic. restart_after_shallow_dip holds the dip to 0.8 V and misses it from 1.4 V at -20 and 27 C (381.6 us at ss, -20 C), because X swings back by at most the 0.6 V depth of the dip, under the nfet threshold. It stands in signoff/pending with the attempts of doc/startup_study.rst.
    * - DR19
      - At tt the outputs rise from 8.32 nA at -20 C to 11.57 nA at 85 C, +3170 ppm/K as simulated and about +5800 ppm/K with RB's tempco restored, against the 1000 ppm/K stretch row.
      - Medium
@@ -178,7 +178,7 @@ The sized schematic and the primitive grid were measured once more before any nb
 Review of the crossings, a fresh draw and the layout plan
 ---------------------------------------------------------
 
-The third round looked where the benches and the grid did not: the schematic at the crossings of the specification's ranges, forty primitive requests with sizes anywhere on the 5 nm grid, and a one-line mutation probe of the code added for the benches. DR26 and DR27 concern the layout of the block and stand in signoff/pending until it lands.
+The third round looked where the benches and the grid did not: the schematic at the crossings of the specification's ranges, forty primitive requests with sizes anywhere on the 5 nm grid, and a one-line mutation probe of the code added for the benches. DR26 and DR27 concern the layout of the block. DR26 stands in signoff/pending until the layout lands, and DR27 is met by the schematic written from the block's primitive requests.
 
 .. list-table::
    :header-rows: 1
@@ -193,7 +193,7 @@ The third round looked where the benches and the grid did not: the schematic at 
      - At sf with high resistors, -20 C and 1.4 V, the ramp lifted X to 0.43 V through the gate capacitance of the pfet kicks while CX, an nfet gate at that level, was in depletion, and MS1 raised VBN at about 0.3 mV/us. The last output settled 2780 us after the ramp (ss 1885 us, ff 1482 us, fs 1113 us, all with high resistors at -20 C), and dips from 1.4 V restarted in up to 2785 us.
      - High
      - The kicks are nfets, because the pfet threshold reaches 1.15 V at -20 C and leaves a pfet gated from 1.4 V almost no overdrive. X follows VDD on a MiM plate, 1.242 V after a ramp to 1.4 V against the 124 fF of the kick gates, and ``goalbias size nbias`` holds it at least 0.3 V above the nfet threshold at every corner at -20 C (631 mV least, fs). Own rows hold the start-up at 1.4 and 1.95 V, and six corners of the project's own pair ss with low resistors, ff with high ones and sf and fs with both.
-     - startup_fast_ramp_range and startup_slow_ramp_range (signoff/nbias.toml) at 1.4 and 1.95 V, at the eleven corners and -20, 27 and 85 C: 141.6 us at most (sf_res_high, -20 C, 1.4 V) and 0 us. doc/startup_study.rst runs the start-up of commit 9e68c3b and four other attempts at 1.4 V and -20 C; the old one never settled at ss and sf with high resistors. tests/test_nbias_sizing.py holds X's level by hand and the overdrive limit with a case just past it and the worst corner in both orders.
+     - startup_fast_ramp_range and startup_slow_ramp_range (signoff/nbias.toml) at 1.4 and 1.95 V, at the eleven corners and -20, 27 and 85 C: 141.4 us at most (sf_res_high, -20 C, 1.4 V) and 0 us. doc/startup_study.rst runs the start-up of commit 9e68c3b and four other attempts at 1.4 V and -20 C; the old one never settled at ss and sf with high resistors. tests/test_nbias_sizing.py holds X's level by hand and the overdrive limit with a case just past it and the worst corner in both orders.
    * - DR28
      - ``signoff sim signoff/nbias.toml startup --corner tt --schematic`` took 19 s at -20 C and 126 s at 85 C on one core, where the slow ramp alone took 122 s because the deck forced 1 us steps for 11.2 ms.
      - Medium
@@ -209,3 +209,8 @@ The third round looked where the benches and the grid did not: the schematic at 
      - Medium
      - A short test for each.
      - tests/test_transient.py: a ``tran`` line without a stop time fails with the check's own message in both decks, sources to ``0``, ``gnd`` and ``GND`` on either side are seeded from the other node, and ``main`` runs exactly tt at 27 C and ff with low resistors at 85 C. tests/test_tempco_bench.py: both runs of the tempco check get the tt header, and a difference of exactly the limit passes in either sign. tests/test_startup.py: the reader's ramps and windows equal the deck's ``tramp`` and ``tran`` stop times, and a renamed column is reported with the columns found. tests/test_bins.py: the bins are named by their model names (nshort_model.1 and nshort_model.2 in the case, distinct names in the kit), and an edge problem names its bin. Each of the eight mutations, applied alone to a copy, fails its test.
+   * - DR27
+     - Every mirror writes its dummies as devices with the row-end net, the ring net and a floating node, and signoff drops only devices whose drain, gate and source are one net. At one unit per row the two banks add about 48 dummies that a hand-written flat schematic does not hold, and which row end each touches depends on the unit order that the outline chooser picks.
+     - High
+     - The block is one list of primitive requests, each named nbias_<part>, and the nets between them (``parts`` in goalbias/blocks/nbias.py, made from the sizing). cells/nbias.spice is written from that list, with each request's own netlist as a subcircuit, dummies included, instantiated in the nbias subcircuit. The mirror draws each unit's cascode on its strip (``cascode``, ``cascode_l``), takes a source net for each branch and one branch (a diode stack or a MOS capacitor), so every device of the block, RB, CX and the start-up included, lies in one of seven requests.
+     - Until the block's layout exists, the grid cells nbias_nunits, nbias_punits and nbias_ndiode, which are the block's own requests drawn by goalbias/grid.py, and mirror_moscap pass drc, lvs (45, 22, 24 and 8 devices with their dummies), pex and lef in ``signoff run signoff/primitives.toml``, with ``make check-extracted`` (units, stacks, cascodes and source nets of every branch) and ``make check-lod`` on them. tests/test_nbias_sizing.py holds every device of the circuit in a part and each instance's nets to its part's ports in order, and the block's rows were judged again on the new schematic. The block's own LVS waits for its layout (nbias:lvs on the pending list).

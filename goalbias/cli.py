@@ -10,8 +10,8 @@ from .checks import area, extracted, resistance, ring as ring_check
 from .checks.common import read_summary, verdict
 from .errors import CheckError
 from .primitives.mim import MAX_SIDE as MIM_SIDE, MAX_UNITS as MIM_UNITS, UNIT_MAX as MIM_MAX, UNIT_MIN as MIM_MIN, mim
-from .primitives.mirror import (MAX_BRANCH_UNITS, MAX_BRANCHES, MAX_GATES, MAX_ROWS, MAX_STACK, MAX_UNITS,
-                                mirror)
+from .primitives.mirror import (CASCODE_L_MIN, DEFAULT_CASCODE_L, MAX_BRANCH_UNITS, MAX_BRANCHES, MAX_GATES, MAX_ROWS,
+                                MAX_STACK, MAX_UNITS, mirror)
 from .primitives.pair import PATTERNS, pair
 from .primitives.pnp import EMITTERS, MAX_SIDE as PNP_SIDE, pnp
 from .primitives.resistor import DEVICES as RESISTORS, L_MAX, L_MIN, MAX_FOLD, MAX_OHMS, WIDTHS, resistor
@@ -51,6 +51,21 @@ def _size(parameter, text):
 
 def _dummy_l(args):
     return None if args.dummy_l is None else _size("dummy_l", args.dummy_l)
+
+
+def _cascode(text):
+    """Every branch for the bare flag, else one 1 or 0 for each branch as 1:1:0."""
+    if text is None or text is True:
+        return bool(text)
+    flags = {"1": True, "0": False}
+    parts = text.split(":")
+    if not all(part in flags for part in parts):
+        raise RequestError("cascode", text, "the bare flag for every branch, or a 1 or 0 for each branch as 1:1:0")
+    return [flags[part] for part in parts]
+
+
+def _sources(text):
+    return text if text in ("common", "separate") else text.split(":")
 
 
 def _count(text):
@@ -95,7 +110,7 @@ def _parser():
     command = commands.add_parser("mirror", help="stacked shared-diffusion mirror", formatter_class=defaults,
                                   description=GRID_NOTE)
     command.add_argument("--dev", required=True, help="device: " + ", ".join(DEVICES))
-    command.add_argument("--ratio", required=True, help=f"branch unit counts, reference first, as 1:1:3; 2 to "
+    command.add_argument("--ratio", required=True, help=f"branch unit counts, reference first, as 1:1:3; 1 to "
                          f"{MAX_BRANCHES} branches of 1 to {MAX_BRANCH_UNITS} units, at most {MAX_UNITS} units "
                          f"and {MAX_GATES} gates in all")
     command.add_argument("--w", required=True, help=UNIT_W)
@@ -108,7 +123,17 @@ def _parser():
                          help="dummy gate length in um, from 0.15 up to l; the kit's shortest gate, 0.15, when left out")
     command.add_argument("--diode", action=argparse.BooleanOptionalAction, default=True,
                          help="tie the reference drain to the gate")
-    command.add_argument("--sources", default="common", help="common or separate")
+    command.add_argument("--sources", default="common",
+                         help="common, separate, or a source net for each branch as S:S2:S; branches of one net share "
+                              "diffusion")
+    command.add_argument("--cascode", nargs="?", const=True, default=None,
+                         help="a cascode gate on each unit's strip, between its gates and its drain: the bare flag for "
+                              "every branch, or a 1 or 0 for each branch as 1:1:0")
+    command.add_argument("--cascode-l", default=None,
+                         help=f"cascode gate length in um, {CASCODE_L_MIN:g} to {MAX_GATE_L:g}; "
+                              f"{DEFAULT_CASCODE_L:g} when left out")
+    command.add_argument("--capacitor", action=argparse.BooleanOptionalAction, default=False,
+                         help="one branch as a MOS capacitor, drain and source on S; needs --no-diode")
     command.add_argument("--ring", default=None, help="ptap or ntap; the one that matches the device when left out")
     command.add_argument("--rows", default=None, help=ROWS)
     command.add_argument("--name", default=None, help="cell name; one that encodes the request when left out")
@@ -207,7 +232,10 @@ def main(argv=None):
             rows = None if args.rows is None else _count(args.rows)
             cell = mirror(args.dev, ratio=parse_ratio(args.ratio), w=_size("w", args.w), l=_size("l", args.l),
                           stack=_stack(args.stack), dummies=args.dummies, ring=args.ring, diode=args.diode,
-                          sources=args.sources, rows=rows, name=args.name, dummy_l=_dummy_l(args))
+                          sources=_sources(args.sources), rows=rows, name=args.name, dummy_l=_dummy_l(args),
+                          cascode=_cascode(args.cascode),
+                          cascode_l=None if args.cascode_l is None else _size("cascode_l", args.cascode_l),
+                          capacitor=args.capacitor)
         elif args.command == "pair":
             rows = None if args.rows is None else _count(args.rows)
             cell = pair(args.dev, w=_size("w", args.w), l=_size("l", args.l), stack=_count_of("stack", args.stack),

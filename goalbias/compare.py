@@ -3,10 +3,12 @@
 import argparse
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
 import tempfile
+import tomllib
 from dataclasses import dataclass
 
 from .checks.common import read_summary
@@ -30,7 +32,30 @@ REQUESTS = {
     "mirror_p_1_1_bare": {"primitive": "mirror", "dev": "pfet_01v8", "ratio": [1, 1], "w": 2, "l": 8, "stack": 1,
                           "dummies": False},
     "res_divider": {"primitive": "resistor", "dev": "res_xhigh_po", "ohms": 2.4e6, "w": 0.35, "fold": 12},
+    "nbias_nunits": {"primitive": "mirror", "dev": "nfet_01v8", "ratio": [1, 8, 1, 1, 1, 1, 1, 1], "w": 5.5, "l": 16,
+                     "stack": [1, 1, 1, 1, 1, 1, 2, 1], "dummies": True, "dummy_l": 0.165, "diode": True,
+                     "sources": ["S", "S2", "S", "S", "S", "S", "S", "S"],
+                     "cascode": [True, True, True, True, True, True, False, False], "cascode_l": 0.6},
+    "nbias_punits": {"primitive": "mirror", "dev": "pfet_01v8", "ratio": [1] * 7, "w": 7.5, "l": 16,
+                     "stack": [1] * 6 + [2], "dummies": True, "dummy_l": 0.165, "diode": True, "sources": "common",
+                     "cascode": [True] * 6 + [False], "cascode_l": 0.6},
+    "nbias_ndiode": {"primitive": "mirror", "dev": "nfet_01v8", "ratio": [1], "w": 0.5, "l": 9.5, "stack": [8],
+                     "dummies": True, "dummy_l": 0.165, "diode": True, "sources": "common"},
+    "mirror_moscap": {"primitive": "mirror", "dev": "nfet_01v8", "ratio": [4], "w": 5, "l": 10, "stack": [1],
+                      "dummies": True, "dummy_l": 0.15, "diode": False, "sources": "common", "capacitor": True},
 }
+
+# mirror keys compared when the request gives them
+MIRROR_OPTIONS = ("dummy_l", "diode", "sources")
+
+# A request without these keys wants a summary without them, because goalbias
+# writes the cascode keys only for a cascoded branch and capacitor only when true.
+MIRROR_ONLY_WHEN_SET = ("cascode", "cascode_l", "capacitor")
+
+# specs held against Magic's devices, told apart from the own area rows by name
+MAGIC_SPECS = ("mirror_area", "mirror_area_1_8", "mirror_area_p_1_1", "mirror_area_short_dummies",
+               "mirror_area_1_8_dummies", "mirror_area_p_1_1_dummies")
+AREA_FIGURE = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\.area_um2")
 
 MAGIC_NAMES = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8",
                "res_xhigh_po": "sky130_fd_pr__res_xhigh_po"}
@@ -60,6 +85,28 @@ class Device:
 
 
 @dataclass
+class OwnRow:
+    spec: str
+    cell: str
+    area: float
+    width: float
+    height: float
+    limit: float
+
+    @property
+    def aspect(self):
+        return self.width / self.height
+
+    @property
+    def margin(self):
+        return self.limit - self.area
+
+    @property
+    def over(self):
+        return self.area > self.limit
+
+
+@dataclass
 class Row:
     request: str
     area: float
@@ -86,8 +133,9 @@ def magic_devices(name, request, summary=None):
     """Magic's devices for one goalbias cell.
 
     A mirror takes one device for each branch and series gate, with one finger
-    for each unit. A resistor takes one snake of fold legs, each as long as the
-    leg body in the goalbias summary.
+    for each unit, and one more of length cascode_l for a cascoded branch. A MOS
+    capacitor is drawn as the mirror it is built from. A resistor takes one
+    snake of fold legs, each as long as the leg body in the goalbias summary.
     """
     if request["primitive"] == "resistor":
         if summary is None:
@@ -95,12 +143,32 @@ def magic_devices(name, request, summary=None):
         model = f"{MAGIC_NAMES[request['dev']]}_{request['w']:.2f}".replace(".", "p")
         return [Device(name, model, float(request["w"]), float(summary["request"]["l"]), request["fold"])]
 
+    ratio = request["ratio"]
+    stacks = branch_stacks(name, request)
+    cascodes = request.get("cascode") or [False] * len(ratio)
+    if len(cascodes) != len(ratio):
+        raise CompareError(f"{name}: {len(cascodes)} cascode flags for {len(ratio)} branches")
+    if any(cascodes) and not positive(request.get("cascode_l")):
+        raise CompareError(f"{name}: cascode_l = {request.get('cascode_l')!r} is not a positive number")
+
+    model = MAGIC_NAMES[request["dev"]]
+    w = float(request["w"])
     devices = []
-    for branch, units in enumerate(request["ratio"], 1):
-        for gate in range(1, request["stack"] + 1):
-            devices.append(Device(f"{name}_branch{branch}_gate{gate}", MAGIC_NAMES[request["dev"]],
-                                  float(request["w"]), float(request["l"]), units))
+    for branch, (units, stack, cascode) in enumerate(zip(ratio, stacks, cascodes), 1):
+        for gate in range(1, stack + 1):
+            devices.append(Device(f"{name}_branch{branch}_gate{gate}", model, w, float(request["l"]), units))
+        if cascode:
+            devices.append(Device(f"{name}_branch{branch}_cascode", model, w, float(request["cascode_l"]), units))
     return devices
+
+
+def branch_stacks(name, request):
+    stack = request["stack"]
+    if isinstance(stack, int):
+        return [stack] * len(request["ratio"])
+    if len(stack) != len(request["ratio"]):
+        raise CompareError(f"{name}: {len(stack)} stacks for {len(request['ratio'])} branches")
+    return list(stack)
 
 
 # goalbias summaries
@@ -133,8 +201,71 @@ def wanted_request(request):
     if request["primitive"] == "resistor":
         return {"primitive": "resistor", "dev": request["dev"], "ohms": float(request["ohms"]),
                 "w": float(request["w"]), "fold": request["fold"]}
-    return {"primitive": "mirror", "dev": request["dev"], "ratio": list(request["ratio"]), "w": float(request["w"]),
-            "l": float(request["l"]), "stack": [request["stack"]] * len(request["ratio"]), "dummies": request["dummies"]}
+    wanted = {"primitive": "mirror", "dev": request["dev"], "ratio": list(request["ratio"]), "w": float(request["w"]),
+              "l": float(request["l"]), "stack": branch_stacks("request", request), "dummies": request["dummies"]}
+    for key in MIRROR_OPTIONS:
+        if key in request:
+            wanted[key] = request[key]
+    for key in MIRROR_ONLY_WHEN_SET:
+        wanted[key] = request.get(key)
+    if wanted["cascode_l"] is not None:
+        wanted["cascode_l"] = float(wanted["cascode_l"])
+    if "dummy_l" in wanted:
+        wanted["dummy_l"] = float(wanted["dummy_l"])
+    return wanted
+
+
+# own area rows
+
+def own_area_specs(path):
+    """The (spec, cell, max) of every own area row in a signoff configuration."""
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except FileNotFoundError:
+        raise CompareError(f"{path}: missing") from None
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CompareError(f"{path}: unreadable ({error})") from None
+
+    specs = config.get("spec", [])
+    if not isinstance(specs, list):
+        raise CompareError(f"{path}: spec is not a list of tables")
+    rows = []
+    for index, spec in enumerate(specs, 1):
+        if not isinstance(spec, dict) or not isinstance(spec.get("name"), str) or \
+                not isinstance(spec.get("figure"), str):
+            raise CompareError(f"{path}: spec {index} has no name or figure")
+        name, figure = spec["name"], spec["figure"]
+        if not name.endswith("_area") or not figure.endswith(".area_um2") or name in MAGIC_SPECS:
+            continue
+
+        # read the cell and its limit
+        match = AREA_FIGURE.fullmatch(figure)
+        if match is None:
+            raise CompareError(f"{path}: {name} has figure {figure!r}, not <cell>.area_um2")
+        limit = spec.get("max")
+        if not positive(limit):
+            raise CompareError(f"{path}: {name} has max = {limit!r}, not a positive number")
+        rows.append((name, match.group(1), float(limit)))
+
+    if not rows:
+        raise CompareError(f"{path}: no own area row")
+    return rows
+
+
+def own_area_rows(folder, specs):
+    rows = []
+    for spec, cell, limit in specs:
+        try:
+            summary = read_summary(os.path.join(folder, cell + ".json"))
+        except CheckError as error:
+            raise CompareError(f"{spec}: {error}") from None
+        for key in ("area_um2", "width_um", "height_um"):
+            if not positive(summary[key]):
+                raise CompareError(f"{spec}: {cell} summary {key} = {summary[key]!r} is not a positive number")
+        rows.append(OwnRow(spec=spec, cell=cell, area=summary["area_um2"], width=summary["width_um"],
+                           height=summary["height_um"], limit=limit))
+    return rows
 
 
 def positive(value):
@@ -274,10 +405,24 @@ def table(rows):
     lines = [(row.request, f"{row.area:.2f}", f"{row.width:.3f} x {row.height:.3f}", f"{row.aspect:.2f}",
               str(row.devices), f"{row.gds_area:.2f}", f"{row.box_area:.2f}", f"{row.ratio:.2f}")
              for row in rows]
+    return layout_table(heading, lines)
+
+
+def own_table(rows):
+    heading = ("spec", "cell", "goalbias um2", "W x H um", "W/H", "max um2", "margin um2", "margin", "result")
+    lines = [(row.spec, row.cell, f"{row.area:.2f}", f"{row.width:.3f} x {row.height:.3f}", f"{row.aspect:.2f}",
+              f"{row.limit:g}", f"{row.margin:.2f}", f"{100 * row.margin / row.limit:.1f} %",
+              "over" if row.over else "within")
+             for row in rows]
+    return layout_table(heading, lines, text_columns=2)
+
+
+def layout_table(heading, lines, text_columns=1):
     widths = [max(len(line[column]) for line in [heading] + lines) for column in range(len(heading))]
     text = []
     for line in [heading] + lines:
-        cells = [line[0].ljust(widths[0])] + [cell.rjust(width) for cell, width in zip(line[1:], widths[1:])]
+        cells = [cell.ljust(width) if column < text_columns else cell.rjust(width)
+                 for column, (cell, width) in enumerate(zip(line, widths))]
         text.append("  ".join(cells))
     return "\n".join(text)
 
@@ -288,12 +433,18 @@ def main(argv=None):
     parser.add_argument("--primitives", default="build/primitives", help="folder of the goalbias summaries")
     parser.add_argument("--out", default="build/compare", help="folder that receives one run folder a run")
     parser.add_argument("--magic", default="magic", help="Magic command")
+    parser.add_argument("--specs", default="signoff/primitives.toml", help="signoff configuration of the area limits")
     args = parser.parse_args(argv)
 
     try:
         # read the goalbias summaries
         print(f"compare: reading {len(REQUESTS)} summaries from {args.primitives}", flush=True)
         summaries = {name: read_cell(args.primitives, name, request) for name, request in REQUESTS.items()}
+
+        # read the own area rows
+        specs = own_area_specs(args.specs)
+        print(f"compare: reading {len(specs)} own area rows from {args.specs}", flush=True)
+        own_rows = own_area_rows(args.primitives, specs)
 
         # draw Magic's devices
         devices = [device for name, request in REQUESTS.items()
@@ -315,7 +466,16 @@ def main(argv=None):
     for row in rows:
         if row.note:
             print(row.note)
-    return 0
+
+    # print the own area rows
+    print()
+    print(own_table(own_rows))
+    print(f"These cells are held to their own limits in {args.specs}, and the margin is the max less the area.")
+    over = [row for row in own_rows if row.over]
+    for row in over:
+        print(f"compare: FAIL {row.spec}: {row.cell} is {row.area:.2f} um2, over its max of {row.limit:g} um2",
+              file=sys.stderr)
+    return 1 if over else 0
 
 
 if __name__ == "__main__":

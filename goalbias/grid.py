@@ -4,6 +4,7 @@ import functools
 import os
 import random
 
+from .blocks import nbias as block
 from .primitives.mim import mim
 from .primitives.mirror import mirror
 from .primitives.pair import pair
@@ -12,6 +13,13 @@ from .primitives.resistor import resistor
 from .primitives.ring import ring
 from .requests import RequestError
 from .tech import GRID, snap
+
+def _block_part(name):
+    """A part of nbias at the sizing's own sizes, drawn as the block draws it."""
+    from .sizing import nbias as sizing
+    part = next(part for part in block.parts(sizing.choose()) if part.name == name)
+    return part.cell()
+
 
 CELLS = {
     "mirror_1_1_3": lambda: mirror("nfet_01v8", ratio=[1, 1, 3], w=1, l=4, stack=2, dummies=True, ring="ptap"),
@@ -60,6 +68,21 @@ CELLS = {
                                         ring="ptap", diode=True, sources="separate"),
     "mirror_odd_common": lambda: mirror("nfet_01v8", ratio=[6, 7, 6, 3, 5], w=2.715, l=1.68, stack=1, dummies=True,
                                         dummy_l=0.695, ring="ptap", diode=True, sources="common"),
+    # nbias parts: the NMOS units with M2 on its own source and MBN and MSX uncascoded, the PMOS units of mixed
+    # stacks, and the VCN bias diode as one branch
+    "nbias_nunits": lambda: _block_part("nbias_nunits"),
+    "nbias_punits": lambda: _block_part("nbias_punits"),
+    "nbias_ndiode": lambda: _block_part("nbias_ndiode"),
+    "mirror_moscap": lambda: mirror("nfet_01v8", ratio=[4], w=5, l=10, diode=False, capacitor=True),
+    # the new options at sizes on odd multiples of 5 nm
+    "mirror_odd_cascoded": lambda: mirror("nfet_01v8", ratio=[1, 3, 2], w=2.345, l=3.585, stack=[1, 1, 2],
+                                          sources=["S", "S2", "S"], cascode=[True, True, False], cascode_l=0.515,
+                                          dummy_l=0.165),
+    "mirror_odd_p_cascoded": lambda: mirror("pfet_01v8", ratio=[2, 1, 1, 1], w=3.215, l=1.235, cascode=True,
+                                            cascode_l=0.355),
+    "mirror_odd_diode": lambda: mirror("nfet_01v8", ratio=[1], w=0.455, l=4.955, stack=5),
+    "mirror_odd_moscap": lambda: mirror("pfet_01v8", ratio=[3], w=2.965, l=2.315, stack=2, diode=False,
+                                        capacitor=True),
 }
 
 

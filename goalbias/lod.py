@@ -14,7 +14,8 @@ from .tech import GRID
 
 TOLERANCE = GRID + 1e-9
 SOURCE = re.compile(r"S\d*")
-GATE = re.compile(r"G\d*")
+CASCODE = "C"
+ACTIVE = re.compile(r"G\d*|C")
 
 
 @dataclass(frozen=True)
@@ -269,7 +270,15 @@ def transfer(extracted_text, annotated_text, source="extracted netlist"):
 # same surroundings
 
 def _stack_places(devices, ports):
-    """Gates from each active device to a source port and to a drain port along its stack."""
+    """Each active gate's place in its stack, and whether the cell is a MOS capacitor.
+
+    A place counts the gates from the device to a source port and to a drain port along its
+    stack, cascode gates included. A MOS capacitor has both ends of every unit on a source port
+    and no drain port, so its stacks have no direction, and the netlist cannot tell the gates
+    of one unit apart. Its capacitance is the sum over the gates in any order, so the gates of
+    each unit are ranked by their unordered sa and sb, and a gate's place is its rank and the
+    count of gates after it in the unit.
+    """
     ports = set(ports)
     named = {device["name"]: device for device in devices}
     by_net = {}
@@ -296,42 +305,83 @@ def _stack_places(devices, ports):
             step += 1
         return distance
 
+    ends = {net for device in devices for net in (device["nets"][0], device["nets"][2]) if net in ports}
     to_source = hops(lambda net: SOURCE.fullmatch(net) is not None)
+    if ends and all(SOURCE.fullmatch(net) for net in ends):
+        return _capacitor_places(named, by_net, to_source), True
+
     to_drain = hops(lambda net: SOURCE.fullmatch(net) is None)
     places = {}
     for name in named:
         if name not in to_source or name not in to_drain:
             raise CheckError(f"{name}: not in a stack from a source port to a drain port")
         places[name] = (to_source[name], to_drain[name])
+    return places, False
+
+
+def _capacitor_places(named, by_net, to_source):
+    """Rank of each gate in its capacitor unit by unordered sa and sb, and the gates after it."""
+    places = {}
+    for name in sorted(named, key=_natural):
+        if name not in to_source:
+            raise CheckError(f"{name}: not in a stack between source ports")
+        if name in places:
+            continue
+
+        # gather the unit through its inner nodes
+        unit = {name}
+        frontier = [name]
+        while frontier:
+            drain, _, source = named[frontier.pop()]["nets"][:3]
+            for net in (drain, source):
+                for other in by_net.get(net, []):
+                    if other not in unit:
+                        unit.add(other)
+                        frontier.append(other)
+        ranked = sorted(unit, key=lambda member: (_pair(named[member]), _natural(member)))
+        for rank, member in enumerate(ranked):
+            places[member] = (rank, len(ranked) - 1 - rank)
     return places
 
 
+def _pair(entry):
+    return tuple(sorted((entry["sa"], entry["sb"])))
+
+
 def compare_branches(gates_with_nets, ports):
-    """Active gates (gate net G, G1 or G2) whose unordered sa and sb differ from the others at their stack place.
+    """Active gates (on G, G1, G2 or the cascode net C) whose unordered sa and sb differ from the others at their place.
 
     Each entry holds name, nets (drain, gate, source, body), sa and sb. The gates of one stack always
     sit at different distances from the island ends, so only gates at the same place are compared.
+    Cascode gates are compared with cascode gates alone, so a cascoded unit's gate on G and an
+    uncascoded stack's gate on G at the same place are compared with each other, never with a cascode.
     """
-    active = [entry for entry in gates_with_nets if GATE.fullmatch(entry["nets"][1])]
+    active = [entry for entry in gates_with_nets if ACTIVE.fullmatch(entry["nets"][1])]
     if not active:
-        raise CheckError("no active gate (gate net G, G1 or G2)")
-    places = _stack_places(active, ports)
+        raise CheckError("no active gate (gate net G, G1, G2 or C)")
+    places, capacitor = _stack_places(active, ports)
 
-    # group by stack place
+    # group by stack place and by cascode or not
     groups = {}
     for entry in active:
-        groups.setdefault(places[entry["name"]], []).append(entry)
+        cascode = entry["nets"][1] == CASCODE
+        groups.setdefault((places[entry["name"]], cascode), []).append(entry)
 
     # compare with the lower median pair, so the verdict does not depend on the order given
     problems = []
-    for place, entries in sorted(groups.items()):
-        pairs = {entry["name"]: tuple(sorted((entry["sa"], entry["sb"]))) for entry in entries}
+    for (place, cascode), entries in sorted(groups.items()):
+        pairs = {entry["name"]: _pair(entry) for entry in entries}
         near, far = statistics.median_low(pairs.values())
+        if capacitor:
+            where = f"gates of rank {place[0] + 1} of {sum(place) + 1} by sa and sb in their capacitor units"
+        else:
+            kind = "cascode gates" if cascode else "gates"
+            where = f"{kind} at place {place[0] + 1} of {sum(place) + 1} from the source"
         for name in sorted(pairs, key=_natural):
             low, high = pairs[name]
             if abs(low - near) > TOLERANCE or abs(high - far) > TOLERANCE:
                 problems.append(f"{name}: sa/sb {_um(low)}/{_um(high)} um against {_um(near)}/{_um(far)} um, the median "
-                                f"of the gates at place {place[0] + 1} of {sum(place) + 1} from the source")
+                                f"of the {where}")
     return problems
 
 
@@ -374,7 +424,7 @@ def run(cell, folder, output):
     for device in devices:
         gate = found[device.name]
         entries.append({"name": device.name, "nets": device.nets, "sa": gate.sa, "sb": gate.sb})
-        if GATE.fullmatch(device.nets[1]):
+        if ACTIVE.fullmatch(device.nets[1]):
             print(f"{cell}: {device.name} sa = {_um(gate.sa)} sb = {_um(gate.sb)}")
     return compare_branches(entries, ports)
 

@@ -19,6 +19,7 @@ RAMPS_S = {"fast": 10e-6, "slow": 10e-3}
 SETTLE_S = 1.2e-3
 AVERAGE_S = 100e-6
 FLOOR_A = 5e-9
+CEILING_A = 20e-9     # the specification's largest output; a core held far above it has not started either
 BAND = (0.9, 1.1)
 
 # allow for rounding of the stop time in the file
@@ -128,7 +129,7 @@ def figure(output, time, current, ramp_s):
 
     # time the start-up from the end of the ramp
     t90_us = None
-    if settled >= FLOOR_A:
+    if FLOOR_A <= settled <= CEILING_A:
         after_time, after_current = _span(time, current, ramp_s, end)
         back = _last_exit(after_time, after_current, BAND[0] * settled, BAND[1] * settled)
         t90_us = float(back - ramp_s) * 1e6

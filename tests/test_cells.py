@@ -10,7 +10,7 @@ import goalbias
 from goalbias import grid
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-MIRRORS = [name for name in grid.CELLS if name.startswith("mirror_")]
+MIRRORS = [name for name in grid.CELLS if name.startswith(("mirror_", "nbias_"))]
 
 
 @pytest.fixture(scope="module")
@@ -36,6 +36,7 @@ def test_spice_has_one_line_per_gate(cells, name):
     cell = cells[name]
     request = cell.request
     gates = sum(units * stack for units, stack in zip(request["ratio"], request["stack"]))
+    gates += sum(units for units, cascoded in zip(request["ratio"], request.get("cascode", [])) if cascoded)
     if request["dummies"]:
         gates += 2 * len(cell.report["rows"])
     devices = [line for line in cell.spice_text().splitlines() if line.startswith("X")]

@@ -563,6 +563,181 @@ def test_compare_follows_the_diode_flag():
     assert "branch D1: 0 units, 1 requested" in problems
 
 
+# cascodes, source lists, one-branch diodes and MOS capacitors
+
+REQUEST_CASCODE = {"primitive": "mirror", "dev": "nfet_01v8", "ratio": [1, 1, 1], "w": 2.0, "l": 4.0,
+                   "stack": [1, 1, 2], "dummies": True, "dummy_l": 0.15, "diode": True, "sources": ["S", "S2", "S"],
+                   "cascode": [True, True, False], "cascode_l": 0.5}
+REQUEST_MOSCAP = {"primitive": "mirror", "dev": "nfet_01v8", "ratio": [2], "w": 2.0, "l": 4.0, "stack": [2],
+                  "dummies": True, "dummy_l": 0.15, "diode": False, "sources": "common", "capacitor": True}
+
+
+def cascode_netlist(old=None, new=None):
+    text = read_case("mirror_cascode.spice")
+    if old is not None:
+        assert old in text
+        text = text.replace(old, new, 1)
+    return extracted.parse(text, "mirror_cascode.spice")
+
+
+def moscap_netlist(name, old=None, new=None):
+    text = read_case(name)
+    if old is not None:
+        assert old in text
+        text = text.replace(old, new, 1)
+    return extracted.parse(text, name)
+
+
+def test_cascoded_mirror_passes():
+    problems, lines = extracted.compare(REQUEST_CASCODE, cascode_netlist())
+    print("\n".join(lines))
+    assert problems == []
+    assert "gates on G: requested 4, extracted 4" in lines and "gates on C: requested 2, extracted 2" in lines
+    assert ("branch D2: requested 1 units of stack 1, extracted 1 units of stack 1, 1 with a cascode (1 requested)"
+            in lines)
+    assert "branch D3: requested 1 units of stack 2, extracted 1 units of stack 2" in lines
+    assert "cascode l: requested 0.5 um, worst 0.5 um (X0, 0.00 %)" in lines
+    assert "dummy gates: 7" in lines
+
+
+def test_cascodes_are_not_taken_for_dummies():
+    netlist = cascode_netlist()
+    netlist["devices"] = [device for device in netlist["devices"] if device["nets"][1] != "B"]
+    problems, lines = extracted.compare(dict(REQUEST_CASCODE, dummies=False), netlist)
+    assert problems == []
+    assert "dummy gates: 0" in lines
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["long", "short"])
+def test_cascode_length_within_the_limit_passes(sign):
+    netlist = cascode_netlist()
+    for device in netlist["devices"]:
+        if device["nets"][1] == "C":
+            device["l"] = 0.5 * (1 + sign * 0.0095)
+    assert extracted.compare(REQUEST_CASCODE, netlist)[0] == []
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["long", "short"])
+@pytest.mark.parametrize("worst", [0, -1], ids=["worst-first", "worst-last"])
+def test_cascode_length_past_the_limit_names_the_worst(sign, worst):
+    netlist = cascode_netlist()
+    cascodes = [device for device in netlist["devices"] if device["nets"][1] == "C"]
+    cascodes[worst]["l"] = 0.5 * (1 + sign * 0.0105)
+    cascodes[-1 - worst]["l"] = 0.5 * (1 + sign * 0.0095)
+    problems, lines = extracted.compare(REQUEST_CASCODE, netlist)
+    print(problems)
+    name = cascodes[worst]["name"]
+    assert problems == [f"{name}: l = {cascodes[worst]['l']:g} um, 0.5 um requested"]
+    assert f"({name}, 1.05 %)" in next(line for line in lines if line.startswith("cascode l: "))
+
+
+def test_cascodes_are_judged_at_the_cascode_length():
+    problems, _ = extracted.compare(dict(REQUEST_CASCODE, cascode_l=4.0), cascode_netlist())
+    assert problems == ["X0: l = 0.5 um, 4 um requested", "X3: l = 0.5 um, 4 um requested"]
+
+
+@pytest.mark.parametrize("value", [None, "0.5", True], ids=["missing", "text", "boolean"])
+def test_cascodes_without_a_readable_cascode_length_fail(value):
+    problems, _ = extracted.compare(with_key(REQUEST_CASCODE, "cascode_l", value), cascode_netlist())
+    assert problems == ["the request has no cascode_l for its 2 cascode gates"]
+
+
+def test_branch_without_its_cascode_fails():
+    netlist = cascode_netlist("X2 S2 G net_5_2 B", "X2 S2 G D2 B")
+    netlist["devices"] = [device for device in netlist["devices"] if device["name"] != "X3"]
+    problems, _ = extracted.compare(REQUEST_CASCODE, netlist)
+    print(problems)
+    assert problems == ["branch D2: 1 units without a cascode gate", "1 gates on C, 2 requested"]
+
+
+def test_cascode_next_to_the_source_fails():
+    # swap the gate nets and lengths of the diode branch's two gates
+    netlist = cascode_netlist("X0 G C net_1_2 B", "X0 G G net_1_2 B")
+    first, second = netlist["devices"][:2]
+    second["nets"][1] = "C"
+    first["l"], second["l"] = second["l"], first["l"]
+    problems, _ = extracted.compare(REQUEST_CASCODE, netlist)
+    assert problems == ["branch G: 1 units whose cascode is not one gate next to the drain"]
+
+
+def test_cascode_on_an_uncascoded_branch_fails():
+    netlist = cascode_netlist("X4 D3 G net_1_5 B sky130_fd_pr__nfet_01v8 ad=0.28 pd=2.28 as=0.21 ps=2.21 w=2 l=4",
+                              "X4 D3 C net_1_5 B sky130_fd_pr__nfet_01v8 ad=0.28 pd=2.28 as=0.21 ps=2.21 w=2 l=0.5")
+    problems, _ = extracted.compare(REQUEST_CASCODE, netlist)
+    print(problems)
+    assert "branch D3: 1 units with a cascode gate, none requested" in problems
+    assert "3 gates on C, 2 requested" in problems
+
+
+def test_cascode_gate_on_an_uncascoded_request_fails():
+    # a dummy on S moved to C keeps the dummy length, so only the cascode count can catch it
+    netlist = netlist_1_1_3()
+    stray = next(device for device in netlist["devices"] if device["nets"][1] == "B" and "S" in device["nets"][::2])
+    stray["nets"][1] = "C"
+    problems, lines = extracted.compare(REQUEST_1_1_3, netlist)
+    print(f"{stray['name']} on C: {problems}")
+    assert problems == ["1 gates on C where no branch is cascoded"]
+    assert "gates on C: requested 0, extracted 1" in lines and "dummy gates: 9" in lines
+
+
+def test_cascoded_cell_against_an_uncascoded_request_fails():
+    request = with_key(with_key(REQUEST_CASCODE, "cascode", None), "cascode_l", None)
+    problems, _ = extracted.compare(request, cascode_netlist())
+    print(problems)
+    assert "branch G: 1 units with a cascode gate, none requested" in problems
+    assert "2 gates on C where no branch is cascoded" in problems
+
+
+@pytest.mark.parametrize("sources, old, new, expected", [
+    (["S", "S2", "S"], "X2 S2 G net_5_2 B", "X2 S G net_5_2 B", "branch D2: 1 units end on S, S2 requested"),
+    (["S", "S2", "S"], "X5 net_1_5 G S B", "X5 net_1_5 G S2 B", "branch D3: 1 units end on S2, S requested"),
+    ("common", None, None, "branch D2: 1 units end on S2, S requested"),
+], ids=["on-S-for-S2", "on-S2-for-S", "list-read-as-common"])
+def test_unit_on_another_source_net_fails(sources, old, new, expected):
+    problems, _ = extracted.compare(dict(REQUEST_CASCODE, sources=sources), cascode_netlist(old, new))
+    assert problems == [expected]
+
+
+@pytest.mark.parametrize("key, value", [
+    ("cascode", [True, False]),
+    ("cascode", True),
+    ("cascode", [True, "yes", False]),
+    ("sources", ["S", "S2"]),
+    ("sources", ["S", "D2", "S"]),
+    ("sources", "nokit"),
+    ("capacitor", True),
+], ids=["cascode-short", "cascode-not-a-list", "cascode-text", "sources-short", "sources-drain", "sources-unknown",
+        "capacitor-of-three-branches"])
+def test_garbled_request_options_fail(key, value):
+    with pytest.raises(CheckError):
+        extracted.compare(dict(REQUEST_CASCODE, **{key: value}), cascode_netlist())
+
+
+def test_stacked_capacitor_passes():
+    problems, lines = extracted.compare(REQUEST_MOSCAP, moscap_netlist("moscap_stack2.spice"))
+    print("\n".join(lines))
+    assert problems == []
+    assert "branch S: requested 2 units of stack 2, extracted 2 units of stack 2" in lines
+
+
+@pytest.mark.parametrize("name, old, new, expected", [
+    ("extracted_mirror_moscap.spice", "X1 S G S B", "X1 B G S B", "branch S: 1 units end on B, S requested"),
+    ("extracted_mirror_moscap.spice", "X4 S G S B", "X4 S G G B", "branch S: 1 units end on G, S requested"),
+    ("extracted_mirror_moscap.spice", "X5 S G S B", "X5 net_9 G S B", "branch S: stacks of [None, 1], 1 requested"),
+    ("moscap_stack2.spice", "X3 net_3_4 G S B", "X3 net_3_4 G B B", "branch S: 1 units end on B, S requested"),
+], ids=["unit-on-B", "unit-on-G", "unit-on-an-inner-net", "stacked-unit-on-B"])
+def test_capacitor_unit_with_its_drain_on_another_net_fails(name, old, new, expected):
+    request = REQUEST_MOSCAP if name == "moscap_stack2.spice" else dict(REQUEST_MOSCAP, ratio=[4], stack=[1])
+    problems, _ = extracted.compare(request, moscap_netlist(name, old, new))
+    print(problems)
+    assert expected in problems
+
+
+def test_capacitor_counts_each_stacked_unit_once():
+    problems, _ = extracted.compare(dict(REQUEST_MOSCAP, ratio=[3]), moscap_netlist("moscap_stack2.spice"))
+    assert problems == ["branch S: 2 units, 3 requested", "4 gates on G, 6 requested"]
+
+
 # pairs and resistors
 
 REQUEST_PAIR = {"primitive": "pair", "dev": "nfet_01v8", "units": [1, 2], "w": 1.0, "l": 1.0, "stack": [1, 1],

@@ -210,7 +210,7 @@ def test_help_shows_devices_and_defaults():
 
 
 @pytest.mark.parametrize("command, bounds", [
-    ("mirror", ["0.42 to 100", "0.15 to 16", "1 to 32", "2 to 16 branches of 1 to 31 units",
+    ("mirror", ["0.42 to 100", "0.15 to 16", "1 to 32", "1 to 16 branches of 1 to 31 units", "0.27 to 16",
                 "at most 32 units and 64 gates in all", "unit rows, 1 to 64"]),
     ("pair", ["0.42 to 100", "0.15 to 16", "1 to 32", "1 to 31 each, at most 32 units and 64 gates",
               "unit rows, 1 to 64"]),
@@ -299,7 +299,7 @@ def readme_block(marker):
 
 def test_readme_commands_run_in_a_new_shell(tmp_path):
     commands = readme_block("goalbias mirror --dev") + readme_block("goalbias ring --kind")
-    assert len(commands) == 2
+    assert len(commands) == 3
     activate = os.path.join(VENV, "bin", "activate")
     assert os.path.isfile(activate), "run make setup first"
     for command in commands:
@@ -308,6 +308,7 @@ def test_readme_commands_run_in_a_new_shell(tmp_path):
         print(command, result.stdout, result.stderr)
         assert result.returncode == 0
     assert (tmp_path / "build" / "m13.gds").is_file() and (tmp_path / "build" / "ring.gds").is_file()
+    assert (tmp_path / "build" / "mc.gds").is_file()
 
 
 def test_readme_python_example_runs(tmp_path):

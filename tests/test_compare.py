@@ -19,6 +19,12 @@ RESISTOR = "res_divider"
 LEG_UM = 27.145
 STEP_UM = 0.005
 
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+SPECS = os.path.join(CASES, "compare_specs.toml")
+REAL_SPECS = os.path.join(compare.ROOT, "signoff", "primitives.toml")
+OWN_WITHIN = {"nbias_ndiode": 99.19, "mirror_moscap": 286.23}
+MIRROR_OPTIONS = ("dummy_l", "diode", "sources", "cascode", "cascode_l", "capacitor")
+
 
 def line(cell="probe_nfet", device=NFET, w="1", l="4", nf="1", gds=(5.85, 2.99), box=(5.96, 3.10)):
     return (f"magic_device cell={cell} device={device} w={w} l={l} nf={nf} "
@@ -31,9 +37,12 @@ def write_summary(folder, name, request, area=100.0, width=50.0, height=2.0, leg
         drawn = {"primitive": "resistor", "dev": request["dev"], "ohms": float(request["ohms"]),
                  "w": float(request["w"]), "fold": request["fold"], "dummies": True, "ring": "ptap", "l": leg}
     else:
+        stack = request["stack"]
         drawn = {"primitive": "mirror", "dev": request["dev"], "ratio": list(request["ratio"]),
                  "w": float(request["w"]), "l": float(request["l"]),
-                 "stack": [request["stack"]] * len(request["ratio"]), "dummies": request["dummies"]}
+                 "stack": list(stack) if isinstance(stack, list) else [stack] * len(request["ratio"]),
+                 "dummies": request["dummies"]}
+        drawn.update({key: request[key] for key in MIRROR_OPTIONS if key in request})
     with open(os.path.join(folder, name + ".json"), "w") as handle:
         json.dump({"cell": name, "request": drawn, "area_um2": area, "width_um": width, "height_um": height}, handle)
 
@@ -75,14 +84,14 @@ def table_columns(lines):
     return columns
 
 
-def write_summaries(folder):
+def write_summaries(folder, chosen=None):
     """A summary for every compared cell, each with its own area, from the request that the comparison wants."""
     areas = {}
     for index, (name, request) in enumerate(compare.REQUESTS.items()):
         drawn = compare.wanted_request(request)
         if request["primitive"] == "resistor":
             drawn["l"] = LEG_UM
-        areas[name] = 101.25 + 20 * index
+        areas[name] = (chosen or {}).get(name, 101.25 + 20 * index)
         with open(os.path.join(folder, name + ".json"), "w") as handle:
             json.dump({"cell": name, "request": drawn, "area_um2": areas[name], "width_um": 30.0 + index,
                        "height_um": 4.0}, handle)
@@ -167,6 +176,64 @@ def test_resistor_is_one_snake_of_the_summary_legs():
     assert device.resistor and not PROBE.resistor
 
 
+@pytest.mark.parametrize("name, count, cascodes", [("nbias_nunits", 15, 6), ("nbias_punits", 14, 6)])
+def test_cascoded_mirror_with_mixed_stacks(name, count, cascodes):
+    request = compare.REQUESTS[name]
+    devices = compare.magic_devices(name, request)
+    print(*devices, sep="\n")
+    assert len(devices) == count
+    assert len({device.cell for device in devices}) == count
+
+    # one cascode for each cascoded branch, with the branch's units
+    cascode = [device for device in devices if device.cell.endswith("_cascode")]
+    assert len(cascode) == cascodes
+    assert {(device.w, device.l) for device in cascode} == {(float(request["w"]), 0.6)}
+    expected = [units for units, flag in zip(request["ratio"], request["cascode"]) if flag]
+    assert [device.nf for device in cascode] == expected
+
+    # the series gates keep the mirror's length
+    gates = [device for device in devices if device not in cascode]
+    assert len(gates) == sum(request["stack"])
+    assert {device.l for device in gates} == {16.0}
+
+
+@pytest.mark.parametrize("stack, cascode, lengths", [
+    ([3, 1], [True, False], [8.0, 8.0, 8.0, 0.5, 8.0]),
+    ([1, 3], [False, True], [8.0, 8.0, 8.0, 8.0, 0.5]),
+], ids=["deep_branch_cascoded", "shallow_branch_cascoded"])
+def test_cascode_follows_its_branch(stack, cascode, lengths):
+    request = {"primitive": "mirror", "dev": "nfet_01v8", "ratio": [1, 3], "w": 2, "l": 8, "stack": stack,
+               "dummies": True, "cascode": cascode, "cascode_l": 0.5}
+    devices = compare.magic_devices("probe", request)
+    print(*devices, sep="\n")
+    assert [device.l for device in devices] == lengths
+    assert [device.nf for device in devices] == [1] * stack[0] + [1] * cascode[0] + [3] * stack[1] + [3] * cascode[1]
+
+
+def test_capacitor_is_one_device_of_its_units():
+    (device,) = compare.magic_devices("mirror_moscap", compare.REQUESTS["mirror_moscap"])
+    print(device)
+    assert device == Device("mirror_moscap_branch1_gate1", NFET, 5.0, 10.0, 4)
+
+
+def test_one_branch_diode_stack_is_eight_gates():
+    devices = compare.magic_devices("nbias_ndiode", compare.REQUESTS["nbias_ndiode"])
+    assert [(device.w, device.l, device.nf) for device in devices] == [(0.5, 9.5, 1)] * 8
+    assert len({device.cell for device in devices}) == 8
+
+
+@pytest.mark.parametrize("change, match", [
+    ({"stack": [1, 2, 1]}, "3 stacks for 2 branches"),
+    ({"cascode": [True]}, "1 cascode flags for 2 branches"),
+    ({"cascode": [True, False]}, "cascode_l"),
+], ids=["stacks", "cascode_flags", "no_cascode_length"])
+def test_request_that_does_not_fit_its_branches_fails(change, match):
+    request = dict({"primitive": "mirror", "dev": "nfet_01v8", "ratio": [1, 3], "w": 2, "l": 8, "stack": 1,
+                    "dummies": True}, **change)
+    with pytest.raises(CompareError, match=match):
+        compare.magic_devices("probe", request)
+
+
 # script figure against KLayout
 
 def test_script_figure_matches_gds_read_by_klayout(magic_run):
@@ -248,6 +315,46 @@ def test_summary_from_another_request_fails(tmp_path):
         compare.read_cell(str(tmp_path), "mirror_1_1_3", compare.REQUESTS["mirror_1_1_3"])
 
 
+@pytest.mark.parametrize("name", ["nbias_nunits", "mirror_moscap"])
+def test_goalbias_summary_of_a_new_cell_is_taken(tmp_path, name):
+    # the case files are summaries that goalbias wrote
+    shutil.copy(os.path.join(CASES, f"compare_{name}.json"), tmp_path / f"{name}.json")
+    summary = compare.read_cell(str(tmp_path), name, compare.REQUESTS[name])
+    assert summary["cell"] == name
+
+
+@pytest.mark.parametrize("name, key, value", [
+    ("nbias_nunits", "cascode_l", 0.5),
+    ("nbias_nunits", "cascode", [True] * 8),
+    ("nbias_nunits", "cascode", None),
+    ("nbias_nunits", "stack", [1, 1, 1, 1, 1, 1, 1, 2]),
+    ("nbias_nunits", "sources", "common"),
+    ("nbias_nunits", "dummy_l", 0.15),
+    ("mirror_moscap", "capacitor", None),
+    ("mirror_moscap", "diode", True),
+    ("mirror_moscap", "cascode_l", 0.6),
+], ids=["cascode_l", "all_cascoded", "no_cascode", "stack_order", "sources", "dummy_l", "no_capacitor", "diode",
+        "stray_cascode_l"])
+def test_new_cell_summary_from_another_request_fails(tmp_path, name, key, value):
+    with open(os.path.join(CASES, f"compare_{name}.json")) as handle:
+        summary = json.load(handle)
+    if value is None:
+        del summary["request"][key]
+    else:
+        summary["request"][key] = value
+    with open(tmp_path / f"{name}.json", "w") as handle:
+        json.dump(summary, handle)
+    with pytest.raises(CompareError, match=f"has {key} = "):
+        compare.read_cell(str(tmp_path), name, compare.REQUESTS[name])
+
+
+def test_capacitor_summary_for_a_mirror_fails(tmp_path):
+    name = "mirror_1_8"
+    write_summary(str(tmp_path), name, dict(compare.REQUESTS[name], capacitor=True))
+    with pytest.raises(CompareError, match="has capacitor = True"):
+        compare.read_cell(str(tmp_path), name, compare.REQUESTS[name])
+
+
 @pytest.mark.parametrize("key, value", [("fold", 11), ("w", 0.69)])
 def test_resistor_summary_from_another_request_fails(tmp_path, key, value):
     request = dict(compare.REQUESTS[RESISTOR], **{key: value})
@@ -281,7 +388,7 @@ def test_main_fails_without_magic(tmp_path, capsys):
     for name, request in compare.REQUESTS.items():
         write_summary(str(tmp_path), name, request)
     status = compare.main(["--primitives", str(tmp_path), "--out", str(tmp_path / "compare"),
-                           "--magic", str(tmp_path / "no_magic")])
+                           "--magic", str(tmp_path / "no_magic"), "--specs", SPECS])
     captured = capsys.readouterr()
     assert status == 1
     assert "not found" in captured.err and "goalbias/Magic" not in captured.out
@@ -410,13 +517,14 @@ def test_table_puts_each_figure_under_its_heading():
 
 # main with a stand-in Magic
 
-def run_main(tmp_path, monkeypatch, body):
+def run_main(tmp_path, monkeypatch, body, specs=SPECS, chosen=OWN_WITHIN):
     primitives = tmp_path / "primitives"
     primitives.mkdir()
-    areas = write_summaries(str(primitives))
+    areas = write_summaries(str(primitives), chosen)
     monkeypatch.setenv("PDK_ROOT", magicrc_root(str(tmp_path / "pdk")))
     magic = fake_magic(str(tmp_path), body)
-    status = compare.main(["--magic", magic, "--primitives", str(primitives), "--out", str(tmp_path / "compare")])
+    status = compare.main(["--magic", magic, "--primitives", str(primitives), "--out", str(tmp_path / "compare"),
+                           "--specs", specs])
     return status, areas
 
 
@@ -446,3 +554,109 @@ def test_main_fails_on_cell_printed_twice(tmp_path, monkeypatch, capsys):
     print(captured.out, captured.err)
     assert status == 1
     assert "twice" in captured.err and "goalbias/Magic" not in captured.out
+
+
+def test_magic_table_rows_print_as_before():
+    rows = [compare.Row(request="mirror_1_1_3", area=90.882, width=11.22, height=8.1, devices=6, gds_area=120.5,
+                        box_area=131.25),
+            compare.Row(request="res_divider", area=412.6, width=61.5, height=6.71, devices=1, gds_area=388.45,
+                        box_area=455.3)]
+    assert compare.table(rows) == (
+        "request       goalbias um2        W x H um   W/H  Magic devices  Magic GDS um2  Magic box um2  goalbias/Magic GDS\n"
+        "mirror_1_1_3         90.88  11.220 x 8.100  1.39              6         120.50         131.25                0.75\n"
+        "res_divider         412.60  61.500 x 6.710  9.17              1         388.45         455.30                1.06")
+
+
+# own area rows
+
+def test_own_area_rows_of_the_project():
+    specs = compare.own_area_specs(REAL_SPECS)
+    print(specs)
+    assert [(spec, cell) for spec, cell, _ in specs] == [
+        ("nbias_nunits_area", "nbias_nunits"), ("nbias_punits_area", "nbias_punits"),
+        ("nbias_ndiode_area", "nbias_ndiode"), ("mirror_moscap_area", "mirror_moscap")]
+
+
+def test_own_area_rows_leave_out_magic_rows_and_other_figures():
+    assert compare.own_area_specs(SPECS) == [("nbias_ndiode_area", "nbias_ndiode", 104.2),
+                                             ("mirror_moscap_area", "mirror_moscap", 300.5)]
+
+
+def own_lines(text):
+    lines = text.splitlines()
+    (start,) = [index for index, line in enumerate(lines) if line.split()[:1] == ["spec"]]
+    return table_columns(lines[start:start + 3])
+
+
+@pytest.mark.parametrize("diode, moscap, over", [
+    (104.2, 300.51, "mirror_moscap_area"),
+    (104.21, 300.5, "nbias_ndiode_area"),
+], ids=["moscap_past", "diode_past"])
+def test_own_area_just_past_and_at_the_limit(tmp_path, monkeypatch, capsys, diode, moscap, over):
+    status, _ = run_main(tmp_path, monkeypatch, STAND_IN, chosen={"nbias_ndiode": diode, "mirror_moscap": moscap})
+    captured = capsys.readouterr()
+    print(captured.out, captured.err)
+    assert status == 1
+    assert f"FAIL {over}" in captured.err and captured.err.count("FAIL") == 1
+
+    # the table still prints, with the margin of each row
+    rows = {cells["spec"]: cells for cells in own_lines(captured.out)}
+    assert set(rows) == {"nbias_ndiode_area", "mirror_moscap_area"}
+    for spec, cells in rows.items():
+        if spec == over:
+            assert (cells["margin um2"], cells["result"]) == ("-0.01", "over")
+        else:
+            assert (cells["margin um2"], cells["margin"], cells["result"]) == ("0.00", "0.0 %", "within")
+
+
+def test_main_prints_own_area_rows(tmp_path, monkeypatch, capsys):
+    status, _ = run_main(tmp_path, monkeypatch, STAND_IN)
+    captured = capsys.readouterr()
+    print(captured.out, captured.err)
+    assert status == 0, captured.err
+    assert own_lines(captured.out) == [
+        {"spec": "nbias_ndiode_area", "cell": "nbias_ndiode", "goalbias um2": "99.19", "W x H um": "38.000 x 4.000",
+         "W/H": "9.50", "max um2": "104.2", "margin um2": "5.01", "margin": "4.8 %", "result": "within"},
+        {"spec": "mirror_moscap_area", "cell": "mirror_moscap", "goalbias um2": "286.23",
+         "W x H um": "39.000 x 4.000", "W/H": "9.75", "max um2": "300.5", "margin um2": "14.27", "margin": "4.7 %",
+         "result": "within"},
+    ]
+
+
+@pytest.mark.parametrize("case, match", [
+    ("compare_specs_garbled.toml", "unreadable"),
+    ("compare_specs_text_max.toml", "max = '104.2'"),
+    ("compare_specs_magic_only.toml", "no own area row"),
+    ("compare_specs_none.toml", "missing"),
+], ids=["garbled", "text_max", "magic_only", "missing"])
+def test_unreadable_specs_fail(case, match):
+    with pytest.raises(CompareError, match=match):
+        compare.own_area_specs(os.path.join(CASES, case))
+
+
+@pytest.mark.parametrize("case", ["compare_specs_garbled.toml", "compare_specs_no_summary.toml"],
+                         ids=["garbled", "no_summary"])
+def test_main_fails_on_own_area_input(tmp_path, monkeypatch, capsys, case):
+    status, _ = run_main(tmp_path, monkeypatch, STAND_IN, specs=os.path.join(CASES, case))
+    captured = capsys.readouterr()
+    print(captured.out, captured.err)
+    assert status == 1
+    assert "FAIL" in captured.err
+    assert "goalbias/Magic" not in captured.out and "margin" not in captured.out
+    assert not os.path.isdir(tmp_path / "compare"), "Magic ran although the own area rows could not be read"
+
+
+@pytest.mark.parametrize("value", ["n/a", None, -5.0], ids=["text", "null", "negative"])
+def test_own_summary_with_unreadable_area_fails(tmp_path, value):
+    with open(os.path.join(CASES, "compare_mirror_moscap.json")) as handle:
+        summary = json.load(handle)
+    summary["area_um2"] = value
+    with open(tmp_path / "mirror_moscap.json", "w") as handle:
+        json.dump(summary, handle)
+    with pytest.raises(CompareError, match="mirror_moscap summary area_um2"):
+        compare.own_area_rows(str(tmp_path), [("mirror_moscap_area", "mirror_moscap", 300.5)])
+
+
+def test_own_summary_missing_fails(tmp_path):
+    with pytest.raises(CompareError, match="mirror_absent_area: .*missing"):
+        compare.own_area_rows(str(tmp_path), [("mirror_absent_area", "mirror_absent", 120.0)])

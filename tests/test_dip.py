@@ -56,6 +56,15 @@ def test_late_restart_reads_its_time():
     assert result.restart_us == pytest.approx(250 + 10 * 8.8 / 9.8, abs=1e-3)
 
 
+@pytest.mark.parametrize("level_na, has_value", [(19.99, True), (20.01, False), (4760, False)],
+                         ids=["under-ceiling", "over-ceiling", "held-at-4.76-uA"])
+def test_core_held_far_above_its_range_after_the_return_has_no_value(level_na, has_value):
+    # the state seen at sf, -20 C, 1.4 V after a dip to 0.6 V with rshunt = 1e14: settled at 4.76 uA within 2 us
+    result = restart([(0, 0.2), (1, level_na)])
+    print(f"held at {level_na} nA: {result}")
+    assert (result.restart_us is not None) == has_value
+
+
 def test_core_left_off_has_no_value():
     result = restart([(0, 0.2)])
     assert result.restart_us is None

@@ -9,7 +9,7 @@ import subprocess
 import gdstk
 import pytest
 
-from goalbias import lod
+from goalbias import grid, lod
 from goalbias.errors import CheckError
 from goalbias.tech import LAYERS
 
@@ -282,6 +282,136 @@ def test_compare_limit_is_one_grid_step(step, fails):
 def test_no_active_gate_fails():
     with pytest.raises(CheckError, match="no active gate"):
         lod.compare_branches([{"name": "M1", "nets": ["S", "S", "S", "B"], "sa": 1, "sb": 1}], PORTS)
+
+
+# cascodes and MOS capacitors
+
+CASCODE_PORTS = ["G", "C", "S", "D2", "D3", "D4", "B"]
+CASCODE_NEAR = (0.695, 33.995)
+GATE_NEAR = (1.505, 17.785)
+
+
+def cascoded(first, drain, cascode, gate):
+    """A cascoded unit from drain to S: its cascode on C, then its gate on G, each with its sa and sb."""
+    inner = f"u{first}_c"
+    return [{"name": f"M{first}", "nets": [drain, "C", inner, "B"], "sa": cascode[0], "sb": cascode[1]},
+            {"name": f"M{first + 1}", "nets": [inner, "G", "S", "B"], "sa": gate[0], "sb": gate[1]}]
+
+
+def cascode_rows(third_cascode=CASCODE_NEAR):
+    """Three cascoded units, the second the mirror image of the others, and a plain stack of 2 on D4.
+
+    The stack's gate next to D4 sits where the cascodes sit in their stacks, drawn at the place of a gate on G.
+    """
+    stack = [{"name": "M7", "nets": ["D4", "G", "i7", "B"], "sa": GATE_NEAR[0], "sb": GATE_NEAR[1]},
+             {"name": "M8", "nets": ["i7", "G", "S", "B"], "sa": GATE_NEAR[1], "sb": GATE_NEAR[0]}]
+    return (cascoded(1, "G", CASCODE_NEAR, GATE_NEAR)
+            + cascoded(3, "D2", CASCODE_NEAR[::-1], GATE_NEAR[::-1])
+            + cascoded(5, "D3", third_cascode, GATE_NEAR) + stack)
+
+
+def test_cascoded_units_pass():
+    assert lod.compare_branches(cascode_rows(), CASCODE_PORTS) == []
+
+
+def test_cascode_and_gate_at_one_place_are_compared_apart():
+    entries = cascode_rows()
+    places, capacitor = lod._stack_places(entries, CASCODE_PORTS)
+    print("places:", places)
+    assert not capacitor
+    assert places["M7"] == places["M1"] == (1, 0) and places["M8"] == places["M2"] == (0, 1)
+    assert lod.compare_branches(entries, CASCODE_PORTS) == []
+
+    # a cascode like the gate on G at its place must fail, though it matches that gate
+    entries[4]["sa"], entries[4]["sb"] = GATE_NEAR
+    problems = lod.compare_branches(entries, CASCODE_PORTS)
+    print(problems)
+    assert len(problems) == 1 and problems[0].startswith("M5: sa/sb 1.505/17.785 um against 0.695/33.995 um")
+
+
+@pytest.mark.parametrize("order", ["given", "reversed"])
+@pytest.mark.parametrize("odd", ["M1", "M5"])
+def test_odd_cascode_is_listed_in_any_order(order, odd):
+    entries = cascode_rows()
+    for entry in entries:
+        if entry["name"] == odd:
+            entry["sa"] = 0.285
+    if order == "reversed":
+        entries.reverse()
+    problems = lod.compare_branches(entries, CASCODE_PORTS)
+    print(problems)
+    assert problems == [f"{odd}: sa/sb 0.285/33.995 um against 0.695/33.995 um, the median of the cascode gates "
+                        "at place 2 of 2 from the source"]
+
+
+@pytest.mark.parametrize("step, fails", [(0.004, False), (0.006, True)], ids=["within", "past"])
+def test_cascode_limit_is_one_grid_step(step, fails):
+    problems = lod.compare_branches(cascode_rows(third_cascode=(CASCODE_NEAR[0] + step, CASCODE_NEAR[1])),
+                                    CASCODE_PORTS)
+    assert (problems != []) == fails
+
+
+def capacitor(first, pairs):
+    """A MOS capacitor unit from S back to S, one gate for each sa and sb pair."""
+    nets = ["S"] + [f"c{first}_{index}" for index in range(1, len(pairs))] + ["S"]
+    return [{"name": f"M{first + index}", "nets": [nets[index], "G", nets[index + 1], "B"], "sa": sa, "sb": sb}
+            for index, (sa, sb) in enumerate(pairs)]
+
+
+def test_capacitor_units_of_one_gate_pass():
+    entries = [entry for first in range(1, 5) for entry in capacitor(first, [(0.68, 10.96)[::(-1) ** first]])]
+    places, capacitor_found = lod._stack_places(entries, ["G", "S", "B"])
+    assert capacitor_found and set(places.values()) == {(0, 0)}
+    assert lod.compare_branches(entries, ["G", "S", "B"]) == []
+
+
+@pytest.mark.parametrize("order", ["given", "reversed"])
+@pytest.mark.parametrize("odd", [1, 4])
+def test_odd_capacitor_unit_is_listed_in_any_order(order, odd):
+    entries = [entry for first in range(1, 5) for entry in capacitor(first, [(0.285 if first == odd else 0.68, 10.96)])]
+    if order == "reversed":
+        entries.reverse()
+    problems = lod.compare_branches(entries, ["G", "S", "B"])
+    print(problems)
+    assert problems == [f"M{odd}: sa/sb 0.285/10.96 um against 0.68/10.96 um, the median of the gates of rank 1 of 1 "
+                        "by sa and sb in their capacitor units"]
+
+
+@pytest.mark.parametrize("step, fails", [(0.004, False), (0.006, True)], ids=["within", "past"])
+def test_stacked_capacitor_units_are_compared_gate_by_gate_in_rank(step, fails):
+    # the second unit holds the same gates in the other order, which a capacitor does not mind
+    entries = (capacitor(1, [(0.68, 9.0), (4.8, 4.9), (2.0, 7.0)])
+               + capacitor(4, [(7.0, 2.0), (9.0, 0.68), (4.9, 4.8 + step)])
+               + capacitor(7, [(4.8, 4.9), (0.68, 9.0), (2.0, 7.0)]))
+    problems = lod.compare_branches(entries, ["G", "S", "B"])
+    print(problems)
+    assert problems == ([f"M6: sa/sb {lod._um(4.8 + step)}/4.9 um against 4.8/4.9 um, the median of the gates of "
+                         "rank 3 of 3 by sa and sb in their capacitor units"] if fails else [])
+
+
+def test_capacitor_gate_off_the_source_fails():
+    entries = capacitor(1, [(0.68, 10.96)]) + [{"name": "M2", "nets": ["x", "G", "y", "B"], "sa": 0.68, "sb": 10.96}]
+    with pytest.raises(CheckError, match="M2: not in a stack between source ports"):
+        lod.compare_branches(entries, ["G", "S", "B"])
+
+
+def test_unit_from_source_to_source_in_a_mirror_fails():
+    entries = cascode_rows() + capacitor(9, [(0.68, 10.96)])
+    with pytest.raises(CheckError, match="M9: not in a stack from a source port to a drain port"):
+        lod.compare_branches(entries, CASCODE_PORTS)
+
+
+@pytest.mark.parametrize("name", ["nbias_nunits", "nbias_punits", "nbias_ndiode", "mirror_moscap"])
+def test_written_cell_sees_the_same_surroundings(tmp_path, name):
+    cell = grid.CELLS[name]()
+    cell.rename(name)
+    cell.write(str(tmp_path / f"{name}.gds"))
+    output = tmp_path / "lod" / f"{name}.spice"
+    print(f"lod {name}: drawn and written to {tmp_path}")
+    problems = lod.run(name, str(tmp_path), str(output))
+    assert problems == []
+    transistors = [line for line in output.read_text().splitlines() if line.startswith("X")]
+    assert transistors and all(" sa=" in line and " sb=" in line for line in transistors)
 
 
 # command

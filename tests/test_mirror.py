@@ -192,12 +192,16 @@ def test_orientation_takes_like_rows_when_they_exist():
 
 
 @pytest.mark.parametrize("w, l", [(2.345, 3.585), (2.0, 4.0)], ids=["odd-sizes", "even-sizes"])
-def test_mirror_of_shared_drain_and_shared_source_rows_sees_like_surroundings(w, l, tmp_path):
-    # the order of sweep_odd_15, whose rows AA and BB once shared a drain and the rest a source
-    cell = goalbias.mirror("pfet_01v8", ratio=[4, 3, 1, 1, 1], w=w, l=l, stack=2, dummies=False, name="rows")
+@pytest.mark.parametrize("ratio", [[4, 3, 1, 1, 1], [5, 3, 1, 1]], ids=["sweep-odd-15", "5-3-1-1"])
+def test_mirror_of_shared_drain_and_shared_source_rows_sees_like_surroundings(ratio, w, l, tmp_path):
+    # sweep_odd_15's rows AA and BB once shared a drain and the rest a source; since the unit order gained its third
+    # start it draws every row around a source, and 5:3:1:1 gives rows of both kinds
+    cell = goalbias.mirror("pfet_01v8", ratio=ratio, w=w, l=l, stack=2, dummies=False, name="rows")
     cell.write(str(tmp_path / "rows.gds"))
     rows = cell.report["rows"]
-    assert "AA" in rows and any(row[0] != row[1] for row in rows)
+    print(f"{ratio}: rows {rows}")
+    if ratio[0] == 5:
+        assert "AA" in rows and any(row[0] != row[1] for row in rows)
     assert lod.run("rows", str(tmp_path), str(tmp_path / "rows_lod.spice")) == []
 
 

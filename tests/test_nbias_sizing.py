@@ -1,5 +1,6 @@
 # nbias sizing, schematic and the sizing check
 
+import dataclasses
 import os
 import re
 
@@ -58,20 +59,93 @@ def test_no_gate_is_longer_than_16_um(chosen):
     assert len(lengths) == len(gates) and max(lengths) <= 16
 
 
-def test_schematic_ports_and_devices(chosen):
-    text = block.schematic(chosen)
-    head = next(line for line in text.splitlines() if line.startswith(".subckt"))
-    assert head.split()[2:] == list(block.PORTS)
-    devices = [line for line in text.splitlines() if line.startswith("X")]
-    nfets = [line for line in devices if "nfet" in line]
-    resistors = [line for line in devices if "res_xhigh_po" in line]
-    capacitors = [line for line in devices if "cap_mim_m3_1" in line]
-    # M1, K M2, 2 cascodes, 4 sinks and their cascodes, the X discharger, VCP half-unit and diode, MS1 and MS2
-    expected_n = ((1 + chosen.k + 2 + 4 + 4 + 1) * chosen.nunit.stack + 2 * chosen.nunit.stack + chosen.ndiode.stack
-                  + 2 * chosen.kick.stack)
-    assert len(nfets) == expected_n
-    assert len(resistors) == chosen.rb_fold
-    assert capacitors == [f"XCX_1 x VDD sky130_fd_pr__cap_mim_m3_1 W={chosen.cap.w:g} L={chosen.cap.l:g}"]
+def subcircuits(text):
+    """Device lines of each subcircuit, and the instance lines of the nbias subcircuit."""
+    blocks, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            name = words[1]
+            blocks[name] = {"ports": words[2:], "lines": []}
+        elif words[:1] == [".ends"]:
+            name = None
+        elif name and line.startswith("X"):
+            blocks[name]["lines"].append(line)
+    return blocks
+
+
+def test_schematic_ports_and_parts(chosen):
+    blocks = subcircuits(block.schematic(chosen))
+    assert blocks["nbias"]["ports"] == list(block.PORTS)
+    names = [part.name for part in block.parts(chosen)]
+    print("parts: " + ", ".join(names))
+    assert names == ["nbias_nunits", "nbias_punits", "nbias_ndiode", "nbias_pdiode", "nbias_kick", "nbias_cx",
+                     "nbias_rb"]
+    assert list(blocks) == names + ["nbias"]
+
+    # one instance of each part, its nets in the order of the part's ports
+    instances = {line.split()[-1]: line.split()[1:-1] for line in blocks["nbias"]["lines"]}
+    for part in block.parts(chosen):
+        assert instances[part.name] == [part.nets[port] for port in blocks[part.name]["ports"]]
+
+
+def active_gates(blocks, part, gate):
+    return [line for line in blocks[part]["lines"] if line.split()[2] == gate]
+
+
+def test_every_device_of_the_circuit_is_in_a_part(chosen):
+    blocks = subcircuits(block.schematic(chosen))
+    n, p = chosen.nunit, chosen.punit
+
+    # M1, K M2 and four sinks each with a cascode, MBN at twice the stack, MSX
+    assert len(active_gates(blocks, "nbias_nunits", "G")) == (1 + chosen.k + 4 + 2 + 1) * n.stack
+    assert len(active_gates(blocks, "nbias_nunits", "C")) == 1 + chosen.k + 4
+    # M3, M4 and four sources each with a cascode, MBP at twice the stack
+    assert len(active_gates(blocks, "nbias_punits", "G")) == (2 + 4 + 2) * p.stack
+    assert len(active_gates(blocks, "nbias_punits", "C")) == 2 + 4
+    assert len(active_gates(blocks, "nbias_ndiode", "G")) == chosen.ndiode.stack
+    assert len(active_gates(blocks, "nbias_pdiode", "G")) == chosen.pdiode.stack
+    assert len(active_gates(blocks, "nbias_kick", "G")) == 2 * chosen.kick.stack
+    assert blocks["nbias_cx"]["lines"] == [f"XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 W={chosen.cap.w:g} "
+                                           f"L={chosen.cap.l:g}"]
+    legs = [line for line in blocks["nbias_rb"]["lines"] if line.split()[1:4] != ["B", "B", "B"]]
+    assert len(legs) == chosen.rb_fold and all(f"L={chosen.rb_leg_l:g} " in line for line in legs)
+
+    # cascodes at the unit's width, dummies at their own length
+    for part, unit, cascode in (("nbias_nunits", n, chosen.ncascode), ("nbias_punits", p, chosen.pcascode)):
+        assert {line.split()[-2] for line in active_gates(blocks, part, "C")} == {f"L={cascode.l:g}"}
+        assert {line.split()[-1] for line in active_gates(blocks, part, "C")} == {f"W={unit.w:g}"}
+        assert {line.split()[-2] for line in active_gates(blocks, part, "B")} == {f"L={chosen.dummy_l:g}"}
+
+
+def test_branch_nets_of_the_banks(chosen):
+    nets = {part.name: part.nets for part in block.parts(chosen)}
+    assert nets["nbias_nunits"] == dict(G="vbn", C="vcn", S="VSS", S2="s2", D2="vbp", D3="isnk_zcd_st",
+                                        D4="isnk_zcd_dd", D5="isnk_ilim_ref", D6="isnk_ilim_sns", D7="vcp", D8="x",
+                                        B="VSS")
+    assert nets["nbias_punits"] == dict(G="vbp", C="vcp", S="VDD", D2="vbn", D3="isrc_mppt", D4="isrc_uvlo",
+                                        D5="isrc_ldo_ea", D6="isrc_ldo_safe", D7="vcn", B="VDD")
+    assert nets["nbias_kick"] == dict(G="x", S="VSS", D1="vbp", D2="vcp", B="VSS")
+    assert nets["nbias_cx"] == dict(TOP="x", BOT="VDD")
+
+
+def test_a_part_whose_ports_differ_from_its_nets_is_refused(chosen, monkeypatch):
+    original = block.parts
+
+    def broken(sizing_):
+        found = original(sizing_)
+        found[4] = dataclasses.replace(found[4], nets={**found[4].nets, "D3": "vcn"})
+        return found
+
+    monkeypatch.setattr(block, "parts", broken)
+    with pytest.raises(ValueError, match="nbias_kick: ports"):
+        block.schematic(chosen)
+
+
+def test_a_cascode_narrower_than_its_unit_is_refused(chosen):
+    narrow = dataclasses.replace(chosen, ncascode=block.Device(4.0, 0.6))
+    with pytest.raises(ValueError, match="unit's width, 5.5 um"):
+        block.parts(narrow)
 
 
 def test_committed_schematic_equals_a_fresh_build(chosen):
@@ -166,3 +240,19 @@ def test_kick_overdrive_fails_on_a_table_without_thresholds(chosen):
         sizing.kick_overdrive(chosen, {"points": {"tt": {"-20": {"nfet": {"n": 1.45}}}}})
     with pytest.raises(ValueError, match="no corner"):
         sizing.kick_overdrive(chosen, {"points": {}})
+
+
+def test_op_bench_reads_m1_and_the_first_sink_under_their_cascodes(chosen):
+    with open(os.path.join(ROOT, "benches", "nbias_op.sp")) as handle:
+        probes = dict(re.findall(r"meas tran (vds_\w+) avg v\(xdut\.xnunits\.(\w+)\)", handle.read()))
+    print(f"op bench probes: {probes}")
+    assert set(probes) == {"vds_m1", "vds_sink"}
+    lines = subcircuits(block.schematic(chosen))["nbias_nunits"]["lines"]
+
+    def around(node):
+        return sorted((line.split()[2], line.split()[1] if line.split()[3] == node else line.split()[3])
+                      for line in lines if node in line.split()[1:4:2])
+
+    # M1: its gate from S, its cascode up to the gate line; the first sink's cascode up to D3
+    assert around(probes["vds_m1"]) == [("C", "G"), ("G", "S")]
+    assert around(probes["vds_sink"]) == [("C", "D3"), ("G", "S")]

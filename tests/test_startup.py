@@ -119,7 +119,9 @@ def test_last_excursion_sets_the_time(knots, t90_us):
     assert result.t90_us == pytest.approx(t90_us, rel=1e-6)
 
 
-@pytest.mark.parametrize("level_na, has_value", [(4.99, False), (5.01, True)])
+@pytest.mark.parametrize("level_na, has_value", [(4.99, False), (5.01, True), (19.99, True), (20.01, False),
+                                              (4760, False)],
+                         ids=["under-floor", "over-floor", "under-ceiling", "over-ceiling", "held-at-4.76-uA"])
 def test_settled_floor(level_na, has_value):
     result = settle([(-10, 0), (0, level_na), (2000, level_na)])
     assert (result.t90_us is not None) == has_value
@@ -324,12 +326,11 @@ def test_post_fails_when_it_cannot_read(tmp_path, case):
 
 @pytest.mark.slow
 def test_slow_block_without_kick_devices_does_not_start(tmp_path):
-    # drop MS1 and MS2 from the schematic as it stands now
+    # drop the instance of MS1 and MS2 from the schematic as it stands now
     with open(os.path.join(ROOT, "cells", "nbias.spice")) as handle:
         lines = handle.read().splitlines()
-    kept = [line for line in lines if not line.upper().startswith(("XMS1_", "XMS2_"))]
-    dropped = {line.split("_")[0].upper() for line in lines if line not in kept}
-    assert dropped == {"XMS1", "XMS2"}
+    kept = [line for line in lines if not line.startswith("Xkick ")]
+    assert len(lines) - len(kept) == 1
     schematic = tmp_path / "nbias_no_kick.spice"
     schematic.write_text("\n".join(kept) + "\n")
 

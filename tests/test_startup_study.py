@@ -10,53 +10,167 @@ from goalbias.sizing import nbias as sizing, startup_study as study
 
 
 @pytest.fixture(scope="module")
+def base():
+    return block.schematic(sizing.choose())
+
+
+@pytest.fixture(scope="module")
 def netlists():
     return study.netlists()
 
 
+def section(text, name):
+    lines = text.splitlines()
+    head = next(index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name])
+    end = next(index for index in range(head, len(lines)) if lines[index].startswith(".ends"))
+    return lines[head + 1:end]
+
+
+def flat(text):
+    return [line for line in section(text, "nbias") if not line.split()[-1].startswith("nbias_")]
+
+
 def start_up(text):
-    return [line for line in text.splitlines() if line.startswith(("XMSX_", "XCX_", "XMS", "XMI"))]
+    instances = [line for line in section(text, "nbias") if line.split()[0] in ("Xnunits", "Xkick", "Xcx")]
+    return instances + flat(text) + section(text, "nbias_cx")
 
 
-def test_the_block_itself_is_an_attempt(netlists):
-    assert netlists["X on VDD"] == block.schematic(sizing.choose())
+def instance(text, name):
+    found = [line for line in section(text, "nbias") if line.split()[0] == name]
+    assert len(found) <= 1, name
+    return found[0] if found else None
 
 
-def test_every_other_line_is_kept(netlists):
-    base = [line for line in block.schematic(sizing.choose()).splitlines() if line not in start_up(netlists["X on VDD"])]
+def plates(text):
+    """The MiM plates on X and their other net: those of CX while the block uses it, and flat ones."""
+    found = [(line.split()[2], line.split("cap_mim_m3_1 ")[1]) for line in flat(text)
+             if "cap_mim_m3_1" in line and line.split()[1] == "x"]
+    cx = instance(text, "Xcx")
+    if cx:
+        assert cx.split()[1:] == ["x", "VDD", "nbias_cx"]
+        found += [("VDD", line.split("cap_mim_m3_1 ")[1]) for line in section(text, "nbias_cx")
+                  if "cap_mim_m3_1" in line]
+    return found
+
+
+def kick_gates(text, name):
+    """The gates in series in MS1 or MS2: two in the kick part while the block uses it, or the flat ones."""
+    count = sum(line.startswith(f"X{name}_") for line in flat(text))
+    if instance(text, "Xkick"):
+        count += sum(line.split()[2] == "G" for line in section(text, "nbias_kick")) // 2
+    return count
+
+
+def test_the_block_itself_is_an_attempt(netlists, base):
+    assert netlists["X on VDD"] == base
+
+
+def test_every_other_line_is_kept(netlists, base):
+    kept_base = [line for line in base.splitlines() if line not in start_up(base)]
     for name, text in netlists.items():
         print(f"startup_study: checking {name}")
         kept = [line for line in text.splitlines() if line not in start_up(text)]
-        assert kept == base, name
+        assert kept == kept_base, name
+
+
+@pytest.mark.parametrize("name, parked", [("pfet kicks", True), ("inverter", True), ("X on VDD", False),
+                                          ("X on VDD, larger CX", False), ("X on VDD, four CX plates", False),
+                                          ("X on VDD, four-gate kicks", False)])
+def test_msx_is_parked_only_where_replaced(netlists, base, name, parked):
+    before = instance(base, "Xnunits").split()
+    after = instance(netlists[name], "Xnunits").split()
+    changed = [index for index, (old, new) in enumerate(zip(before, after)) if old != new]
+    print(f"startup_study: {name}: Xnunits nets changed at {changed}")
+    assert len(after) == len(before)
+    position = 1 + next(line for line in base.splitlines()
+                        if line.startswith(".subckt nbias_nunits")).split()[2:].index("D8")
+    if parked:
+        assert changed == [position] and before[position] == "x" and after[position] == "x_unused"
+        # the parked net meets nothing else in the block
+        assert netlists[name].split().count("x_unused") == 1
+    else:
+        assert changed == []
 
 
 def test_pfet_kicks_are_the_old_start_up(netlists):
-    lines = start_up(netlists["pfet kicks"])
+    text = netlists["pfet kicks"]
+    lines = flat(text)
     print("\n".join(lines))
-    assert "XMSX_1 x vbp VDD VDD sky130_fd_pr__pfet_01v8 W=7.5 L=16" in lines
-    assert "XCX_1 VSS x VSS VSS sky130_fd_pr__nfet_01v8 W=5.5 L=5" in lines
-    assert [line for line in lines if line.startswith("XMS1_")] == [
+    assert instance(text, "Xkick") is None and instance(text, "Xcx") is None
+    assert lines == [
+        "XMSX_1 x vbp VDD VDD sky130_fd_pr__pfet_01v8 W=7.5 L=16",
+        "XCX_1 VSS x VSS VSS sky130_fd_pr__nfet_01v8 W=5.5 L=5",
         "XMS1_1 vbn x ms1_1 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=7.5",
-        "XMS1_2 ms1_1 x VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=7.5"]
-    assert [line.split()[1] for line in lines if line.startswith("XMS2_")] == ["vcn", "ms2_1"]
+        "XMS1_2 ms1_1 x VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=7.5",
+        "XMS2_1 vcn x ms2_1 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=7.5",
+        "XMS2_2 ms2_1 x VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=7.5"]
+    assert text.splitlines()[-1] == ".ends nbias"
 
 
-@pytest.mark.parametrize("name, plates, gates", [("X on VDD, larger CX", ["W=30 L=30"], 2),
-                                                 ("X on VDD, four CX plates", ["W=30 L=30"] * 4, 2),
-                                                 ("X on VDD, four-gate kicks", ["W=22 L=22"], 4)])
-def test_variants_change_only_their_part(netlists, name, plates, gates):
-    lines = start_up(netlists[name])
-    assert [line.split("cap_mim_m3_1 ")[1] for line in lines if line.startswith("XCX_")] == plates
-    assert sum(line.startswith("XMS1_") for line in lines) == gates
-    assert sum(line.startswith("XMS2_") for line in lines) == gates
+@pytest.mark.parametrize("name, plate_list, gates", [("X on VDD", [("VDD", "W=22 L=22")], 2),
+                                                     ("X on VDD, larger CX", [("VDD", "W=30 L=30")], 2),
+                                                     ("X on VDD, four CX plates", [("VDD", "W=30 L=30")] * 4, 2),
+                                                     ("X on VDD, four-gate kicks", [("VDD", "W=22 L=22")], 4),
+                                                     ("inverter", [("VSS", "W=22 L=22")], 2),
+                                                     ("pfet kicks", [], 2)])
+def test_variants_change_only_their_part(netlists, name, plate_list, gates):
+    text = netlists[name]
+    found = plates(text)
+    print(f"startup_study: {name}: plates {found}, gates {kick_gates(text, 'MS1')} and {kick_gates(text, 'MS2')}")
+    assert found == plate_list
+    assert kick_gates(text, "MS1") == gates
+    assert kick_gates(text, "MS2") == gates
 
 
-def test_variant_refuses_a_schematic_without_start_up():
-    text = "\n".join(line for line in block.schematic(sizing.choose()).splitlines() if not line.startswith("XMS"))
+def without(text, *names):
+    return "\n".join(line for line in text.splitlines() if line.split()[:1] not in [[name] for name in names]) + "\n"
+
+
+def test_variant_refuses_a_schematic_without_start_up(base):
+    text = without(base, "Xkick", "Xcx")
     with pytest.raises(CheckError, match="no start-up"):
         study.variant(text, [])
     with pytest.raises(CheckError, match="has no"):
         study.replaced(text, "cap_mim_m3_1 W=99 L=99", "")
+
+
+def test_variant_needs_only_the_parts_it_replaces(base):
+    # without CX, the kicks alone can still be replaced, the whole start-up not
+    text = without(base, "Xcx")
+    assert "Xkick" not in study.variant(text, [], replace=("kick",))
+    with pytest.raises(CheckError, match="no start-up"):
+        study.variant(text, [])
+
+
+@pytest.mark.parametrize("case, message", [("msx on another net", "is on vcp, not x"), ("two kicks", "2 Xkick lines"),
+                                           ("net taken", "already has a net x_unused"),
+                                           ("short units line", "does not match"), ("no block", "0 subcircuits nbias,"),
+                                           ("no units cell", "0 subcircuits nbias_nunits")])
+def test_variant_refuses_a_garbled_schematic(base, case, message):
+    row = next(line for line in base.splitlines() if line.startswith("Xnunits "))
+    kick = next(line for line in base.splitlines() if line.startswith("Xkick "))
+    text = {"msx on another net": base.replace(row, row.replace(" x VSS nbias_nunits", " vcp VSS nbias_nunits")),
+            "two kicks": base.replace(kick, f"{kick}\n{kick}"),
+            "net taken": base.replace("Xcx x VDD", "Xcx x_unused VDD"),
+            "short units line": base.replace(row, row.replace(" x VSS nbias_nunits", " VSS nbias_nunits")),
+            "no block": base.replace(".subckt nbias VDD", ".subckt nbias_top VDD"),
+            "no units cell": base.replace(".subckt nbias_nunits", ".subckt nbias_nfets")}[case]
+    assert text != base
+    print(f"startup_study: {case}")
+    with pytest.raises(CheckError, match=message):
+        study.variant(text, [])
+
+
+def test_variant_refuses_an_unknown_part(base):
+    with pytest.raises(ValueError, match="msy"):
+        study.variant(base, [], replace=("msy",))
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_replaced_needs_exactly_one(base, count):
+    text = base.replace(study.PLATE, "\n".join([study.PLATE] * count))
+    with pytest.raises(CheckError, match="no|one expected"):
+        study.replaced(text, study.PLATE, "")
 
 
 @pytest.mark.parametrize("values, expected", [([3.0, 7.0], 7.0), ([7.0, 3.0], 7.0), ([3.0, None], None),

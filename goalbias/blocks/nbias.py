@@ -2,6 +2,10 @@
 
 from dataclasses import dataclass
 
+from ..primitives.mim import mim
+from ..primitives.mirror import mirror
+from ..primitives.resistor import leg_ohms, resistor
+
 PORTS = ("VDD", "VSS", "isnk_zcd_st", "isnk_zcd_dd", "isnk_ilim_ref", "isnk_ilim_sns",
          "isrc_mppt", "isrc_uvlo", "isrc_ldo_ea", "isrc_ldo_safe")
 SINKS = PORTS[2:6]
@@ -9,6 +13,7 @@ SOURCES = PORTS[6:]
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
+RB_W = 0.35
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 
 
@@ -40,77 +45,85 @@ class Sizing:
     rb_fold: int
     kick: Device             # MS1 and MS2, nfets gated by X
     cap: Capacitor           # CX, from X to VDD
+    dummy_l: float           # dummy gates at the row ends of every mirror
 
 
-class _Writer:
-    def __init__(self):
-        self.lines = []
-        self.count = {}
+@dataclass(frozen=True)
+class Part:
+    """One primitive request of the block, and the block net on each of its ports."""
+    name: str
+    primitive: str
+    request: dict
+    nets: dict
 
-    def name(self, prefix):
-        self.count[prefix] = self.count.get(prefix, 0) + 1
-        return f"{prefix}{self.count[prefix]}"
+    def cell(self):
+        return PRIMITIVES[self.primitive](name=self.name, **self.request)
 
-    def fet(self, prefix, model, drain, gate, source, body, device, stack=None):
-        """A stack of series gates from drain to source; inner nodes are named after the first gate."""
-        stack = stack or device.stack
-        first = self.name(prefix)
-        nodes = [drain] + [f"{first.lower()}_{index}" for index in range(1, stack)] + [source]
-        for index in range(stack):
-            label = first if stack == 1 else f"{first}_{index + 1}"
-            self.lines.append(f"X{label} {nodes[index]} {gate} {nodes[index + 1]} {body} {model} "
-                              f"W={device.w:g} L={device.l:g}")
 
-    def resistor(self, prefix, top, bottom, body, legs, l):
-        nodes = [top] + [f"{prefix.lower()}_{index}" for index in range(1, legs)] + [bottom]
-        for index in range(legs):
-            self.lines.append(f"X{prefix}_{index + 1} {nodes[index]} {nodes[index + 1]} {body} {RESISTOR} L={l:g}")
+PRIMITIVES = {"mirror": mirror, "resistor": resistor, "mim": mim}
 
-    def capacitor(self, prefix, top, bottom, capacitor):
-        self.lines.append(f"X{self.name(prefix)} {top} {bottom} {CAPACITOR} W={capacitor.w:g} L={capacitor.l:g}")
 
-    def comment(self, text):
-        self.lines.append(f"* {text}")
+def _cascode_l(unit, cascode, kind):
+    if abs(cascode.w - unit.w) > 1e-9 or cascode.stack != 1:
+        raise ValueError(f"the {kind} cascode must be one gate at the unit's width, {unit.w:g} um")
+    return cascode.l
+
+
+def parts(sizing):
+    """The block as primitive requests, each named nbias_<part>, with the nets between them."""
+    n, p = sizing.nunit, sizing.punit
+    rb_ohms = sizing.rb_fold * leg_ohms(RB_W, sizing.rb_leg_l)
+    sinks = {f"D{index + 3}": port for index, port in enumerate(SINKS)}
+    sources = {f"D{index + 3}": port for index, port in enumerate(SOURCES)}
+    return [
+        # M1 (diode through its cascode), M2 on S2, the sinks, then MBN and MSX without cascodes
+        Part("nbias_nunits", "mirror",
+             dict(dev="nfet_01v8", ratio=[1, sizing.k, 1, 1, 1, 1, 1, 1], w=n.w, l=n.l,
+                  stack=[n.stack] * 6 + [2 * n.stack, n.stack], sources=["S", "S2"] + ["S"] * 6,
+                  cascode=[True] * 6 + [False, False], cascode_l=_cascode_l(n, sizing.ncascode, "nfet"),
+                  dummy_l=sizing.dummy_l),
+             dict(G="vbn", C="vcn", S="VSS", S2="s2", D2="vbp", **sinks, D7="vcp", D8="x", B="VSS")),
+        # M4 (diode through its cascode), M3, the sources, then MBP without a cascode
+        Part("nbias_punits", "mirror",
+             dict(dev="pfet_01v8", ratio=[1, 1, 1, 1, 1, 1, 1], w=p.w, l=p.l, stack=[p.stack] * 6 + [2 * p.stack],
+                  cascode=[True] * 6 + [False], cascode_l=_cascode_l(p, sizing.pcascode, "pfet"),
+                  dummy_l=sizing.dummy_l),
+             dict(G="vbp", C="vcp", S="VDD", D2="vbn", **sources, D7="vcn", B="VDD")),
+        Part("nbias_ndiode", "mirror",
+             dict(dev="nfet_01v8", ratio=[1], w=sizing.ndiode.w, l=sizing.ndiode.l, stack=sizing.ndiode.stack,
+                  dummy_l=sizing.dummy_l),
+             dict(G="vcn", S="VSS", B="VSS")),
+        Part("nbias_pdiode", "mirror",
+             dict(dev="pfet_01v8", ratio=[1], w=sizing.pdiode.w, l=sizing.pdiode.l, stack=sizing.pdiode.stack,
+                  dummy_l=sizing.dummy_l),
+             dict(G="vcp", S="VDD", B="VDD")),
+        # MS1 pulls VBP and MS2 pulls VCP while X is high
+        Part("nbias_kick", "mirror",
+             dict(dev="nfet_01v8", ratio=[1, 1], w=sizing.kick.w, l=sizing.kick.l, stack=sizing.kick.stack,
+                  diode=False, dummy_l=sizing.dummy_l),
+             dict(G="x", S="VSS", D1="vbp", D2="vcp", B="VSS")),
+        Part("nbias_cx", "mim", dict(rows=1, cols=1, w=sizing.cap.w, l=sizing.cap.l), dict(TOP="x", BOT="VDD")),
+        Part("nbias_rb", "resistor", dict(dev="res_xhigh_po", ohms=rb_ohms, w=RB_W, fold=sizing.rb_fold),
+             dict(R0="s2", R1="VSS", B="VSS")),
+    ]
 
 
 def schematic(sizing, name="nbias"):
-    """The block's subcircuit, written from the sizing."""
-    n, p = sizing.nunit, sizing.punit
-    out = _Writer()
-
-    out.comment("core: M1 and M2 on VBN, RB under M2, the M3 and M4 mirror on VBP, every device cascoded")
-    out.fet("M1_", NFET, "n1", "vbn", "VSS", "VSS", n)
-    for _ in range(sizing.k):
-        out.fet("M2_", NFET, "n2", "vbn", "s2", "VSS", n)
-    out.resistor("RB", "s2", "VSS", "VSS", sizing.rb_fold, sizing.rb_leg_l)
-    out.fet("MC1_", NFET, "vbn", "vcn", "n1", "VSS", sizing.ncascode)
-    out.fet("MC2_", NFET, "vbp", "vcn", "n2", "VSS", sizing.ncascode)
-    out.fet("M3_", PFET, "p3", "vbp", "VDD", "VDD", p)
-    out.fet("M4_", PFET, "p4", "vbp", "VDD", "VDD", p)
-    out.fet("MC3_", PFET, "vbn", "vcp", "p3", "VDD", sizing.pcascode)
-    out.fet("MC4_", PFET, "vbp", "vcp", "p4", "VDD", sizing.pcascode)
-
-    out.comment("cascode bias: half-units feeding diodes")
-    out.fet("MBP_", PFET, "vcn", "vbp", "VDD", "VDD", p, stack=2 * p.stack)
-    out.fet("MDN_", NFET, "vcn", "vcn", "VSS", "VSS", sizing.ndiode)
-    out.fet("MBN_", NFET, "vcp", "vbn", "VSS", "VSS", n, stack=2 * n.stack)
-    out.fet("MDP_", PFET, "vcp", "vcp", "VDD", "VDD", sizing.pdiode)
-
-    out.comment("start-up: X follows VDD up through CX, and a unit on VBN discharges it once the core runs")
-    out.comment("while X is high, MS1 pulls VBP and MS2 pulls VCP towards VSS")
-    out.fet("MSX_", NFET, "x", "vbn", "VSS", "VSS", n)
-    out.capacitor("CX_", "x", "VDD", sizing.cap)
-    out.fet("MS1_", NFET, "vbp", "x", "VSS", "VSS", sizing.kick)
-    out.fet("MS2_", NFET, "vcp", "x", "VSS", "VSS", sizing.kick)
-
-    out.comment("sinks on VBN and VCN, sources on VBP and VCP")
-    for index, port in enumerate(SINKS):
-        out.fet("MK_", NFET, f"k{index + 1}", "vbn", "VSS", "VSS", n)
-        out.fet("MKC_", NFET, port, "vcn", f"k{index + 1}", "VSS", sizing.ncascode)
-    for index, port in enumerate(SOURCES):
-        out.fet("MR_", PFET, f"r{index + 1}", "vbp", "VDD", "VDD", p)
-        out.fet("MRC_", PFET, port, "vcp", f"r{index + 1}", "VDD", sizing.pcascode)
-
-    header = [f"* {name}, written by goalbias.blocks.nbias from the sizing (goalbias size nbias)",
-              f".subckt {name} {' '.join(PORTS)}"]
-    return "\n".join(header + out.lines + [f".ends {name}"]) + "\n"
+    """The block's subcircuit: each request's own netlist, dummies included, and the nets between them."""
+    lines = [f"* {name}, written by goalbias.blocks.nbias from its primitive requests (goalbias build nbias)"]
+    instances = []
+    for part in parts(sizing):
+        cell = part.cell()
+        if set(cell.ports) != set(part.nets):
+            raise ValueError(f"{part.name}: ports {' '.join(cell.ports)}, the block joins {' '.join(part.nets)}")
+        lines += cell.spice_text().splitlines()
+        short = part.name.removeprefix(f"{name}_")
+        instances.append(f"X{short} {' '.join(part.nets[port] for port in cell.ports)} {cell.name}")
+        if cell.request.get("l") is not None and part.primitive == "resistor":
+            leg = cell.request["l"]
+            if abs(leg - sizing.rb_leg_l) > 1e-9:
+                raise ValueError(f"{part.name}: legs of {leg:g} um, the sizing has {sizing.rb_leg_l:g} um")
+    lines.append(f".subckt {name} {' '.join(PORTS)}")
+    lines += instances
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"

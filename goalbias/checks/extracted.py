@@ -13,6 +13,8 @@ PRIMITIVES = ("mim", "mirror", "pair", "pnp", "resistor", "ring")
 PNP = re.compile(r"sky130_fd_pr__pnp_05v5_W(0p68|3p40)L\1")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 RESISTOR = re.compile(r"sky130_fd_pr__res_xhigh_po_(0p35|0p69|1p41|2p85|5p73)")
+CASCODE = "C"
+SOURCE = re.compile(r"S\d*")
 
 
 def _number(text, where):
@@ -99,55 +101,100 @@ def _wiring(words):
     return name.startswith("r") and len(words) == 4 and "untied_substrate" in words[1:3]
 
 
-def chains(netlist, start, gate):
-    """Series chains of transistors gated by gate that leave the net start; gate counts of each."""
+def walks(netlist, start, gates):
+    """Series chains of transistors gated by one of gates that leave the net start.
+
+    Each chain holds its device names, its gate nets from start on, and the port it ends on,
+    None where it forks or stops on an inner net. A device with both ends on start is a chain
+    of its own that ends on start.
+    """
     ports = set(netlist["ports"])
     by_net = {}
     for device in netlist["devices"]:
-        drain, device_gate, source, _ = device["nets"]
+        drain, _, source, _ = device["nets"]
         for net in {drain, source}:
             by_net.setdefault(net, []).append(device)
-    lengths = []
+    found = []
     for first in by_net.get(start, []):
-        drain, device_gate, source, _ = first["nets"]
-        if device_gate != gate or drain == source:
+        drain, gate, source, _ = first["nets"]
+        if gate not in gates:
             continue
-        count = 1
-        previous = first
+        names = [first["name"]]
+        nets = [gate]
         net = source if drain == start else drain
-        seen = {first["name"]}
         while net not in ports:
-            # a dummy gate may sit on a folded stack's inner node, so follow gates on the same line only
-            following = [d for d in by_net.get(net, []) if d["name"] not in seen and d["nets"][1] == gate]
+            # a dummy gate may sit on a folded stack's inner node, so follow the branch's own gates only
+            following = [d for d in by_net.get(net, []) if d["name"] not in names and d["nets"][1] in gates]
             if len(following) != 1:
-                count = None
+                net = None
                 break
-            previous = following[0]
-            seen.add(previous["name"])
-            count += 1
-            d, _, s, _ = previous["nets"]
+            d, gate, s, _ = following[0]["nets"]
+            names.append(following[0]["name"])
+            nets.append(gate)
             net = s if d == net else d
-        lengths.append(count)
-    return lengths
+        found.append({"names": names, "gates": nets, "end": net})
+    return found
+
+
+def _cascodes(request, count):
+    """The cascode flag of each branch, false for each when the request holds none."""
+    flags = request.get("cascode", [False] * count)
+    if not (isinstance(flags, list) and len(flags) == count and all(isinstance(flag, bool) for flag in flags)):
+        raise CheckError(f"the request's cascode {flags!r} is not a list of {count} true or false")
+    return flags
+
+
+def _sources(request, count):
+    """The source net of each branch, from common, separate or a list of nets."""
+    sources = request.get("sources", "common")
+    if sources == "common":
+        return ["S"] * count
+    if sources == "separate":
+        return [f"S{index + 1}" for index in range(count)]
+    if not (isinstance(sources, list) and len(sources) == count
+            and all(isinstance(net, str) and SOURCE.fullmatch(net) for net in sources)):
+        raise CheckError(f"the request's sources {sources!r} is not common, separate or a list of {count} source nets")
+    return sources
 
 
 def expected(request):
-    """Model, sizes, and each branch's drain, gate, unit count and stack, from a mirror or pair request."""
+    """Model, sizes, and each branch's drain, source, gate, units, stack and cascode, from a mirror or pair request."""
     model = MODELS[request["dev"]]
     stacks = request["stack"]
     branches = []
+    cascode_l = None
     if request["primitive"] == "mirror":
+        count = len(request["ratio"])
+        cascodes = _cascodes(request, count)
+        sources = _sources(request, count)
+        capacitor = request.get("capacitor") is True
+        if capacitor and (count != 1 or request.get("diode") or any(cascodes)):
+            raise CheckError("the request asks for a MOS capacitor with more than one branch, a diode or a cascode")
         for index, (units, stack) in enumerate(zip(request["ratio"], stacks)):
-            drain = "G" if index == 0 and request["diode"] else f"D{index + 1}"
-            branches.append({"drain": drain, "gate": "G", "units": units, "stack": stack})
+            if capacitor:
+                drain = sources[index]
+            else:
+                drain = "G" if index == 0 and request["diode"] else f"D{index + 1}"
+            branches.append({"drain": drain, "source": sources[index], "gate": "G", "units": units, "stack": stack,
+                             "cascode": cascodes[index], "capacitor": capacitor})
+        if any(cascodes):
+            cascode_l = request.get("cascode_l")
     else:
         for index, (units, stack) in enumerate(zip(request["units"], stacks)):
-            branches.append({"drain": f"D{index + 1}", "gate": f"G{index + 1}", "units": units, "stack": stack})
+            branches.append({"drain": f"D{index + 1}", "source": None, "gate": f"G{index + 1}", "units": units,
+                             "stack": stack, "cascode": False, "capacitor": False})
     gates = {}
     for branch in branches:
         gates[branch["gate"]] = gates.get(branch["gate"], 0) + branch["units"] * branch["stack"]
+    for branch in branches:
+        if branch["cascode"]:
+            gates[CASCODE] = gates.get(CASCODE, 0) + branch["units"]
     return {"model": model, "w": request["w"], "l": request["l"], "branches": branches, "gates": gates,
-            "dummy_l": request.get("dummy_l")}
+            "dummy_l": request.get("dummy_l"), "cascode_l": cascode_l}
+
+
+def _length(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
 
 
 def compare(request, netlist, tolerance=TOLERANCE):
@@ -178,35 +225,40 @@ def compare(request, netlist, tolerance=TOLERANCE):
     for device in devices:
         if device["model"] != want["model"]:
             problems.append(f"{device['name']}: {device['model']}, {want['model']} requested")
-    active = [device for device in devices if device["nets"][1] in want["gates"]]
-    dummies = [device for device in devices if device["nets"][1] not in want["gates"]]
+
+    # cascode gates are never dummies, even where none were requested
+    cascoded = CASCODE in want["gates"]
+    own = set(want["gates"]) | ({CASCODE} if primitive == "mirror" else set())
+    active = [device for device in devices if device["nets"][1] in want["gates"] and device["nets"][1] != CASCODE]
+    cascodes = [device for device in devices if device["nets"][1] == CASCODE and primitive == "mirror"]
+    dummies = [device for device in devices if device["nets"][1] not in own]
     size_problems, lines = _sizes(active, want, tolerance) if active else ([], [])
     problems += size_problems
 
-    # dummy gates keep the unit's width at their own length
-    if request.get("dummies") and dummies:
-        if not isinstance(want["dummy_l"], (int, float)) or isinstance(want["dummy_l"], bool):
-            problems.append(f"the request has no dummy_l for its {len(dummies)} dummy gates")
-        else:
-            dummy_problems, dummy_lines = _sizes(dummies, dict(want, l=want["dummy_l"]), tolerance, "dummy ")
-            problems += dummy_problems
-            lines += dummy_lines
+    # cascode and dummy gates keep the unit's width at their own lengths
+    for judged, devices_at, key, label in ((cascoded, cascodes, "cascode_l", "cascode"),
+                                           (request.get("dummies"), dummies, "dummy_l", "dummy")):
+        if not (judged and devices_at):
+            continue
+        if not _length(want[key]):
+            problems.append(f"the request has no {key} for its {len(devices_at)} {label} gates")
+            continue
+        length_problems, length_lines = _sizes(devices_at, dict(want, l=want[key]), tolerance, f"{label} ")
+        problems += length_problems
+        lines += length_lines
 
     for branch in want["branches"]:
-        found = chains(netlist, branch["drain"], branch["gate"])
-        units = len(found)
-        stacks = sorted(set(found), key=lambda value: -1 if value is None else value)
-        lines.append(f"branch {branch['drain']}: requested {branch['units']} units of stack {branch['stack']}, "
-                     f"extracted {units:g} units of stack {'/'.join(str(s) for s in stacks) or 'none'}")
-        if units != branch["units"]:
-            problems.append(f"branch {branch['drain']}: {units:g} units, {branch['units']} requested")
-        if any(length != branch["stack"] for length in found):
-            problems.append(f"branch {branch['drain']}: stacks of {stacks}, {branch['stack']} requested")
+        branch_problems, line = _branch(netlist, branch, {branch["gate"]} | (own & {CASCODE}))
+        problems += branch_problems
+        lines.append(line)
     for gate, requested in want["gates"].items():
-        active = sum(1 for device in devices if device["nets"][1] == gate)
-        lines.append(f"gates on {gate}: requested {requested}, extracted {active}")
-        if active != requested:
-            problems.append(f"{active} gates on {gate}, {requested} requested")
+        count = sum(1 for device in devices if device["nets"][1] == gate)
+        lines.append(f"gates on {gate}: requested {requested}, extracted {count}")
+        if count != requested:
+            problems.append(f"{count} gates on {gate}, {requested} requested")
+    if cascodes and not cascoded:
+        lines.append(f"gates on {CASCODE}: requested 0, extracted {len(cascodes)}")
+        problems.append(f"{len(cascodes)} gates on {CASCODE} where no branch is cascoded")
     if request.get("dummies"):
         if not dummies:
             problems.append("no dummy gates extracted")
@@ -214,6 +266,50 @@ def compare(request, netlist, tolerance=TOLERANCE):
         problems.append(f"{len(dummies)} gates off {' and '.join(want['gates'])} where no dummies were requested")
     lines.append(f"dummy gates: {len(dummies)}")
     return problems, lines
+
+
+def _branch(netlist, branch, gates):
+    """Problems and the report line of one branch, from the chains that leave its drain."""
+    drain = branch["drain"]
+    found = walks(netlist, drain, gates)
+    if branch["capacitor"]:
+        # a MOS capacitor unit runs from the source net back to it, and a stacked one is found from both ends
+        unique = {}
+        for walk in found:
+            unique.setdefault(frozenset(walk["names"]), walk)
+        found = list(unique.values())
+    else:
+        found = [walk for walk in found if len(walk["names"]) > 1 or walk["end"] != drain]
+    lengths = [walk["gates"].count(branch["gate"]) if walk["end"] is not None else None for walk in found]
+    units = len(found)
+    stacks = sorted(set(lengths), key=lambda value: -1 if value is None else value)
+    with_cascode = sum(CASCODE in walk["gates"] for walk in found)
+    line = (f"branch {drain}: requested {branch['units']} units of stack {branch['stack']}, "
+            f"extracted {units:g} units of stack {'/'.join(str(s) for s in stacks) or 'none'}")
+    if branch["cascode"] or with_cascode:
+        line += f", {with_cascode} with a cascode ({branch['units'] if branch['cascode'] else 0} requested)"
+
+    problems = []
+    if units != branch["units"]:
+        problems.append(f"branch {drain}: {units:g} units, {branch['units']} requested")
+    if any(length != branch["stack"] for length in lengths):
+        problems.append(f"branch {drain}: stacks of {stacks}, {branch['stack']} requested")
+    if branch["cascode"]:
+        missing = sum(CASCODE not in walk["gates"] for walk in found)
+        if missing:
+            problems.append(f"branch {drain}: {missing} units without a cascode gate")
+        misplaced = sum(CASCODE in walk["gates"] and (walk["gates"][0] != CASCODE or walk["gates"].count(CASCODE) > 1)
+                        for walk in found)
+        if misplaced:
+            problems.append(f"branch {drain}: {misplaced} units whose cascode is not one gate next to the drain")
+    elif with_cascode:
+        problems.append(f"branch {drain}: {with_cascode} units with a cascode gate, none requested")
+    if branch["source"] is not None:
+        ends = sorted({walk["end"] for walk in found if walk["end"] not in (None, branch["source"])})
+        if ends:
+            stray = sum(walk["end"] in ends for walk in found)
+            problems.append(f"branch {drain}: {stray} units end on {' and '.join(ends)}, {branch['source']} requested")
+    return problems, line
 
 
 def _kinds(devices, kind, primitive):

@@ -1,6 +1,7 @@
 # Stacked shared-diffusion mirror
 
 import math
+import re
 
 from .. import draw
 from ..cell import Cell
@@ -8,9 +9,9 @@ from ..draw import Box
 from ..requests import RequestError, check_choice, check_count, check_positive, parse_ratio
 from ..tech import DEVICES, GRID, MAX_GATE_L, MAX_UNIT_W, RINGS, rule, snap
 from . import mirror_route as route
-from .mirror_order import Unit, arrange, drain_net
+from .mirror_order import Terminals, Unit, arrange, drain_net, source_net
 from .mirror_gates import draw_contacts, gap_height, li_span, line_box, pad_rows, plan_columns
-from .mirror_rows import (BAR_FAR, CONTACT, CONTACT_INSET, MARGIN, REACH, STRIP, Geometry, band_extra, draw_dummy_contacts,
+from .mirror_rows import (BAR_FAR, CONTACT, CONTACT_INSET, MARGIN, PAD, REACH, STRIP, Geometry, band_extra, draw_dummy_contacts,
                           draw_row_columns, gap_between, reach)
 from .ring import WIDTH as RING_WIDTH, draw_ring, tap_strip
 
@@ -27,14 +28,17 @@ MAX_BRANCH_UNITS = MAX_UNITS - 1
 MAX_GATES = 64         # active gates of every unit together
 MAX_ROWS = MAX_GATES   # every row holds a gate or more
 
+# cascodes on the strip; a narrower gate widens its contact bar to within the poly spacing of its neighbour
+CASCODE_L_MIN = PAD
+DEFAULT_CASCODE_L = 0.5
+SOURCE_NAME = re.compile(r"S([1-9]\d*)?")
+
 
 def mirror(dev, ratio=(1, 1), w=2.0, l=8.0, stack=1, dummies=True, ring=None, diode=True,
-           sources="common", rows=None, name=None, dummy_l=None):
+           sources="common", rows=None, name=None, dummy_l=None, cascode=False, cascode_l=None, capacitor=False):
     check_choice("dev", dev, DEVICES)
     info = DEVICES[dev]
     ratio = parse_ratio(ratio, MAX_BRANCH_UNITS)
-    if len(ratio) < 2:
-        raise RequestError("ratio", ratio, "at least two branches, as 1:1 or longer")
     if len(ratio) > MAX_BRANCHES:
         raise RequestError("ratio", ratio, f"at most {MAX_BRANCHES} branches")
     if sum(ratio) > MAX_UNITS:
@@ -42,29 +46,92 @@ def mirror(dev, ratio=(1, 1), w=2.0, l=8.0, stack=1, dummies=True, ring=None, di
     stacks = _stacks(stack, len(ratio))
     check_gates("stack", stack, [(count, stacks[branch]) for branch, count in enumerate(ratio)])
     w, l, ring = check_unit(info, w, l, ring)
-    check_choice("sources", sources, ("common", "separate"))
+    sources = check_sources(sources, len(ratio))
     if not isinstance(dummies, bool):
         raise RequestError("dummies", dummies, "true or false")
     dummy_l = check_dummy_l(info, l, dummies, dummy_l)
     if not isinstance(diode, bool):
         raise RequestError("diode", diode, "true or false")
+    if not isinstance(capacitor, bool):
+        raise RequestError("capacitor", capacitor, "true or false")
+    if capacitor and (len(ratio) != 1 or diode):
+        raise RequestError("capacitor", capacitor, "false, or true with one branch and diode false")
+    cascodes = check_cascodes(cascode, len(ratio), capacitor)
+    cascode_l = check_cascode_l(info, l, any(cascodes), cascode_l)
     if rows is not None:
         rows = check_count("rows", rows, maximum=MAX_ROWS)
 
     units = []
     for branch, count in enumerate(ratio):
         for _ in range(count):
-            units.append(Unit(branch, stacks[branch], len(units)))
+            units.append(Unit(branch, stacks[branch], len(units), cascodes[branch]))
 
-    cell = Cell(name or _default_name(dev, ratio, w, l, stacks, dummies, diode, sources, rows, dummy_l))
+    cell = Cell(name or _default_name(dev, ratio, w, l, stacks, dummies, diode, sources, rows, dummy_l, cascodes,
+                                      cascode_l, capacitor))
     cell.request = {"primitive": "mirror", "dev": dev, "ratio": ratio, "w": w, "l": l, "stack": stacks,
                     "dummies": dummies, "dummy_l": dummy_l, "ring": ring, "diode": diode, "sources": sources,
                     "rows": rows}
-    plan = choose_outline(units, w, l, dummies, diode, sources, rows, dummy_l=dummy_l)
-    ports = ["G"] + (["S"] if sources == "common" else [f"S{b + 1}" for b in range(len(ratio))])
-    ports += [drain_net(b, diode) for b in range(len(ratio)) if drain_net(b, diode) != "G"] + ["B"]
-    _Builder(cell, info, len(ratio), w, l, dummies, ring, sources).build(plan, ports)
+    if any(cascodes):
+        cell.request.update(cascode=cascodes, cascode_l=cascode_l)
+    if capacitor:
+        cell.request["capacitor"] = True
+    nets = terminals(len(ratio), sources, diode, capacitor)
+    plan = choose_outline(units, w, l, dummies, diode, nets, rows, dummy_l=dummy_l, cascode_l=cascode_l)
+    ports = ["G"] + (["C"] if any(cascodes) else []) + list(dict.fromkeys(nets.sources))
+    ports += [net for net in dict.fromkeys(nets.drains) if net not in ports] + ["B"]
+    _Builder(cell, info, len(ratio), w, l, dummies, ring, nets).build(plan, ports)
     return cell
+
+
+def terminals(branches, sources, diode, capacitor=False):
+    """Source and drain nets of every branch."""
+    if isinstance(sources, list):
+        source_nets = tuple(sources)
+    else:
+        source_nets = tuple(source_net(branch, sources) for branch in range(branches))
+    if capacitor:
+        drains = source_nets
+    else:
+        drains = tuple(drain_net(branch, diode) for branch in range(branches))
+    return Terminals(source_nets, drains)
+
+
+def check_sources(sources, branches):
+    """common, separate, or a source net for each branch, S or S with a number; like nets share diffusion."""
+    if isinstance(sources, (list, tuple)):
+        if len(sources) != branches or not all(isinstance(net, str) and SOURCE_NAME.fullmatch(net) for net in sources):
+            raise RequestError("sources", sources, f"common, separate, or a list of {branches} source nets, one for "
+                               "each branch, each S or S followed by a number from 1, as S:S2:S")
+        return list(sources)
+    check_choice("sources", sources, ("common", "separate"))
+    return sources
+
+
+def check_cascodes(cascode, branches, capacitor):
+    """One flag for every branch, or one for each."""
+    if isinstance(cascode, bool):
+        flags = [cascode] * branches
+    elif isinstance(cascode, (list, tuple)) and len(cascode) == branches and all(isinstance(f, bool) for f in cascode):
+        flags = list(cascode)
+    else:
+        raise RequestError("cascode", cascode, f"true or false, or a list of {branches} of them, one for each branch")
+    if capacitor and any(flags):
+        raise RequestError("cascode", cascode, "false for a MOS capacitor")
+    return flags
+
+
+def check_cascode_l(info, l, cascoded, cascode_l):
+    """The cascode gate length, and l, long enough that each gate takes its contact bar at its own width."""
+    if not cascoded:
+        if cascode_l is not None:
+            raise RequestError("cascode_l", cascode_l, "left out when no branch is cascoded")
+        return None
+    if l < CASCODE_L_MIN - 1e-9:
+        raise RequestError("l", l, f"at least {CASCODE_L_MIN:g} um in a cascoded mirror")
+    if cascode_l is None:
+        return DEFAULT_CASCODE_L
+    return _check_length("cascode_l", cascode_l, CASCODE_L_MIN, f"at least {CASCODE_L_MIN:g} um",
+                         MAX_GATE_L, f"at most {MAX_GATE_L:g} um")
 
 
 def check_unit(info, w, l, ring):
@@ -111,18 +178,26 @@ def _default_number(value):
     return f"{value:g}".replace(".", "p")
 
 
-def _default_name(dev, ratio, w, l, stacks, dummies, diode, sources, rows, dummy_l):
+def _default_name(dev, ratio, w, l, stacks, dummies, diode, sources, rows, dummy_l, cascodes=None, cascode_l=None,
+                  capacitor=False):
     """A name that tells every request apart, as mirror_nfet_1x1x3_w1_l4_s2."""
     stack = str(stacks[0]) if len(set(stacks)) == 1 else "x".join(map(str, stacks))
     parts = [f"mirror_{dev.split('_')[0]}", "x".join(map(str, ratio)), f"w{_default_number(w)}",
              f"l{_default_number(l)}", f"s{stack}"]
+    if cascodes and any(cascodes):
+        flags = "" if all(cascodes) else "b" + "".join("1" if flag else "0" for flag in cascodes)
+        parts.append(f"c{_default_number(cascode_l)}{flags}")
     if not dummies:
         parts.append("nodummies")
     elif dummy_l != default_dummy_l(DEVICES[dev], l):
         parts.append(f"d{_default_number(dummy_l)}")
-    if not diode:
+    if capacitor:
+        parts.append("moscap")
+    elif not diode:
         parts.append("nodiode")
-    if sources != "common":
+    if isinstance(sources, list):
+        parts.append("src" + "x".join(net[1:] or "0" for net in sources))
+    elif sources != "common":
         parts.append(sources)
     if rows:
         parts.append(f"r{rows}")
@@ -160,8 +235,19 @@ def _estimate(geometry, rows, w):
     return width, height
 
 
+def position_nets(plan, gate_net, cascode_net="C"):
+    """Gate net of every gate place of every row: each slot's gates, then each slot's cascode or None."""
+    nets = []
+    for row, occupant_row in enumerate(plan.occupant):
+        places = [gate_net(plan.order[held[0]].branch) for held in occupant_row]
+        if plan.sides:
+            places += [cascode_net if held else None for held in plan.cascoded[row]]
+        nets.append(places)
+    return nets
+
+
 def choose_outline(units, w, l, dummies, diode, sources, rows, gate_net=None, arranger=None, centroid_first=False,
-                   dummy_l=None):
+                   dummy_l=None, cascode_l=None):
     """The smallest outline of 3 : 1 or squarer, or the squarest if none is; then the first arrangement without violations.
 
     arranger(units, gates, slots, rows, pitch_x, pitch_y) gives an arrangement in place of the
@@ -180,7 +266,7 @@ def choose_outline(units, w, l, dummies, diode, sources, rows, gate_net=None, ar
             # two slots a row at most, and every row full, so each unit is the mirror image of every other
             if slots > MAX_SLOTS or count * slots != slots_needed:
                 continue
-            geometry = Geometry(gates, slots, l, dummies, dummy_l)
+            geometry = Geometry(gates, slots, l, dummies, dummy_l, cascode_l)
             width, height = _estimate(geometry, count, w)
             candidates.append((width * height, max(width, height) / min(width, height), gates, slots, count, geometry))
     if not candidates:
@@ -195,12 +281,12 @@ def choose_outline(units, w, l, dummies, diode, sources, rows, gate_net=None, ar
         if arranger:
             plan = arranger(units, gates, slots, count, geometry.slot_pitch, pitch_y)
         else:
-            plan = arrange(units, gates, slots, count, sources, diode, geometry.slot_pitch, pitch_y)
+            plan = arrange(units, gates, slots, count, sources, diode, geometry.slot_pitch, pitch_y, geometry.sides)
         if plan.violations:
             continue
         try:
-            plan_columns([[gate_net(plan.order[held[0]].branch) for held in row] for row in plan.occupant],
-                         0, count - 1, True)
+            plan_columns(position_nets(plan, gate_net), 0, count - 1, True,
+                         top_net=gate_net(0) if geometry.sides else None)
         except ValueError:
             continue
         plan.geometry = geometry
@@ -214,7 +300,8 @@ def choose_outline(units, w, l, dummies, diode, sources, rows, gate_net=None, ar
         raise RequestError("rows", rows, "a count whose rows let every unit share its source or drain with its "
                            "neighbours and see the same surroundings as the others; leave it out to let the mirror "
                            "choose")
-    raise RequestError("sources", sources, "common, or a ratio whose rows can hold one branch each")
+    shown = list(sources.sources) if isinstance(sources, Terminals) else sources
+    raise RequestError("sources", shown, "common, or a ratio whose rows can hold one branch each")
 
 
 class _Builder:
@@ -236,7 +323,8 @@ class _Builder:
         cell = self.cell
         self.plan = plan
         self.geometry = geometry = plan.geometry
-        self.gate_nets = [[self.gate_net(plan.order[held[0]].branch) for held in row] for row in plan.occupant]
+        self.gate_nets = position_nets(plan, self.gate_net)
+        self.top_net = self.gate_net(0) if geometry.sides else None
 
         # place rows in groups until every diffusion is within tap reach
         groups = [(0, plan.rows - 1)]
@@ -246,6 +334,14 @@ class _Builder:
             if split == groups:
                 break
             groups = split
+
+        # even groups, where they need fewer inner tap strips than splitting at the first row out of reach
+        for count in range(2, len(groups)):
+            even = [(plan.rows * index // count, plan.rows * (index + 1) // count - 1) for index in range(count)]
+            trial = self._stack_rows(even)
+            if all(self._row_reach(trial, row) <= REACH for row in trial["rows"]):
+                groups, stack = even, trial
+                break
         rows = stack["rows"]
 
         # diffusion and column contacts
@@ -264,7 +360,7 @@ class _Builder:
                     top = edges[column.first][1] + BAR_FAR
                 if column.pad == column.last + 1:
                     bottom = edges[column.last + 1][0] - BAR_FAR
-                for x0, x1 in geometry.gate_x[column.slot]:
+                for x0, x1 in geometry.position_x[column.slot]:
                     cell.rect("poly", Box(x0, bottom, x1, top))
             if self.dummies:
                 top_edge = edges[first][1]
@@ -275,7 +371,7 @@ class _Builder:
                 if not gap.pads:
                     continue
                 upper, lower = edges[gap.index]
-                li = draw_contacts(cell, gap, geometry.gate_x, pad_rows(gap, upper, lower))
+                li = draw_contacts(cell, gap, geometry.position_x, pad_rows(gap, upper, lower))
                 cell.rect("li", li)
                 below = first if gap.index == first else None
                 strips.append(route.Strip((group, gap.index), gap.net, below, li, line_box(li)))
@@ -327,14 +423,14 @@ class _Builder:
         for index in range(plan.rows):
             group = next(g for g, (first, last) in enumerate(groups) if first <= index <= last)
             rows.append(route.Row(index, group, 0.0, plan.columns[index]))
-        gates = [plan_columns(self.gate_nets, first, last, True) for first, last in groups]
+        gates = [plan_columns(self.gate_nets, first, last, True, self.top_net) for first, last in groups]
         stubs = [route.Strip((group, gap.index), gap.net, first if gap.index == first else None)
                  for group, ((first, _), (_, gaps)) in enumerate(zip(groups, gates)) for gap in gaps if gap.pads]
         blocked = set()
         for (first, last), (_, gaps) in zip(groups, gates):
             for gap in gaps:
                 if gap.pads and first < gap.index <= last:
-                    x0, x1 = li_span(gap, self.geometry.gate_x)
+                    x0, x1 = li_span(gap, self.geometry.position_x)
                     for column, cx in enumerate(self.geometry.column_x):
                         if cx + CONTACT / 2 + rule("li.3") > x0 and cx - CONTACT / 2 - rule("li.3") < x1:
                             blocked.add((gap.index, column))
@@ -427,13 +523,24 @@ class _Builder:
                 if held is None:
                     continue
                 unit = plan.order[held[0]]
-                names = [row.nets[slot]] + [f"u{unit.index}_{held[1]}_{gate}" for gate in range(1, plan.gates)]
-                names.append(row.nets[slot + 1])
-                for gate, (x0, x1) in enumerate(geometry.gate_x[slot]):
+
+                # gates of the slot left to right, with the cascode on its side when the slot holds one
+                places = [(span, self.gate_nets[row.index][slot], self.l, unit.branch) for span in geometry.gate_x[slot]]
+                nodes = [f"u{unit.index}_{held[1]}_{gate}" for gate in range(1, plan.gates)]
+                if plan.sides and plan.cascoded[row.index][slot]:
+                    cascode = (geometry.cascode_x[slot], "C", geometry.cascode_l, None)
+                    if geometry.sides[slot] < 0:
+                        places.insert(0, cascode)
+                        nodes.insert(0, f"u{unit.index}_c")
+                    else:
+                        places.append(cascode)
+                        nodes.append(f"u{unit.index}_c")
+                names = [row.nets[slot]] + nodes + [row.nets[slot + 1]]
+                for index, ((x0, x1), gate_net, length, branch) in enumerate(places):
                     count += 1
-                    self.cell.add_device(f"M{count}", model, [names[gate], self.gate_nets[row.index][slot], names[gate + 1], "B"],
-                                         gate=Box(x0, row.y0, x1, row.y0 + self.w), branch=unit.branch,
-                                         L=self.l, W=self.w)
+                    self.cell.add_device(f"M{count}", model, [names[index], gate_net, names[index + 1], "B"],
+                                         gate=Box(x0, row.y0, x1, row.y0 + self.w), branch=branch,
+                                         L=length, W=self.w)
             if self.dummies:
                 for (x0, x1), net in zip(geometry.dummy_x, (row.nets[0], row.nets[-1])):
                     count += 1

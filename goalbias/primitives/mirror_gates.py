@@ -37,12 +37,13 @@ class Gap:
         return "through"
 
 
-def plan_columns(gate_nets, first, last, contacts_on_top):
+def plan_columns(gate_nets, first, last, contacts_on_top, top_net=None):
     """Gate columns of one group and the gap that holds each one's contacts.
 
-    gate_nets[row][slot] is the gate net of each slot. A gap holds contacts of one net
-    only. Each column is contacted as late as it can be, which needs the fewest gaps,
-    except that a gap over the group that is drawn anyway takes all it can at once.
+    gate_nets[row][slot] is the gate net of each gate place, None where the place holds no gate.
+    A gap holds contacts of one net only. Each column is contacted as late as it can be, which
+    needs the fewest gaps, except that a gap over the group that is drawn anyway takes all it can
+    at once, of top_net when that net is open there.
     """
     slots = len(gate_nets[first])
     columns = []
@@ -50,7 +51,8 @@ def plan_columns(gate_nets, first, last, contacts_on_top):
         start = first
         for row in range(first, last + 2):
             if row == last + 1 or gate_nets[row][slot] != gate_nets[start][slot]:
-                columns.append(Column(gate_nets[start][slot], slot, start, row - 1))
+                if gate_nets[start][slot] is not None:
+                    columns.append(Column(gate_nets[start][slot], slot, start, row - 1))
                 start = row
     gaps = [Gap(index) for index in range(first, last + 2)]
 
@@ -65,7 +67,7 @@ def plan_columns(gate_nets, first, last, contacts_on_top):
             gap.net = due.pop()
         elif gap.index == first and contacts_on_top:
             nets = [column.net for column in open_here]
-            gap.net = max(sorted(set(nets)), key=nets.count)
+            gap.net = top_net if top_net in nets else max(sorted(set(nets)), key=nets.count)
         else:
             continue
         for column in open_here:
@@ -81,7 +83,7 @@ def gap_height(gap, gate_nets, first, last, dummies):
         drawn = gap.pads or (dummies and gap.index == first)
         return STRIP if drawn else MARGIN
     upper, lower = gate_nets[gap.index - 1], gate_nets[gap.index]
-    joined = all(a == b for a, b in zip(upper, lower))
+    joined = all(a == b or a is None or b is None for a, b in zip(upper, lower))
     if not gap.pads:
         return ROW_GAP if joined else POLY_BREAK
     if any(gap.kind(column) != "through" for column in gap.pads):

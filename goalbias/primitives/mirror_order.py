@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 BIG = 1e6
 JOIN_WEIGHT = 1e-3
+REFERENCE_WEIGHT = 2.0
 PREFER_WEIGHT = 1.0     # a row whose outer column is not of the preferred kind, more than any joins
 
 
@@ -12,6 +13,14 @@ class Unit:
     branch: int
     stack: int
     index: int
+    cascode: bool = False
+
+
+@dataclass(frozen=True)
+class Terminals:
+    """Source and drain net of each branch, where a plain common or separate choice does not say them."""
+    sources: tuple
+    drains: tuple
 
 
 @dataclass
@@ -33,13 +42,19 @@ class Arrangement:
     mismatches: int = 0         # the stack places alone
     joins: int = 0
     cost: float = 0.0
+    sides: list = None          # per slot, the side of its cascode place (-1 left, +1 right), None without cascodes
+    cascoded: list = None       # per row, whether each slot's cascode place holds a cascode gate
 
 
 def source_net(branch, sources):
+    if isinstance(sources, Terminals):
+        return sources.sources[branch]
     return "S" if sources == "common" else f"S{branch + 1}"
 
 
-def drain_net(branch, diode):
+def drain_net(branch, diode, sources=None):
+    if isinstance(sources, Terminals):
+        return sources.drains[branch]
     return "G" if branch == 0 and diode else f"D{branch + 1}"
 
 
@@ -63,14 +78,30 @@ def _segments(order, gates, slots, rows):
 def _terminals(unit, first, gates, sources, diode):
     """Nodes along a unit in snake order: first terminal, inner nodes, last terminal."""
     source = source_net(unit.branch, sources)
-    drain = drain_net(unit.branch, diode)
+    drain = drain_net(unit.branch, diode, sources)
     ends = (source, drain) if first == "S" else (drain, source)
     count = unit.stack // gates
     return [ends[0]] + [inner_net(unit, node) for node in range(1, count)] + [ends[1]]
 
 
-def _row_columns(row, occupant_row, order, firsts, gates, sources, diode):
-    """Column nets of one row and the count of shared columns whose nets disagree."""
+def drain_side(unit, first, segment, gates, row):
+    """+1 when the unit's drain ends this segment on the right, -1 on the left, 0 when the segment holds no drain."""
+    last = unit.stack // gates - 1
+    if first == "S" and segment == last:
+        at_end = True
+    elif first == "D" and segment == 0:
+        at_end = False
+    else:
+        return 0
+    return 1 if at_end == (row % 2 == 0) else -1
+
+
+def _row_columns(row, occupant_row, order, firsts, gates, sources, diode, sides=None):
+    """Column nets of one row, and the count of shared columns whose nets disagree and of misplaced cascodes.
+
+    A cascoded unit's drain must lie on the side of its slot's cascode place, because the cascode
+    gate stands between the unit's gates and its drain.
+    """
     slots = len(occupant_row)
     columns = [None] * (slots + 1)
     clashes = 0
@@ -78,9 +109,14 @@ def _row_columns(row, occupant_row, order, firsts, gates, sources, diode):
         if held is None:
             continue
         place, segment = held
-        nodes = _terminals(order[place], firsts[place], gates, sources, diode)
+        unit = order[place]
+        nodes = _terminals(unit, firsts[place], gates, sources, diode)
         start, end = nodes[segment], nodes[segment + 1]
         left, right = (start, end) if row % 2 == 0 else (end, start)
+        if unit.cascode and sides:
+            side = drain_side(unit, firsts[place], segment, gates, row)
+            if side and side != sides[slot]:
+                clashes += 1
         for column, net in ((slot, left), (slot + 1, right)):
             if columns[column] is None:
                 columns[column] = net
@@ -130,7 +166,8 @@ def _orient_rows(arrangement, occupant, places, sources, diode, prefer):
                     if trial[place] is None:
                         trial[place] = flip
                     flip = "D" if trial[place] == "S" else "S"
-                nets, clash = _row_columns(row, occupant[row], order, trial, arrangement.gates, sources, diode)
+                nets, clash = _row_columns(row, occupant[row], order, trial, arrangement.gates, sources, diode,
+                                           arrangement.sides)
                 gained = _joins(columns[-1], nets) if columns else 0
                 if row == 0:
                     gained += sum(1 for column, net in enumerate(nets) if net == "G" and 0 < column < len(nets) - 1)
@@ -151,10 +188,13 @@ def lod_mismatches(arrangement, firsts, occupant):
 
     Every row spans the same diffusion and ends alike on both sides, so a gate's sa and sb follow
     from its position folded about the middle of the row. Gates are compared by their place from the
-    source in units of one stack, as the length-of-diffusion check compares them.
+    source in units of one stack, as the length-of-diffusion check compares them. A row of one slot
+    with a cascode place on its right is not its own mirror image, so there positions are not folded.
     """
     gates, slots = arrangement.gates, arrangement.slots
     width = gates * slots
+    sides = arrangement.sides
+    symmetric = not sides or list(sides) == [-side for side in reversed(sides)]
     folded = {}
     for row, occupant_row in enumerate(occupant):
         for slot, held in enumerate(occupant_row):
@@ -166,7 +206,9 @@ def lod_mismatches(arrangement, firsts, occupant):
                 along = segment * gates + (gate if row % 2 == 0 else gates - 1 - gate)
                 from_source = along if firsts[place] == "S" else unit.stack - 1 - along
                 position = slot * gates + gate
-                folded.setdefault((unit.stack, from_source), set()).add(min(position, width - 1 - position))
+                if symmetric:
+                    position = min(position, width - 1 - position)
+                folded.setdefault((unit.stack, from_source), set()).add(position)
     return sum(len(positions) - 1 for positions in folded.values())
 
 
@@ -195,10 +237,27 @@ def orient(arrangement, sources, diode):
     arrangement.first = firsts
     arrangement.columns = columns
     arrangement.occupant = occupant
+    arrangement.cascoded = cascode_places(arrangement)
     arrangement.mismatches = mismatches
     arrangement.violations = clashes + mismatches
     arrangement.joins = joins
     return arrangement
+
+
+def cascode_places(arrangement):
+    """Per row, whether each slot's cascode place holds a cascode gate: the drain segment of a cascoded unit."""
+    places = []
+    for row, occupant_row in enumerate(arrangement.occupant):
+        held_row = []
+        for held in occupant_row:
+            if held is None or not arrangement.sides:
+                held_row.append(False)
+                continue
+            unit = arrangement.order[held[0]]
+            side = drain_side(unit, arrangement.first[held[0]], held[1], arrangement.gates, row)
+            held_row.append(unit.cascode and side != 0)
+        places.append(held_row)
+    return places
 
 
 def _joins(upper, lower):
@@ -229,13 +288,14 @@ def centroids(arrangement, pitch_x, pitch_y):
 def evaluate(arrangement, sources, diode, pitch_x, pitch_y):
     orient(arrangement, sources, diode)
     offsets = centroids(arrangement, pitch_x, pitch_y)
-    spread = sum(dx * dx + dy * dy for dx, dy in offsets.values())
+    # the reference branch counts twice, because every other branch copies it
+    spread = sum((REFERENCE_WEIGHT if branch == 0 else 1.0) * (dx * dx + dy * dy) for branch, (dx, dy) in offsets.items())
     arrangement.cost = arrangement.violations * BIG + spread - arrangement.joins * JOIN_WEIGHT
     return arrangement
 
 
 def _starts(units):
-    """Two start orders: grouped by branch, and dealt out branch by branch."""
+    """Three start orders: grouped by branch, dealt out branch by branch, and the largest branch split about the rest."""
     grouped = sorted(units, key=lambda unit: (unit.branch, unit.index))
     queues = {}
     for unit in grouped:
@@ -245,14 +305,19 @@ def _starts(units):
         for branch in sorted(queues):
             if queues[branch]:
                 dealt.append(queues[branch].pop(0))
-    return [grouped, dealt]
+    largest = max(sorted({unit.branch for unit in units}), key=lambda branch: sum(u.branch == branch for u in units))
+    outer = [unit for unit in grouped if unit.branch == largest]
+    inner = [unit for unit in dealt if unit.branch != largest]
+    half = (len(outer) + 1) // 2
+    split = outer[:half] + inner + outer[half:]
+    return [grouped, dealt] + ([split] if split not in (grouped, dealt) else [])
 
 
-def arrange(units, gates, slots, rows, sources, diode, pitch_x, pitch_y):
-    """Best snake order by pairwise swaps from two fixed starts; deterministic."""
+def arrange(units, gates, slots, rows, sources, diode, pitch_x, pitch_y, sides=None):
+    """Best snake order by pairwise swaps from the fixed starts; deterministic."""
     best = None
     for start in _starts(units):
-        current = evaluate(Arrangement(gates, slots, rows, list(start)), sources, diode, pitch_x, pitch_y)
+        current = evaluate(Arrangement(gates, slots, rows, list(start), sides=sides), sources, diode, pitch_x, pitch_y)
         improved = True
         while improved:
             improved = False
@@ -263,7 +328,8 @@ def arrange(units, gates, slots, rows, sources, diode, pitch_x, pitch_y):
                         continue
                     order = list(current.order)
                     order[i], order[j] = b, a
-                    trial = evaluate(Arrangement(gates, slots, rows, order), sources, diode, pitch_x, pitch_y)
+                    trial = evaluate(Arrangement(gates, slots, rows, order, sides=sides), sources, diode, pitch_x,
+                                     pitch_y)
                     if trial.cost < current.cost - 1e-9:
                         current = trial
                         improved = True

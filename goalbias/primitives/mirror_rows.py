@@ -38,14 +38,22 @@ CONTACT_INSET = (RING_WIDTH - CONTACT) / 2
 
 
 class Geometry:
-    """x positions of one row, with x = 0 at the left end of its diffusion."""
+    """x positions of one row, with x = 0 at the left end of its diffusion.
 
-    def __init__(self, gates, slots, l, dummies, dummy_l=None):
+    With a cascode length, every slot holds a cascode place at the minimum poly spacing beside its
+    gates, on the right of a lone slot and towards the row ends of two, so both drains lie outside.
+    """
+
+    def __init__(self, gates, slots, l, dummies, dummy_l=None, cascode_l=None):
         self.gates = gates
         self.slots = slots
         self.l = l
         self.dummies = dummies
         self.dummy_l = dummy_l if dummies else None
+        self.cascode_l = cascode_l
+        self.sides = None
+        if cascode_l:
+            self.sides = [1] if slots == 1 else [-1] + [1] * (slots - 1)
         x = 0.0
         self.dummy_x = []
         if dummies:
@@ -56,13 +64,21 @@ class Geometry:
             self.column_x = [END - GATE_CLEAR - CONTACT / 2]
             x = END - COLUMN
         self.gate_x = []
+        self.cascode_x = []
         for slot in range(slots):
             x += COLUMN
+            if self.sides and self.sides[slot] < 0:
+                self.cascode_x.append((x, x + cascode_l))
+                x += cascode_l + POLY_SPACE
             row_gates = []
             for index in range(gates):
                 row_gates.append((x, x + l))
                 x += l + (POLY_SPACE if index < gates - 1 else 0.0)
             self.gate_x.append(row_gates)
+            if self.sides and self.sides[slot] > 0:
+                x += POLY_SPACE
+                self.cascode_x.append((x, x + cascode_l))
+                x += cascode_l
             self.column_x.append(x + COLUMN / 2)
         if dummies:
             x += COLUMN
@@ -71,7 +87,13 @@ class Geometry:
         else:
             x += END
         self.length = snap(x)
-        self.slot_pitch = snap(gates * l + (gates - 1) * POLY_SPACE + COLUMN)
+        cascode = cascode_l + POLY_SPACE if cascode_l else 0.0
+        self.slot_pitch = snap(gates * l + (gates - 1) * POLY_SPACE + COLUMN + cascode)
+
+    @property
+    def position_x(self):
+        """Gate spans of each gate place: every slot's gates, then every slot's cascode."""
+        return self.gate_x + [[span] for span in self.cascode_x]
 
 
 def band_extra(w, tracks):

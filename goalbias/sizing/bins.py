@@ -18,7 +18,8 @@ TEMPS_C = (-20.0, 27.0, 85.0)
 # the ff corner stops there with "Pclm is not positive".
 MARGIN = 0.02
 
-DEVICE = re.compile(r"^X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__[np]fet_01v8)\s+W=(\S+)\s+L=(\S+)\s*$", re.I)
+DEVICE = re.compile(r"^X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__[np]fet_01v8)"
+                    r"\s+(?:W=(?P<w>\S+)\s+L=(?P<l>\S+)|L=(?P<l2>\S+)\s+W=(?P<w2>\S+))\s*$", re.I)
 
 
 @dataclass(frozen=True)
@@ -122,7 +123,7 @@ def geometries(schematic_text):
             raise CheckError(f"cannot read the device line {line!r}")
         kind = "nfet" if "nfet" in match.group(1) else "pfet"
         try:
-            entry = (kind, float(match.group(2)), float(match.group(3)))
+            entry = (kind, float(match.group("w") or match.group("w2")), float(match.group("l") or match.group("l2")))
         except ValueError:
             raise CheckError(f"cannot read the sizes of {line!r}") from None
         if entry not in found:

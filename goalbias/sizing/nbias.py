@@ -22,8 +22,9 @@ MAX_GATE_L = 16.0
 # whose pclm is negative at ff, and every ff run stopped.
 UNIT_N = Device(5.5, 16.0)
 UNIT_P = Device(7.5, 16.0)
-CASCODE_N = Device(4.0, 0.6)
-CASCODE_P = Device(4.0, 0.6)
+# each cascode lies on its unit's strip, so it takes the unit's width
+CASCODE_N = Device(UNIT_N.w, 0.6)
+CASCODE_P = Device(UNIT_P.w, 0.6)
 # Bias diodes are stacks of 9.5 um gates, 0.5 um wide, near the W/L of the 0.42 um by 8 um gates they replace;
 # a 0.42 um wide gate of 16 um length needed 30 iterations a time point.
 DIODE_N = Device(0.5, 9.5, 8)
@@ -33,6 +34,8 @@ DIODE_P = Device(0.5, 9.5, 8)
 # Four lowered that peak by 40 % but slowed the restart after a dip to 0.8 V (doc/startup_study.rst).
 KICK = Device(0.5, 7.5, 2)
 CAP = Capacitor(22.0, 22.0)
+# Dummy gates sit 10 % inside the kit's shortest bin (0.15 to 0.18 um), clear of its edges like every other gate.
+DUMMY_L = 0.165
 RB_W = 0.35
 RB_FOLD = 16
 
@@ -57,7 +60,7 @@ def choose(table=None):
     rb = vrb / TARGET_A
     leg = leg_length(rb / RB_FOLD, RB_W)
     sizing = Sizing(nunit=UNIT_N, punit=UNIT_P, k=K, ncascode=CASCODE_N, pcascode=CASCODE_P, ndiode=DIODE_N,
-                    pdiode=DIODE_P, rb_leg_l=leg, rb_fold=RB_FOLD, kick=KICK, cap=CAP)
+                    pdiode=DIODE_P, rb_leg_l=leg, rb_fold=RB_FOLD, kick=KICK, cap=CAP, dummy_l=DUMMY_L)
     for device in (UNIT_N, UNIT_P, CASCODE_N, CASCODE_P, DIODE_N, DIODE_P, KICK):
         if device.l > MAX_GATE_L:
             raise ValueError(f"a gate of {device.l:g} um, longer than {MAX_GATE_L:g} um")
@@ -65,10 +68,11 @@ def choose(table=None):
 
 
 def devices(sizing):
-    """Every fet geometry of the block as (kind, w, l)."""
+    """Every fet geometry of the block as (kind, w, l), the dummy gates of each mirror included."""
     n, p = sizing.nunit, sizing.punit
     found = [("nfet", n), ("pfet", p), ("nfet", sizing.ncascode), ("pfet", sizing.pcascode), ("nfet", sizing.ndiode),
              ("pfet", sizing.pdiode), ("nfet", sizing.kick)]
+    found += [(kind, Device(device.w, sizing.dummy_l)) for kind, device in found]
     return list(dict.fromkeys((kind, device.w, device.l) for kind, device in found))
 
 

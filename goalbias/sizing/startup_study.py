@@ -17,6 +17,16 @@ VDD = 1.4
 CASES = (("ss", "high"), ("sf", "high"), ("fs", "high"))
 TEMP_C = -20.0
 
+# start-up parts of the block: MSX is the last nfet unit, the kicks and CX are parts of their own
+BLOCK = "nbias"
+UNITS_INSTANCE = "Xnunits"
+UNITS_CELL = "nbias_nunits"
+MSX_PORT = "D8"
+INSTANCES = {"kick": "Xkick", "cx": "Xcx"}
+START_UP = ("msx", "kick", "cx")
+UNUSED = "x_unused"
+PLATE = f"XC1 TOP BOT {CAPACITOR} W=22 L=22"
+
 
 def _fet(name, model, drain, gate, source, w, l, stack=1):
     body = "VDD" if model == PFET else "VSS"
@@ -25,19 +35,66 @@ def _fet(name, model, drain, gate, source, w, l, stack=1):
             for index in range(stack)]
 
 
-def variant(base, start_up):
-    """The schematic with its start-up lines replaced."""
+def _span(lines, name):
+    """Where the body of one subcircuit lies, or a CheckError."""
+    heads = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name]]
+    if len(heads) != 1:
+        raise CheckError(f"the schematic has {len(heads)} subcircuits {name}, one expected")
+    for index in range(heads[0] + 1, len(lines)):
+        if lines[index].startswith(".ends"):
+            return heads[0], index
+    raise CheckError(f"the schematic has no .ends for {name}")
+
+
+def _instance(lines, start, end, name):
+    found = [index for index in range(start + 1, end) if lines[index].split()[:1] == [name]]
+    if len(found) != 1:
+        raise CheckError(f"the schematic has no start-up to replace ({len(found)} {name} lines in {BLOCK})")
+    return found[0]
+
+
+def variant(base, start_up, replace=START_UP):
+    """The schematic with the named start-up parts taken out and flat device lines added to the block."""
+    unknown = set(replace) - set(START_UP)
+    if unknown:
+        raise ValueError(f"no start-up part {', '.join(sorted(unknown))}")
     lines = base.splitlines()
-    kept = [line for line in lines if not line.startswith(("XMSX_", "XCX_", "XMS1_", "XMS2_"))]
-    if len(lines) - len(kept) < 4:
-        raise CheckError("the schematic has no start-up to replace")
-    end = kept.index(next(line for line in kept if line.startswith(".ends")))
-    return "\n".join(kept[:end] + start_up + kept[end:]) + "\n"
+    start, end = _span(lines, BLOCK)
+
+    # drop the replaced parts' instances
+    dropped = {_instance(lines, start, end, INSTANCES[part]) for part in replace if part != "msx"}
+
+    # park MSX on a net of its own
+    if "msx" in replace:
+        if UNUSED in base.split():
+            raise CheckError(f"the schematic already has a net {UNUSED}")
+        row = _instance(lines, start, end, UNITS_INSTANCE)
+        head, _ = _span(lines, UNITS_CELL)
+        ports = lines[head].split()[2:]
+        if MSX_PORT not in ports:
+            raise CheckError(f"the schematic has no start-up to replace ({UNITS_CELL} has no port {MSX_PORT})")
+        nets = lines[row].split()
+        if len(nets) != len(ports) + 2 or nets[-1] != UNITS_CELL:
+            raise CheckError(f"the schematic's {UNITS_INSTANCE} line does not match the ports of {UNITS_CELL}")
+        position = 1 + ports.index(MSX_PORT)
+        if nets[position] != "x":
+            raise CheckError(f"the schematic has no start-up to replace ({MSX_PORT} of {UNITS_INSTANCE} is on "
+                             f"{nets[position]}, not x)")
+        # The drain then meets only its own dummy and the simulator's shunt, so the unit carries no current.
+        nets[position] = UNUSED
+        lines[row] = " ".join(nets)
+
+    # add the flat lines at the end of the block
+    body = [line for index, line in enumerate(lines[:end]) if index not in dropped]
+    return "\n".join(body + start_up + lines[end:]) + "\n"
 
 
 def replaced(base, old, new):
-    if old not in base:
+    count = base.count(old)
+    if count == 0:
         raise CheckError(f"the schematic has no {old!r}")
+    if count > 1:
+        raise CheckError(f"the schematic has {count} of {old!r}, one expected")
     return base.replace(old, new)
 
 
@@ -54,9 +111,12 @@ def _inverter(base):
 
 
 def _four_gates(base):
-    kept = [line for line in base.splitlines() if line.startswith(("XMSX_", "XCX_"))]
-    return variant(base, kept + _fet("MS1", NFET, "vbp", "x", "VSS", 0.5, 7.5, 4)
-                   + _fet("MS2", NFET, "vcp", "x", "VSS", 0.5, 7.5, 4))
+    kicks = _fet("MS1", NFET, "vbp", "x", "VSS", 0.5, 7.5, 4) + _fet("MS2", NFET, "vcp", "x", "VSS", 0.5, 7.5, 4)
+    return variant(base, kicks, replace=("kick",))
+
+
+def _plates(count, side):
+    return "\n".join(f"XC{index} TOP BOT {CAPACITOR} W={side:g} L={side:g}" for index in range(1, count + 1))
 
 
 # each attempt: what it is, and its schematic from the block's own
@@ -73,11 +133,10 @@ ATTEMPTS = {
         "nfets gated by X that pull VBP and VCP down", lambda base: base),
     "X on VDD, larger CX": (
         "the block's start-up with a 30 um MiM plate (1.9 pF in place of 0.98 pF)",
-        lambda base: replaced(base, "cap_mim_m3_1 W=22 L=22", "cap_mim_m3_1 W=30 L=30")),
+        lambda base: replaced(base, PLATE, _plates(1, 30))),
     "X on VDD, four CX plates": (
         "the block's start-up with four 30 um MiM plates in parallel (3.9 pF)",
-        lambda base: replaced(base, "XCX_1 x VDD sky130_fd_pr__cap_mim_m3_1 W=22 L=22",
-                              "\n".join(f"XCX_{index} x VDD {CAPACITOR} W=30 L=30" for index in range(1, 5)))),
+        lambda base: replaced(base, PLATE, _plates(4, 30))),
     "X on VDD, four-gate kicks": (
         "the block's start-up with MS1 and MS2 as stacks of four 7.5 um gates", _four_gates),
 }

@@ -1,0 +1,6 @@
+# An own area row whose limit is text
+
+[[spec]]
+name = "nbias_ndiode_area"
+figure = "nbias_ndiode.area_um2"
+max = "104.2"

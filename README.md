@@ -1,6 +1,6 @@
 # goalbias
 
-goalbias draws compact SKY130 layout primitives for nanoamp analog circuits. Each primitive is a Python function (and a command) that takes a request, draws the layout with gdstk and writes GDS, a SPICE netlist written from the request, and a LEF abstract. The first block built from them, nbias, is a beta-multiplier current reference with eight cascoded 10 nA outputs for a harvesting power manager. Its sizing and schematic exist; it is not laid out yet.
+goalbias draws compact SKY130 layout primitives for nanoamp analog circuits. Each primitive is a Python function (and a command) that takes a request, draws the layout with gdstk and writes GDS, a SPICE netlist written from the request, and a LEF abstract. The first block built from them, nbias, is a beta-multiplier current reference with eight cascoded 10 nA outputs for a harvesting power manager. Its sizing exists, and its schematic is written from the primitive requests that its layout will draw; it is not laid out yet.
 
 ## Set-up
 
@@ -45,26 +45,37 @@ The same call from Python:
     m.gds("build/m.gds"); m.spice("build/m.spice"); m.lef("build/m.lef")
     m.area_um2
 
-Every unit is drawn at its full width W as one stack of series gates, with a contacted column at each end. The units lie in rows of one or two, and two units in a row share their middle column (a drain within one branch, or the common source). Every row holds the same pattern, so the gate poly runs as one column from the bottom row to the gate strip over the top row, where one poly bar, licon row, li bar and met1 line join every gate. Each row holds one unit or two mirror-image units, every row is full, and every row turns the same way, so each active gate sees exactly the same length of diffusion (sa and sb) as the gates at its place in the other units. Where a row of two branches must share its source, a row of one branch shares its source too, although it could share its drain, because the first gate of each stack would otherwise lie at the row end in one row and beside the middle column in the next. The unit order counts such stack places as faults, like two nets on one column. Units are placed in a snake, row by row, to bring each branch's centroid to the centre, and `m.report` gives each branch's centroid offset in um and the outline's aspect ratio. A stack that is long beside W is split over two or more rows, with the inner node contacted in both rows and joined in li1 (the 1:1 mirror at L = 16 um and stack 2 is drawn that way).
+Every unit is drawn at its full width W as one stack of series gates, with a contacted column at each end. The units lie in rows of one or two, and two units in a row share their middle column (a drain within one branch, or their source). Every row holds the same pattern, so the gate poly runs as one column from the bottom row to the gate strip over the top row, where one poly bar, licon row, li bar and met1 line join every gate on `G`. Each row holds one unit or two mirror-image units, every row is full, and every row turns the same way, so each active gate sees exactly the same length of diffusion (sa and sb) as the gates at its place in the other units. Where a row of two branches must share its source, a row of one branch shares its source too, although it could share its drain, because the first gate of each stack would otherwise lie at the row end in one row and beside the middle column in the next. The unit order counts such stack places as faults, like two nets on one column. Units are placed in a snake, row by row, to bring each branch's centroid to the centre, and `m.report` gives each branch's centroid offset in um and the outline's aspect ratio. The search starts from three orders (grouped by branch, dealt out one unit of each branch at a time, and the largest branch split in two halves about the others), improves each by swapping pairs of units and keeps the best. The reference branch's offset counts twice in that cost, because every other branch copies it. A stack that is long beside W is split over two or more rows, with the inner node contacted in both rows and joined in li1 (the 1:1 mirror at L = 16 um and stack 2 is drawn that way).
 
-With `dummies`, a dummy gate of length `dummy_l` sits at each row end, with floating diffusion beyond it. The dummy gates are joined into one column with the rows and tied in li1 straight up into the ring, so they sit on the ring net `B`. This saves a source strip under the rows, and in a cascode row with separate sources no single source serves every row. One tap ring encloses the array (ptap for nfet, ntap in an n-well for pfet). Where the farthest diffusion would lie more than 14.9 um from a tap contact (Magic's LU.2 grows 14.915 um from the contacts), the rows are split into groups with an inner tap strip between them, each group under its own gate strip; `m.report["tap_reach_um"]` gives the greatest distance.
+With `dummies`, a dummy gate of length `dummy_l` sits at each row end, with floating diffusion beyond it. The dummy gates are joined into one column with the rows and tied in li1 straight up into the ring, so they sit on the ring net `B`. This saves a source strip under the rows, where the cascode gates are contacted when the bottom row holds a cascode, and with more than one source net no single source serves every row. One tap ring encloses the array (ptap for nfet, ntap in an n-well for pfet). Where the farthest diffusion would lie more than 14.9 um from a tap contact (Magic's LU.2 grows 14.915 um from the contacts), the rows are split into groups with an inner tap strip between them, each group under its own gate strip; `m.report["tap_reach_um"]` gives the greatest distance and `m.report["groups"]` the number of groups. The builder first starts a new group at the first row out of reach and repeats until every row is in reach. Where fewer groups of even size also keep every row in reach, the fewest such groups are drawn instead. The NMOS units of nbias (grid cell `nbias_nunits`) are drawn in two groups this way, and the split at the first far row alone gave three (measured by drawing the cell once with the even split taken out of the builder).
 
 `dummy_l` defaults to the kit's shortest gate, 0.15 um, and may be as long as `l`. A dummy only has to give the outer gate of each row a poly neighbour at the same spacing as inside the row, and to end the diffusion at the same distance from every unit. Every unit of a row is a mirror image of the others, so the dummy's length sets sa and sb alike for every active gate and changes no copy ratio (`make check-lod` and the length-of-diffusion bench hold this). Its length moves the current of every unit alike through the kit's stress terms, so a dummy of length L only costs area: the 1:8 nfet mirror at W = 2 um, L = 8 um is 244.2 um2 with the default and 592.4 um2 with `dummy_l = 8`. The dummy is off (its gate is on `B`) and its outer diffusion floats, so it leaks only into that node's junction. The netlist writes each dummy at its drawn length, and `make check-extracted` holds the extracted dummies to `dummy_l`.
+
+    goalbias mirror --dev nfet_01v8 --ratio 1:2:1 --stack 1:1:2 --w 2 --l 4 --cascode 1:1:0 --cascode-l 0.6 -o build/mc.gds
+
+With `cascode`, each unit carries a cascode gate on its own strip of diffusion, which runs source, the unit's gates, uncontacted diffusion at the minimum poly spacing (0.21 um), the cascode gate of length `cascode_l` at the unit's width, and drain. Every slot of a cascoded request holds a cascode place, so each slot grows by `cascode_l` plus 0.21 um. The place lies on the right in a row of one unit, and towards the row ends in a row of two, so both drains lie outside and the two units share their source in the middle. A branch left uncascoded in the same request leaves its place as bare diffusion, which keeps sa and sb of every gate the same, and a unit that fills several slots carries its cascode in the slot that holds its drain. A cascoded unit's drain must lie on its cascode's side, and the unit order counts a drain on the other side as a fault, like a clash. The cascode gates form poly columns of their own with their own port `C`, contacted in the gap under their rows, while the gates on `G` are contacted over the group. A diode-connected reference takes its gate from the drain of its cascode. The netlist writes every unit's cascode with its own inner node `u<unit>_c` between the cascode and the unit's gates, and the centroids in `m.report` count only the gates on `G`. With the default 0.5 um cascodes, the 1:1:3 example above grows from 90.88 um2 to 101.05 um2, as `goalbias.mirror("nfet_01v8", ratio=[1, 1, 3], w=1, l=4, stack=2, cascode=True).area_um2` gives. In a cascoded mirror, `l` and `cascode_l` must both be at least 0.27 um, because a narrower gate widens its contact bar to within the poly spacing of its neighbour.
+
+Besides `common` and `separate`, `sources` can name one source net for each branch, each `S` or `S` followed by a number from 1 (`sources=["S", "S2", "S"]` in Python, `--sources S:S2:S`). Branches of one net share diffusion, and units of different source nets never share a column. A row of two then holds units of one net, and a row of one unit is its own diffusion island between its own dummies.
+
+A ratio of one branch is drawn as a diode stack with the ports `G`, `S` and `B`, or without the diode as one device with its drain `D1`. With `capacitor` (`--capacitor --no-diode`) the branch is a MOS capacitor whose drains and sources all lie on the source net (ports `G`, `S` and `B`). A capacitor may not be cascoded and may not have a second branch.
 
 | parameter | meaning |
 |---|---|
 | `dev` | `nfet_01v8` or `pfet_01v8` |
-| `ratio` | unit count of each branch, reference first |
+| `ratio` | unit count of each branch, reference first; one branch or more |
 | `w`, `l` | unit width and gate length in um |
 | `stack` | series gates in each unit, one number or one for each branch (`2:4`) |
 | `dummies` | dummy gates at the row ends (default on) |
 | `dummy_l` | dummy gate length in um (`--dummy-l`), 0.15 um when left out |
 | `diode` | tie the reference drain to the gate (default on); `--no-diode` leaves `D1` a port of its own |
-| `sources` | `common` (one source net `S`) or `separate` (one source `Sk` for each branch), for cascode rows; a row of two units then holds one branch |
+| `sources` | `common` (one source net `S`), `separate` (one source `Sk` for each branch), or a list of one net for each branch (`S:S2:S`); a row of two units holds units of one source net |
+| `cascode` | a cascode gate on every unit (`True`, bare `--cascode`), or a flag for each branch (`[True, True, False]`, `--cascode 1:1:0`); off when left out |
+| `cascode_l` | cascode gate length in um (`--cascode-l`), 0.5 um when left out; refused when no branch is cascoded |
+| `capacitor` | one branch as a MOS capacitor, drain and source on the source net (`--capacitor`, with `--no-diode`) |
 | `ring` | `ptap` or `ntap`, the one that matches the device |
 | `rows` | unit rows, chosen for the smallest outline of 3 : 1 or squarer when left out; a count that leaves a row short, or more than two units in a row, is refused |
 
-The ports are `G`, `S` (or `S1` ... `Sn`), the branch drains `D1` ... `Dn` (without `D1` when the reference is diode-connected) and the ring `B`, all labelled on met1. Columns of one net in neighbouring rows are joined in li1 straight through the gap. Every other piece of a net gets a met1 track over its row, and a net left in several pieces gets a met2 spine over the array, so the routing costs no area beside the rows.
+The ports are `G`, the cascode gate `C` when a branch is cascoded, the source nets (`S`, `S1` ... `Sn` with separate sources, or the nets of a source list in the order they first appear), the branch drains `D1` ... `Dn` (without `D1` when the reference is diode-connected, and none for a capacitor) and the ring `B`, all labelled on met1. Columns of one net in neighbouring rows are joined in li1 straight through the gap. Every other piece of a net gets a met1 track over its row, and a net left in several pieces gets a met2 spine over the array, so the routing costs no area beside the rows.
 
 Against Magic's own devices for the same requests, placed side by side and not routed (`make compare`, one run):
 
@@ -127,7 +138,7 @@ From Python, `goalbias.pnp(3, 3, emitter="0p68", center=True)`. The array draws 
 
 ### Names and output files
 
-A cell that you name is written under that name. Left out, the name encodes the request (`mirror_nfet_1x1x3_w1_l4_s2`, with `nodummies`, `nodiode`, `separate`, `r5` or a dummy length other than the default such as `d4` added where they apply), so two different mirrors never share a name. In Python, `m.gds()`, `m.spice()` and `m.lef()` without a path write `NAME.gds`, `NAME.spice` and `NAME.lef` in the current folder and return the path. On the command line, `-o` names the GDS file, and the SPICE netlist, LEF and JSON summary go beside it under the same name. It must end in `.gds` after a name that is not empty and does not start with a dot, and it must not be an existing folder or device, so `-o .`, `-o build/`, `-o out.txt` and `-o /dev/full` are refused before anything is drawn.
+A cell that you name is written under that name. Left out, the name encodes the request (`mirror_nfet_1x1x3_w1_l4_s2`, with `nodummies`, `nodiode`, `separate`, `r5` or a dummy length other than the default such as `d4` added where they apply). A cascoded mirror adds its cascode length (`c0p5`), followed by a flag for each branch when only some are cascoded (`c0p5b110`). A MOS capacitor adds `moscap` in place of `nodiode`, and a source list adds the number of each net, 0 for `S` (`src0x2x0` for `S:S2:S`). `S0` is refused, so that no two different mirrors share a name. In Python, `m.gds()`, `m.spice()` and `m.lef()` without a path write `NAME.gds`, `NAME.spice` and `NAME.lef` in the current folder and return the path. On the command line, `-o` names the GDS file, and the SPICE netlist, LEF and JSON summary go beside it under the same name. It must end in `.gds` after a name that is not empty and does not start with a dot, and it must not be an existing folder or device, so `-o .`, `-o build/`, `-o out.txt` and `-o /dev/full` are refused before anything is drawn.
 
 The command writes the four views to temporary names beside the target and reads each one back before any is moved into place. The GDS is read with gdstk and must hold exactly one cell of the requested name, with the drawn number of polygons on every layer and the same labels. The SPICE, LEF and JSON files must read back as exactly the text written. Only when every view passes are the four moved into place together. This read-back is needed because gdstk reports no error when its write is cut short (by a full disk or a file-size limit such as `ulimit -f`) and leaves a short GDS behind. An output that cannot be written or does not read back gives `goalbias: cannot write PATH` (the `-o` argument), status 2 and no file at all, temporary files included. `goalbias build nbias -o FOLDER` writes the block's schematic and says that its layout and LEF are not built yet.
 
@@ -144,11 +155,15 @@ Every size is in um and must lie on the 5 nm grid. Any size on the grid is drawn
 | mirror, pair | `w` | 0.42 um | 100 um |
 | mirror, pair | `l` | 0.15 um | 16 um |
 | mirror, pair | `dummy_l` | 0.15 um | `l` |
+| mirror | `l` with a cascoded branch | 0.27 um | 16 um |
+| mirror | `cascode_l` | 0.27 um | 16 um |
 | mirror, pair | `stack` | 1 | 32 |
-| mirror | `ratio` | 2 branches, 1 unit each | 16 branches, 31 units each |
+| mirror | `ratio` | 1 branch of 1 unit | 16 branches, 31 units each |
 | pair | `units` | 1 each | 31 each |
-| mirror, pair | units of every branch together | 2 | 32 |
-| mirror, pair | gates of every unit together | 2 | 64 |
+| mirror | units of every branch together | 1 | 32 |
+| pair | units of both devices together | 2 | 32 |
+| mirror | gates of every unit together | 1 | 64 |
+| pair | gates of every unit together | 2 | 64 |
 | mirror, pair | `rows` | 1 | 64 |
 | resistor | `ohms` | above 0 | 100 MOhm |
 | resistor | `fold` | 1 | 256 |
@@ -160,7 +175,7 @@ Every size is in um and must lie on the 5 nm grid. Any size on the grid is drawn
 | pnp | `rows`, `cols` | 1 | 24 |
 | ring | inner width and height | 1 um | 1000 um |
 
-The widest unit is the widest W bin of the kit's 1.8 V corner models, and a longer gate than 16 um makes the kit's ss section abort ngspice. The other upper bounds keep the largest request under ten seconds and 120 MB (the slowest requests found took 8.4 s and the largest 114 MB, drawn and written under `/usr/bin/time -v`). The mirror's search for its unit order grows with the square of the unit count times the rows, so its bounds are the tightest. Requests are also refused for an unknown device, a ring that does not match the device, and a row count that the mirror cannot fill with one or two units in every row.
+The widest unit is the widest W bin of the kit's 1.8 V corner models, and a longer gate than 16 um makes the kit's ss section abort ngspice. The other upper bounds keep the largest request under ten seconds and 120 MB (the slowest requests found took 8.4 s and the largest 114 MB, drawn and written under `/usr/bin/time -v`). The mirror's search for its unit order grows with the square of the unit count times the rows, so its bounds are the tightest. Requests are also refused for an unknown device, a ring that does not match the device, and a row count that the mirror cannot fill with one or two units in every row. The mirror also refuses a `cascode_l` without a cascoded branch, a list of cascode flags or source nets that does not give one for every branch, a source net other than `S` or `S` followed by a number, and a capacitor with two branches, with the diode or with a cascode.
 
 ## nbias
 
@@ -178,13 +193,29 @@ The block is sized in Python before any netlist exists:
     make nbias                   # the report, then build/nbias/nbias.spice
     make check-sizing            # the schematic simulated at tt and 27 C against the prediction
 
-`goalbias/sizing/fit.py` fits n, V_T0 and I_spec of one unit of each kind, and the drop across RB of a 1 : 8 nfet pair with both bulks on VSS, at the five corners and at -20, 27 and 85 C (`python -m goalbias.sizing.fit` writes `goalbias/sizing/fit_table.json`, which is committed with it). The fit uses the block's nfet unit (W = 5.5 um, L = 16 um). The drop is 65.9 mV at tt and 27 C, 1.225 U_T ln K, not n U_T ln K. `goalbias/sizing/nbias.py` solves RB for 10 nA from it through the meander's own solver, predicts every output at every corner and temperature with and without RB's tempco restored, and holds the nominal to 7.6 to 12.5 nA, the cold outputs to 5.62 nA or more and the hot ones to 17.05 nA or less. It also predicts the drain-source voltage that the cascodes leave on the mirror devices, which must be 100 mV or more at tt. `goalbias/blocks/nbias.py` writes the schematic from the sizing; `goalbias build nbias -o cells` writes the committed copy `cells/nbias.spice`, and a `[[rebuilt]]` entry holds it equal to the fresh build. `python -m goalbias.sizing.limiter` recomputes the offset of the power-manager paper's 1:3 current limiter beside its quoted 25 mV, and `python -m goalbias.sizing.mismatch` runs the 300-run Monte Carlo study recorded in `doc/mismatch_300.rst`. `python -m goalbias.sizing.startup_study` runs five start-ups at 1.4 V and -20 C through the startup and dip benches and writes `doc/startup_study.rst`.
+`goalbias/sizing/fit.py` fits n, V_T0 and I_spec of one unit of each kind, and the drop across RB of a 1 : 8 nfet pair with both bulks on VSS, at the five corners and at -20, 27 and 85 C (`python -m goalbias.sizing.fit` writes `goalbias/sizing/fit_table.json`, which is committed with it). The fit uses the block's nfet unit (W = 5.5 um, L = 16 um). The drop is 65.9 mV at tt and 27 C, 1.225 U_T ln K, not n U_T ln K. `goalbias/sizing/nbias.py` solves RB for 10 nA from it through the meander's own solver, predicts every output at every corner and temperature with and without RB's tempco restored, and holds the nominal to 7.6 to 12.5 nA, the cold outputs to 5.62 nA or more and the hot ones to 17.05 nA or less. It also predicts the drain-source voltage that the cascodes leave on the mirror devices, which must be 100 mV or more at tt. `goalbias/blocks/nbias.py` turns the sizing into the block's primitive requests and writes the schematic from them (see Parts below); `goalbias build nbias -o cells` writes the committed copy `cells/nbias.spice`, and a `[[rebuilt]]` entry holds it equal to the fresh build. `python -m goalbias.sizing.limiter` recomputes the offset of the power-manager paper's 1:3 current limiter beside its quoted 25 mV, and `python -m goalbias.sizing.mismatch` runs the 300-run Monte Carlo study recorded in `doc/mismatch_300.rst`. `python -m goalbias.sizing.startup_study` runs five start-ups at 1.4 V and -20 C through the startup and dip benches and writes `doc/startup_study.rst`.
 
-Every unit is one gate of 16 um (nfet W = 5.5 um, pfet W = 7.5 um), the bias diodes are stacks of eight 9.5 um gates 0.5 um wide, and MS1 and MS2 are nfet stacks of two 7.5 um gates 0.5 um wide. Stacked units left floating inner nodes that made the ff, 85 C transient take about 20 times longer, and a 0.42 um gate of 16 um needed some 30 iterations a time point. Every width and length lies at least 2 % inside its bin of the kit's models (`goalbias/sizing/bins.py` reads the bins from the kit's model file). ngspice picks a bin by comparing sizes scaled to metres, so a size on an edge can land in either bin, and the pfet bin of W = 5 to 7 um has a pclm that turns negative just under 7 um, where every ff run stopped. `goalbias size nbias` refuses a size nearer an edge than that, then runs every distinct device geometry of the schematic in an operating point at the five corners and -20, 27 and 85 C, and refuses the sizing when any run gives an ngspice error.
+Every unit is one gate of 16 um (nfet W = 5.5 um, pfet W = 7.5 um) under a cascode of 0.6 um at the unit's own width, the bias diodes are stacks of eight 9.5 um gates 0.5 um wide, and MS1 and MS2 are nfet stacks of two 7.5 um gates 0.5 um wide. Every dummy gate is 0.165 um long, 10 % inside the kit's shortest bin (0.15 to 0.18 um), so that it keeps clear of the bin's edges like every other gate. Stacked units left floating inner nodes that made the ff, 85 C transient take about 20 times longer, and a 0.42 um gate of 16 um needed some 30 iterations a time point. Every width and length lies at least 2 % inside its bin of the kit's models (`goalbias/sizing/bins.py` reads the bins from the kit's model file). ngspice picks a bin by comparing sizes scaled to metres, so a size on an edge can land in either bin, and the pfet bin of W = 5 to 7 um has a pclm that turns negative just under 7 um, where every ff run stopped. `goalbias size nbias` refuses a size nearer an edge than that, then runs every distinct device geometry of the schematic in an operating point at the five corners and -20, 27 and 85 C, and refuses the sizing when any run gives an ngspice error.
+
+### Parts
+
+The block is one list of primitive requests and the nets between them (`parts` in `goalbias/blocks/nbias.py`), made from the sizing, and each part is a cell named `nbias_<part>`. The schematic holds each part's own netlist as a subcircuit, dummies and their inner nets included, and the nbias subcircuit instantiates the seven parts with the nets written out. A layout drawn from the same requests can therefore match it in LVS, whatever unit order and row ends the outline chooser picks. The layout itself, with its routing channel, n-well, rings and pins, is not drawn yet.
+
+| part | primitive | devices | branches (drain net) |
+|---|---|---|---|
+| `nbias_nunits` | mirror, nfet_01v8, W 5.5 um, L 16 um, cascodes of 0.6 um on VCN | M1, M2, four sinks, MBN, MSX | M1 (diode through its cascode, VBN), M2 (8 units on the source S2, VBP), the sinks, MBN (stack 2, no cascode, VCP), MSX (no cascode, X) |
+| `nbias_punits` | mirror, pfet_01v8, W 7.5 um, L 16 um, cascodes of 0.6 um on VCP | M4, M3, four sources, MBP | M4 (diode through its cascode, VBP), M3 (VBN), the sources, MBP (stack 2, no cascode, VCN) |
+| `nbias_ndiode` | mirror of one branch, nfet_01v8, W 0.5 um, L 9.5 um, stack 8 | MDN | diode, VCN |
+| `nbias_pdiode` | mirror of one branch, pfet_01v8, W 0.5 um, L 9.5 um, stack 8 | MDP | diode, VCP |
+| `nbias_kick` | mirror, nfet_01v8, W 0.5 um, L 7.5 um, stack 2, no diode | MS1, MS2 | MS1 (VBP), MS2 (VCP), gate X |
+| `nbias_cx` | mim, one 22 x 22 um plate | CX | top plate X, bottom plate VDD |
+| `nbias_rb` | resistor, res_xhigh_po, w 0.35 um, 16 legs | RB | from S2 to VSS |
+
+The op bench reads the drain-source voltage of M1 and of the first sink under their cascodes on the inner nodes `xnunits.u0_c` and `xnunits.u9_c`, which are M1's unit and the first unit after the eight of M2 in `nbias_nunits`.
 
 ### Start-up
 
-The start-up is a node X on CX, a 22 um by 22 um cap_mim_m3_1 plate (0.98 pF) to VDD, and three nfets. While VDD ramps, X follows it through CX, and MS1 and MS2, two stacks of 7.5 um gates with their gates on X, pull VBP and VCP towards VSS. With VBP low, the pfet units and the VCN half-unit conduct, and with VCP low the pfet cascodes pass M3's current into VBN. MSX, an nfet unit on VBN, then discharges X under the nfet threshold, and both kicks stop. Once the core runs, X sits at VSS and MSX has no voltage across it, so the start-up draws leakage only. For the layout, MS1 and MS2 form one nfet request with their sources on VSS, MSX is one more unit of the nfet bank, and CX is a MiM plate that can lie over a bank.
+The start-up is a node X on CX, a 22 um by 22 um cap_mim_m3_1 plate (0.98 pF) to VDD, and three nfets. While VDD ramps, X follows it through CX, and MS1 and MS2, two stacks of 7.5 um gates with their gates on X, pull VBP and VCP towards VSS. With VBP low, the pfet units and the VCN half-unit conduct, and with VCP low the pfet cascodes pass M3's current into VBN. MSX, an nfet unit on VBN, then discharges X under the nfet threshold, and both kicks stop. Once the core runs, X sits at VSS and MSX has no voltage across it, so the start-up draws leakage only. MS1 and MS2 are the part `nbias_kick`, MSX is the last unit of `nbias_nunits`, and CX is the part `nbias_cx`, a MiM plate that can lie over a bank.
 
 The kicks are nfets because the kit's pfet threshold is 1.15 V at -20 C (`goalbias/sizing/fit_table.json`), which leaves a pfet with its gate at 0 V under 0.3 V of overdrive from a 1.4 V supply. The start-up of commit 9e68c3b kicked VBN and VCN with pfets and never settled above 5 nA within 1.2 ms at ss and sf with high resistors, -20 C and 1.4 V. `goalbias size nbias` holds X's level at the end of a ramp to 1.4 V (1.242 V, CX against the 124 fF of the kick gates) at least 0.3 V above the nfet threshold at every corner at -20 C (631 mV least, fs).
 
@@ -192,17 +223,17 @@ X sits on a capacitor to VDD, not to VSS, so that a supply dip resets it. When V
 
 The plan kicked the nfet cascode line VCN too (MS2 of DR1). Here VCN needs no kick, because the VCN half-unit sits on VBP and conducts as soon as MS1 pulls VBP down. The pfet cascode line VCP does need one. Without MS2, VBP is pulled down while VCP stays near VDD, the pfet cascodes stay off, nothing pulls VBP back up, and the block does not start. The planted fault `cascode_kick_removed` leaves MS2 out and must fail startup_fast_ramp.
 
-The last output reaches its band 92 to 142 us after the fast ramp, and the design aims at 100 us. The time is set by the core's own slowest mode, not by the kick. In doc/startup_study.rst, halving the kick's strength or making CX four times larger moves the start-up time at 1.4 V and -20 C by 18 us at most. A hand estimate shows why. At ss and -20 C the outputs settle at 7.3 nA, so each line's gm is I / (n U_T) = 7.3 nA / (1.45 x 21.8 mV) = 0.23 uS. VBN carries 16 nfet unit gates (1408 um2), about 3.6 pF in weak inversion, taken as the share (n - 1) / n of Cox = 8.3 fF/um2, so the line alone settles with C / gm = 16 us. The loop of VBN and VBP has a gain of 1 / (1 + VRB / (n U_T)) = 0.36, and its slowest mode decays with (16 us) / (1 - 0.6), about 40 us. The kick leaves the outputs at two to three times their final value, and the last 10 % takes two to three of those time constants. The sources peak at 0.5 to 0.8 uA after a ramp to 1.4 V and at up to 2.5 uA after a ramp to 1.95 V. MS1 and MS2 of four gates lower that peak by about 40 % but restart more slowly after a dip to 0.8 V (doc/startup_study.rst).
+The last output reaches its band 92 to 141 us after the fast ramp, and the design aims at 100 us. The time is set by the core's own slowest mode, not by the kick. In doc/startup_study.rst, halving the kick's strength or making CX four times larger moves the start-up time at 1.4 V and -20 C by 18 us at most. A hand estimate shows why. At ss and -20 C the outputs settle at 7.3 nA, so each line's gm is I / (n U_T) = 7.3 nA / (1.45 x 21.8 mV) = 0.23 uS. VBN carries 16 nfet unit gates (1408 um2), about 3.6 pF in weak inversion, taken as the share (n - 1) / n of Cox = 8.3 fF/um2, so the line alone settles with C / gm = 16 us. The loop of VBN and VBP has a gain of 1 / (1 + VRB / (n U_T)) = 0.36, and its slowest mode decays with (16 us) / (1 - 0.6), about 40 us. The kick leaves the outputs at two to three times their final value, and the last 10 % takes two to three of those time constants. The sources peak at 0.5 to 0.8 uA after a ramp to 1.4 V and at up to 2.5 uA after a ramp to 1.95 V. MS1 and MS2 of four gates lower that peak by about 40 % but restart more slowly after a dip to 0.8 V (doc/startup_study.rst).
 
-A core stopped while VDD stays up restarts only after a dip deep enough to swing X above the nfet threshold, because a start-up that draws no static current cannot sense the core. From 1.8 V every dip from 0 to 0.8 V restarts the block within 129 us. From 1.4 V, a dip to 0.8 V swings X back by 0.6 V at most, under the nfet threshold at -20 C, while the core has already stopped, and the block then takes up to 397 us to come back. The row restart_after_shallow_dip holds that case and stays on the pending list.
+A core stopped while VDD stays up restarts only after a dip deep enough to swing X above the nfet threshold, because a start-up that draws no static current cannot sense the core. From 1.8 V every dip from 0 to 0.8 V restarts the block within 128 us. From 1.4 V, a dip to 0.8 V swings X back by 0.6 V at most, under the nfet threshold at -20 C, while the core has already stopped, and the block then takes up to 382 us to come back. The row restart_after_shallow_dip holds that case and stays on the pending list.
 
-Three planted faults on the schematic, `tests/faults/startup_removed.patch`, `cascode_kick_removed.patch` and `weak_kick.patch`, are `[[fault]]` entries of `signoff/nbias.toml`, and each must fail startup_fast_ramp. In `signoff run signoff/nbias.toml --only faults` and in the CI run, no run at the eleven corners and three temperatures settled without the start-up or without MS2, and the block with MS1 as a stack of twenty-four 16 um gates, a kick about 26 times weaker, started in 265 to 367 us.
+Three planted faults on the schematic, `tests/faults/startup_removed.patch`, `cascode_kick_removed.patch` and `weak_kick.patch`, are `[[fault]]` entries of `signoff/nbias.toml`. signoff runs a fault's row one simulation at a time, so each fault is judged on the cheapest row that must see it. The two that leave the block off must fail output_current on the op bench, whose runs are shorter than a start-up run, and the weak kick must fail startup_fast_ramp_cold, the project's row of the two runs of startup_fast_ramp at ss and sf and -20 C, where the block starts slowest. In `signoff run signoff/nbias.toml` on this machine (all three in 67 s on 8 cores), every op run without the start-up read 0.011 nA or less and every one without MS2 0.008 nA or less, at the eleven corners and three temperatures, and the block with MS1 as a stack of twenty-four 16 um gates, a kick about 26 times weaker, started in 267 to 312 us. At ss and -20, 27 and 85 C, that block started in 299 to 319 us at 1.8 V and in 540 to 665 us at 1.4 V (`signoff sim signoff/nbias.toml startup --corner ss --schematic` on a patched copy).
 
-The schematic's drain and source nodes have no junctions, so the configuration adds `rshunt=1e12` (1 TOhm from every node to ground) to the simulator options. Without it, the node between M1 and its cascode jumped to 13 V within 1 ns in one dip run (ss_res_low, -20 C, 1.4 V) and left the block off. The shunts add 0.24 nA to the supply current (32.04 against 31.80 nA) and 0.07 %/V to the line sensitivity (0.379 against 0.306 %/V) at tt, which was measured with `signoff run signoff/nbias.toml --only spec` on this machine with and without the option.
+The schematic's drain and source nodes have no junctions, so the configuration adds `rshunt=1e12` (1 TOhm from every node to ground) to the simulator options, where a junction would clamp and discharge a node. Without it, the node between M1 and its cascode jumped to 13 V within 1 ns in one dip run of the flat schematic (ss_res_low, -20 C, 1.4 V) and left the block off. Since the schematic holds the dummy gates, the shunt also draws about 1 pA through each of their 64 floating diffusions, half of them in the n-well on VDD, and the line sensitivity at tt reads 0.84 %/V where 100 TOhm gives 0.51 %/V (`signoff sim signoff/nbias.toml line --corner tt --schematic` with each value). 100 TOhm is too weak, though: after a dip to 0.6 V at sf, -20 C and 1.4 V, VBP and S2 stayed 0.55 and 0.67 V under VSS and every output settled at 4.76 uA (`signoff run signoff/nbias.toml` with `rshunt=1e14`). The extracted netlist of the layout will carry the junctions. The start-up and dip readers give no value for an output that settles above 20 nA, the specification's largest output, so such a state fails its row rather than reading as a restart after 1.2 us.
 
 ### Benches
 
-The benches are plain ngspice decks in `benches/`, judged by `signoff run signoff/nbias.toml` against the locked rows. Each ramps VDD from 0 V with `uic`, because the block's zero-current state is also a DC solution, holds every output at VDD / 2 and averages every current over the last 100 us of its window. Sinks and sources both read positive in their normal direction. Until the block is laid out, `signoff` judges each row on the committed schematic as the item ROW/schematic, and the row itself stays on the pending list.
+The benches are plain ngspice decks in `benches/`, judged by `signoff run signoff/nbias.toml` against the locked rows. Each ramps VDD from 0 V with `uic`, because the block's zero-current state is also a DC solution, holds every output at VDD / 2 and averages every current over the last 100 us of its window. The op, line, mc, temp and compliance decks let the step grow to 10 us, because they read only settled averages; the op figures at tt agreed to six digits with 1 us steps and took 7.7 s in place of 16.6 s (`signoff sim signoff/nbias.toml op --corner tt --schematic`). Sinks and sources both read positive in their normal direction. Until the block is laid out, `signoff` judges each row on the committed schematic as the item ROW/schematic, and the row itself stays on the pending list.
 
 | bench | deck | what it does | figures |
 |---|---|---|---|
@@ -214,32 +245,35 @@ The benches are plain ngspice decks in `benches/`, judged by `signoff run signof
 | temp | `nbias_temp.sp` with `nbias_temp.py` | the op bench at -20, 27 and 85 C | `tc_ppm_per_k` with RB's tempco restored, and the restored currents |
 | compliance | `nbias_compliance.sp` | every output at VDD / 2, at 0.3 V and at 0.3 V under VDD | `spread_pct`, eight values |
 
-The start-up time of an output is the last time after the end of the ramp at which it lies outside 90 to 110 % of its settled value, 0 if it never leaves that band. The settled value is the average over the last 100 us of the window, which ends 1.2 ms after the ramp, and a settled value under 5 nA gives `none`, which fails the row, because a core left off is settled too. The kick peak is the highest value of each output before the averaging window. `goalbias/startup.py` computes these from the traces that the deck writes, and `tests/test_startup.py` holds the reader to hand figures (an overshoot that settles late, a dead output, one inside the band, one that starts 300 us late) and fails a garbled or missing trace. The same tests run the schematic without MS1 and MS2, which settles near 1 pA and gives no value on either ramp. A pulse source in the deck puts a breakpoint every microsecond from the end of the ramp on, so the step is at most 1 us where the figures are read, and during the slow ramp the step may grow to 10 us. On one core, `goalbias.startup.simulate` ran both ramps at tt, 85 C and 1.8 V in 12.2 s, where 1 us steps through the whole slow ramp took up to 126 s at 85 C.
+The start-up time of an output is the last time after the end of the ramp at which it lies outside 90 to 110 % of its settled value, 0 if it never leaves that band. The settled value is the average over the last 100 us of the window, which ends 1.2 ms after the ramp, and a settled value under 5 nA or over 20 nA gives `none`, which fails the row, because a core left off, or held far above its range, is settled too. The kick peak is the highest value of each output before the averaging window. `goalbias/startup.py` computes these from the traces that the deck writes, and `tests/test_startup.py` holds the reader to hand figures (an overshoot that settles late, a dead output, one inside the band, one that starts 300 us late) and fails a garbled or missing trace. The same tests run the schematic without MS1 and MS2, which settles near 1 pA and gives no value on either ramp. A pulse source in the deck puts a breakpoint every microsecond from the end of the ramp on, so the step is at most 1 us where the figures are read, and during the slow ramp the step may grow to 10 us. On one core, `goalbias.startup.simulate` ran both ramps at tt, 85 C and 1.8 V in 12.2 s, where 1 us steps through the whole slow ramp took up to 126 s at 85 C.
 
 The restart time after a dip is the same figure counted from the end of the return edge, over the trace from the start of that edge. The dip floor is the average of each output over the last 100 us of the dip, which shows that the core has stopped (about 0.2 nA at 0.6 V, the discharge of VBN through M1, against 7 to 14 nA running). `tests/test_dip.py` holds the reader to hand figures (an overshoot after the return, a late restart, a core left off, the floor and a peak before the dip that must not count) and fails a garbled or missing trace, and it checks that the deck's dip levels and times are the reader's.
 
 The temp bench divides each simulated current by `goalbias.sizing.tempco.correction` for its resistor corner and prints (I(85 C) - I(-20 C)) / (I(27 C) x 105 K). The compliance spread of an output is its largest departure, at any of the three voltages, from the mean of all eight outputs at VDD / 2. That row has no limit in the specification, so it is only printed. The tempco row is a stretch row and is listed as `goalbias:stretch:tempco` while it is unmet.
 
-Results on the schematic from `signoff run signoff/nbias.toml --only spec` (run on 2026-12-21 at 04:32 UTC on the sources of this commit, at the five corners of the specification and the six resistor crossings), worst value with its corner:
+Results on the schematic from `signoff run signoff/nbias.toml` (run on 2026-12-21 at 09:02 UTC on this machine, with the schematic, benches and simulator options of this commit; the row startup_fast_ramp_cold was added after it from runs that this one made), at the five corners of the specification and the six resistor crossings, worst value with its corner:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| supply_current | at most 50 nA | 32.04 nA | tt |
-| output_current | 5 to 20 nA | 7.328 nA and 13.98 nA | ff_res_high, -20 C and ss_res_low, 85 C |
-| output_current_cold | at least 5.62 nA | 7.328 nA | ff_res_high, -20 C |
-| output_current_hot | at most 17.05 nA | 13.98 nA | ss_res_low, 85 C |
-| line_sensitivity | at most 3 %/V | 0.379 %/V | tt |
-| mismatch (eight rows) | sigma / mean at most 5 % | 2.99 % (`zcd_st`) | tt, 40 seeds |
-| startup_fast_ramp | at most 200 us | 132.3 us | sf_res_high, -20 C |
+| supply_current | at most 50 nA | 32.62 nA | tt |
+| output_current | 5 to 20 nA | 7.446 nA and 14.12 nA | ff_res_high, -20 C and ss_res_low, 85 C |
+| output_current_cold | at least 5.62 nA | 7.446 nA | ff_res_high, -20 C |
+| output_current_hot | at most 17.05 nA | 14.12 nA | ss_res_low, 85 C |
+| line_sensitivity | at most 3 %/V | 0.841 %/V | tt |
+| mismatch (eight rows) | sigma / mean at most 5 % | 2.69 % (`ilim_sns`) | tt, 40 seeds |
+| startup_fast_ramp | at most 200 us | 131.2 us | sf_res_high, -20 C |
 | startup_slow_ramp | at most 200 us | 0 us | every corner |
-| startup_fast_ramp_range (own) | at most 200 us | 141.6 us | sf_res_high, -20 C, 1.4 V |
+| startup_fast_ramp_range (own) | at most 200 us | 141.4 us | sf_res_high, -20 C, 1.4 V |
+| startup_fast_ramp_cold (own) | at most 200 us | 131.0 us | ss and sf, -20 C |
 | startup_slow_ramp_range (own) | at most 200 us | 0 us | every corner, 1.4 and 1.95 V |
 | restart_after_dip (own) | at most 200 us | 145.7 us | ss, -20 C, from 1.4 V to 0.6 V |
-| restart_after_shallow_dip (own) | at most 200 us | 397.3 us, missed | ss, -20 C, from 1.4 V to 0.8 V |
-| tempco (stretch) | at most 1000 ppm/K | +6005 ppm/K, missed | sf_res_high |
-| compliance_matching (stretch) | none | 0.22 % | ff |
+| restart_after_shallow_dip (own) | at most 200 us | 381.6 us, missed | ss, -20 C, from 1.4 V to 0.8 V |
+| tempco (stretch) | at most 1000 ppm/K | +5974 ppm/K, missed | sf_res_high |
+| compliance_matching (stretch) | none | 0.26 % | ff |
 
-The rows marked own are the project's (`signoff/nbias.toml`). They run the start-up at 1.4 and 1.95 V and the dips from 1.4 and 1.8 V, at every corner and at -20, 27 and 85 C, and the six corners of the project's own pair ss with low resistors, ff with high ones, and sf and fs with both. The locked rows run at those corners too. After the fast ramp the sources peak at 0.52 to 0.81 uA at 1.4 V, 1.66 to 2.30 uA at 1.8 V and 1.94 to 2.50 uA at 1.95 V. After the slow ramp the printed peak is the settled value at most corners, but at 85 C nine runs read 123 to 365 nA from two to five samples in the first 6.2 us, while VDD is still under 1 mV, which are the solver's first steps rather than a kick.
+Against the flat schematic of the start-up issue (commit 6130f44), the line sensitivity rose from 0.379 to 0.841 %/V. Each of M2's eight units now carries its own cascode, at an eighth of M1's current density, where the flat schematic had one cascode for all eight; that alone gives 0.519 %/V on the flat schematic (`signoff sim signoff/nbias.toml line --corner tt --schematic` on a copy with the eight cascodes). The rest is the shunt's current through the dummy gates' floating diffusions, described above. The core current at tt rose from 9.94 to 10.03 nA for the same reason, since M2's drain sits higher by about n U_T ln 8 (75 mV), and the extreme outputs moved from 7.328 and 13.98 nA to 7.446 and 14.12 nA.
+
+The rows marked own are the project's (`signoff/nbias.toml`). They run the start-up at 1.4 and 1.95 V and the dips from 1.4 and 1.8 V, at every corner and at -20, 27 and 85 C, and the six corners of the project's own pair ss with low resistors, ff with high ones, and sf and fs with both. The locked rows run at those corners too. After the fast ramp the sources peak at 0.51 to 0.80 uA at 1.4 V, 1.62 to 2.29 uA at 1.8 V and 1.92 to 2.49 uA at 1.95 V. After the slow ramp the printed peak is the settled value at most corners, but at 85 C thirteen runs read 20 to 383 nA. In the runs of the flat schematic such readings came from two to five samples in the first 6.2 us, while VDD was still under 1 mV, which are the solver's first steps rather than a kick; the runs of this schematic were not traced again.
 
 `make check-transient` runs the op bench at tt and 27 C and at ff with low resistors and 85 C, then an operating point of the same circuit seeded with `.nodeset` from every node of the transient's end state, and holds each output's average within 0.5 % of that operating point. `make check-tempco` runs the temp bench at tt with the kit's RB and again with a copy of the kit's res_xhigh_po_0p35 model whose body carries TC1 and TC2, and holds the restored tempco of each output within 300 ppm/K of the re-simulated one.
 
@@ -250,10 +284,10 @@ The rows marked own are the project's (`signoff/nbias.toml`). They run the start
 | `make drc`, `make lvs`, `make pex` | the matching groups of `signoff run` on both configurations |
 | `make sim` | the specification rows, `signoff run --only spec` |
 | `make check-area` | `area_um2` against the bounding box of the written GDS read afresh, within one 5 nm grid step |
-| `make check-extracted` | every extracted transistor's W and L against the request within 1 % (the dummies' L against `dummy_l`), and each branch's unit count, stack and the gate count exactly (after `signoff extract`); an unknown device line or primitive fails |
+| `make check-extracted` | every extracted transistor's W and L against the request within 1 % (the dummies' L against `dummy_l`, the cascodes' against `cascode_l`), and each branch's unit count, stack, cascode and source net and the gate count on `G` and `C` exactly (after `signoff extract`); a MOS capacitor's units must run from `S` back to `S`; an unknown device line or primitive fails |
 | `make check-ring` | the tap ring is one closed loop strapped in li1 and met1 around every diffusion, for mirrors, pairs, meanders and rings; for a pnp array, the p+ collector ring is one closed loop around the n-well, strapped in li1 and met1, and the n+ base mesh is one net inside it (joined in tap, or in li1 through licons); the MiM arrays have no ring |
 | `make check-resistance` | each grid meander's extracted netlist simulated in ngspice at tt and 27 C, with the kit's combined models, within 2 % of its requested ohms (after `signoff extract`) |
-| `make check-lod` | every active gate of each grid mirror, measured from its GDS, sees the same sa and sb as the gates at the same place in every other unit |
+| `make check-lod` | every active gate of each grid mirror, measured from its GDS, sees the same sa and sb as the gates at the same place in every other unit; cascode gates count in the places and are compared with cascode gates only |
 | `make check-sizing` | the op bench (`benches/nbias_op.sp`) on the nbias schematic at tt and 27 C, run as `signoff` runs it; the predicted core current must lie within 10 % of the simulated drop across RB over RB |
 | `make check-transient` | each output of the nbias op bench against a DC operating point seeded from the transient's end state, within 0.5 %, at tt and 27 C and at ff, low resistors and 85 C |
 | `make check-tempco` | the tempco of the nbias temp bench with RB's tempco restored against a run with the tempco in a copy of the resistor model, within 300 ppm/K at tt |
@@ -273,7 +307,7 @@ On this machine `.ci/run` took 39 min 56 s pinned to two cores with `taskset -c 
 | compliance | 11 | 73 s | 8 s |
 
 
-The primitive grid (`signoff/primitives.toml`, cells from `goalbias/grid.py`) holds the 1:1:3 nfet mirror of the command-line example, the two area cells without dummies (nfet 1:8 and pfet 1:1 at W = 2 um, L = 8 um), the same 1:1 pfet and 1:8 nfet with dummies of the default length, a cascode row with its own gate, separate sources and a stack for each branch, a 1:1 mirror at L = 16 um and stack 2 that folds its stacks, a mirror of 26 rows split by an inner tap strip and a mirror whose farthest diffusion lies 14.735 um from the nearest tap contact (both with dummies as long as their gates), two short-gate mirrors, three pairs, three res_xhigh_po meanders (the 2.4 MOhm divider, a two-leg 100 kOhm and one of w = 1.41 um), a 2 x 2 and a 1 x 4 MiM array, a single pnp and a 3 x 3 pnp array with its centre apart, a ptap and an ntap ring, and 24 mirror requests drawn from a fixed seed over every option, the dummy length included (`sweep_00` to `sweep_23`). Sizes on odd multiples of 5 nm have cells of their own: five requests that drew DRC errors before centres were snapped (`mirror_odd_separate`, `pair_odd_interdigitated`, `mirror_odd_mixed_stacks`, `mirror_odd_narrow` and `mirror_odd_common`), and 16 mirrors and pairs drawn from a second fixed seed with every width, length and dummy length an odd multiple of 5 nm (`sweep_odd_00` to `sweep_odd_15`). The binding area rows hold the example under 164 um2 and, with its default dummies, under 110 um2, the 1:8 under 319.6 um2 bare and under 280 um2 with dummies, and the pfet 1:1 under 83.4 um2 both bare and with dummies.
+The primitive grid (`signoff/primitives.toml`, cells from `goalbias/grid.py`) holds the 1:1:3 nfet mirror of the command-line example, the two area cells without dummies (nfet 1:8 and pfet 1:1 at W = 2 um, L = 8 um), the same 1:1 pfet and 1:8 nfet with dummies of the default length, a cascode row with its own gate, separate sources and a stack for each branch, a 1:1 mirror at L = 16 um and stack 2 that folds its stacks, a mirror of 26 rows split by an inner tap strip and a mirror whose farthest diffusion lies 14.735 um from the nearest tap contact (both with dummies as long as their gates), two short-gate mirrors, three pairs, three res_xhigh_po meanders (the 2.4 MOhm divider, a two-leg 100 kOhm and one of w = 1.41 um), a 2 x 2 and a 1 x 4 MiM array, a single pnp and a 3 x 3 pnp array with its centre apart, a ptap and an ntap ring, and 24 mirror requests drawn from a fixed seed over every option, the dummy length included (`sweep_00` to `sweep_23`). Sizes on odd multiples of 5 nm have cells of their own: five requests that drew DRC errors before centres were snapped (`mirror_odd_separate`, `pair_odd_interdigitated`, `mirror_odd_mixed_stacks`, `mirror_odd_narrow` and `mirror_odd_common`), and 16 mirrors and pairs drawn from a second fixed seed with every width, length and dummy length an odd multiple of 5 nm (`sweep_odd_00` to `sweep_odd_15`). Three cells are parts of nbias at their real sizes, drawn from the block's own requests: the NMOS units with M2 on its own source and MBN and MSX without cascodes (`nbias_nunits`), the PMOS units of mixed stacks (`nbias_punits`) and the VCN bias diode as one branch (`nbias_ndiode`). `mirror_moscap` is a MOS capacitor of one branch (four units of W = 5 um, L = 10 um). Each of these four has an area row of the project's own at its first measured area plus 5 %, which `make compare` prints after its table against Magic's devices. Four more draw the new options at sizes on odd multiples of 5 nm: a cascoded nfet mirror with a source list and an uncascoded stack (`mirror_odd_cascoded`), a cascoded pfet mirror (`mirror_odd_p_cascoded`), a diode stack of five gates (`mirror_odd_diode`) and a stacked pfet MOS capacitor (`mirror_odd_moscap`). The binding area rows hold the example under 164 um2 and, with its default dummies, under 110 um2, the 1:8 under 319.6 um2 bare and under 280 um2 with dummies, and the pfet 1:1 under 83.4 um2 both bare and with dummies.
 
 Two benches run on the extracted mirrors. `benches/mirror_ratio.sp` is a ratio and connectivity check of three named mirrors (the example, the 1:8 and the pfet 1:1 with dummies): each output, held at its reference's drain voltage, must copy its ratio of a 10 nA reference within 2 % at tt, ss and ff. `benches/mirror_lod.py` measures sa and sb of every gate of the example from its GDS (`python -m goalbias.lod`), puts them on the matching devices of the request netlist by gate position, carries them to the extracted twins of those devices, and holds each copy ratio within 1 % at 10 nA and tt. Three planted faults (`tests/faults/`) break what only the own checks can see (a mirror drawn at stack 1 whatever was asked, a gap in every tap ring, and a gap in the pnp collector ring), and `signoff run` confirms that each is caught. The ring cells hold no device, and `signoff`'s LVS refuses a schematic without one, so their LVS items stay on the pending list with a `tool:` reason and `make check-ring` stands in.
 
