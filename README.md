@@ -86,8 +86,12 @@ Against Magic's own devices for the same requests, placed side by side and not r
 | nfet 1:8, W = 2, L = 8, no dummies | 226.68 um2 | 10.22 x 22.18 um | nf = 1 and nf = 8, 310.14 um2 |
 | pfet 1:1, W = 2, L = 8, dummies | 71.17 um2 | 11.12 x 6.40 um | two devices, 83.46 um2 |
 | pfet 1:1, W = 2, L = 8, no dummies | 66.11 um2 | 10.33 x 6.40 um | two devices, 83.46 um2 |
+| nbias NMOS units (`nbias_nunits`), cascoded | 1877.66 um2 | 36.94 x 50.83 um | 15 devices, 2214.12 um2 |
+| nbias PMOS units (`nbias_punits`), cascoded, mixed stacks | 1294.34 um2 | 37.05 x 34.94 um | 14 devices, 1541.10 um2 |
+| nbias VCN diode (`nbias_ndiode`), one branch, stack 8 | 99.19 um2 | 12.54 x 7.91 um | 8 devices, 226.09 um2 |
+| MOS capacitor (`mirror_moscap`), four units of W = 5, L = 10 | 286.23 um2 | 23.29 x 12.29 um | one device of nf = 4, 298.61 um2 |
 
-The dummies in this table are of the default length. Magic's devices carry none, so the rows with dummies compare a cell that has them with bare devices.
+The dummies in this table are of the default length (0.165 um in the nbias parts). Magic's devices carry none, so the rows with dummies compare a cell that has them with bare devices. Magic draws a cascode as a device of its own for each branch, with nf = the branch's units, and the nbias rows come from the CI run of 3c4dc79.
 
 Magic's figures are the bounding boxes of the GDS that Magic writes. Magic's own cell box is larger for an nfet (164.05 and 319.6 um2), because it covers the pwell that the generator paints around the tap ring, which is not written to GDS.
 
@@ -227,7 +231,7 @@ The last output reaches its band 92 to 141 us after the fast ramp, and the desig
 
 A core stopped while VDD stays up restarts only after a dip deep enough to swing X above the nfet threshold, because a start-up that draws no static current cannot sense the core. From 1.8 V every dip from 0 to 0.8 V restarts the block within 128 us. From 1.4 V, a dip to 0.8 V swings X back by 0.6 V at most, under the nfet threshold at -20 C, while the core has already stopped, and the block then takes up to 382 us to come back. The row restart_after_shallow_dip holds that case and stays on the pending list.
 
-Three planted faults on the schematic, `tests/faults/startup_removed.patch`, `cascode_kick_removed.patch` and `weak_kick.patch`, are `[[fault]]` entries of `signoff/nbias.toml`. signoff runs a fault's row one simulation at a time, so each fault is judged on the cheapest row that must see it. The two that leave the block off must fail output_current on the op bench, whose runs are shorter than a start-up run, and the weak kick must fail startup_fast_ramp_cold, the project's row of the two runs of startup_fast_ramp at ss and sf and -20 C, where the block starts slowest. In `signoff run signoff/nbias.toml` on this machine (all three in 67 s on 8 cores), every op run without the start-up read 0.011 nA or less and every one without MS2 0.008 nA or less, at the eleven corners and three temperatures, and the block with MS1 as a stack of twenty-four 16 um gates, a kick about 26 times weaker, started in 267 to 312 us. At ss and -20, 27 and 85 C, that block started in 299 to 319 us at 1.8 V and in 540 to 665 us at 1.4 V (`signoff sim signoff/nbias.toml startup --corner ss --schematic` on a patched copy).
+Three planted faults on the schematic, `tests/faults/startup_removed.patch`, `cascode_kick_removed.patch` and `weak_kick.patch`, are `[[fault]]` entries of `signoff/nbias.toml`. signoff runs a fault's row one simulation at a time, so each fault is judged on the cheapest row that must see it. The two that leave the block off must fail output_current on the op bench, whose runs are shorter than a start-up run, and the weak kick must fail startup_fast_ramp_cold, the project's row of the two runs of startup_fast_ramp at ss and sf and -20 C, where the block starts slowest. In the CI run of 3c4dc79 on 8 cores (all three faults in 67 s), every op run without the start-up read 0.012 nA or less and every one without MS2 0.081 nA or less, at the eleven corners and three temperatures, and the block with MS1 as a stack of twenty-four 16 um gates, a kick about 26 times weaker, started in 266 to 312 us. At ss and -20, 27 and 85 C, that block started in 299 to 319 us at 1.8 V and in 540 to 665 us at 1.4 V (`signoff sim signoff/nbias.toml startup --corner ss --schematic` on a patched copy).
 
 The schematic's drain and source nodes have no junctions, so the configuration adds `rshunt=1e12` (1 TOhm from every node to ground) to the simulator options, where a junction would clamp and discharge a node. Without it, the node between M1 and its cascode jumped to 13 V within 1 ns in one dip run of the flat schematic (ss_res_low, -20 C, 1.4 V) and left the block off. Since the schematic holds the dummy gates, the shunt also draws about 1 pA through each of their 64 floating diffusions, half of them in the n-well on VDD, and the line sensitivity at tt reads 0.84 %/V where 100 TOhm gives 0.51 %/V (`signoff sim signoff/nbias.toml line --corner tt --schematic` with each value). 100 TOhm is too weak, though: after a dip to 0.6 V at sf, -20 C and 1.4 V, VBP and S2 stayed 0.55 and 0.67 V under VSS and every output settled at 4.76 uA (`signoff run signoff/nbias.toml` with `rshunt=1e14`). The extracted netlist of the layout will carry the junctions. The start-up and dip readers give no value for an output that settles above 20 nA, the specification's largest output, so such a state fails its row rather than reading as a restart after 1.2 us.
 
@@ -294,18 +298,19 @@ The rows marked own are the project's (`signoff/nbias.toml`). They run the start
 | `make compare` | each area row's request drawn with Magic's own device generator in one Magic run, printed beside the goalbias cell with the ratio |
 | `make test` | pytest, the eight checks above, `make compare`, and `signoff run` on `signoff/primitives.toml` and `signoff/nbias.toml` |
 
-On this machine `.ci/run` took 39 min 56 s pinned to two cores with `taskset -c 0,1` (CI run of 2026-12-21 on commit 6130f44), and `signoff run signoff/nbias.toml` took 1179 s for the specification rows and 788 s for the three start-up faults of that. The same nbias run on 8 cores, in the same clone, took 13 min 32 s (440 s and 368 s). signoff runs each fault's simulations one at a time, so the faults take about as long on 8 cores as the slowest of them alone. The commit before this start-up (9df8afc, 68 grid cells, five corners and no dip bench) took 13 min 0 s on 8 cores and 18 min 40 s on two, with 368 s and 655 s for the nbias rows. Every ngspice run uses one thread. In the two-core CI run of f5b2ccd, which has the same benches, the runs of each bench took:
+On this machine `.ci/run` took 39 min 47 s pinned to two cores with `taskset -c 0,1` and 17 min 29 s on 8 cores (CI runs of 2026-12-21 on commit 3c4dc79, in fresh clones). Of that, `signoff run signoff/nbias.toml` took 1719 s for the specification rows and 79 s for the three start-up faults on two cores, and 602 s and 67 s on 8. The schematic written from the primitive requests holds 146 devices against 73 in the flat one, the dummy gates among them, and the rows took 1.5 times as long as at 6130f44 (1179 s on two cores). The op, line, mc, temp and compliance decks let the step grow to 10 us, which halved their runs, and signoff runs each fault's row one simulation at a time, so the faults are judged on rows of few runs (see Start-up); at 6130f44 they took 788 s on two cores. Every ngspice run uses one thread. In the two-core CI run of 3c4dc79, the runs of each bench took:
 
 | bench | runs | total | longest run |
 |---|---|---|---|
-| op | 34 | 194 s | 9 s |
-| line | 1 | 8 s | 8 s |
-| mc | 40 | 208 s | 7 s |
-| startup | 99 | 872 s | 144 s |
-| dip | 66 | 745 s | 16 s |
-| temp | 11 | 173 s | 19 s |
-| compliance | 11 | 73 s | 8 s |
+| op | 34 | 165 s | 7 s |
+| line | 1 | 6 s | 6 s |
+| mc | 40 | 760 s | 33 s |
+| startup | 99 | 1281 s | 20 s |
+| dip | 66 | 977 s | 26 s |
+| temp | 11 | 156 s | 16 s |
+| compliance | 11 | 58 s | 6 s |
 
+A run of the mc bench spends most of its time before the first time step, because the kit's mismatch gives every one of the 146 devices a model of its own: one run at tt took 6.7 s alone, of which 5.9 s went to a transient of 0.1 ms.
 
 The primitive grid (`signoff/primitives.toml`, cells from `goalbias/grid.py`) holds the 1:1:3 nfet mirror of the command-line example, the two area cells without dummies (nfet 1:8 and pfet 1:1 at W = 2 um, L = 8 um), the same 1:1 pfet and 1:8 nfet with dummies of the default length, a cascode row with its own gate, separate sources and a stack for each branch, a 1:1 mirror at L = 16 um and stack 2 that folds its stacks, a mirror of 26 rows split by an inner tap strip and a mirror whose farthest diffusion lies 14.735 um from the nearest tap contact (both with dummies as long as their gates), two short-gate mirrors, three pairs, three res_xhigh_po meanders (the 2.4 MOhm divider, a two-leg 100 kOhm and one of w = 1.41 um), a 2 x 2 and a 1 x 4 MiM array, a single pnp and a 3 x 3 pnp array with its centre apart, a ptap and an ntap ring, and 24 mirror requests drawn from a fixed seed over every option, the dummy length included (`sweep_00` to `sweep_23`). Sizes on odd multiples of 5 nm have cells of their own: five requests that drew DRC errors before centres were snapped (`mirror_odd_separate`, `pair_odd_interdigitated`, `mirror_odd_mixed_stacks`, `mirror_odd_narrow` and `mirror_odd_common`), and 16 mirrors and pairs drawn from a second fixed seed with every width, length and dummy length an odd multiple of 5 nm (`sweep_odd_00` to `sweep_odd_15`). Three cells are parts of nbias at their real sizes, drawn from the block's own requests: the NMOS units with M2 on its own source and MBN and MSX without cascodes (`nbias_nunits`), the PMOS units of mixed stacks (`nbias_punits`) and the VCN bias diode as one branch (`nbias_ndiode`). `mirror_moscap` is a MOS capacitor of one branch (four units of W = 5 um, L = 10 um). Each of these four has an area row of the project's own at its first measured area plus 5 %, which `make compare` prints after its table against Magic's devices. Four more draw the new options at sizes on odd multiples of 5 nm: a cascoded nfet mirror with a source list and an uncascoded stack (`mirror_odd_cascoded`), a cascoded pfet mirror (`mirror_odd_p_cascoded`), a diode stack of five gates (`mirror_odd_diode`) and a stacked pfet MOS capacitor (`mirror_odd_moscap`). The binding area rows hold the example under 164 um2 and, with its default dummies, under 110 um2, the 1:8 under 319.6 um2 bare and under 280 um2 with dummies, and the pfet 1:1 under 83.4 um2 both bare and with dummies.
 
