@@ -256,3 +256,11 @@ def test_op_bench_reads_m1_and_the_first_sink_under_their_cascodes(chosen):
     # M1: its gate from S, its cascode up to the gate line; the first sink's cascode up to D3
     assert around(probes["vds_m1"]) == [("C", "G"), ("G", "S")]
     assert around(probes["vds_sink"]) == [("C", "D3"), ("G", "S")]
+
+
+def test_rb_legs_that_the_meander_cannot_draw_back_are_refused(chosen):
+    # a leg off the 5 nm grid comes back from its ohms at another length
+    off_grid = dataclasses.replace(chosen, rb_leg_l=chosen.rb_leg_l + 0.002)
+    with pytest.raises(ValueError, match="nbias_rb: .* does not give back legs of"):
+        block.parts(off_grid)
+    assert len(block.parts(chosen)) == 7

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from ..primitives.mim import mim
 from ..primitives.mirror import mirror
-from ..primitives.resistor import leg_ohms, resistor
+from ..primitives.resistor import leg_length, leg_ohms, resistor
 
 PORTS = ("VDD", "VSS", "isnk_zcd_st", "isnk_zcd_dd", "isnk_ilim_ref", "isnk_ilim_sns",
          "isrc_mppt", "isrc_uvlo", "isrc_ldo_ea", "isrc_ldo_safe")
@@ -12,7 +12,6 @@ SINKS = PORTS[2:6]
 SOURCES = PORTS[6:]
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
-RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
 RB_W = 0.35
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -73,6 +72,9 @@ def parts(sizing):
     """The block as primitive requests, each named nbias_<part>, with the nets between them."""
     n, p = sizing.nunit, sizing.punit
     rb_ohms = sizing.rb_fold * leg_ohms(RB_W, sizing.rb_leg_l)
+    # the meander solves its legs from ohms again, on the 5 nm grid
+    if abs(leg_length(rb_ohms / sizing.rb_fold, RB_W) - sizing.rb_leg_l) > 1e-9:
+        raise ValueError(f"nbias_rb: {rb_ohms:g} ohm does not give back legs of {sizing.rb_leg_l:g} um")
     sinks = {f"D{index + 3}": port for index, port in enumerate(SINKS)}
     sources = {f"D{index + 3}": port for index, port in enumerate(SOURCES)}
     return [
@@ -119,10 +121,6 @@ def schematic(sizing, name="nbias"):
         lines += cell.spice_text().splitlines()
         short = part.name.removeprefix(f"{name}_")
         instances.append(f"X{short} {' '.join(part.nets[port] for port in cell.ports)} {cell.name}")
-        if cell.request.get("l") is not None and part.primitive == "resistor":
-            leg = cell.request["l"]
-            if abs(leg - sizing.rb_leg_l) > 1e-9:
-                raise ValueError(f"{part.name}: legs of {leg:g} um, the sizing has {sizing.rb_leg_l:g} um")
     lines.append(f".subckt {name} {' '.join(PORTS)}")
     lines += instances
     lines.append(f".ends {name}")

@@ -285,8 +285,8 @@ def choose_outline(units, w, l, dummies, diode, sources, rows, gate_net=None, ar
         if plan.violations:
             continue
         try:
-            plan_columns(position_nets(plan, gate_net), 0, count - 1, True,
-                         top_net=gate_net(0) if geometry.sides else None)
+            plan.top_net = gate_net(0) if geometry.sides else None
+            plan_columns(position_nets(plan, gate_net), 0, count - 1, True, plan.top_net)
         except ValueError:
             continue
         plan.geometry = geometry
@@ -324,7 +324,6 @@ class _Builder:
         self.plan = plan
         self.geometry = geometry = plan.geometry
         self.gate_nets = position_nets(plan, self.gate_net)
-        self.top_net = self.gate_net(0) if geometry.sides else None
 
         # place rows in groups until every diffusion is within tap reach
         groups = [(0, plan.rows - 1)]
@@ -423,7 +422,7 @@ class _Builder:
         for index in range(plan.rows):
             group = next(g for g, (first, last) in enumerate(groups) if first <= index <= last)
             rows.append(route.Row(index, group, 0.0, plan.columns[index]))
-        gates = [plan_columns(self.gate_nets, first, last, True, self.top_net) for first, last in groups]
+        gates = [plan_columns(self.gate_nets, first, last, True, self.plan.top_net) for first, last in groups]
         stubs = [route.Strip((group, gap.index), gap.net, first if gap.index == first else None)
                  for group, ((first, _), (_, gaps)) in enumerate(zip(groups, gates)) for gap in gaps if gap.pads]
         blocked = set()

@@ -44,6 +44,7 @@ class Arrangement:
     cost: float = 0.0
     sides: list = None          # per slot, the side of its cascode place (-1 left, +1 right), None without cascodes
     cascoded: list = None       # per row, whether each slot's cascode place holds a cascode gate
+    top_net: str = None         # the gate net contacted over each group first, with cascodes
 
 
 def source_net(branch, sources):

@@ -2,7 +2,7 @@
 
 import math
 
-from ..blocks.nbias import Capacitor, Device, Sizing
+from ..blocks.nbias import RB_W, Capacitor, Device, Sizing
 from ..primitives import mim
 from ..primitives.resistor import leg_length, leg_ohms
 from . import bins, fit, tempco
@@ -36,7 +36,6 @@ KICK = Device(0.5, 7.5, 2)
 CAP = Capacitor(22.0, 22.0)
 # Dummy gates sit 10 % inside the kit's shortest bin (0.15 to 0.18 um), clear of its edges like every other gate.
 DUMMY_L = 0.165
-RB_W = 0.35
 RB_FOLD = 16
 
 # start-up targets
