@@ -3,6 +3,8 @@ nbias outputs at three compliance voltages
 * every output at half the supply, then at 0.3 V, then 0.3 V under the supply
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vlevel level 0 pwl(0 0 10u {vdd/2} 2.01m {vdd/2} 2.02m 0.3 2.52m 0.3 2.53m {vdd-0.3} 3.03m {vdd-0.3})
+* Breakpoints every microsecond over the supply ramp and 2 us past it, so the step there is at most 1 us
+Vwup wup 0 pulse(0 1 0 1u 1u 1u 4u 3)
 Vzcd_st level zcd_st 0
 Vzcd_dd level zcd_dd 0
 Vilim_ref level ilim_ref 0

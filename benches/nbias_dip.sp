@@ -4,9 +4,12 @@ nbias restart after supply dips
 .param vlow=0 tdip=1.01m tedge=10u thold=1m
 Vdd vdd 0 pwl(0 0 10u {vdd} {tdip} {vdd} {tdip+tedge} {vlow} {tdip+tedge+thold} {vlow} {tdip+2*tedge+thold} {vdd})
 
-* Each edge of this pulse is a breakpoint, so the step is at most 1 us from the end of the return on, where the
-* restart is read.
-Vwindow window 0 pulse(0 1 {tdip+2*tedge+thold} 1u 1u 0 2u)
+* Breakpoints every microsecond over each supply edge, from its start to 2 us past its end, so the step there is
+* at most 1 us. A pulse of zero width gives breakpoints in its first period alone, so each window is a train of
+* three 4 us pulses. Elsewhere the step may grow to 10 us.
+Vwup wup 0 pulse(0 1 0 1u 1u 1u 4u 3)
+Vwdown wdown 0 pulse(0 1 {tdip} 1u 1u 1u 4u 3)
+Vwback wback 0 pulse(0 1 {tdip+tedge+thold} 1u 1u 1u 4u 3)
 Ehalf half 0 vdd 0 0.5
 Vzcd_st half zcd_st 0
 Vzcd_dd half zcd_dd 0

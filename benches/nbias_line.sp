@@ -2,6 +2,8 @@ nbias line sensitivity from 1.95 V down to 1.4 V
 
 * start-up at 1.95 V, then a slow fall to 1.4 V with a hold at 1.95 V, at the nominal supply, 1.6 V and 1.4 V
 Vdd vdd 0 pwl(0 0 10u 1.95 2.01m 1.95 2.31m {vdd} 2.81m {vdd} 3.21m 1.6 3.71m 1.6 4.11m 1.4 4.61m 1.4)
+* Breakpoints every microsecond over the supply ramp and 2 us past it, so the step there is at most 1 us
+Vwup wup 0 pulse(0 1 0 1u 1u 1u 4u 3)
 Ehalf half 0 vdd 0 0.5
 Vzcd_st half zcd_st 0
 Vzcd_dd half zcd_dd 0

@@ -2,6 +2,8 @@ nbias output currents under mismatch
 
 * supply ramp, outputs held at half the supply
 Vdd vdd 0 pwl(0 0 10u {vdd})
+* Breakpoints every microsecond over the supply ramp and 2 us past it, so the step there is at most 1 us
+Vwup wup 0 pulse(0 1 0 1u 1u 1u 4u 3)
 Ehalf half 0 vdd 0 0.5
 Vzcd_st half zcd_st 0
 Vzcd_dd half zcd_dd 0

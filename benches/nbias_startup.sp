@@ -4,9 +4,6 @@ nbias output currents after a fast and a slow supply ramp
 .param tramp=10u
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 
-* Each edge of this pulse is a breakpoint, so the step is at most 1 us from the end of the ramp on, where the figures
-* are read. Before that the step may grow to 10 us: 1 us steps through the whole slow ramp took 122 s at 85 C.
-Vwindow window 0 pulse(0 1 {tramp} 1u 1u 0 2u)
 Ehalf half 0 vdd 0 0.5
 Vzcd_st half zcd_st 0
 Vzcd_dd half zcd_dd 0
@@ -27,14 +24,15 @@ set wr_vecnames
 * print 16 digits, because the default nine would give equal times to the sub-ps steps taken late in a run
 set numdgt=15
 
-* run the fast ramp, 10 us and 1.2 ms after it
+* run the fast ramp, 10 us and 1.2 ms after it, at 1 us steps throughout
 tran 1u 1.21m 0 1u uic
 foreach out zcd_st zcd_dd ilim_ref ilim_sns mppt uvlo ldo_ea ldo_safe
   let $out = i(v$out)
 end
 wrdata startup_fast.txt zcd_st zcd_dd ilim_ref ilim_sns mppt uvlo ldo_ea ldo_safe
 
-* rerun with the slow ramp, 10 ms and 1.2 ms after it
+* Rerun with the slow ramp, 10 ms and 1.2 ms after it. The step may grow to 10 us, which moves VDD by 1.95 mV at
+* most, because 1 us steps through the whole ramp took up to 126 s at 85 C.
 alterparam tramp=10m
 reset
 tran 1u 11.2m 0 10u uic

@@ -197,7 +197,7 @@ The third round looked where the benches and the grid did not: the schematic at 
    * - DR28
      - ``signoff sim signoff/nbias.toml startup --corner tt --schematic`` took 19 s at -20 C and 126 s at 85 C on one core, where the slow ramp alone took 122 s because the deck forced 1 us steps for 11.2 ms.
      - Medium
-     - A pulse source in the startup and dip decks puts a breakpoint every microsecond from the end of the ramp or of the return on, where the figures are read, and the step may grow to 10 us before that.
+     - A pulse source in the startup and dip decks was meant to put a breakpoint every microsecond from the end of the ramp or of the return on, and the step may grow to 10 us before that. The pulse had zero width, which ngspice breaks only in its first period, so the step grew back to 10 us 2 us after the edge (found under DR32, where the decks were mended).
      - On one core, ``goalbias.startup.simulate`` ran both ramps at tt, 85 C and 1.8 V in 12.2 s, and ``goalbias.startup.simulate_dips`` ran the three dips at ff, low resistors, 85 C and 1.8 V in 14.3 s. tests/test_startup.py and tests/test_dip.py hold the readers' ramps, levels and windows to the decks. The README gives ``signoff run signoff/nbias.toml`` and ``.ci/run`` on 8 and 2 cores.
    * - DR24
      - 15 of 37 accepted requests of a fresh draw (seed 1221) failed the kit's DRC (li.5, licon.1 to licon.3, met2.2), each with a width or length that is an odd multiple of 5 nm. A centre fell halfway between grid points, and edges set from it were rounded apart by float error: li1 0.075 um past a licon, gate licons 0.165 um wide or apart, met2 spines 0.135 um apart. The grid's own cells used even sizes, so CI never drew one.
@@ -214,3 +214,38 @@ The third round looked where the benches and the grid did not: the schematic at 
      - High
      - The block is one list of primitive requests, each named nbias_<part>, and the nets between them (``parts`` in goalbias/blocks/nbias.py, made from the sizing). cells/nbias.spice is written from that list, with each request's own netlist as a subcircuit, dummies included, instantiated in the nbias subcircuit. The mirror draws each unit's cascode on its strip (``cascode``, ``cascode_l``), takes a source net for each branch and one branch (a diode stack or a MOS capacitor), so every device of the block, RB, CX and the start-up included, lies in one of seven requests.
      - Until the block's layout exists, the grid cells nbias_nunits, nbias_punits and nbias_ndiode, which are the block's own requests drawn by goalbias/grid.py, and mirror_moscap pass drc, lvs (45, 22, 24 and 8 devices with their dummies), pex and lef in ``signoff run signoff/primitives.toml``, with ``make check-extracted`` (units, stacks, cascodes and source nets of every branch) and ``make check-lod`` on them. tests/test_nbias_sizing.py holds every device of the circuit in a part and each instance's nets to its part's ports in order, and the block's rows were judged again on the new schematic. The block's own LVS waits for its layout (nbias:lvs on the pending list).
+
+Review of the dip band, the bench's stepping, the surviving mutants and wide units
+----------------------------------------------------------------------------------
+
+The fourth round looked at main (commit 14dbd76) outside CI: the restart after brown-outs from 1.4 V at levels between those of the rows, the time step over the dip bench's edges, a one-line mutation probe of the code of the last three issues (seed 7331), and requests at the ends of the README's bounds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 28 28
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - DR31
+     - Dips from 1.4 V to 0.85, 0.9 and 0.95 V for 1 ms restarted in 204 to 403 us at ss and -20 C, and only the dip to 0.8 V was in a row. During the dip the pfet units lose their VSG and the core stops; on the return X rises by only 0.28 to 0.61 V, at or under the nfet threshold, so MS1 gives little or no kick.
+     - Medium
+     - The band is a row of the project's own, restart_after_brownout_dip, run from 1.4 V at every corner at -20 and 27 C, with the levels 1.0, 0.95, 0.9, 0.85 and 0.75 V one after another in one run of the brownout bench. It misses and stands in signoff/pending with its figures and the mechanism. Closing the band takes a kick of lower threshold or a core that keeps running under 1 V, which is not studied yet.
+     - restart_after_brownout_dip (signoff/nbias.toml), missed on the schematic at 402.9 us (ss, -20 C, 0.85 V); at -20 C 0.85 V misses at every corner, 0.9 V at 9, 0.75 V at 5 and 0.95 V at 4 of the 11, 1.0 V passes (158 us at most), and every level passes at 27 C (183 us at most). doc/dip_band.rst (``python -m goalbias.sizing.dip_band``) gives the band's edges from 0.60 to 1.05 V: at -20 C it passes at 0.70 V and again from 1.0 V, so 0.75 V, which the review did not name, joined the row. tests/test_brownout.py holds the brown-out reader to hand figures and the deck to the reader's levels and times, and tests/test_dip_band.py the study's reading of the band.
+   * - DR32
+     - With the bench's stepping, a dip to 0.85 V at sf with high resistors, -20 C and 1.4 V ended with every output held at 4.76 uA: within 3 us of the 10 us return edge VBP fell to -0.55 V and S2 to -0.66 V. The step was limited only from the end of the edge, and only for 2 us, because the decks' breakpoint pulse had zero width.
+     - Medium
+     - Every supply edge of every deck carries a train of three 4 us pulses from its start to 2 us past its end, so it is stepped at 1 us or finer, and the fast ramp runs at 1 us throughout. The slow ramp of 10 ms and the line bench's falls of 300 to 500 us are stepped at up to 10 us.
+     - tests/test_bench_steps.py reads every deck that signoff/nbias.toml names, at 1.4, 1.8 and 1.95 V, and fails on an edge stepped coarser than 1 us or a ramp coarser than 10 us; its own cases fail a deck without its return window, one with breakpoints 1.01 us apart, one that ends inside the edge and one with a pulse of zero width. The latch did not recur in the runs made here: the same dip as a fourth run of copies of the dip deck, with the old stepping, with the windows or with 1 us steps throughout, restarted in 313.7 to 314.1 us, and in the brownout bench in 314.1 us. The README names the runs that changed with the windows.
+   * - DR33
+     - With seed 7331, 28 of 40 one-line mutations of the code of the last three issues were caught. The survivors: a request summary with ``"capacitor": false`` read as a capacitor, a stray-unit count in a message, ``sources`` as a tuple from Python, the inner nodes of a unit folded across two places merged into one, the arrangement with fewer li joins chosen, the supply named in the sizing report, and five in the start-up study's driver.
+     - Medium
+     - A short test for each, and a grid cell with a stack folded across two places.
+     - tests/test_checks.py: ``test_capacitor_false_in_a_summary_is_read_as_a_mirror`` and ``test_stray_units_are_counted_on_their_own_branch``. tests/test_mirror_sources.py: ``test_source_tuple_draws_the_cell_of_the_list``, ``test_folded_units_keep_their_inner_nodes_apart`` and ``test_the_order_that_joins_most_columns_in_li_is_chosen`` (mirror_p_separate at rows A B B C B A, 2 li joins and 10 met1 tracks). tests/test_nbias_sizing.py: ``test_report_names_the_supply_of_the_kick_threshold``. tests/test_startup_study.py: the row labels, the report path that ``main`` prints, a report that docutils parses without warnings, the floor of the reader's ``FLOOR_A`` (which the report text had hard-coded; it now follows the reader), and a second write that replaces the report. Each of the eleven mutations, applied alone to a copy, fails its test. The grid cell mirror_folded_stack (stack 4 in two places of two gates) passes drc, lvs, pex and lef in ``signoff run signoff/primitives.toml``.
+   * - DR34
+     - ``goalbias mirror --dev pfet_01v8 --ratio 1:1 --w 29 --l 16 --stack 1 --dummies --diode`` was refused with a message about ``rows``, which the request did not give, though the README allows ``w`` up to 100 um.
+     - Medium
+     - A unit whose row lies out of tap reach is drawn as the fewest equal fingers of at most 25 um on the 5 nm grid, each placed as a unit of its own branch with its own inner nodes; the summary, the netlist and the extracted-size check carry the fingers. A far row at the top of its group now starts a new group under it. Building a cell no longer keeps the joins of a rejected trial of even groups, which had shorted S to B across an inner tap strip in the first draw of the wide cell. A request still refused names ``w`` and its true bound, or ``rows`` only when you gave it.
+     - The grid cell mirror_wide_fingers (pfet 1:1, W = 100 um, L = 16 um, four fingers of 25 um in each unit, 3757.71 um2 against 3634.22 um2 for Magic's two devices of nf = 4) passes drc, lvs, pex and lef, and its own area row. tests/test_fingers.py: the review's request draws as two fingers of 14.5 um, the netlist holds each branch's full W, the extracted-size check passes on Magic's netlist of the grid cell and fails on a missing or narrow finger and against a summary without fingers, a width that splits into no equal fingers and a request whose fingers pass the bounds are refused with ``w`` named, and the bound given draws while 5 nm more is refused. The 76 cells of the grid before the change draw the same polygons and views.

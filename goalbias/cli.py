@@ -208,15 +208,16 @@ def _parser():
     command = commands.add_parser("grid", help="write every cell of the primitive grid", formatter_class=defaults)
     command.add_argument("-o", "--output", default="build/primitives", help="folder")
 
-    command = commands.add_parser("check", help="run an own check on written cells", formatter_class=defaults)
-    command.add_argument("check", choices=sorted(CHECKS))
-    command.add_argument("cells", nargs="*", help="cell names; every grid cell when left out")
-    command.add_argument("--dir", default="build/primitives", help="folder of the written views")
-    command.add_argument("--extracted", default="build/extracted", help="folder of signoff extract's netlists")
+    check = commands.add_parser("check", help="run an own check on written cells", formatter_class=defaults,
+                                description="The options may stand anywhere after check, among the cell names too.")
+    check.add_argument("check", choices=sorted(CHECKS))
+    check.add_argument("cells", nargs="*", help="cell names; every grid cell when left out")
+    check.add_argument("--dir", default="build/primitives", help="folder of the written views")
+    check.add_argument("--extracted", default="build/extracted", help="folder of signoff extract's netlists")
 
     for name, what in NOT_BUILT.items():
         commands.add_parser(name, help=f"{what} (not built yet)")
-    return parser
+    return parser, check
 
 
 def main(argv=None):
@@ -224,7 +225,13 @@ def main(argv=None):
     if argv and argv[0] in NOT_BUILT:
         print(f"goalbias: {NOT_BUILT[argv[0]]} is not built yet; signoff/pending lists it", file=sys.stderr)
         return 2
-    args = _parser().parse_args(argv)
+    parser, check = _parser()
+    if argv[:1] == ["check"]:
+        # Argparse takes the check name and the cells in one go, so an option between them would end the cells;
+        # the check's own parser reads its options first and its names after.
+        args = check.parse_intermixed_args(argv[1:], argparse.Namespace(command="check"))
+    else:
+        args = parser.parse_args(argv)
     try:
         if args.command in PRIMITIVES:
             _output(args.output)

@@ -43,14 +43,17 @@ REQUESTS = {
                      "dummies": True, "dummy_l": 0.165, "diode": True, "sources": "common"},
     "mirror_moscap": {"primitive": "mirror", "dev": "nfet_01v8", "ratio": [4], "w": 5, "l": 10, "stack": [1],
                       "dummies": True, "dummy_l": 0.15, "diode": False, "sources": "common", "capacitor": True},
+    "mirror_wide_fingers": {"primitive": "mirror", "dev": "pfet_01v8", "ratio": [1, 1], "w": 100, "l": 16,
+                            "stack": [1, 1], "dummies": True, "dummy_l": 0.15, "diode": True, "sources": "common",
+                            "fingers": 4},
 }
 
 # mirror keys compared when the request gives them
 MIRROR_OPTIONS = ("dummy_l", "diode", "sources")
 
-# A request without these keys wants a summary without them, because goalbias
-# writes the cascode keys only for a cascoded branch and capacitor only when true.
-MIRROR_ONLY_WHEN_SET = ("cascode", "cascode_l", "capacitor")
+# A request without these keys wants a summary without them, because goalbias writes the cascode keys only for
+# a cascoded branch, capacitor only when true and fingers only for a unit split into them.
+MIRROR_ONLY_WHEN_SET = ("cascode", "cascode_l", "capacitor", "fingers")
 
 # specs held against Magic's devices, told apart from the own area rows by name
 MAGIC_SPECS = ("mirror_area", "mirror_area_1_8", "mirror_area_p_1_1", "mirror_area_short_dummies",
@@ -151,14 +154,20 @@ def magic_devices(name, request, summary=None):
     if any(cascodes) and not positive(request.get("cascode_l")):
         raise CompareError(f"{name}: cascode_l = {request.get('cascode_l')!r} is not a positive number")
 
+    # a unit of several fingers takes as many of Magic's fingers, each of the finger's width
+    fingers = request.get("fingers", 1)
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise CompareError(f"{name}: fingers = {fingers!r} is not a whole number of at least 1")
     model = MAGIC_NAMES[request["dev"]]
-    w = float(request["w"])
+    w = float(request["w"]) / fingers
     devices = []
     for branch, (units, stack, cascode) in enumerate(zip(ratio, stacks, cascodes), 1):
         for gate in range(1, stack + 1):
-            devices.append(Device(f"{name}_branch{branch}_gate{gate}", model, w, float(request["l"]), units))
+            devices.append(Device(f"{name}_branch{branch}_gate{gate}", model, w, float(request["l"]),
+                                  units * fingers))
         if cascode:
-            devices.append(Device(f"{name}_branch{branch}_cascode", model, w, float(request["cascode_l"]), units))
+            devices.append(Device(f"{name}_branch{branch}_cascode", model, w, float(request["cascode_l"]),
+                                  units * fingers))
     return devices
 
 

@@ -83,6 +83,13 @@ CELLS = {
     "mirror_odd_diode": lambda: mirror("nfet_01v8", ratio=[1], w=0.455, l=4.955, stack=5),
     "mirror_odd_moscap": lambda: mirror("pfet_01v8", ratio=[3], w=2.965, l=2.315, stack=2, diode=False,
                                         capacitor=True),
+    # a stack of four folded across two places of two gates, each with inner nodes of its own; no rows given, so
+    # the fault mirror_stack_ignored still builds the grid
+    "mirror_folded_stack": lambda: mirror("nfet_01v8", ratio=[1, 1], w=2, l=8, stack=4),
+    # the widest unit at the longest gate, drawn as four fingers of 25 um
+    "mirror_wide_fingers": lambda: mirror("pfet_01v8", ratio=[1, 1], w=100, l=16, stack=1),
+    # fingers at sizes on odd multiples of 5 nm: three of 19.005 um, cascoded
+    "mirror_odd_fingers": lambda: mirror("nfet_01v8", ratio=[1, 1], w=57.015, l=15.995, cascode=True, cascode_l=0.515),
 }
 
 

@@ -31,6 +31,11 @@ DIP_AT_S = 1.01e-3
 DIP_EDGE_S = 10e-6
 DIP_HOLD_S = 1e-3
 
+# brown-outs of the brownout bench, one after another in one run, each followed by the start-up window
+BROWNOUTS_V = {"1v00": 1.0, "0v95": 0.95, "0v90": 0.9, "0v85": 0.85, "0v75": 0.75}
+BROWNOUT_FILE = "brownout.txt"
+BROWNOUT_CYCLE_S = 2 * DIP_EDGE_S + DIP_HOLD_S + SETTLE_S
+
 
 @dataclass(frozen=True)
 class Startup:
@@ -158,17 +163,22 @@ def dip_filename(dip):
     return f"dip_{dip}.txt"
 
 
-def dip_times():
+def dip_times(dip_at=DIP_AT_S):
     """Start of the return edge and its end, when the restart is counted from."""
-    back = DIP_AT_S + DIP_EDGE_S + DIP_HOLD_S
+    back = dip_at + DIP_EDGE_S + DIP_HOLD_S
     return back, back + DIP_EDGE_S
 
 
-def restart(output, time, current):
+def brownout_at(index):
+    """Start of the brown-out of the given place in the run."""
+    return DIP_AT_S + index * BROWNOUT_CYCLE_S
+
+
+def restart(output, time, current, dip_at=DIP_AT_S):
     """Current at the end of the dip, and the peak, settled value and restart time after the supply returns."""
-    back, returned = dip_times()
-    if time[0] > DIP_AT_S:
-        raise CheckError(f"{output}: the trace starts at {time[0]:g} s, after the dip starts at {DIP_AT_S:g} s")
+    back, returned = dip_times(dip_at)
+    if time[0] > dip_at:
+        raise CheckError(f"{output}: the trace starts at {time[0]:g} s, after the dip starts at {dip_at:g} s")
 
     # average the last 100 us of the dip
     floor_time, floor_current = _span(time, current, back - AVERAGE_S, back)
@@ -186,6 +196,14 @@ def read_dip(folder, dip):
     path = os.path.join(folder, dip_filename(dip))
     time, currents = read_traces(path)
     return [restart(name, time, currents[name]) for name in OUTPUTS]
+
+
+def read_brownouts(folder):
+    """One Restart for each output, in port order, for every brown-out of the run, deepest last."""
+    path = os.path.join(folder, BROWNOUT_FILE)
+    time, currents = read_traces(path)
+    return {level: [restart(name, time, currents[name], brownout_at(index)) for name in OUTPUTS]
+            for index, level in enumerate(BROWNOUTS_V)}
 
 
 def _run(deck_path, folder, schematic, at, vdd):

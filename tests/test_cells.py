@@ -35,8 +35,9 @@ def test_area_is_bounding_box(cells, name):
 def test_spice_has_one_line_per_gate(cells, name):
     cell = cells[name]
     request = cell.request
-    gates = sum(units * stack for units, stack in zip(request["ratio"], request["stack"]))
-    gates += sum(units for units, cascoded in zip(request["ratio"], request.get("cascode", [])) if cascoded)
+    fingers = request.get("fingers", 1)
+    gates = fingers * sum(units * stack for units, stack in zip(request["ratio"], request["stack"]))
+    gates += fingers * sum(units for units, cascoded in zip(request["ratio"], request.get("cascode", [])) if cascoded)
     if request["dummies"]:
         gates += 2 * len(cell.report["rows"])
     devices = [line for line in cell.spice_text().splitlines() if line.startswith("X")]

@@ -1018,3 +1018,46 @@ def test_ring_check_scope_holds_the_pnp_arrays_and_not_the_mim_arrays():
     from goalbias import cli
     print("pnp ring check: scope of check ring")
     assert "pnp" in cli.SCOPE["ring"] and "mim" not in cli.SCOPE["ring"]
+
+
+# a capacitor flag of false, and the count of stray units
+
+ONE_BRANCH = """.subckt one_branch G S D1 B
+X0 D1 G S B sky130_fd_pr__nfet_01v8 w=2 l=4
+X1 S G D1 B sky130_fd_pr__nfet_01v8 w=2 l=4
+.ends one_branch
+"""
+REQUEST_ONE_BRANCH = {"primitive": "mirror", "dev": "nfet_01v8", "ratio": [2], "w": 2.0, "l": 4.0, "stack": [1],
+                      "dummies": False, "diode": False, "sources": "common"}
+
+
+@pytest.mark.parametrize("request_, case", [(REQUEST_ONE_BRANCH, None), (REQUEST_1_1_3, "mirror_1_1_3.spice"),
+                                            (REQUEST_CASCODE, "mirror_cascode.spice")],
+                         ids=["one-branch", "three-branches", "cascoded"])
+def test_capacitor_false_in_a_summary_is_read_as_a_mirror(tmp_path, request_, case):
+    # write both summaries as JSON, so the flag is read back as the check reads it
+    text = ONE_BRANCH if case is None else read_case(case)
+    (tmp_path / "extracted").mkdir()
+    for cell, request in (("without", request_), ("false", dict(request_, capacitor=False))):
+        write_summary(tmp_path / "views", cell, request)
+        (tmp_path / "extracted" / f"{cell}.spice").write_text(text)
+    plain_problems, plain = extracted.check(tmp_path / "views", tmp_path / "extracted", "without")
+    problems, report = extracted.check(tmp_path / "views", tmp_path / "extracted", "false")
+    print(report)
+    assert plain_problems == []
+    assert problems == []
+    assert report == plain.replace("without: ", "false: ")
+    assert all(not branch["capacitor"] for branch in extracted.expected(dict(request_, capacitor=False))["branches"])
+
+
+def test_stray_units_are_counted_on_their_own_branch():
+    # two of the three units of D3 stay on S where the request gives D3 a source of its own
+    netlist = netlist_1_1_3()
+    netlist["ports"].insert(netlist["ports"].index("S") + 1, "S3")
+    moved = next(device for device in netlist["devices"] if device["name"] == "X6")
+    assert moved["nets"] == ["net_9_355_5_905", "G", "S", "B"]
+    moved["nets"][2] = "S3"
+    problems, lines = extracted.compare(dict(REQUEST_1_1_3, sources=["S", "S", "S3"]), netlist)
+    print(problems)
+    assert problems == ["branch D3: 2 units end on S, S3 requested"]
+    assert "branch D3: requested 3 units of stack 2, extracted 3 units of stack 2" in lines

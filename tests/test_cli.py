@@ -38,6 +38,56 @@ def test_check_on_a_folder_without_views_cannot_run(tmp_path, check, folder):
     assert " 0 failed" not in result.stdout
 
 
+@pytest.fixture(scope="module")
+def two_rings(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("views")
+    for name in ("r1", "r2"):
+        goalbias.ring("ptap", inner=(5, 3), name=name).write(str(folder / f"{name}.gds"))
+    return str(folder)
+
+
+@pytest.mark.parametrize("words", [["--dir", "{dir}", "area", "r1", "r2"], ["area", "--dir", "{dir}", "r1", "r2"],
+                                   ["area", "r1", "--dir", "{dir}", "r2"], ["area", "r1", "r2", "--dir", "{dir}"],
+                                   ["area", "--extracted", "{dir}", "r1", "--dir", "{dir}", "r2"]],
+                         ids=["before-the-name", "after-the-name", "between-the-cells", "after-the-cells", "both"])
+def test_check_options_stand_anywhere_after_check(two_rings, words):
+    result = run_cli("check", *[word.format(dir=two_rings) for word in words])
+    assert result.returncode == 0
+    assert result.stdout.splitlines()[-1] == "check area: 2 passed, 0 failed"
+    assert "r1: " in result.stdout and "r2: " in result.stdout
+
+
+def test_check_options_after_the_name_reach_the_check(two_rings, tmp_path, monkeypatch, capsys):
+    from goalbias import cli
+    calls = []
+    monkeypatch.setattr(cli, "run_check", lambda *args: calls.append(args) or 0)
+    views, netlists = two_rings, str(tmp_path / "extracted")
+    assert cli.main(["check", "extracted", "r1", "--extracted", netlists, "r2", "--dir", views]) == 0
+    assert cli.main(["check", "--dir", views, "extracted", "--extracted", netlists, "r1", "r2"]) == 0
+    print(f"check runs: {calls}")
+    assert calls == [("extracted", ["r1", "r2"], views, netlists)] * 2
+
+
+@pytest.mark.parametrize("words, message", [
+    (["area", "r1", "--dir"], "argument --dir: expected one argument"),
+    (["area", "--nokit", "r1"], "unrecognized arguments: --nokit"),
+    (["nokit", "--dir", "{dir}", "r1"], "argument check: invalid choice: 'nokit'"),
+], ids=["folder-left-out", "unknown-option", "unknown-check"])
+def test_check_options_that_cannot_be_read_are_refused(two_rings, words, message):
+    result = run_cli("check", *[word.format(dir=two_rings) for word in words])
+    assert result.returncode == 2
+    assert f"goalbias check: error: {message}" in result.stderr
+    assert result.stdout == ""
+
+
+def test_check_with_its_folder_missing_after_the_cells_cannot_run(tmp_path):
+    missing = tmp_path / "missing"
+    result = run_cli("check", "area", "r1", "--dir", str(missing))
+    assert result.returncode == 1
+    assert f"r1: FAIL {missing / 'r1.json'}: missing" in result.stdout
+    assert "check area: 0 passed, 1 failed" in result.stdout
+
+
 def test_check_with_an_empty_list_fails(capsys):
     from goalbias import cli
     assert cli.run_check("area", [], "build/primitives", "build/extracted") == 1

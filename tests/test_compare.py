@@ -22,8 +22,8 @@ STEP_UM = 0.005
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 SPECS = os.path.join(CASES, "compare_specs.toml")
 REAL_SPECS = os.path.join(compare.ROOT, "signoff", "primitives.toml")
-OWN_WITHIN = {"nbias_ndiode": 99.19, "mirror_moscap": 286.23}
-MIRROR_OPTIONS = ("dummy_l", "diode", "sources", "cascode", "cascode_l", "capacitor")
+OWN_WITHIN = {"nbias_ndiode": 99.19, "mirror_moscap": 286.23, "mirror_wide_fingers": 3757.71}
+MIRROR_OPTIONS = ("dummy_l", "diode", "sources", "cascode", "cascode_l", "capacitor", "fingers")
 
 
 def line(cell="probe_nfet", device=NFET, w="1", l="4", nf="1", gds=(5.85, 2.99), box=(5.96, 3.10)):
@@ -574,7 +574,8 @@ def test_own_area_rows_of_the_project():
     print(specs)
     assert [(spec, cell) for spec, cell, _ in specs] == [
         ("nbias_nunits_area", "nbias_nunits"), ("nbias_punits_area", "nbias_punits"),
-        ("nbias_ndiode_area", "nbias_ndiode"), ("mirror_moscap_area", "mirror_moscap")]
+        ("nbias_ndiode_area", "nbias_ndiode"), ("mirror_moscap_area", "mirror_moscap"),
+        ("mirror_wide_fingers_area", "mirror_wide_fingers")]
 
 
 def test_own_area_rows_leave_out_magic_rows_and_other_figures():

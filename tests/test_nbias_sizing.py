@@ -235,6 +235,37 @@ def test_report_holds_the_kick_overdrive_limit(chosen, monkeypatch, margin, fail
     assert any(problem.startswith("kick overdrive") and "at sf" in problem for problem in problems) == fails
 
 
+def test_report_names_the_supply_of_the_kick_threshold(chosen, monkeypatch):
+    lines, _ = sizing.report(chosen)
+    ramp = next(line for line in lines if line.startswith("X after a ramp"))
+    kick = next(line for line in lines if line.startswith("kick overdrive"))
+    print(ramp)
+    print(kick)
+
+    # the ramp's end and the kick's supply are one, and every margin is X's level there over the threshold
+    ramp_v, level = (float(value) for value in re.match(r"X after a ramp to (\S+) V: (\S+) V ", ramp).groups())
+    kick_v, temp_c = (float(value) for value in re.match(r"kick overdrive .* at (\S+) V and (\S+) C: ", kick).groups())
+    assert ramp_v == kick_v == sizing.VDD_MIN and temp_c == sizing.COLD_C
+    assert level == pytest.approx(sizing.x_start(chosen, kick_v), abs=5e-4)
+    table = fit.table()
+    for corner in sizing.fit_corners(table):
+        margin = sizing.x_start(chosen, kick_v) - fit.lookup(table, corner, sizing.COLD_C, "nfet", "vt0_v")
+        assert f"{corner} {margin * 1e3:.0f} mV" in kick, corner
+
+    # a margin under the limit is named at the same supply
+    real = fit.lookup
+
+    def lookup(data, corner, temp_c, *keys):
+        if keys == ("nfet", "vt0_v") and temp_c == sizing.COLD_C and corner == "ss":
+            return sizing.x_start(chosen, sizing.VDD_MIN) - 0.2
+        return real(data, corner, temp_c, *keys)
+
+    monkeypatch.setattr(fit, "lookup", lookup)
+    _, problems = sizing.report(chosen, table)
+    print(problems)
+    assert f"kick overdrive 200 mV at ss, {kick_v:g} V and {sizing.COLD_C} C, under 300 mV" in problems
+
+
 def test_kick_overdrive_fails_on_a_table_without_thresholds(chosen):
     with pytest.raises(KeyError):
         sizing.kick_overdrive(chosen, {"points": {"tt": {"-20": {"nfet": {"n": 1.45}}}}})

@@ -157,10 +157,22 @@ def _sources(request, count):
     return sources
 
 
+def _fingers(request):
+    """Parallel fingers of every unit, 1 when the request holds none."""
+    fingers = request.get("fingers", 1)
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise CheckError(f"the request's fingers {fingers!r} is not a whole number of at least 1")
+    return fingers
+
+
 def expected(request):
-    """Model, sizes, and each branch's drain, source, gate, units, stack and cascode, from a mirror or pair request."""
+    """Model, sizes, and each branch's drain, source, gate, units, stack and cascode, from a mirror or pair request.
+
+    A unit of several fingers is that many parallel chains of the finger's width, so a branch counts its fingers.
+    """
     model = MODELS[request["dev"]]
     stacks = request["stack"]
+    fingers = _fingers(request)
     branches = []
     cascode_l = None
     if request["primitive"] == "mirror":
@@ -175,21 +187,22 @@ def expected(request):
                 drain = sources[index]
             else:
                 drain = "G" if index == 0 and request["diode"] else f"D{index + 1}"
-            branches.append({"drain": drain, "source": sources[index], "gate": "G", "units": units, "stack": stack,
-                             "cascode": cascodes[index], "capacitor": capacitor})
+            branches.append({"drain": drain, "source": sources[index], "gate": "G", "units": units * fingers,
+                             "stack": stack, "cascode": cascodes[index], "capacitor": capacitor})
         if any(cascodes):
             cascode_l = request.get("cascode_l")
     else:
         for index, (units, stack) in enumerate(zip(request["units"], stacks)):
-            branches.append({"drain": f"D{index + 1}", "source": None, "gate": f"G{index + 1}", "units": units,
-                             "stack": stack, "cascode": False, "capacitor": False})
+            branches.append({"drain": f"D{index + 1}", "source": None, "gate": f"G{index + 1}",
+                             "units": units * fingers, "stack": stack, "cascode": False, "capacitor": False})
     gates = {}
     for branch in branches:
         gates[branch["gate"]] = gates.get(branch["gate"], 0) + branch["units"] * branch["stack"]
     for branch in branches:
         if branch["cascode"]:
             gates[CASCODE] = gates.get(CASCODE, 0) + branch["units"]
-    return {"model": model, "w": request["w"], "l": request["l"], "branches": branches, "gates": gates,
+    return {"model": model, "w": request["w"] / fingers, "l": request["l"], "branches": branches, "gates": gates,
+            "fingers": fingers, "unit_w": request["w"],
             "dummy_l": request.get("dummy_l"), "cascode_l": cascode_l}
 
 
@@ -234,6 +247,8 @@ def compare(request, netlist, tolerance=TOLERANCE):
     dummies = [device for device in devices if device["nets"][1] not in own]
     size_problems, lines = _sizes(active, want, tolerance) if active else ([], [])
     problems += size_problems
+    if want["fingers"] > 1:
+        lines.append(f"fingers: {want['fingers']} of {want['w']:g} um in each unit of {want['unit_w']:g} um")
 
     # cascode and dummy gates keep the unit's width at their own lengths
     for judged, devices_at, key, label in ((cascoded, cascodes, "cascode_l", "cascode"),

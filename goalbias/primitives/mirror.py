@@ -16,6 +16,11 @@ from .mirror_rows import (BAR_FAR, CONTACT, CONTACT_INSET, MARGIN, PAD, REACH, S
 from .ring import WIDTH as RING_WIDTH, draw_ring, tap_strip
 
 MAX_SLOTS = 2
+
+# A unit whose row lies out of tap reach is split into equal parallel fingers of at most this width; a lone row of
+# it lies within reach, because a lone row reaches about 28 um between the taps above and below it.
+FINGER_W = 25.0
+FINGER_TRIES = 3
 PACKABLE = 3.0         # outlines up to this aspect ratio compete on area
 SQUARENESS = 0.1       # area weight of each step of aspect ratio among those
 
@@ -61,26 +66,95 @@ def mirror(dev, ratio=(1, 1), w=2.0, l=8.0, stack=1, dummies=True, ring=None, di
     if rows is not None:
         rows = check_count("rows", rows, maximum=MAX_ROWS)
 
-    units = []
-    for branch, count in enumerate(ratio):
-        for _ in range(count):
-            units.append(Unit(branch, stacks[branch], len(units), cascodes[branch]))
-
-    cell = Cell(name or _default_name(dev, ratio, w, l, stacks, dummies, diode, sources, rows, dummy_l, cascodes,
-                                      cascode_l, capacitor))
-    cell.request = {"primitive": "mirror", "dev": dev, "ratio": ratio, "w": w, "l": l, "stack": stacks,
-                    "dummies": dummies, "dummy_l": dummy_l, "ring": ring, "diode": diode, "sources": sources,
-                    "rows": rows}
-    if any(cascodes):
-        cell.request.update(cascode=cascodes, cascode_l=cascode_l)
-    if capacitor:
-        cell.request["capacitor"] = True
+    name = name or _default_name(dev, ratio, w, l, stacks, dummies, diode, sources, rows, dummy_l, cascodes,
+                                 cascode_l, capacitor)
     nets = terminals(len(ratio), sources, diode, capacitor)
-    plan = choose_outline(units, w, l, dummies, diode, nets, rows, dummy_l=dummy_l, cascode_l=cascode_l)
     ports = ["G"] + (["C"] if any(cascodes) else []) + list(dict.fromkeys(nets.sources))
     ports += [net for net in dict.fromkeys(nets.drains) if net not in ports] + ["B"]
-    _Builder(cell, info, len(ratio), w, l, dummies, ring, nets).build(plan, ports)
-    return cell
+
+    def draw(fingers, width=w):
+        units = finger_units(ratio, stacks, cascodes, fingers)
+        cell = Cell(name)
+        cell.request = {"primitive": "mirror", "dev": dev, "ratio": ratio, "w": width, "l": l, "stack": stacks,
+                        "dummies": dummies, "dummy_l": dummy_l, "ring": ring, "diode": diode, "sources": sources,
+                        "rows": rows}
+        if any(cascodes):
+            cell.request.update(cascode=cascodes, cascode_l=cascode_l)
+        if capacitor:
+            cell.request["capacitor"] = True
+        finger_w = snap(width / fingers)
+        plan = choose_outline(units, finger_w, l, dummies, diode, nets, rows, dummy_l=dummy_l, cascode_l=cascode_l)
+        _Builder(cell, info, len(ratio), finger_w, l, dummies, ring, nets).build(plan, ports)
+        return cell
+
+    return with_fingers(w, sum(ratio), sum(count * stacks[branch] for branch, count in enumerate(ratio)), rows, draw)
+
+
+def finger_units(counts, stacks, cascodes, fingers):
+    """Every unit of every branch in order, each as its fingers."""
+    units = []
+    index = 0
+    for branch, count in enumerate(counts):
+        for _ in range(count):
+            for finger in range(fingers):
+                units.append(Unit(branch, stacks[branch], index, cascodes[branch], finger if fingers > 1 else None))
+            index += 1
+    return units
+
+
+class ReachError(RequestError):
+    """An outline with diffusion out of tap reach, which a narrower finger may cure."""
+
+
+def finger_counts(w, units, gates):
+    """Counts of equal fingers on the 5 nm grid for a unit too wide for one row, fewest first, inside the bounds."""
+    steps = round(w / GRID)
+    least = max(2, math.ceil(w / FINGER_W - 1e-9))
+    most = min(MAX_UNITS // units, MAX_GATES // gates)
+    return [count for count in range(least, most + 1) if steps % count == 0], least, most
+
+
+def widest_whole(w, draw):
+    """The widest unit on the grid, under w, that the request draws without fingers."""
+    low, high = round(rule("difftap.2") / GRID), round(w / GRID)
+    while high - low > 1:
+        middle = (low + high) // 2
+        try:
+            draw(1, middle * GRID)
+            low = middle
+        except RequestError:
+            high = middle
+    return round(low * GRID, 3)
+
+
+def with_fingers(w, units, gates, rows, draw):
+    """The cell drawn with whole units, or with each unit split into the fewest equal fingers that lie in tap reach."""
+    try:
+        return draw(1)
+    except ReachError as error:
+        refused = error
+    counts, least, most = finger_counts(w, units, gates)
+    for count in counts[:FINGER_TRIES]:
+        try:
+            cell = draw(count)
+        except ReachError as error:
+            refused = error
+            continue
+        cell.request["fingers"] = cell.report["fingers"] = count
+        return cell
+    if rows is not None:
+        raise refused
+    if most < least:
+        bound = FINGER_W * most if most >= 2 else widest_whole(w, draw)
+        raise RequestError("w", w, f"at most {bound:g} um for this request, because a unit whose row lies out of tap "
+                           f"reach is drawn as equal fingers of at most {FINGER_W:g} um, and the fingers of every unit "
+                           f"together may number at most {MAX_UNITS} and hold at most {MAX_GATES} gates")
+    if not counts:
+        lower = math.floor(w / (least * GRID)) * least * GRID
+        raise RequestError("w", w, f"a width that splits into {least} equal fingers on the {GRID * 1000:g} nm grid, "
+                           f"such as {lower:g} or {lower + least * GRID:g} um, because a unit whose row lies out of "
+                           f"tap reach is drawn as equal fingers of at most {FINGER_W:g} um")
+    raise RequestError("w", w, f"narrower: even as fingers the diffusion lies more than {REACH:g} um from a tap contact")
 
 
 def terminals(branches, sources, diode, capacitor=False):
@@ -341,6 +415,9 @@ class _Builder:
             if all(self._row_reach(trial, row) <= REACH for row in trial["rows"]):
                 groups, stack = even, trial
                 break
+        else:
+            # a trial leaves its own joins and tracks behind, so plan the split groups again
+            stack = self._stack_rows(groups)
         rows = stack["rows"]
 
         # diffusion and column contacts
@@ -488,15 +565,18 @@ class _Builder:
         far = [row.index for row in stack["rows"] if self._row_reach(stack, row) > REACH]
         if not far:
             return groups
+        # a far row at the top of its group starts the next group under it
         split = []
         cut = far[0]
+        if any(first == cut for first, _ in groups):
+            cut += 1
         for first, last in groups:
             if first < cut <= last:
                 split += [(first, cut - 1), (cut, last)]
             else:
                 split.append((first, last))
         if split == groups:
-            raise RequestError("rows", self.plan.rows, f"an outline whose diffusion lies within {REACH:g} um of a tap contact")
+            raise ReachError("rows", self.plan.rows, f"an outline whose diffusion lies within {REACH:g} um of a tap contact")
         return split
 
     def implants(self, inner, taps):
@@ -525,15 +605,15 @@ class _Builder:
 
                 # gates of the slot left to right, with the cascode on its side when the slot holds one
                 places = [(span, self.gate_nets[row.index][slot], self.l, unit.branch) for span in geometry.gate_x[slot]]
-                nodes = [f"u{unit.index}_{held[1]}_{gate}" for gate in range(1, plan.gates)]
+                nodes = [f"u{unit.label}_{held[1]}_{gate}" for gate in range(1, plan.gates)]
                 if plan.sides and plan.cascoded[row.index][slot]:
                     cascode = (geometry.cascode_x[slot], "C", geometry.cascode_l, None)
                     if geometry.sides[slot] < 0:
                         places.insert(0, cascode)
-                        nodes.insert(0, f"u{unit.index}_c")
+                        nodes.insert(0, f"u{unit.label}_c")
                     else:
                         places.append(cascode)
-                        nodes.append(f"u{unit.index}_c")
+                        nodes.append(f"u{unit.label}_c")
                 names = [row.nets[slot]] + nodes + [row.nets[slot + 1]]
                 for index, ((x0, x1), gate_net, length, branch) in enumerate(places):
                     count += 1

@@ -14,6 +14,11 @@ class Unit:
     stack: int
     index: int
     cascode: bool = False
+    finger: int = None      # place among the unit's parallel fingers, None for a unit of one
+
+    @property
+    def label(self):
+        return f"{self.index}" if self.finger is None else f"{self.index}f{self.finger}"
 
 
 @dataclass(frozen=True)
@@ -60,7 +65,7 @@ def drain_net(branch, diode, sources=None):
 
 
 def inner_net(unit, node):
-    return f"i{unit.index}_{node}"
+    return f"i{unit.label}_{node}"
 
 
 def _segments(order, gates, slots, rows):
@@ -297,7 +302,7 @@ def evaluate(arrangement, sources, diode, pitch_x, pitch_y):
 
 def _starts(units):
     """Three start orders: grouped by branch, dealt out branch by branch, and the largest branch split about the rest."""
-    grouped = sorted(units, key=lambda unit: (unit.branch, unit.index))
+    grouped = sorted(units, key=lambda unit: (unit.branch, unit.index, unit.finger or 0))
     queues = {}
     for unit in grouped:
         queues.setdefault(unit.branch, []).append(unit)

@@ -2,10 +2,10 @@
 
 from ..cell import Cell
 from ..requests import RequestError, check_choice, check_count
-from ..tech import DEVICES
+from ..tech import DEVICES, snap
 from .mirror import (MAX_BRANCH_UNITS, MAX_ROWS, MAX_STACK, MAX_UNITS, _Builder, _default_number, check_dummy_l,
-                     check_gates, check_unit, choose_outline, default_dummy_l)
-from .mirror_order import Arrangement, Unit, arrange, evaluate
+                     check_gates, check_unit, choose_outline, default_dummy_l, finger_units, with_fingers)
+from .mirror_order import Arrangement, arrange, evaluate
 
 PATTERNS = ("interdigitated", "common_centroid")
 
@@ -32,15 +32,8 @@ def pair(dev, w=2.0, l=8.0, stack=1, units=(1, 1), pattern="common_centroid", co
         rows = check_count("rows", rows, maximum=MAX_ROWS)
     sources = "common" if common_source else "separate"
 
-    all_units = []
-    for device, count in enumerate(counts):
-        for _ in range(count):
-            all_units.append(Unit(device, stack, len(all_units)))
-
-    cell = Cell(name or _default_name(dev, counts, w, l, stack, pattern, common_source, dummies, rows, dummy_l))
-    cell.request = {"primitive": "pair", "dev": dev, "units": counts, "w": w, "l": l, "stack": [stack, stack],
-                    "pattern": pattern, "common_source": common_source, "dummies": dummies, "dummy_l": dummy_l,
-                    "ring": ring, "rows": rows}
+    name = name or _default_name(dev, counts, w, l, stack, pattern, common_source, dummies, rows, dummy_l)
+    ports = ["G1", "G2"] + (["S"] if common_source else ["S1", "S2"]) + ["D1", "D2", "B"]
 
     def gate_net(device):
         return f"G{device + 1}"
@@ -51,11 +44,19 @@ def pair(dev, w=2.0, l=8.0, stack=1, units=(1, 1), pattern="common_centroid", co
         order = interdigitated(units_, slots, count)
         return evaluate(Arrangement(gates, slots, count, order), sources, False, pitch_x, pitch_y)
 
-    plan = choose_outline(all_units, w, l, dummies, False, sources, rows, gate_net, arranger,
-                          centroid_first=pattern == "common_centroid", dummy_l=dummy_l)
-    ports = ["G1", "G2"] + (["S"] if common_source else ["S1", "S2"]) + ["D1", "D2", "B"]
-    _Builder(cell, info, 2, w, l, dummies, ring, sources, gate_net).build(plan, ports)
-    return cell
+    def draw(fingers, width=w):
+        all_units = finger_units(counts, [stack, stack], [False, False], fingers)
+        cell = Cell(name)
+        cell.request = {"primitive": "pair", "dev": dev, "units": counts, "w": width, "l": l, "stack": [stack, stack],
+                        "pattern": pattern, "common_source": common_source, "dummies": dummies, "dummy_l": dummy_l,
+                        "ring": ring, "rows": rows}
+        finger_w = snap(width / fingers)
+        plan = choose_outline(all_units, finger_w, l, dummies, False, sources, rows, gate_net, arranger,
+                              centroid_first=pattern == "common_centroid", dummy_l=dummy_l)
+        _Builder(cell, info, 2, finger_w, l, dummies, ring, sources, gate_net).build(plan, ports)
+        return cell
+
+    return with_fingers(w, sum(counts), sum(counts) * stack, rows, draw)
 
 
 def interdigitated(units, slots, rows):

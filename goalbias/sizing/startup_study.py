@@ -194,8 +194,8 @@ def write_report(rows, elapsed_s, command, path=REPORT):
         f"Each start-up below replaced the block's own in the committed schematic, and the startup and dip benches "
         f"ran at {VDD:g} V and {TEMP_C:g} C, where the pfet threshold of the kit reaches about 1.15 V. A time is the "
         "last time any output lies outside 90 to 110 % of its settled value, counted from the end of the ramp or of "
-        "the return edge, and never means that the block had not settled above 5 nA 1.2 ms later. The dips hold "
-        f"VDD at {levels} for 1 ms.",
+        f"the return edge, and never means that the block had not settled above {startup.FLOOR_A * 1e9:g} nA "
+        f"{startup.SETTLE_S * 1e3:g} ms later. The dips hold VDD at {levels} for {startup.DIP_HOLD_S * 1e3:g} ms.",
         "",
         f"Run: ``{command}`` on {when}, {elapsed_s:.0f} s.",
         "",

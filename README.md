@@ -45,9 +45,11 @@ The same call from Python:
     m.gds("build/m.gds"); m.spice("build/m.spice"); m.lef("build/m.lef")
     m.area_um2
 
-Every unit is drawn at its full width W as one stack of series gates, with a contacted column at each end. The units lie in rows of one or two, and two units in a row share their middle column (a drain within one branch, or their source). Every row holds the same pattern, so the gate poly runs as one column from the bottom row to the gate strip over the top row, where one poly bar, licon row, li bar and met1 line join every gate on `G`. Each row holds one unit or two mirror-image units, every row is full, and every row turns the same way, so each active gate sees exactly the same length of diffusion (sa and sb) as the gates at its place in the other units. Where a row of two branches must share its source, a row of one branch shares its source too, although it could share its drain, because the first gate of each stack would otherwise lie at the row end in one row and beside the middle column in the next. The unit order counts such stack places as faults, like two nets on one column. Units are placed in a snake, row by row, to bring each branch's centroid to the centre, and `m.report` gives each branch's centroid offset in um and the outline's aspect ratio. The search starts from three orders (grouped by branch, dealt out one unit of each branch at a time, and the largest branch split in two halves about the others), improves each by swapping pairs of units and keeps the best. The reference branch's offset counts twice in that cost, because every other branch copies it. A stack that is long beside W is split over two or more rows, with the inner node contacted in both rows and joined in li1 (the 1:1 mirror at L = 16 um and stack 2 is drawn that way).
+Every unit is drawn at its full width W as one stack of series gates, with a contacted column at each end. The units lie in rows of one or two, and two units in a row share their middle column (a drain within one branch, or their source). Every row holds the same pattern, so the gate poly runs as one column from the bottom row to the gate strip over the top row, where one poly bar, licon row, li bar and met1 line join every gate on `G`. Each row holds one unit or two mirror-image units, every row is full, and every row turns the same way, so each active gate sees exactly the same length of diffusion (sa and sb) as the gates at its place in the other units. Where a row of two branches must share its source, a row of one branch shares its source too, although it could share its drain, because the first gate of each stack would otherwise lie at the row end in one row and beside the middle column in the next. The unit order counts such stack places as faults, like two nets on one column. Units are placed in a snake, row by row, to bring each branch's centroid to the centre, and `m.report` gives each branch's centroid offset in um and the outline's aspect ratio. The search starts from three orders (grouped by branch, dealt out one unit of each branch at a time, and the largest branch split in two halves about the others), improves each by swapping pairs of units and keeps the best. The reference branch's offset counts twice in that cost, because every other branch copies it. A stack that is long beside W is split over two or more rows, with the inner node contacted in both rows and joined in li1 (the 1:1 mirror at L = 16 um and stack 2 is drawn that way). Each part of the stack keeps inner nodes of its own in the netlist (grid cell `mirror_folded_stack`, a stack of four in two places of two gates).
 
 With `dummies`, a dummy gate of length `dummy_l` sits at each row end, with floating diffusion beyond it. The dummy gates are joined into one column with the rows and tied in li1 straight up into the ring, so they sit on the ring net `B`. This saves a source strip under the rows, where the cascode gates are contacted when the bottom row holds a cascode, and with more than one source net no single source serves every row. One tap ring encloses the array (ptap for nfet, ntap in an n-well for pfet). Where the farthest diffusion would lie more than 14.9 um from a tap contact (Magic's LU.2 grows 14.915 um from the contacts), the rows are split into groups with an inner tap strip between them, each group under its own gate strip; `m.report["tap_reach_um"]` gives the greatest distance and `m.report["groups"]` the number of groups. The builder first starts a new group at the first row out of reach and repeats until every row is in reach. Where fewer groups of even size also keep every row in reach, the fewest such groups are drawn instead. The NMOS units of nbias (grid cell `nbias_nunits`) are drawn in two groups this way, and the split at the first far row alone gave three (measured by drawing the cell once with the even split taken out of the builder).
+
+A unit whose row would lie out of tap reach even alone between two tap strips is drawn as equal parallel fingers, as Magic's generator does with nf. The mirror first draws whole units. Where a row then lies out of reach, each unit is split into the fewest equal fingers of at most 25 um whose width lies on the 5 nm grid, and every finger is placed as a unit of its own branch, with its own inner nodes and its own row between tap strips. A lone row reaches about 28 um between the taps above and below it, so a finger of 25 um always lies in reach. A short row of a wide unit stays whole, because the side contacts reach every point of it (one 0.15 um gate at W = 100 um is one row of 3.6 um). The summary's request and `m.report` give `fingers`, the netlist writes each finger at its own width, and the extracted-size check counts the fingers of every unit. The pfet 1:1 at W = 100 um and L = 16 um (grid cell `mirror_wide_fingers`) is four fingers of 25 um in each unit, in four rows of two with an inner tap strip between each two rows, 35.40 x 106.15 um. The review's request at W = 29 um draws as two fingers of 14.5 um in each unit. The grid cell `mirror_odd_fingers` draws a cascoded 1:1 at W = 57.015 um and L = 15.995 um as three fingers of 19.005 um.
 
 `dummy_l` defaults to the kit's shortest gate, 0.15 um, and may be as long as `l`. A dummy only has to give the outer gate of each row a poly neighbour at the same spacing as inside the row, and to end the diffusion at the same distance from every unit. Every unit of a row is a mirror image of the others, so the dummy's length sets sa and sb alike for every active gate and changes no copy ratio (`make check-lod` and the length-of-diffusion bench hold this). Its length moves the current of every unit alike through the kit's stress terms, so a dummy of length L only costs area: the 1:8 nfet mirror at W = 2 um, L = 8 um is 244.2 um2 with the default and 592.4 um2 with `dummy_l = 8`. The dummy is off (its gate is on `B`) and its outer diffusion floats, so it leaks only into that node's junction. The netlist writes each dummy at its drawn length, and `make check-extracted` holds the extracted dummies to `dummy_l`.
 
@@ -73,7 +75,9 @@ A ratio of one branch is drawn as a diode stack with the ports `G`, `S` and `B`,
 | `cascode_l` | cascode gate length in um (`--cascode-l`), 0.5 um when left out; refused when no branch is cascoded |
 | `capacitor` | one branch as a MOS capacitor, drain and source on the source net (`--capacitor`, with `--no-diode`) |
 | `ring` | `ptap` or `ntap`, the one that matches the device |
-| `rows` | unit rows, chosen for the smallest outline of 3 : 1 or squarer when left out; a count that leaves a row short, or more than two units in a row, is refused |
+| `rows` | unit rows (rows of fingers for a unit drawn as fingers); when left out, the smallest outline of 3 : 1 or squarer, or the squarest the mirror can draw when none is; a count that leaves a row short, or more than two units in a row, is refused |
+
+A row holds two units at most, so a request of many short units has no outline of 3 : 1 or squarer and is drawn long. Of the 40 cells of the grid's two seeded sweeps (`sweep_requests` with seed 130 and `odd_requests` with seed 505 in `goalbias/grid.py`), 20 are longer than 3 : 1, up to 11.4 : 1 (`sweep_odd_00`, 6.70 x 76.31 um), and the longest cell of the grid is `mirror_odd_mixed_stacks` at 15.2 : 1 (6.32 x 95.75 um, 25 units).
 
 The ports are `G`, the cascode gate `C` when a branch is cascoded, the source nets (`S`, `S1` ... `Sn` with separate sources, or the nets of a source list in the order they first appear), the branch drains `D1` ... `Dn` (without `D1` when the reference is diode-connected, and none for a capacitor) and the ring `B`, all labelled on met1. Columns of one net in neighbouring rows are joined in li1 straight through the gap. Every other piece of a net gets a met1 track over its row, and a net left in several pieces gets a met2 spine over the array, so the routing costs no area beside the rows.
 
@@ -90,8 +94,9 @@ Against Magic's own devices for the same requests, placed side by side and not r
 | nbias PMOS units (`nbias_punits`), cascoded, mixed stacks | 1294.34 um2 | 37.05 x 34.94 um | 14 devices, 1541.10 um2 |
 | nbias VCN diode (`nbias_ndiode`), one branch, stack 8 | 99.19 um2 | 12.54 x 7.91 um | 8 devices, 226.09 um2 |
 | MOS capacitor (`mirror_moscap`), four units of W = 5, L = 10 | 286.23 um2 | 23.29 x 12.29 um | one device of nf = 4, 298.61 um2 |
+| pfet 1:1, W = 100, L = 16 (`mirror_wide_fingers`), four fingers of 25 um in each unit | 3757.71 um2 | 35.40 x 106.15 um | two devices of W = 25 um and nf = 4, 3634.22 um2 |
 
-The dummies in this table are of the default length (0.165 um in the nbias parts). Magic's devices carry none, so the rows with dummies compare a cell that has them with bare devices. Magic draws a cascode as a device of its own for each branch, with nf = the branch's units, and the nbias rows come from the CI run of 3c4dc79.
+The dummies in this table are of the default length (0.165 um in the nbias parts). Magic's devices carry none, so the rows with dummies compare a cell that has them with bare devices. Magic draws a cascode as a device of its own for each branch, with nf = the branch's units, and the nbias rows come from the CI run of 3c4dc79. A unit drawn as fingers is given to Magic as nf = units times fingers at the finger's width. Magic's single device of W = 100 um and L = 16 um is 17.96 x 102.19 um (1835.33 um2), and of W = 25 um and nf = 4 66.83 x 27.19 um (1817.11 um2), from `goalbias.compare.run_magic` on the two devices, and the wide row comes from `make compare` at the commit that added it.
 
 Magic's figures are the bounding boxes of the GDS that Magic writes. Magic's own cell box is larger for an nfet (164.05 and 319.6 um2), because it covers the pwell that the generator paints around the tap ring, which is not written to GDS.
 
@@ -164,10 +169,10 @@ Every size is in um and must lie on the 5 nm grid. Any size on the grid is drawn
 | mirror, pair | `stack` | 1 | 32 |
 | mirror | `ratio` | 1 branch of 1 unit | 16 branches, 31 units each |
 | pair | `units` | 1 each | 31 each |
-| mirror | units of every branch together | 1 | 32 |
-| pair | units of both devices together | 2 | 32 |
-| mirror | gates of every unit together | 1 | 64 |
-| pair | gates of every unit together | 2 | 64 |
+| mirror | units of every branch together, each finger counted | 1 | 32 |
+| pair | units of both devices together, each finger counted | 2 | 32 |
+| mirror | gates of every unit together, each finger counted | 1 | 64 |
+| pair | gates of every unit together, each finger counted | 2 | 64 |
 | mirror, pair | `rows` | 1 | 64 |
 | resistor | `ohms` | above 0 | 100 MOhm |
 | resistor | `fold` | 1 | 256 |
@@ -178,6 +183,8 @@ Every size is in um and must lie on the 5 nm grid. Any size on the grid is drawn
 | mim | units | 1 | 32 |
 | pnp | `rows`, `cols` | 1 | 24 |
 | ring | inner width and height | 1 um | 1000 um |
+
+Every unit up to 100 um is drawn, as fingers where a whole unit lies out of tap reach (see Mirror), and each finger counts as a unit and its gates as gates in the bounds above. A request whose fingers would pass those bounds is refused with `w` named and the widest `w` that it allows, which is 25 um times the fingers that fit, or the widest whole unit when no second finger fits (`ratio=[1, 31]` at L = 16 um: at most 28.625 um). A `w` that no count of equal fingers splits on the 5 nm grid is refused with the nearest widths that do (29.005 um: 29 or 29.01 um). Out-of-reach rows are named only when you gave `rows`.
 
 The widest unit is the widest W bin of the kit's 1.8 V corner models, and a longer gate than 16 um makes the kit's ss section abort ngspice. The other upper bounds keep the largest request under ten seconds and 120 MB (the slowest requests found took 8.4 s and the largest 114 MB, drawn and written under `/usr/bin/time -v`). The mirror's search for its unit order grows with the square of the unit count times the rows, so its bounds are the tightest. Requests are also refused for an unknown device, a ring that does not match the device, and a row count that the mirror cannot fill with one or two units in every row. The mirror also refuses a `cascode_l` without a cascoded branch, a list of cascode flags or source nets that does not give one for every branch, a source net other than `S` or `S` followed by a number, and a capacitor with two branches, with the diode or with a cascode.
 
@@ -229,7 +236,7 @@ The plan kicked the nfet cascode line VCN too (MS2 of DR1). Here VCN needs no ki
 
 The last output reaches its band 92 to 141 us after the fast ramp, and the design aims at 100 us. The time is set by the core's own slowest mode, not by the kick. In doc/startup_study.rst, halving the kick's strength or making CX four times larger moves the start-up time at 1.4 V and -20 C by 18 us at most. A hand estimate shows why. At ss and -20 C the outputs settle at 7.3 nA, so each line's gm is I / (n U_T) = 7.3 nA / (1.45 x 21.8 mV) = 0.23 uS. VBN carries 16 nfet unit gates (1408 um2), about 3.6 pF in weak inversion, taken as the share (n - 1) / n of Cox = 8.3 fF/um2, so the line alone settles with C / gm = 16 us. The loop of VBN and VBP has a gain of 1 / (1 + VRB / (n U_T)) = 0.36, and its slowest mode decays with (16 us) / (1 - 0.6), about 40 us. The kick leaves the outputs at two to three times their final value, and the last 10 % takes two to three of those time constants. The sources peak at 0.5 to 0.8 uA after a ramp to 1.4 V and at up to 2.5 uA after a ramp to 1.95 V. MS1 and MS2 of four gates lower that peak by about 40 % but restart more slowly after a dip to 0.8 V (doc/startup_study.rst).
 
-A core stopped while VDD stays up restarts only after a dip deep enough to swing X above the nfet threshold, because a start-up that draws no static current cannot sense the core. From 1.8 V every dip from 0 to 0.8 V restarts the block within 128 us. From 1.4 V, a dip to 0.8 V swings X back by 0.6 V at most, under the nfet threshold at -20 C, while the core has already stopped, and the block then takes up to 382 us to come back. The row restart_after_shallow_dip holds that case and stays on the pending list.
+A core stopped while VDD stays up restarts only after a dip deep enough to swing X above the nfet threshold, because a start-up that draws no static current cannot sense the core. From 1.8 V every dip from 0 to 0.8 V restarts the block within 128 us. From 1.4 V, a brown-out to a level between 0.75 and 0.95 V stops the core at -20 C, and on the return X rises from 0 V by only 0.28 to 0.61 V (levels 1.0 to 0.75 V at fs_res_low, ss and sf_res_high), at or under the nfet threshold of about 0.6 V. MS1 then gives little or no kick, and the core climbs back on its own loop gain in up to 403 us. `python -m goalbias.sizing.dip_band` runs the brownout bench at levels from 0.60 to 1.05 V in steps of 50 mV at the eleven corners and writes `doc/dip_band.rst`, which gives the band's edges. At -20 C the restart passes at 0.70 V (163 us at most), misses from 0.75 V on (5, 9, 11, 9 and 4 of the 11 corners at 0.75, 0.80, 0.85, 0.90 and 0.95 V) and passes again at 1.0 V (158 us at most). At 27 C only 0.80 V misses (ss, 215 us). A hold of 10 ms at 0.85 V restarts later still (485 us at ss and -20 C in the design review's run). Two rows hold the band and stay on the pending list with their figures: restart_after_shallow_dip (0.8 V, from 1.4 and 1.8 V at -20, 27 and 85 C) and restart_after_brownout_dip (1.0, 0.95, 0.9, 0.85 and 0.75 V from 1.4 V at -20 and 27 C). Closing the band takes a kick of lower threshold or a core that keeps running under 1 V, which is not studied yet.
 
 Three planted faults on the schematic, `tests/faults/startup_removed.patch`, `cascode_kick_removed.patch` and `weak_kick.patch`, are `[[fault]]` entries of `signoff/nbias.toml`. signoff runs a fault's row one simulation at a time, so each fault is judged on the cheapest row that must see it. The two that leave the block off must fail output_current on the op bench, whose runs are shorter than a start-up run, and the weak kick must fail startup_fast_ramp_cold, the project's row of the two runs of startup_fast_ramp at ss and sf and -20 C, where the block starts slowest. In the CI run of 3c4dc79 on 8 cores (all three faults in 67 s), every op run without the start-up read 0.012 nA or less and every one without MS2 0.081 nA or less, at the eleven corners and three temperatures, and the block with MS1 as a stack of twenty-four 16 um gates, a kick about 26 times weaker, started in 266 to 312 us. At ss and -20, 27 and 85 C, that block started in 299 to 319 us at 1.8 V and in 540 to 665 us at 1.4 V (`signoff sim signoff/nbias.toml startup --corner ss --schematic` on a patched copy).
 
@@ -246,16 +253,19 @@ The benches are plain ngspice decks in `benches/`, judged by `signoff run signof
 | mc | `nbias_mc.sp` | the op bench with the kit's mismatch, 40 seeds | `i_zcd_st` to `i_ldo_safe`, one name for each output |
 | startup | `nbias_startup.sp` with `nbias_startup.py` | 10 us and 10 ms ramps, each run to 1.2 ms after its end | `t90_fast_us`, `t90_slow_us`, `kick_peak_*_na`, `settled_*_na`, eight values each |
 | dip | `nbias_dip.sp` with `nbias_dip.py` | 10 us ramp and 1 ms settle, VDD down in 10 us to 0, 0.6 and 0.8 V (three runs), held for 1 ms, back in 10 us, 1.2 ms more | `t_restart_us` (0 and 0.6 V, sixteen values), `t_restart_shallow_us` (0.8 V, eight), `floor_*_na`, `peak_*_na`, `settled_*_na` |
+| brownout | `nbias_brownout.sp` with `nbias_brownout.py` | 10 us ramp to 1.4 V and 1 ms settle, then five brown-outs in one run, to 1.0, 0.95, 0.9, 0.85 and 0.75 V, each down in 10 us, held for 1 ms, back in 10 us and followed by 1.2 ms | `t_restart_us` (every level, forty values), and for each level (`1v00` to `0v75`) `t_restart_<level>_us`, `floor_<level>_na`, `peak_<level>_na`, `settled_<level>_na` |
 | temp | `nbias_temp.sp` with `nbias_temp.py` | the op bench at -20, 27 and 85 C | `tc_ppm_per_k` with RB's tempco restored, and the restored currents |
 | compliance | `nbias_compliance.sp` | every output at VDD / 2, at 0.3 V and at 0.3 V under VDD | `spread_pct`, eight values |
 
-The start-up time of an output is the last time after the end of the ramp at which it lies outside 90 to 110 % of its settled value, 0 if it never leaves that band. The settled value is the average over the last 100 us of the window, which ends 1.2 ms after the ramp, and a settled value under 5 nA or over 20 nA gives `none`, which fails the row, because a core left off, or held far above its range, is settled too. The kick peak is the highest value of each output before the averaging window. `goalbias/startup.py` computes these from the traces that the deck writes, and `tests/test_startup.py` holds the reader to hand figures (an overshoot that settles late, a dead output, one inside the band, one that starts 300 us late) and fails a garbled or missing trace. The same tests run the schematic without MS1 and MS2, which settles near 1 pA and gives no value on either ramp. A pulse source in the deck puts a breakpoint every microsecond from the end of the ramp on, so the step is at most 1 us where the figures are read, and during the slow ramp the step may grow to 10 us. On one core, `goalbias.startup.simulate` ran both ramps at tt, 85 C and 1.8 V in 12.2 s, where 1 us steps through the whole slow ramp took up to 126 s at 85 C.
+The start-up time of an output is the last time after the end of the ramp at which it lies outside 90 to 110 % of its settled value, 0 if it never leaves that band. The settled value is the average over the last 100 us of the window, which ends 1.2 ms after the ramp, and a settled value under 5 nA or over 20 nA gives `none`, which fails the row, because a core left off, or held far above its range, is settled too. The kick peak is the highest value of each output before the averaging window. `goalbias/startup.py` computes these from the traces that the deck writes, and `tests/test_startup.py` holds the reader to hand figures (an overshoot that settles late, a dead output, one inside the band, one that starts 300 us late) and fails a garbled or missing trace. The same tests run the schematic without MS1 and MS2, which settles near 1 pA and gives no value on either ramp. The fast ramp's run is stepped at 1 us or finer throughout. The slow ramp lets the step grow to 10 us, which moves VDD by 1.95 mV at most, because 1 us steps through the whole slow ramp took up to 126 s a run at 85 C.
 
-The restart time after a dip is the same figure counted from the end of the return edge, over the trace from the start of that edge. The dip floor is the average of each output over the last 100 us of the dip, which shows that the core has stopped (about 0.2 nA at 0.6 V, the discharge of VBN through M1, against 7 to 14 nA running). `tests/test_dip.py` holds the reader to hand figures (an overshoot after the return, a late restart, a core left off, the floor and a peak before the dip that must not count) and fails a garbled or missing trace, and it checks that the deck's dip levels and times are the reader's.
+The restart time after a dip is the same figure counted from the end of the return edge, over the trace from the start of that edge. The dip floor is the average of each output over the last 100 us of the dip, which shows that the core has stopped (about 0.2 nA at 0.6 V, the discharge of VBN through M1, against 7 to 14 nA running). `tests/test_dip.py` holds the reader to hand figures (an overshoot after the return, a late restart, a core left off, the floor and a peak before the dip that must not count) and fails a garbled or missing trace, and it checks that the deck's dip levels and times are the reader's. The brownout bench runs its five levels one after another, each from a block that has settled at 1.4 V for 1.2 ms, and reads each brown-out from its own window. The levels at 0.75 V read the same there as in a run of their own (292.2 us at fs_res_low, -20 C, in both), and the 0.8 V level of the study reads at ss and -20 C what the dip bench reads, 381.7 us. A brown-out after which the block does not settle fails the row, and the levels after it in the same run then start from that state. `tests/test_brownout.py` holds the reader to hand figures in the same way, and `tests/test_dip_band.py` holds the study's reading of the band.
+
+Every supply edge of every deck is stepped at 1 us or finer. Trains of three 4 us pulses put a breakpoint every microsecond from the start of each 10 us edge to 2 us past its end (the power-up ramp of every deck, and both edges of each dip and brown-out). Elsewhere the step may grow to 10 us, over the slow ramp, the line bench's falls of 300 to 500 us and the settling after each edge. `tests/test_bench_steps.py` reads every deck that `signoff/nbias.toml` names, at 1.4, 1.8 and 1.95 V, and fails on an edge stepped coarser than 1 us or a ramp coarser than 10 us. Until this change the startup and dip decks held one pulse of zero width at the end of the ramp or the return, which ngspice breaks only in its first period, so the step grew back to 10 us 2 us after the edge and every edge of the dip runs was stepped by the solver alone. In the design review's run, a dip to 0.85 V at sf with high resistors, -20 C and 1.4 V then left every output at 4.76 uA, with VBP and S2 driven under VSS within 3 us of the return, and restarted in 314 us with 1 us steps over the edge. All runs of the dip, op, line, mc, temp and compliance benches and the slow-ramp runs of the startup bench changed with the windows, and the worst figure of every row in the results below moved by one in its last digit at most. The settling after an edge is still stepped at up to 10 us: at sf with high resistors, -20 C and 1.4 V, the dip deck run with its largest step set to 1 us read the restart after the dips to 0 and 0.6 V 5.5 and 4.7 us later (139.8 against 134.3 us, 143.3 against 138.6 us) and after 0.8 and 0.85 V within 0.7 us, for 2.7 times the run time (24.4 s against 9.1 s for four dips on one core).
 
 The temp bench divides each simulated current by `goalbias.sizing.tempco.correction` for its resistor corner and prints (I(85 C) - I(-20 C)) / (I(27 C) x 105 K). The compliance spread of an output is its largest departure, at any of the three voltages, from the mean of all eight outputs at VDD / 2. That row has no limit in the specification, so it is only printed. The tempco row is a stretch row and is listed as `goalbias:stretch:tempco` while it is unmet.
 
-Results on the schematic from `signoff run signoff/nbias.toml` (run on 2026-12-21 at 09:02 UTC on this machine, with the schematic, benches and simulator options of this commit; the row startup_fast_ramp_cold was added after it from runs that this one made), at the five corners of the specification and the six resistor crossings, worst value with its corner:
+Results on the schematic from `signoff run signoff/nbias.toml` (run on 2026-12-21 at 13:48 UTC on this machine, with the schematic, benches and simulator options of this commit), at the five corners of the specification and the six resistor crossings, worst value with its corner:
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -271,7 +281,8 @@ Results on the schematic from `signoff run signoff/nbias.toml` (run on 2026-12-2
 | startup_fast_ramp_cold (own) | at most 200 us | 131.0 us | ss and sf, -20 C |
 | startup_slow_ramp_range (own) | at most 200 us | 0 us | every corner, 1.4 and 1.95 V |
 | restart_after_dip (own) | at most 200 us | 145.7 us | ss, -20 C, from 1.4 V to 0.6 V |
-| restart_after_shallow_dip (own) | at most 200 us | 381.6 us, missed | ss, -20 C, from 1.4 V to 0.8 V |
+| restart_after_shallow_dip (own) | at most 200 us | 381.7 us, missed | ss, -20 C, from 1.4 V to 0.8 V |
+| restart_after_brownout_dip (own) | at most 200 us | 402.9 us, missed | ss, -20 C, from 1.4 V to 0.85 V |
 | tempco (stretch) | at most 1000 ppm/K | +5974 ppm/K, missed | sf_res_high |
 | compliance_matching (stretch) | none | 0.26 % | ff |
 
@@ -298,6 +309,11 @@ The rows marked own are the project's (`signoff/nbias.toml`). They run the start
 | `make compare` | each area row's request drawn with Magic's own device generator in one Magic run, printed beside the goalbias cell with the ratio |
 | `make test` | pytest, the eight checks above, `make compare`, and `signoff run` on `signoff/primitives.toml` and `signoff/nbias.toml` |
 
+Each own check also runs on cells that you name, in a folder of written views, with the options before or after the check name and the cells:
+
+    goalbias check area --dir build/primitives mirror_1_8 pair_1_8
+    goalbias check extracted mirror_wide_fingers --dir build/primitives --extracted build/extracted
+
 On this machine `.ci/run` took 39 min 47 s pinned to two cores with `taskset -c 0,1` and 17 min 29 s on 8 cores (CI runs of 2026-12-21 on commit 3c4dc79, in fresh clones). Of that, `signoff run signoff/nbias.toml` took 1719 s for the specification rows and 79 s for the three start-up faults on two cores, and 602 s and 67 s on 8. The schematic written from the primitive requests holds 146 devices against 73 in the flat one, the dummy gates among them, and the rows took 1.5 times as long as at 6130f44 (1179 s on two cores). The op, line, mc, temp and compliance decks let the step grow to 10 us, which halved their runs, and signoff runs each fault's row one simulation at a time, so the faults are judged on rows of few runs (see Start-up); at 6130f44 they took 788 s on two cores. Every ngspice run uses one thread. In the two-core CI run of 3c4dc79, the runs of each bench took:
 
 | bench | runs | total | longest run |
@@ -312,7 +328,7 @@ On this machine `.ci/run` took 39 min 47 s pinned to two cores with `taskset -c 
 
 A run of the mc bench spends most of its time before the first time step, because the kit's mismatch gives every one of the 146 devices a model of its own: one run at tt took 6.7 s alone, of which 5.9 s went to a transient of 0.1 ms.
 
-The primitive grid (`signoff/primitives.toml`, cells from `goalbias/grid.py`) holds the 1:1:3 nfet mirror of the command-line example, the two area cells without dummies (nfet 1:8 and pfet 1:1 at W = 2 um, L = 8 um), the same 1:1 pfet and 1:8 nfet with dummies of the default length, a cascode row with its own gate, separate sources and a stack for each branch, a 1:1 mirror at L = 16 um and stack 2 that folds its stacks, a mirror of 26 rows split by an inner tap strip and a mirror whose farthest diffusion lies 14.735 um from the nearest tap contact (both with dummies as long as their gates), two short-gate mirrors, three pairs, three res_xhigh_po meanders (the 2.4 MOhm divider, a two-leg 100 kOhm and one of w = 1.41 um), a 2 x 2 and a 1 x 4 MiM array, a single pnp and a 3 x 3 pnp array with its centre apart, a ptap and an ntap ring, and 24 mirror requests drawn from a fixed seed over every option, the dummy length included (`sweep_00` to `sweep_23`). Sizes on odd multiples of 5 nm have cells of their own: five requests that drew DRC errors before centres were snapped (`mirror_odd_separate`, `pair_odd_interdigitated`, `mirror_odd_mixed_stacks`, `mirror_odd_narrow` and `mirror_odd_common`), and 16 mirrors and pairs drawn from a second fixed seed with every width, length and dummy length an odd multiple of 5 nm (`sweep_odd_00` to `sweep_odd_15`). Three cells are parts of nbias at their real sizes, drawn from the block's own requests: the NMOS units with M2 on its own source and MBN and MSX without cascodes (`nbias_nunits`), the PMOS units of mixed stacks (`nbias_punits`) and the VCN bias diode as one branch (`nbias_ndiode`). `mirror_moscap` is a MOS capacitor of one branch (four units of W = 5 um, L = 10 um). Each of these four has an area row of the project's own at its first measured area plus 5 %, which `make compare` prints after its table against Magic's devices. Four more draw the new options at sizes on odd multiples of 5 nm: a cascoded nfet mirror with a source list and an uncascoded stack (`mirror_odd_cascoded`), a cascoded pfet mirror (`mirror_odd_p_cascoded`), a diode stack of five gates (`mirror_odd_diode`) and a stacked pfet MOS capacitor (`mirror_odd_moscap`). The binding area rows hold the example under 164 um2 and, with its default dummies, under 110 um2, the 1:8 under 319.6 um2 bare and under 280 um2 with dummies, and the pfet 1:1 under 83.4 um2 both bare and with dummies.
+The primitive grid (`signoff/primitives.toml`, cells from `goalbias/grid.py`) holds the 1:1:3 nfet mirror of the command-line example, the two area cells without dummies (nfet 1:8 and pfet 1:1 at W = 2 um, L = 8 um), the same 1:1 pfet and 1:8 nfet with dummies of the default length, a cascode row with its own gate, separate sources and a stack for each branch, a 1:1 mirror at L = 16 um and stack 2 that folds its stacks, a mirror of 26 rows split by an inner tap strip and a mirror whose farthest diffusion lies 14.735 um from the nearest tap contact (both with dummies as long as their gates), two short-gate mirrors, three pairs, three res_xhigh_po meanders (the 2.4 MOhm divider, a two-leg 100 kOhm and one of w = 1.41 um), a 2 x 2 and a 1 x 4 MiM array, a single pnp and a 3 x 3 pnp array with its centre apart, a ptap and an ntap ring, and 24 mirror requests drawn from a fixed seed over every option, the dummy length included (`sweep_00` to `sweep_23`). Sizes on odd multiples of 5 nm have cells of their own: five requests that drew DRC errors before centres were snapped (`mirror_odd_separate`, `pair_odd_interdigitated`, `mirror_odd_mixed_stacks`, `mirror_odd_narrow` and `mirror_odd_common`), and 16 mirrors and pairs drawn from a second fixed seed with every width, length and dummy length an odd multiple of 5 nm (`sweep_odd_00` to `sweep_odd_15`). Three cells are parts of nbias at their real sizes, drawn from the block's own requests: the NMOS units with M2 on its own source and MBN and MSX without cascodes (`nbias_nunits`), the PMOS units of mixed stacks (`nbias_punits`) and the VCN bias diode as one branch (`nbias_ndiode`). `mirror_moscap` is a MOS capacitor of one branch (four units of W = 5 um, L = 10 um). Each of these four has an area row of the project's own at its first measured area plus 5 %, which `make compare` prints after its table against Magic's devices. Four more draw the new options at sizes on odd multiples of 5 nm: a cascoded nfet mirror with a source list and an uncascoded stack (`mirror_odd_cascoded`), a cascoded pfet mirror (`mirror_odd_p_cascoded`), a diode stack of five gates (`mirror_odd_diode`) and a stacked pfet MOS capacitor (`mirror_odd_moscap`). Three hold the fold and finger rules: a stack of four folded across two places of two gates (`mirror_folded_stack`), the pfet 1:1 at W = 100 um and L = 16 um as four fingers of 25 um in each unit (`mirror_wide_fingers`, with an area row of its own at its first measured area plus 5 %), and a cascoded nfet 1:1 at W = 57.015 um and L = 15.995 um as three fingers of 19.005 um (`mirror_odd_fingers`). The binding area rows hold the example under 164 um2 and, with its default dummies, under 110 um2, the 1:8 under 319.6 um2 bare and under 280 um2 with dummies, and the pfet 1:1 under 83.4 um2 both bare and with dummies.
 
 Two benches run on the extracted mirrors. `benches/mirror_ratio.sp` is a ratio and connectivity check of three named mirrors (the example, the 1:8 and the pfet 1:1 with dummies): each output, held at its reference's drain voltage, must copy its ratio of a 10 nA reference within 2 % at tt, ss and ff. `benches/mirror_lod.py` measures sa and sb of every gate of the example from its GDS (`python -m goalbias.lod`), puts them on the matching devices of the request netlist by gate position, carries them to the extracted twins of those devices, and holds each copy ratio within 1 % at 10 nA and tt. Three planted faults (`tests/faults/`) break what only the own checks can see (a mirror drawn at stack 1 whatever was asked, a gap in every tap ring, and a gap in the pnp collector ring), and `signoff run` confirms that each is caught. The ring cells hold no device, and `signoff`'s LVS refuses a schematic without one, so their LVS items stay on the pending list with a `tool:` reason and `make check-ring` stands in.
 
