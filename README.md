@@ -236,7 +236,7 @@ The plan kicked the nfet cascode line VCN too (MS2 of DR1). Here VCN needs no ki
 
 The last output reaches its band 92 to 141 us after the fast ramp, and the design aims at 100 us. The time is set by the core's own slowest mode, not by the kick. In doc/startup_study.rst, halving the kick's strength or making CX four times larger moves the start-up time at 1.4 V and -20 C by 18 us at most. A hand estimate shows why. At ss and -20 C the outputs settle at 7.3 nA, so each line's gm is I / (n U_T) = 7.3 nA / (1.45 x 21.8 mV) = 0.23 uS. VBN carries 16 nfet unit gates (1408 um2), about 3.6 pF in weak inversion, taken as the share (n - 1) / n of Cox = 8.3 fF/um2, so the line alone settles with C / gm = 16 us. The loop of VBN and VBP has a gain of 1 / (1 + VRB / (n U_T)) = 0.36, and its slowest mode decays with (16 us) / (1 - 0.6), about 40 us. The kick leaves the outputs at two to three times their final value, and the last 10 % takes two to three of those time constants. The sources peak at 0.5 to 0.8 uA after a ramp to 1.4 V and at up to 2.5 uA after a ramp to 1.95 V. MS1 and MS2 of four gates lower that peak by about 40 % but restart more slowly after a dip to 0.8 V (doc/startup_study.rst).
 
-A core stopped while VDD stays up restarts only after a dip deep enough to swing X above the nfet threshold, because a start-up that draws no static current cannot sense the core. From 1.8 V every dip from 0 to 0.8 V restarts the block within 128 us. From 1.4 V, a brown-out to a level between 0.75 and 0.95 V stops the core at -20 C, and on the return X rises from 0 V by only 0.28 to 0.61 V (levels 1.0 to 0.75 V at fs_res_low, ss and sf_res_high), at or under the nfet threshold of about 0.6 V. MS1 then gives little or no kick, and the core climbs back on its own loop gain in up to 403 us. `python -m goalbias.sizing.dip_band` runs the brownout bench at levels from 0.60 to 1.05 V in steps of 50 mV at the eleven corners and writes `doc/dip_band.rst`, which gives the band's edges. At -20 C the restart passes at 0.70 V (163 us at most), misses from 0.75 V on (5, 9, 11, 9 and 4 of the 11 corners at 0.75, 0.80, 0.85, 0.90 and 0.95 V) and passes again at 1.0 V (158 us at most). At 27 C only 0.80 V misses (ss, 215 us). A hold of 10 ms at 0.85 V restarts later still (485 us at ss and -20 C in the design review's run). Two rows hold the band and stay on the pending list with their figures: restart_after_shallow_dip (0.8 V, from 1.4 and 1.8 V at -20, 27 and 85 C) and restart_after_brownout_dip (1.0, 0.95, 0.9, 0.85 and 0.75 V from 1.4 V at -20 and 27 C). Closing the band takes a kick of lower threshold or a core that keeps running under 1 V, which is not studied yet.
+A core stopped while VDD stays up restarts only after a dip deep enough to swing X above the nfet threshold, because a start-up that draws no static current cannot sense the core. From 1.8 V every dip from 0 to 0.8 V restarts the block within 128 us. From 1.4 V, a brown-out to a level between 0.75 and 0.95 V stops the core at -20 C, and on the return X rises from 0 V by only 0.28 to 0.61 V (levels 1.0 to 0.75 V at fs_res_low, ss and sf_res_high), at or under the nfet threshold of about 0.6 V. MS1 then gives little or no kick, and the core climbs back on its own loop gain in up to 403 us. `python -m goalbias.sizing.dip_band` runs the brownout bench at levels from 0.60 to 1.05 V in steps of 50 mV at the eleven corners and writes `doc/dip_band.rst`, which gives the band's edges and names the commit it ran at. At -20 C the restart passes at 0.70 V (163 us at most), misses from 0.75 V on (5, 9, 11, 9 and 4 of the 11 corners at 0.75, 0.80, 0.85, 0.90 and 0.95 V) and passes again at 1.0 V (158 us at most). At 27 C only 0.80 V misses (ss, 215 us). A hold of 10 ms at 0.85 V restarts later still (485 us at ss and -20 C in the design review's run). Two rows hold the band and stay on the pending list with their figures: restart_after_shallow_dip (0.8 V, from 1.4 and 1.8 V at -20, 27 and 85 C) and restart_after_brownout_dip (1.0, 0.95, 0.9, 0.85 and 0.75 V from 1.4 V at -20 and 27 C). Closing the band takes a kick of lower threshold or a core that keeps running under 1 V, which is not studied yet.
 
 Three planted faults on the schematic, `tests/faults/startup_removed.patch`, `cascode_kick_removed.patch` and `weak_kick.patch`, are `[[fault]]` entries of `signoff/nbias.toml`. signoff runs a fault's row one simulation at a time, so each fault is judged on the cheapest row that must see it. The two that leave the block off must fail output_current on the op bench, whose runs are shorter than a start-up run, and the weak kick must fail startup_fast_ramp_cold, the project's row of the two runs of startup_fast_ramp at ss and sf and -20 C, where the block starts slowest. In the CI run of 3c4dc79 on 8 cores (all three faults in 67 s), every op run without the start-up read 0.012 nA or less and every one without MS2 0.081 nA or less, at the eleven corners and three temperatures, and the block with MS1 as a stack of twenty-four 16 um gates, a kick about 26 times weaker, started in 266 to 312 us. At ss and -20, 27 and 85 C, that block started in 299 to 319 us at 1.8 V and in 540 to 665 us at 1.4 V (`signoff sim signoff/nbias.toml startup --corner ss --schematic` on a patched copy).
 
@@ -259,7 +259,7 @@ The benches are plain ngspice decks in `benches/`, judged by `signoff run signof
 
 The start-up time of an output is the last time after the end of the ramp at which it lies outside 90 to 110 % of its settled value, 0 if it never leaves that band. The settled value is the average over the last 100 us of the window, which ends 1.2 ms after the ramp, and a settled value under 5 nA or over 20 nA gives `none`, which fails the row, because a core left off, or held far above its range, is settled too. The kick peak is the highest value of each output before the averaging window. `goalbias/startup.py` computes these from the traces that the deck writes, and `tests/test_startup.py` holds the reader to hand figures (an overshoot that settles late, a dead output, one inside the band, one that starts 300 us late) and fails a garbled or missing trace. The same tests run the schematic without MS1 and MS2, which settles near 1 pA and gives no value on either ramp. The fast ramp's run is stepped at 1 us or finer throughout. The slow ramp lets the step grow to 10 us, which moves VDD by 1.95 mV at most, because 1 us steps through the whole slow ramp took up to 126 s a run at 85 C.
 
-The restart time after a dip is the same figure counted from the end of the return edge, over the trace from the start of that edge. The dip floor is the average of each output over the last 100 us of the dip, which shows that the core has stopped (about 0.2 nA at 0.6 V, the discharge of VBN through M1, against 7 to 14 nA running). `tests/test_dip.py` holds the reader to hand figures (an overshoot after the return, a late restart, a core left off, the floor and a peak before the dip that must not count) and fails a garbled or missing trace, and it checks that the deck's dip levels and times are the reader's. The brownout bench runs its five levels one after another, each from a block that has settled at 1.4 V for 1.2 ms, and reads each brown-out from its own window. The levels at 0.75 V read the same there as in a run of their own (292.2 us at fs_res_low, -20 C, in both), and the 0.8 V level of the study reads at ss and -20 C what the dip bench reads, 381.7 us. A brown-out after which the block does not settle fails the row, and the levels after it in the same run then start from that state. `tests/test_brownout.py` holds the reader to hand figures in the same way, and `tests/test_dip_band.py` holds the study's reading of the band.
+The restart time after a dip is the same figure counted from the end of the return edge, over the trace from the start of that edge. The dip floor is the average of each output over the last 100 us of the dip, which shows that the core has stopped (about 0.2 nA at 0.6 V, the discharge of VBN through M1, against 7 to 14 nA running). `tests/test_dip.py` holds the reader to hand figures (an overshoot after the return, a late restart, a core left off, the floor and a peak before the dip that must not count) and fails a garbled or missing trace, and it checks that the deck's dip levels and times are the reader's. The brownout bench runs its five levels one after another, each from a block that has settled at 1.4 V for 1.2 ms, and reads each brown-out from its own window. The order matters little: the 0.75 V level, the last of the bench's run, reads 292 us at fs_res_low and -20 C as it does in `doc/dip_band.rst`, where it follows three deeper brown-outs, and the study's 0.8 V level reads 382 us at ss and -20 C as the dip bench does (381.7 us), and the study's figures moved by 1 us at most when its levels were regrouped from runs of four to runs of five. A brown-out after which the block does not settle fails the row, and the levels after it in the same run then start from that state. `tests/test_brownout.py` holds the reader to hand figures in the same way, and `tests/test_dip_band.py` holds the study's reading of the band.
 
 Every supply edge of every deck is stepped at 1 us or finer. Trains of three 4 us pulses put a breakpoint every microsecond from the start of each 10 us edge to 2 us past its end (the power-up ramp of every deck, and both edges of each dip and brown-out). Elsewhere the step may grow to 10 us, over the slow ramp, the line bench's falls of 300 to 500 us and the settling after each edge. `tests/test_bench_steps.py` reads every deck that `signoff/nbias.toml` names, at 1.4, 1.8 and 1.95 V, and fails on an edge stepped coarser than 1 us or a ramp coarser than 10 us. Until this change the startup and dip decks held one pulse of zero width at the end of the ramp or the return, which ngspice breaks only in its first period, so the step grew back to 10 us 2 us after the edge and every edge of the dip runs was stepped by the solver alone. In the design review's run, a dip to 0.85 V at sf with high resistors, -20 C and 1.4 V then left every output at 4.76 uA, with VBP and S2 driven under VSS within 3 us of the return, and restarted in 314 us with 1 us steps over the edge. All runs of the dip, op, line, mc, temp and compliance benches and the slow-ramp runs of the startup bench changed with the windows, and the worst figure of every row in the results below moved by one in its last digit at most. The settling after an edge is still stepped at up to 10 us: at sf with high resistors, -20 C and 1.4 V, the dip deck run with its largest step set to 1 us read the restart after the dips to 0 and 0.6 V 5.5 and 4.7 us later (139.8 against 134.3 us, 143.3 against 138.6 us) and after 0.8 and 0.85 V within 0.7 us, for 2.7 times the run time (24.4 s against 9.1 s for four dips on one core).
 
