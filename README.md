@@ -314,17 +314,18 @@ Each own check also runs on cells that you name, in a folder of written views, w
     goalbias check area --dir build/primitives mirror_1_8 pair_1_8
     goalbias check extracted mirror_wide_fingers --dir build/primitives --extracted build/extracted
 
-On this machine `.ci/run` took 39 min 47 s pinned to two cores with `taskset -c 0,1` and 17 min 29 s on 8 cores (CI runs of 2026-12-21 on commit 3c4dc79, in fresh clones). Of that, `signoff run signoff/nbias.toml` took 1719 s for the specification rows and 79 s for the three start-up faults on two cores, and 602 s and 67 s on 8. The schematic written from the primitive requests holds 146 devices against 73 in the flat one, the dummy gates among them, and the rows took 1.5 times as long as at 6130f44 (1179 s on two cores). The op, line, mc, temp and compliance decks let the step grow to 10 us, which halved their runs, and signoff runs each fault's row one simulation at a time, so the faults are judged on rows of few runs (see Start-up); at 6130f44 they took 788 s on two cores. Every ngspice run uses one thread. In the two-core CI run of 3c4dc79, the runs of each bench took:
+On this machine `.ci/run` took 21 min 6 s pinned to two cores with `taskset -c 0,1` and 8 min 14 s on 8 cores (CI runs of 2026-12-21 on commit 0af39ce, in fresh clones). Of that, `signoff run signoff/nbias.toml` took 873 s for the specification rows and 65 s for the three start-up faults on two cores, and 232 s and 27 s on 8. The brownout bench adds 22 runs, 126 s of run time on two cores. At 3c4dc79 the same two-core measurement gave 39 min 47 s, with 1719 s for the rows. The unchanged op and mc benches took 2.3 and 2.8 times less run time in this measurement than in that one, so most of the difference lies in the machine and not in this change. The op, line, mc, temp and compliance decks let the step grow to 10 us away from the supply edges, and signoff runs each fault's row one simulation at a time, so the faults are judged on rows of few runs (see Start-up). Every ngspice run uses one thread. In the two-core CI run of 0af39ce, the runs of each bench took:
 
 | bench | runs | total | longest run |
 |---|---|---|---|
-| op | 34 | 165 s | 7 s |
-| line | 1 | 6 s | 6 s |
-| mc | 40 | 760 s | 33 s |
-| startup | 99 | 1281 s | 20 s |
-| dip | 66 | 977 s | 26 s |
-| temp | 11 | 156 s | 16 s |
-| compliance | 11 | 58 s | 6 s |
+| op | 34 | 73 s | 3 s |
+| line | 1 | 2 s | 2 s |
+| mc | 40 | 275 s | 12 s |
+| startup | 99 | 561 s | 8 s |
+| dip | 66 | 563 s | 14 s |
+| brownout | 22 | 126 s | 7 s |
+| temp | 11 | 57 s | 6 s |
+| compliance | 11 | 26 s | 3 s |
 
 A run of the mc bench spends most of its time before the first time step, because the kit's mismatch gives every one of the 146 devices a model of its own: one run at tt took 6.7 s alone, of which 5.9 s went to a transient of 0.1 ms.
 
