@@ -5,6 +5,7 @@ import re
 
 import pytest
 
+from decks import logical_lines, value
 from goalbias.checks import transient
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -18,33 +19,6 @@ EDGE_STEP_S = 1e-6
 EDGE_LONGEST_S = 100e-6
 RAMP_STEP_S = 10e-6
 SUPPLIES = (1.4, 1.8, 1.95)
-
-NUMBER = re.compile(r"(?<![\w.])(\d+(?:\.\d*)?(?:e[-+]?\d+)?)(meg|[fpnumkg])?(?![\w.])", re.I)
-SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def value(text, params):
-    """A number or a {expression} of params, as ngspice reads them."""
-    text = text.strip()
-    if text.startswith("{") and text.endswith("}"):
-        expression = NUMBER.sub(lambda m: repr(float(m.group(1)) * SCALE[(m.group(2) or "").lower() or None]),
-                                text[1:-1])
-        return float(eval(expression, {"__builtins__": {}}, dict(params)))
-    return transient.spice_number(text)
-
-
-def logical_lines(text):
-    """Deck lines with continuations joined and comments dropped."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("*") or not line.strip():
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
 
 def source_args(line, kind):
     """The arguments of a pwl or pulse source, split on blanks outside braces."""

@@ -8,6 +8,7 @@ import sys
 import numpy as np
 import pytest
 
+from decks import logical_lines, value
 from goalbias import startup
 from goalbias.checks import transient
 from goalbias.errors import CheckError
@@ -241,32 +242,11 @@ def test_dip_file_is_not_read_as_a_brownout_file(tmp_path):
 
 # deck
 
-NUMBER = re.compile(r"(?<![\w.])(\d+(?:\.\d*)?(?:e[-+]?\d+)?)(meg|[fpnumkg])?(?![\w.])", re.I)
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def evaluate(text, params):
-    """A number or a {expression} of params, as ngspice reads them."""
-    text = text.strip()
-    if text.startswith("{") and text.endswith("}"):
-        expression = NUMBER.sub(lambda match: repr(float(match.group(1)) * SCALE[(match.group(2) or "").lower()]),
-                                text[1:-1])
-        return float(eval(expression, {"__builtins__": {}}, dict(params)))
-    return transient.spice_number(text)
-
-
 def read_deck(vdd=1.4):
     """The deck's params, supply knots, tran lines and wrdata lines, with continuations joined."""
     with open(DECK) as handle:
         text = handle.read()
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("*") or not line.strip():
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = logical_lines(text)
     params = {"vdd": vdd}
     knots = None
     trans, written, altered = [], [], []
@@ -275,10 +255,10 @@ def read_deck(vdd=1.4):
         head = words[0].lower()
         if head == ".param":
             for name, expression in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[len(".param"):]):
-                params[name.lower()] = evaluate(expression, params)
+                params[name.lower()] = value(expression, params)
         elif head == "vdd":
             items = re.findall(r"\{[^}]*\}|[^\s{}]+", re.search(r"pwl\s*\((.*)\)", line, re.I).group(1))
-            values = [evaluate(item, params) for item in items]
+            values = [value(item, params) for item in items]
             knots = list(zip(values[::2], values[1::2]))
         elif head == "tran":
             trans.append(words)

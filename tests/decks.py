@@ -1,0 +1,31 @@
+# Deck reading for the bench tests
+
+import re
+
+from goalbias.checks import transient
+
+NUMBER = re.compile(r"(?<![\w.])(\d+(?:\.\d*)?(?:e[-+]?\d+)?)(meg|[fpnumkg])?(?![\w.])", re.I)
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def value(text, params):
+    """A number or a {expression} of params, as ngspice reads them."""
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        expression = NUMBER.sub(lambda match: repr(float(match.group(1)) * SCALE[(match.group(2) or "").lower()]),
+                                text[1:-1])
+        return float(eval(expression, {"__builtins__": {}}, dict(params)))
+    return transient.spice_number(text)
+
+
+def logical_lines(text):
+    """Deck lines with continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("*") or not line.strip():
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
