@@ -29,3 +29,18 @@ def logical_lines(text):
         else:
             lines.append(line)
     return lines
+
+
+def read_params(line, params):
+    """The params of a .param line added to params, each evaluated with those before it."""
+    for name, expression in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[len(".param"):]):
+        params[name.lower()] = value(expression, params)
+    return params
+
+
+def source_args(line, kind):
+    """The arguments of a pwl or pulse source, split on blanks outside braces; None for another source."""
+    match = re.search(kind + r"\s*\((.*)\)", line, re.I)
+    if not match:
+        return None
+    return re.findall(r"\{[^}]*\}|[^\s{}]+", match.group(1))

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from decks import logical_lines, value
+from decks import logical_lines, read_params, source_args, value
 from goalbias.checks import transient
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -20,14 +20,6 @@ EDGE_LONGEST_S = 100e-6
 RAMP_STEP_S = 10e-6
 SUPPLIES = (1.4, 1.8, 1.95)
 
-def source_args(line, kind):
-    """The arguments of a pwl or pulse source, split on blanks outside braces."""
-    match = re.search(kind + r"\s*\((.*)\)", line, re.I)
-    if not match:
-        return None
-    return re.findall(r"\{[^}]*\}|[^\s{}]+", match.group(1))
-
-
 def runs(text, vdd=SUPPLIES[-1]):
     """Every tran of a deck: its stop, its largest step, the supply knots and the windows in force."""
     params = {"vdd": vdd}
@@ -38,8 +30,7 @@ def runs(text, vdd=SUPPLIES[-1]):
         words = line.split()
         head = words[0].lower()
         if head == ".param":
-            for name, expression in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[len(".param"):]):
-                params[name.lower()] = value(expression, params)
+            read_params(line, params)
         elif head == "alterparam":
             name, expression = line.split(None, 1)[1].split("=")
             params[name.strip().lower()] = value(expression, params)

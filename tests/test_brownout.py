@@ -1,14 +1,13 @@
 # nbias restart figures after brown-outs
 
 import os
-import re
 import subprocess
 import sys
 
 import numpy as np
 import pytest
 
-from decks import logical_lines, value
+from decks import logical_lines, read_params, source_args, value
 from goalbias import startup
 from goalbias.checks import transient
 from goalbias.errors import CheckError
@@ -254,11 +253,9 @@ def read_deck(vdd=1.4):
         words = line.split()
         head = words[0].lower()
         if head == ".param":
-            for name, expression in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[len(".param"):]):
-                params[name.lower()] = value(expression, params)
+            read_params(line, params)
         elif head == "vdd":
-            items = re.findall(r"\{[^}]*\}|[^\s{}]+", re.search(r"pwl\s*\((.*)\)", line, re.I).group(1))
-            values = [value(item, params) for item in items]
+            values = [value(item, params) for item in source_args(line, "pwl")]
             knots = list(zip(values[::2], values[1::2]))
         elif head == "tran":
             trans.append(words)

@@ -415,9 +415,6 @@ class _Builder:
             if all(self._row_reach(trial, row) <= REACH for row in trial["rows"]):
                 groups, stack = even, trial
                 break
-        else:
-            # a trial leaves its own joins and tracks behind, so plan the split groups again
-            stack = self._stack_rows(groups)
         rows = stack["rows"]
 
         # diffusion and column contacts
@@ -453,14 +450,14 @@ class _Builder:
                 strips.append(route.Strip((group, gap.index), gap.net, below, li, line_box(li)))
 
         # li joins, tracks and spines
-        route.draw_joins(cell, self.joins, rows, strips)
-        spine_x = route.spine_positions(self.spines, 0.0, geometry.length)
-        track_boxes, landings = route.draw_tracks(cell, rows, self.w, self.tracks, spine_x, geometry.column_x)
+        route.draw_joins(cell, stack["joins"], rows, strips)
+        spine_x = route.spine_positions(stack["spines"], 0.0, geometry.length)
+        track_boxes, landings = route.draw_tracks(cell, rows, self.w, stack["tracks"], spine_x, geometry.column_x)
         lines = {strip.key: route.draw_strip_metal(cell, strip, spine_x, landings) for strip in strips}
         route.draw_spines(cell, spine_x, landings)
 
         # ports
-        for net, where in sorted(self.ports.items()):
+        for net, where in sorted(stack["ports"].items()):
             box = lines[where[1]] if where[0] == "strip" else track_boxes[(where[1], net)]
             cell.add_port(net, "met1", route.port_box(box))
 
@@ -510,9 +507,9 @@ class _Builder:
                     for column, cx in enumerate(self.geometry.column_x):
                         if cx + CONTACT / 2 + rule("li.3") > x0 and cx - CONTACT / 2 - rule("li.3") < x1:
                             blocked.add((gap.index, column))
-        self.joins, self.tracks, self.spines, self.ports = route.plan_tracks(rows, stubs, groups, blocked)
+        joins, tracks, spines, ports = route.plan_tracks(rows, stubs, groups, blocked)
         counts = [0] * plan.rows
-        for row_index, _ in self.tracks:
+        for row_index, _ in tracks:
             counts[row_index] += 1
         extras = [band_extra(self.w, count) for count in counts]
 
@@ -544,12 +541,14 @@ class _Builder:
                     y -= self.w
                     rows[gap.index].y0 = snap(y)
             edges.append(group_edges)
-        return {"rows": rows, "gates": gates, "edges": edges, "taps": taps, "bottom": snap(y)}
+        return {"rows": rows, "gates": gates, "edges": edges, "taps": taps, "bottom": snap(y), "joins": joins,
+                "tracks": tracks, "spines": spines, "ports": ports}
 
     def _inner(self, stack):
         """The ring's inner edge, moved out where the spines need more room than the rows give."""
         room = self.geometry.length + 2 * (MARGIN - rule("m1.2"))
-        need = (len(self.spines) - 1) * route.SPINE_PITCH + 2 * route.TRACK_END if self.spines else 0.0
+        spines = stack["spines"]
+        need = (len(spines) - 1) * route.SPINE_PITCH + 2 * route.TRACK_END if spines else 0.0
         side = math.ceil(max(0.0, need - room) / 2 / GRID - 1e-9) * GRID
         return Box(-MARGIN - side, stack["bottom"], self.geometry.length + MARGIN + side, 0.0)
 
