@@ -31,26 +31,21 @@ check-transient: nbias
 check-tempco: nbias
 	$(PYTHON) -m goalbias.checks.tempco --schematic build/nbias/nbias.spice
 
-# nbias has no layout until its cell names one, and signoff fails a run that judges nothing
-NBIAS_LAID_OUT = $(shell grep -q '^layout = ""' signoff/nbias.toml || echo yes)
-
-drc lvs pex: grid
+drc lvs pex: grid nbias
 	$(SIGNOFF) run signoff/primitives.toml --only $@
-ifeq ($(NBIAS_LAID_OUT),yes)
 	$(SIGNOFF) run signoff/nbias.toml --only $@
-else
-	@echo "nbias: no layout yet, so there is no $@ to run on it (signoff/pending lists it)"
-endif
 
-sim: grid
+sim: grid nbias
 	$(SIGNOFF) run signoff/primitives.toml --only spec
 	$(SIGNOFF) run signoff/nbias.toml --only spec
 
-check-area: grid
+check-area: grid nbias
 	$(GOALBIAS) check area
+	$(GOALBIAS) check area --dir build/nbias nbias
 
-check-ring: grid
+check-ring: grid nbias
 	$(GOALBIAS) check ring
+	$(GOALBIAS) check ring --dir build/nbias nbias
 
 check-extracted: grid
 	$(SIGNOFF) extract signoff/primitives.toml
@@ -72,7 +67,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # run both configurations whole, and fail when either fails
-test: pytest check compare
+test: nbias pytest check compare
 	status=0; \
 	$(SIGNOFF) run signoff/primitives.toml || status=1; \
 	$(SIGNOFF) run signoff/nbias.toml || status=1; \

@@ -147,24 +147,28 @@ XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 .ends nbias_cx
 * nbias_rb, written by goalbias from the request
 .subckt nbias_rb R0 R1 B
-XR1 B B B sky130_fd_pr__res_xhigh_po_0p35 L=55.85 W=0.35
-XR2 R0 n1 B sky130_fd_pr__res_xhigh_po_0p35 L=55.85 W=0.35
-XR3 n2 n1 B sky130_fd_pr__res_xhigh_po_0p35 L=55.85 W=0.35
-XR4 n2 n3 B sky130_fd_pr__res_xhigh_po_0p35 L=55.85 W=0.35
-XR5 n4 n3 B sky130_fd_pr__res_xhigh_po_0p35 L=55.85 W=0.35
-XR6 n4 n5 B sky130_fd_pr__res_xhigh_po_0p35 L=55.85 W=0.35
-XR7 n6 n5 B sky130_fd_pr__res_xhigh_po_0p35 L=55.85 W=0.35
-XR8 n6 n7 B sky130_fd_pr__res_xhigh_po_0p35 L=55.85 W=0.35
-XR9 n8 n7 B sky130_fd_pr__res_xhigh_po_0p35 L=55.85 W=0.35
-XR10 n8 n9 B sky130_fd_pr__res_xhigh_po_0p35 L=55.85 W=0.35
-XR11 n10 n9 B sky130_fd_pr__res_xhigh_po_0p35 L=55.85 W=0.35
-XR12 n10 n11 B sky130_fd_pr__res_xhigh_po_0p35 L=55.85 W=0.35
-XR13 n12 n11 B sky130_fd_pr__res_xhigh_po_0p35 L=55.85 W=0.35
-XR14 n12 n13 B sky130_fd_pr__res_xhigh_po_0p35 L=55.85 W=0.35
-XR15 n14 n13 B sky130_fd_pr__res_xhigh_po_0p35 L=55.85 W=0.35
-XR16 n14 n15 B sky130_fd_pr__res_xhigh_po_0p35 L=55.85 W=0.35
-XR17 R1 n15 B sky130_fd_pr__res_xhigh_po_0p35 L=55.85 W=0.35
-XR18 B B B sky130_fd_pr__res_xhigh_po_0p35 L=55.85 W=0.35
+XR1 B B B sky130_fd_pr__res_xhigh_po_0p35 L=44.685 W=0.35
+XR2 R0 n1 B sky130_fd_pr__res_xhigh_po_0p35 L=44.685 W=0.35
+XR3 n2 n1 B sky130_fd_pr__res_xhigh_po_0p35 L=44.685 W=0.35
+XR4 n2 n3 B sky130_fd_pr__res_xhigh_po_0p35 L=44.685 W=0.35
+XR5 n4 n3 B sky130_fd_pr__res_xhigh_po_0p35 L=44.685 W=0.35
+XR6 n4 n5 B sky130_fd_pr__res_xhigh_po_0p35 L=44.685 W=0.35
+XR7 n6 n5 B sky130_fd_pr__res_xhigh_po_0p35 L=44.685 W=0.35
+XR8 n6 n7 B sky130_fd_pr__res_xhigh_po_0p35 L=44.685 W=0.35
+XR9 n8 n7 B sky130_fd_pr__res_xhigh_po_0p35 L=44.685 W=0.35
+XR10 n8 n9 B sky130_fd_pr__res_xhigh_po_0p35 L=44.685 W=0.35
+XR11 n10 n9 B sky130_fd_pr__res_xhigh_po_0p35 L=44.685 W=0.35
+XR12 n10 n11 B sky130_fd_pr__res_xhigh_po_0p35 L=44.685 W=0.35
+XR13 n12 n11 B sky130_fd_pr__res_xhigh_po_0p35 L=44.685 W=0.35
+XR14 n12 n13 B sky130_fd_pr__res_xhigh_po_0p35 L=44.685 W=0.35
+XR15 n14 n13 B sky130_fd_pr__res_xhigh_po_0p35 L=44.685 W=0.35
+XR16 n14 n15 B sky130_fd_pr__res_xhigh_po_0p35 L=44.685 W=0.35
+XR17 n16 n15 B sky130_fd_pr__res_xhigh_po_0p35 L=44.685 W=0.35
+XR18 n16 n17 B sky130_fd_pr__res_xhigh_po_0p35 L=44.685 W=0.35
+XR19 n18 n17 B sky130_fd_pr__res_xhigh_po_0p35 L=44.685 W=0.35
+XR20 n18 n19 B sky130_fd_pr__res_xhigh_po_0p35 L=44.685 W=0.35
+XR21 R1 n19 B sky130_fd_pr__res_xhigh_po_0p35 L=44.685 W=0.35
+XR22 B B B sky130_fd_pr__res_xhigh_po_0p35 L=44.685 W=0.35
 .ends nbias_rb
 .subckt nbias VDD VSS isnk_zcd_st isnk_zcd_dd isnk_ilim_ref isnk_ilim_sns isrc_mppt isrc_uvlo isrc_ldo_ea isrc_ldo_safe
 Xnunits vbn vcn VSS s2 vbp isnk_zcd_st isnk_zcd_dd isnk_ilim_ref isnk_ilim_sns vcp x VSS nbias_nunits

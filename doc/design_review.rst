@@ -16,12 +16,12 @@ The plan of nbias was reviewed three times before any layout existed, each time 
      - After a 10 us ramp to 1.8 V at tt and 27 C, MS1 pulls VBN up but VCN is still at 0.09 V after 1 ms, because VCN is fed from VBP, which falls only once the NMOS cascodes conduct. The outputs carry 0.002 to 0.016 nA, and at ss, high resistors and -20 C the block was still off after 20 ms.
      - High
      - A second start-up PMOS, MS2, with its gate on X drives VCN from VDD. With it, ss, high resistors and -20 C reached 90 % 33 us after the fast ramp and was settled at the end of the slow ramp.
-     - The redesigned start-up (DR17, DR23) pulls VBP down, which turns on the VCN half-unit, so VCN needs no kick of its own. The pfet cascode line VCP does, and MS2 is now an nfet that pulls VCP down while X is high (goalbias/blocks/nbias.py). The startup bench (benches/nbias_startup.sp) runs both ramps at the five corners, the six resistor crossings and -20, 27 and 85 C, at 1.8 V (startup_fast_ramp, startup_slow_ramp) and at 1.4 and 1.95 V (startup_fast_ramp_range, startup_slow_ramp_range): 141.4 us at most after the fast ramp and 0 us after the slow one. The planted fault cascode_kick_removed (tests/faults/cascode_kick_removed.patch) leaves MS2 out, and startup_fast_ramp fails.
+     - The redesigned start-up (DR17, DR23) pulls VBP down, which turns on the VCN half-unit, so VCN needs no kick of its own. The pfet cascode line VCP does, and MS2 is now an nfet that pulls VCP down while X is high (goalbias/blocks/nbias.py). The startup bench (benches/nbias_startup.sp) runs both ramps at the five corners, the six resistor crossings and -20, 27 and 85 C, at 1.8 V (startup_fast_ramp, startup_slow_ramp) and at 1.4 and 1.95 V (startup_fast_ramp_range, startup_slow_ramp_range): 141.4 us at most after the fast ramp and 0 us after the slow one. The planted fault cascode_kick_removed (tests/faults/cascode_kick_removed.patch) leaves the drain of MS2 off the VCP line in the layout and the schematic, and output_current fails.
    * - DR2
      - In the dead core of DR1 at ss and -20 C, a sink reads 0.1324 nA at 210 us and 0.1314 nA at 2 ms, which is already within 10 % of its own settled value when the ramp ends. The start-up time is 0 us, and both start-up rows pass while the block is off.
      - High
      - The settled value is the average over the last 100 us of a window that ends at least 1 ms after the ramp. A settled value below 5 nA gives no value, which fails the row.
-     - goalbias/startup.py computes the figure from the settled value over the last 100 us of a window ending 1.2 ms after the ramp and gives no value under 5 nA. tests/test_startup.py holds a dead output to no value, an output that starts 300 us after the ramp to about 300 us, one inside the band to 0 and an overshoot that settles late to its hand figure, and runs the schematic with MS1 and MS2 removed, which gives no value on both ramps. The planted fault startup_removed leaves every start-up device out of the schematic, and startup_fast_ramp fails.
+     - goalbias/startup.py computes the figure from the settled value over the last 100 us of a window ending 1.2 ms after the ramp and gives no value under 5 nA. tests/test_startup.py holds a dead output to no value, an output that starts 300 us after the ramp to about 300 us, one inside the band to 0 and an overshoot that settles late to its hand figure, and runs the schematic with MS1 and MS2 removed, which gives no value on both ramps. The planted fault startup_grounded ties X to VSS in the layout and the schematic, and output_current fails.
    * - DR3
      - RB was sized from n UT ln K with n = 1.6 and from the drawn resistor width. The body effect of M2 lowers the drop across RB to 68 mV and a leg of w = 0.35 um draws 1.21 times the requested resistance, so the outputs came to 4.8 nA at ss, high resistors and -20 C, under the 5 nA limit.
      - High
@@ -61,7 +61,7 @@ The plan of nbias was reviewed three times before any layout existed, each time 
      - A pfet_01v8 of W = 0.42 um and L = 20 um aborts ngspice in the kit's ss section ("Pclm is not positive"), which voids the run. An over-strong MS1 drove the sinks to about 760 nA for 20 us.
      - Medium
      - Longer devices are drawn as stacks of gates no longer than 16 um, and MS1 and MS2 are sized to keep the kick short.
-     - The mirror refuses a single gate longer than 16 um (tests/test_requests.py), and no gate of the nbias schematic is longer than 16 um (tests/test_nbias_sizing.py); MS1 and MS2 are nfet stacks of two 7.5 um gates. The startup bench prints each output's kick peak: after the fast ramp the sources reach 0.52 to 0.81 uA at 1.4 V and up to 2.50 uA at 1.95 V. Stacks of four gates lowered the peak by about 40 % at 1.4 V but restarted the block more slowly after a dip to 0.8 V (doc/startup_study.rst). The planted fault weak_kick draws MS1 as a stack of twenty-four 16 um gates, and startup_fast_ramp fails.
+     - The mirror refuses a single gate longer than 16 um (tests/test_requests.py), and no gate of the nbias schematic is longer than 16 um (tests/test_nbias_sizing.py); MS1 and MS2 are nfet stacks of two 7.5 um gates. The startup bench prints each output's kick peak: after the fast ramp the sources reach 0.52 to 0.81 uA at 1.4 V and up to 2.50 uA at 1.95 V. Stacks of four gates lowered the peak by about 40 % at 1.4 V but restarted the block more slowly after a dip to 0.8 V (doc/startup_study.rst). The planted fault weak_kick draws and netlists MS1 as a stack of 24 gates of 7.5 um, and startup_fast_ramp_cold fails.
    * - DR11
      - Bias diodes at 1/18 of the cascode W/L left 77 to 83 mV of drain-source voltage on the mirror devices, against the planned 150 mV.
      - Low
@@ -178,7 +178,7 @@ The sized schematic and the primitive grid were measured once more before any nb
 Review of the crossings, a fresh draw and the layout plan
 ---------------------------------------------------------
 
-The third round looked where the benches and the grid did not: the schematic at the crossings of the specification's ranges, forty primitive requests with sizes anywhere on the 5 nm grid, and a one-line mutation probe of the code added for the benches. DR26 and DR27 concern the layout of the block. DR26 stands in signoff/pending until the layout lands, and DR27 is met by the schematic written from the block's primitive requests.
+The third round looked where the benches and the grid did not: the schematic at the crossings of the specification's ranges, forty primitive requests with sizes anywhere on the 5 nm grid, and a one-line mutation probe of the code added for the benches. DR26 and DR27 concern the layout of the block. DR27 is met by the schematic written from the block's primitive requests, and DR26 by the layout (see the last section).
 
 .. list-table::
    :header-rows: 1
@@ -249,3 +249,34 @@ The fourth round looked at main (commit 14dbd76) outside CI: the restart after b
      - Medium
      - A unit whose row lies out of tap reach is drawn as the fewest equal fingers of at most 25 um on the 5 nm grid, each placed as a unit of its own branch with its own inner nodes; the summary, the netlist and the extracted-size check carry the fingers. A far row at the top of its group now starts a new group under it. Building a cell no longer keeps the joins of a rejected trial of even groups, which had shorted S to B across an inner tap strip in the first draw of the wide cell. A request still refused names ``w`` and its true bound, or ``rows`` only when you gave it.
      - The grid cell mirror_wide_fingers (pfet 1:1, W = 100 um, L = 16 um, four fingers of 25 um in each unit, 3757.71 um2 against 3634.22 um2 for Magic's two devices of nf = 4) passes drc, lvs, pex and lef, and its own area row. tests/test_fingers.py: the review's request draws as two fingers of 14.5 um, the netlist holds each branch's full W, the extracted-size check passes on Magic's netlist of the grid cell and fails on a missing or narrow finger and against a summary without fingers, a width that splits into no equal fingers and a request whose fingers pass the bounds are refused with ``w`` named, and the bound given draws while 5 nm more is refused. The 76 cells of the grid before the change draw the same polygons and views.
+
+Review of the block's layout plan
+---------------------------------
+
+The layout plan was written again from the parts as drawn (outlines and pins read from the grid's GDS at commit 14dbd76) and given to one reviewer with the requirements, whose findings are DR29 and DR30. DR26 came from the third round and is covered here, because the block's layout is where it applies. The figures in the last column come from ``signoff run signoff/nbias.toml`` on the laid-out block and from the tests named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 28 28
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - DR26
+     - Two ptap rings of the ring primitive placed with one side on the other gave licon.2, ct.2 and ct.1_b errors in the kit's KLayout deck, because each ring centres its contacts in its own side, so two arrays in one strip are out of step.
+     - High
+     - Every part keeps its own whole ring, and neighbouring parts lie 0.4 um apart, which also keeps their p+ implants over the 0.38 um spacing of psdm.1. One ptap guard ring drawn by the block encloses them 0.52 um clear, and met1 bridges tie each ptap ring to it.
+     - drc passes on the block in the kit's KLayout deck and Magic's rules. tests/test_nbias_layout.py holds every pair of part outlines apart by at least 0.38 um, and ``make check-ring`` judges the guard ring and the n-well's tap loops (tests/test_ring_block.py cuts the guard ring, its met1 strap and an n-well's loop, and each fails). The first draw, with 0.3 um between parts, failed psdm.1 in 16 places.
+   * - DR29
+     - Every port of a part is a met1 piece inside the part's closed met1 ring strap, and the met2 drain spines block horizontal met2 across each bank, so VCN's and VCP's pins face away from the channel, VCP can only cross over the NMOS bank's top ring, S2 leaves at the top centre and the outputs come out on three sides.
+     - Medium
+     - Each port leaves its part on a met2 stub over its ring and drops to a met1 channel line through a via1. VCN leaves the PMOS units under their spines, VCP rises over the NMOS units' top ring on met2, and S2 rises from its spine and crosses to RB's top on met3. The eight outputs run on met3 to pins on the bottom edge.
+     - lvs passes on the block (pins and device sizes), and lef passes. tests/test_nbias_layout.py holds the eight output pins on met3 at the bottom edge, VDD on the PMOS units' ring and VSS on the guard ring, and every port labelled in the top cell.
+   * - DR30
+     - RB drawn at the NMOS units' height needs about 21 legs, so the block comes to about 95 by 53 um, 1.8 : 1, and cannot be near square.
+     - Low
+     - The outline and its aspect ratio are reported. RB is drawn in 20 legs of 44.685 um (14.18 x 50.915 um), beside the NMOS units at their height, and keeps its ohms within 17 ppm, from the leg's rounding to the 5 nm grid.
+     - The block is 93.82 x 53.065 um, 4978.56 um2 and 1.77 : 1 (``goalbias build nbias``), under the locked row of 12000 um2 and the project's row block_area of 5227.5 um2. tests/test_nbias_layout.py holds RB's drawn ohms within 1e-4 of the sizing's and the floorplan's order of parts.
+

@@ -77,7 +77,7 @@ class Cell:
         path = path or f"{self.name}.gds"
         _parent(path)
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(self.layout)
+        library.add(self.layout, *self.layout.dependencies(True))
         library.write_gds(path)
         return path
 
@@ -121,8 +121,8 @@ class Cell:
         return "\n".join(out) + "\n"
 
     def _obstruction(self, metal):
-        drawing = LAYERS[METALS[metal][0]]
-        shapes = [p for p in self.layout.polygons if (p.layer, p.datatype) == drawing]
+        number, datatype = LAYERS[METALS[metal][0]]
+        shapes = self.layout.get_polygons(layer=number, datatype=datatype)
         if not shapes:
             return []
         pins = [gdstk.rectangle((b.x0, b.y0), (b.x1, b.y1)) for m, shape_list in self.ports.items()
@@ -219,7 +219,7 @@ def _quiet_stderr():
 
 
 def _check_gds(path, layout):
-    """Read a written GDS back and hold its cell to the drawn one.
+    """Read a written GDS back and hold its cells to the drawn ones.
 
     gdstk's writer does not report a failed write (a file-size limit leaves a short file and no
     error), so the file itself is the only evidence.
@@ -229,10 +229,12 @@ def _check_gds(path, layout):
             cells = gdstk.read_gds(path).cells
     except (OSError, RuntimeError, ValueError) as error:
         raise OSError(f"{path}: cannot read the GDS back ({error})") from None
-    if [cell.name for cell in cells] != [layout.name]:
-        raise OSError(f"{path}: holds cells {[cell.name for cell in cells]}, not {layout.name}")
-    if _shape_counts(cells[0]) != _shape_counts(layout):
-        raise OSError(f"{path}: the polygons or labels read back differ from those drawn")
+    drawn = {cell.name: cell for cell in (layout, *layout.dependencies(True))}
+    if sorted(cell.name for cell in cells) != sorted(drawn):
+        raise OSError(f"{path}: holds cells {[cell.name for cell in cells]}, not {' '.join(sorted(drawn))}")
+    for cell in cells:
+        if _shape_counts(cell) != _shape_counts(drawn[cell.name]) or len(cell.references) != len(drawn[cell.name].references):
+            raise OSError(f"{path}: the polygons, labels or cell uses of {cell.name} read back differ from those drawn")
 
 
 def _write_text(path, text):

@@ -315,20 +315,19 @@ def _simulate_geometries(chosen):
 
 
 def _build_nbias(folder):
-    from .blocks.nbias import schematic
+    from .blocks.nbias_layout import layout
     from .sizing import nbias as sizing
 
-    path = os.path.join(folder, "nbias.spice")
+    block = layout(sizing.choose())
     try:
-        os.makedirs(folder, exist_ok=True)
-        with open(path + ".part", "w") as handle:
-            handle.write(schematic(sizing.choose()))
-        os.replace(path + ".part", path)
+        paths = block.write(os.path.join(folder, "nbias.gds"))
     except OSError:
-        print(f"goalbias: cannot write {path}", file=sys.stderr)
+        print(f"goalbias: cannot write {folder}", file=sys.stderr)
         return 2
-    print(f"wrote {path}")
-    print("nbias: the layout and LEF are not built yet; signoff/pending lists them")
+    for path in paths:
+        print(f"wrote {path}")
+    box = block.bbox()
+    print(f"nbias: {box.width:.2f} x {box.height:.2f} um, area_um2 = {block.area_um2:.2f}")
     return 0
 
 

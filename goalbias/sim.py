@@ -148,6 +148,19 @@ def spice_options(config):
     return options
 
 
+# The schematic's drain and source nodes have no junctions, so a node between two devices that are both off is held
+# only by their off currents and can run away during a supply step (13 V within 1 ns in a dip run at ss_res_low,
+# -20 C and 1.4 V). A shunt of 1 TOhm from every node to ground stands in for the junctions that the extracted
+# netlist carries, in every simulation of the schematic.
+SCHEMATIC_SHUNT = "rshunt=1e12"
+
+
+def schematic_options(config):
+    """The options of a configuration with the schematic's shunt added."""
+    options = spice_options(config)
+    return options if "rshunt" in options else f"{options} {SCHEMATIC_SHUNT}".strip()
+
+
 def bench_head(title, options, includes=("nbias.spice",), vdd=1.8):
     """The lines that signoff puts in front of a bench: its title, the models, the options, vdd and the netlists."""
     lines = [title, ".include header.spice"]

@@ -212,7 +212,7 @@ def _run(deck_path, folder, schematic, at, vdd):
         text = handle.read()
     if not os.path.isfile(schematic):
         raise CheckError(f"{schematic}: missing")
-    deck = sim.bench_deck(text, sim.spice_options(CONFIG), [os.path.abspath(schematic)], vdd, deck_path)
+    deck = sim.bench_deck(text, sim.schematic_options(CONFIG), [os.path.abspath(schematic)], vdd, deck_path)
     sim.run(folder, deck, {"header.spice": sim.header(at)})
 
 

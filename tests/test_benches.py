@@ -13,10 +13,10 @@ DECKS = ("nbias_op", "nbias_line", "nbias_compliance", "nbias_mc")
 
 
 def as_signoff_runs(name):
-    """The deck at tt and 27 C with the models, the options, vdd and the schematic put in front."""
+    """The deck at tt and 27 C with the models, the options and shunt, vdd and the schematic put in front."""
     with open(os.path.join(ROOT, "benches", f"{name}.sp")) as handle:
         text = handle.read()
-    return sim.bench_deck(text, sim.spice_options(os.path.join(ROOT, "signoff", "nbias.toml")), source=name)
+    return sim.bench_deck(text, sim.schematic_options(os.path.join(ROOT, "signoff", "nbias.toml")), source=name)
 
 
 @pytest.fixture(scope="module")

@@ -231,13 +231,13 @@ def test_bad_ring_size_names_inner(tmp_path, inner):
     assert list(tmp_path.iterdir()) == []
 
 
-# parts not built yet
+# the block
 
-def test_build_nbias_writes_the_schematic_and_says_what_is_missing(tmp_path):
+def test_build_nbias_writes_every_view(tmp_path):
     result = run_cli("build", "nbias", "-o", str(tmp_path / "nbias"))
     assert result.returncode == 0
-    assert "the layout and LEF are not built yet" in result.stdout
-    assert sorted(os.listdir(tmp_path / "nbias")) == ["nbias.spice"]
+    assert "area_um2 = " in result.stdout
+    assert sorted(os.listdir(tmp_path / "nbias")) == ["nbias.gds", "nbias.json", "nbias.lef", "nbias.spice"]
 
 
 def test_build_nbias_cannot_write(tmp_path):
@@ -245,7 +245,7 @@ def test_build_nbias_cannot_write(tmp_path):
     blocker.write_text("x\n")
     result = run_cli("build", "nbias", "-o", str(blocker / "nbias"))
     assert result.returncode == 2
-    assert result.stderr.strip() == f"goalbias: cannot write {blocker / 'nbias' / 'nbias.spice'}"
+    assert result.stderr.strip() == f"goalbias: cannot write {blocker / 'nbias'}"
 
 
 def test_help_shows_devices_and_defaults():

@@ -55,3 +55,26 @@ def test_run_reads_a_value_and_fails_on_an_error(tmp_path):
 def test_figures_fail_on_garbled_output(output, count):
     with pytest.raises(CheckError):
         sim.figures(output, "volts", count)
+
+
+def test_schematic_options_add_the_shunt(tmp_path):
+    path = tmp_path / "config.toml"
+    path.write_text('[spice]\noptions = "method=gear reltol=1e-4"\n')
+    assert sim.schematic_options(str(path)) == "method=gear reltol=1e-4 rshunt=1e12"
+
+
+def test_schematic_options_keep_a_shunt_already_given(tmp_path):
+    path = tmp_path / "config.toml"
+    path.write_text('[spice]\noptions = "rshunt=1e14"\n')
+    assert sim.schematic_options(str(path)) == "rshunt=1e14"
+
+
+def test_schematic_options_of_a_config_without_options_are_the_shunt(tmp_path):
+    path = tmp_path / "config.toml"
+    path.write_text('kind = "analog"\n')
+    assert sim.schematic_options(str(path)) == "rshunt=1e12"
+
+
+def test_schematic_options_refuse_a_missing_config(tmp_path):
+    with pytest.raises(CheckError):
+        sim.schematic_options(str(tmp_path / "missing.toml"))

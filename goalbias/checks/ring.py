@@ -52,7 +52,8 @@ def contact_problems(name, part, licon, mcon):
 
 
 def check(folder, cell_name):
-    """A pnp array, told by its summary's request, is judged by check_pnp, any other cell by check_layout.
+    """A block, told by its summary's request, is judged by check_block, a pnp array by check_pnp,
+    and any other cell by check_layout.
 
     Without a readable summary, a layout that holds a pnp array fails, and any other layout is
     judged as a ring, as the drawn cases without a summary are.
@@ -63,16 +64,120 @@ def check(folder, cell_name):
         request = read_summary(path)["request"]
         if not isinstance(request, dict):
             raise CheckError(f"{path}: request is not an object")
+        block = "block" in request
         pnp = request.get("primitive") == "pnp"
         problems = []
     except CheckError as error:
+        block = False
         pnp = looks_like_pnp(layout, cell)
         problems = [f"{error}; the layout holds a pnp array, which is judged only with its summary"] if pnp else []
+    if block:
+        problems, report = check_block(layout, cell)
+        return problems, f"{cell_name}: {report}"
     if pnp:
         problems += check_pnp(layout, cell)
         return problems, f"{cell_name}: pnp collector ring and base mesh {'whole' if not problems else 'faulty'}"
     problems = check_layout(layout, cell)
     return problems, f"{cell_name}: guard ring {'closed' if not problems else 'open'}"
+
+
+# blocks: an outer p+ tap guard ring around every part, and n+ tap loops in each n-well around its p+ diffusion
+
+def check_block(layout, cell):
+    """The flattened block has one p+ tap loop around every diffusion, tap and n-well, strapped and
+    contacted all round, and each n-well that holds p+ diffusion holds it inside closed n+ tap loops."""
+    tap, psdm, nsdm, nwell, diff, li, met1, licon, mcon = regions(
+        layout, cell, "tap", "psdm", "nsdm", "nwell", "diff", "li", "met1", "licon", "mcon")
+    straps = (li, met1, licon, mcon)
+
+    found, problems = guard_problems(layout.dbu, tap, psdm, nwell, diff, straps)
+    state = "open" if not found else "faulty" if problems else "closed"
+
+    wells = 0
+    whole = 0
+    for well in nwell.each():
+        faults = well_problems(layout.dbu, well, tap & nsdm, diff & psdm, straps)
+        if faults is None:
+            continue
+        wells += 1
+        whole += not faults
+        problems += faults
+
+    if whole == 1:
+        counted = "1 n-well with its tap loops"
+    else:
+        counted = f"{whole} n-wells with their tap loops"
+    if whole < wells:
+        counted += f", {wells - whole} without"
+    return problems, f"guard ring {state}, {counted}"
+
+
+def guard_problems(dbu, tap, psdm, nwell, diff, straps):
+    """Whether a loop of p+ tap has a filled outline that holds every diffusion, every other tap and
+    every n-well, and the faults of that loop or of the largest one."""
+    import klayout.db as db
+
+    li, met1, licon, mcon = straps
+    loops = closed_loops(tap & psdm)
+    if not loops:
+        return False, ["no closed p+ tap loop, so no guard ring"]
+
+    def left_out(loop):
+        hull = outline(loop)
+        return diff - hull, tap - db.Region(loop) - hull, nwell - hull
+
+    enclosing = [loop for loop in loops if all(shapes.is_empty() for shapes in left_out(loop))]
+    if not enclosing:
+        largest = max(loops, key=lambda loop: outline(loop).area())
+        outside = ", ".join(f"{shapes.count()} {what}" for what, shapes in
+                            zip(("diffusion", "tap", "n-well"), left_out(largest)) if not shapes.is_empty())
+        return False, [f"no p+ tap loop encloses the block: {outside} shapes lie outside the largest, "
+                       f"at {where(largest.bbox(), dbu)}"]
+
+    ring = db.Region(enclosing[0])
+    problems = []
+    if not (diff & ring).is_empty():
+        problems.append("diffusion overlaps the guard ring")
+    problems += strap_problems("guard ring", (("li1", li, ring), ("met1", met1, ring)), dbu)
+    return True, problems + contact_problems("guard ring", ring, licon, mcon)
+
+
+def well_problems(dbu, well, ntap, pdiff, straps):
+    """Faults of one merged n-well's n+ tap loops around its p+ diffusion; None for a well without p+ diffusion."""
+    import klayout.db as db
+
+    li, met1, licon, mcon = straps
+    area = db.Region(well)
+    held = pdiff & area
+    if held.is_empty():
+        return None
+    name = f"n-well at {where(well.bbox(), dbu)}"
+    taps = ntap.overlapping(area)
+    if taps.is_empty():
+        return [f"{name} holds p+ diffusion and no n+ tap"]
+    loops = closed_loops(taps)
+    if not loops:
+        return [f"{name} holds p+ diffusion, and its n+ tap forms no closed loop"]
+
+    problems = []
+    hulls = [outline(loop) for loop in loops]
+    stray = sum(1 for shape in held.each() if all(not (db.Region(shape) - hull).is_empty() for hull in hulls))
+    if stray:
+        problems.append(f"{name}: {stray} p+ diffusion shapes outside every n+ tap loop")
+    # check met1 over the outer band only, as check_layout does, because met1 risers cross the inner strips
+    for loop, hull in zip(loops, hulls):
+        ring = db.Region(loop)
+        band = hull - hull.sized(-int(round(WIDTH / dbu)))
+        label = f"{name}: tap loop at {where(loop.bbox(), dbu)}"
+        problems += strap_problems(label, (("li1", li, ring), ("met1", met1, ring & band)), dbu)
+        problems += contact_problems(label, ring, licon, mcon)
+    return problems
+
+
+def where(box, dbu):
+    """A box in um, as its lower left and upper right corners."""
+    corners = [f"{value * dbu:.3f}".rstrip("0").rstrip(".") for value in (box.left, box.bottom, box.right, box.top)]
+    return "{},{} to {},{} um".format(*corners)
 
 
 # pnp arrays: a collector ring of p+ tap around the n-well, and a base mesh of n+ tap inside it

@@ -19,7 +19,7 @@ def simulate(run, schematic_text, rb_ohms, seed=1, mismatch=False):
     The op bench runs as signoff runs it: a supply ramp from 0 V, never a bare operating point, because the block's
     zero-current state is a DC solution too.
     """
-    deck = sim.bench_deck(read_text(BENCH), sim.spice_options(CONFIG), source=BENCH)
+    deck = sim.bench_deck(read_text(BENCH), sim.schematic_options(CONFIG), source=BENCH)
     files = {"header.spice": sim.header(sim.corner("tt"), mismatch=mismatch, seed=seed), "nbias.spice": schematic_text}
     output = sim.run(run, deck, files)
     source = os.path.join(run, "ngspice.out")

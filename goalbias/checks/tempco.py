@@ -128,7 +128,7 @@ def with_tc_resistors(schematic_text, source="the schematic"):
 
 def deck(bench_text, includes, config=CONFIG):
     """The bench deck with the kit's models, the supply, the options and the netlists, as signoff runs it."""
-    return sim.bench_deck(bench_text, sim.spice_options(config), includes, VDD, DECK)
+    return sim.bench_deck(bench_text, sim.schematic_options(config), includes, VDD, DECK)
 
 
 def simulate(run, bench_text, files, includes):

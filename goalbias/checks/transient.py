@@ -289,7 +289,7 @@ def check(schematic=SCHEMATIC, bench=BENCH, config=CONFIG, runs=RUNS, points=POI
     """Problems and report lines of every point, the points run side by side."""
     schematic_text = read_text(schematic, "missing; run make nbias first")
     bench_text = read_text(bench)
-    options = sim.spice_options(config)
+    options = sim.schematic_options(config)
 
     # read the bench before any run
     transient_deck(bench_text, options, bench)

@@ -36,7 +36,7 @@ KICK = Device(0.5, 7.5, 2)
 CAP = Capacitor(22.0, 22.0)
 # Dummy gates sit 10 % inside the kit's shortest bin (0.15 to 0.18 um), clear of its edges like every other gate.
 DUMMY_L = 0.165
-RB_FOLD = 16
+RB_FOLD = 20
 
 # start-up targets
 VDD_MIN = 1.4

@@ -1,6 +1,6 @@
 # goalbias
 
-goalbias draws compact SKY130 layout primitives for nanoamp analog circuits. Each primitive is a Python function (and a command) that takes a request, draws the layout with gdstk and writes GDS, a SPICE netlist written from the request, and a LEF abstract. The first block built from them, nbias, is a beta-multiplier current reference with eight cascoded 10 nA outputs for a harvesting power manager. Its sizing exists, and its schematic is written from the primitive requests that its layout will draw; it is not laid out yet.
+goalbias draws compact SKY130 layout primitives for nanoamp analog circuits. Each primitive is a Python function (and a command) that takes a request, draws the layout with gdstk and writes GDS, a SPICE netlist written from the request, and a LEF abstract. The first block built from them, nbias, is a beta-multiplier current reference with eight cascoded 10 nA outputs for a harvesting power manager. Its schematic and its layout are both written from one list of primitive requests, and every row of its specification is judged on the netlist that Magic extracts from the layout.
 
 ## Set-up
 
@@ -9,13 +9,13 @@ On a fresh machine with the PDK in `$PDK_ROOT`, run these from the repository ro
     make setup grid   # Python environment in build/venv, then every primitive-grid cell in build/primitives/
     make test         # pytest, the own checks and both sign-off runs
 
-The main job is the primitive grid for now. Once nbias exists, `make nbias` builds it. `make setup` needs GNU make and a Python 3.11 with the klayout module (`$PYTHON_EXE`), and installs gdstk and pytest from PyPI. CI runs `.ci/run`, which installs what is missing, runs the same two commands and prints `signoff/pending`.
+`make grid` draws the primitive grid, and `make nbias` sizes the block and writes its views to `build/nbias/`. `make setup` needs GNU make and a Python 3.11 with the klayout module (`$PYTHON_EXE`), and installs gdstk and pytest from PyPI. CI runs `.ci/run`, which installs what is missing, runs the same two commands and prints `signoff/pending`.
 
 The `make` targets find the environment themselves. To type `goalbias` or `python` with `import goalbias` yourself, activate the environment in each new shell first:
 
     . build/venv/bin/activate
 
-`make drc`, `make lvs` and `make pex` run on the primitive grid and say that nbias has no layout yet. `make sim` runs the specification rows of both configurations. The nbias rows are judged on its schematic until the layout exists.
+`make drc`, `make lvs` and `make pex` run the matching groups of `signoff run` on the primitive grid and on the nbias block, and `make sim` runs the specification rows of both configurations, the nbias rows on the block's extracted netlist.
 
 ## Tools
 
@@ -149,7 +149,7 @@ From Python, `goalbias.pnp(3, 3, emitter="0p68", center=True)`. The array draws 
 
 A cell that you name is written under that name. Left out, the name encodes the request (`mirror_nfet_1x1x3_w1_l4_s2`, with `nodummies`, `nodiode`, `separate`, `r5` or a dummy length other than the default such as `d4` added where they apply). A cascoded mirror adds its cascode length (`c0p5`), followed by a flag for each branch when only some are cascoded (`c0p5b110`). A MOS capacitor adds `moscap` in place of `nodiode`, and a source list adds the number of each net, 0 for `S` (`src0x2x0` for `S:S2:S`). `S0` is refused, so that no two different mirrors share a name. In Python, `m.gds()`, `m.spice()` and `m.lef()` without a path write `NAME.gds`, `NAME.spice` and `NAME.lef` in the current folder and return the path. On the command line, `-o` names the GDS file, and the SPICE netlist, LEF and JSON summary go beside it under the same name. It must end in `.gds` after a name that is not empty and does not start with a dot, and it must not be an existing folder or device, so `-o .`, `-o build/`, `-o out.txt` and `-o /dev/full` are refused before anything is drawn.
 
-The command writes the four views to temporary names beside the target and reads each one back before any is moved into place. The GDS is read with gdstk and must hold exactly one cell of the requested name, with the drawn number of polygons on every layer and the same labels. The SPICE, LEF and JSON files must read back as exactly the text written. Only when every view passes are the four moved into place together. This read-back is needed because gdstk reports no error when its write is cut short (by a full disk or a file-size limit such as `ulimit -f`) and leaves a short GDS behind. An output that cannot be written or does not read back gives `goalbias: cannot write PATH` (the `-o` argument), status 2 and no file at all, temporary files included. `goalbias build nbias -o FOLDER` writes the block's schematic and says that its layout and LEF are not built yet.
+The command writes the four views to temporary names beside the target and reads each one back before any is moved into place. The GDS is read with gdstk and must hold exactly the cells drawn (one for a primitive, the top cell and its parts for a block), each with the drawn number of polygons on every layer, the same labels and the same cell uses. The SPICE, LEF and JSON files must read back as exactly the text written. Only when every view passes are the four moved into place together. This read-back is needed because gdstk reports no error when its write is cut short (by a full disk or a file-size limit such as `ulimit -f`) and leaves a short GDS behind. An output that cannot be written or does not read back gives `goalbias: cannot write PATH` (the `-o` argument), status 2 and no file at all, temporary files included. `goalbias build nbias -o FOLDER` writes the block's four views in the same way (`nbias.gds`, `nbias.spice`, `nbias.lef` and `nbias.json`).
 
 ### Refused requests
 
@@ -204,13 +204,13 @@ The block is sized in Python before any netlist exists:
     make nbias                   # the report, then build/nbias/nbias.spice
     make check-sizing            # the schematic simulated at tt and 27 C against the prediction
 
-`goalbias/sizing/fit.py` fits n, V_T0 and I_spec of one unit of each kind, and the drop across RB of a 1 : 8 nfet pair with both bulks on VSS, at the five corners and at -20, 27 and 85 C (`python -m goalbias.sizing.fit` writes `goalbias/sizing/fit_table.json`, which is committed with it). The fit uses the block's nfet unit (W = 5.5 um, L = 16 um). The drop is 65.9 mV at tt and 27 C, 1.225 U_T ln K, not n U_T ln K. `goalbias/sizing/nbias.py` solves RB for 10 nA from it through the meander's own solver, predicts every output at every corner and temperature with and without RB's tempco restored, and holds the nominal to 7.6 to 12.5 nA, the cold outputs to 5.62 nA or more and the hot ones to 17.05 nA or less. It also predicts the drain-source voltage that the cascodes leave on the mirror devices, which must be 100 mV or more at tt. `goalbias/blocks/nbias.py` turns the sizing into the block's primitive requests and writes the schematic from them (see Parts below); `goalbias build nbias -o cells` writes the committed copy `cells/nbias.spice`, and a `[[rebuilt]]` entry holds it equal to the fresh build. `python -m goalbias.sizing.limiter` recomputes the offset of the power-manager paper's 1:3 current limiter beside its quoted 25 mV, and `python -m goalbias.sizing.mismatch` runs the 300-run Monte Carlo study recorded in `doc/mismatch_300.rst`. `python -m goalbias.sizing.startup_study` runs five start-ups at 1.4 V and -20 C through the startup and dip benches and writes `doc/startup_study.rst`.
+`goalbias/sizing/fit.py` fits n, V_T0 and I_spec of one unit of each kind, and the drop across RB of a 1 : 8 nfet pair with both bulks on VSS, at the five corners and at -20, 27 and 85 C (`python -m goalbias.sizing.fit` writes `goalbias/sizing/fit_table.json`, which is committed with it). The fit uses the block's nfet unit (W = 5.5 um, L = 16 um). The drop is 65.9 mV at tt and 27 C, 1.225 U_T ln K, not n U_T ln K. `goalbias/sizing/nbias.py` solves RB for 10 nA from it through the meander's own solver, predicts every output at every corner and temperature with and without RB's tempco restored, and holds the nominal to 7.6 to 12.5 nA, the cold outputs to 5.62 nA or more and the hot ones to 17.05 nA or less. It also predicts the drain-source voltage that the cascodes leave on the mirror devices, which must be 100 mV or more at tt. `goalbias/blocks/nbias.py` turns the sizing into the block's primitive requests and writes the schematic from them (see Parts below); `make nbias` writes the block's views to `build/nbias/`. The schematic and the LEF are also committed as `cells/nbias.spice` and `lef/nbias.lef`, copied from `build/nbias/` after a change, and two `[[rebuilt]]` entries hold them equal to the fresh build. `python -m goalbias.sizing.limiter` recomputes the offset of the power-manager paper's 1:3 current limiter beside its quoted 25 mV, and `python -m goalbias.sizing.mismatch` runs the 300-run Monte Carlo study recorded in `doc/mismatch_300.rst`. `python -m goalbias.sizing.startup_study` runs five start-ups at 1.4 V and -20 C through the startup and dip benches and writes `doc/startup_study.rst`.
 
 Every unit is one gate of 16 um (nfet W = 5.5 um, pfet W = 7.5 um) under a cascode of 0.6 um at the unit's own width, the bias diodes are stacks of eight 9.5 um gates 0.5 um wide, and MS1 and MS2 are nfet stacks of two 7.5 um gates 0.5 um wide. Every dummy gate is 0.165 um long, 10 % inside the kit's shortest bin (0.15 to 0.18 um), so that it keeps clear of the bin's edges like every other gate. Stacked units left floating inner nodes that made the ff, 85 C transient take about 20 times longer, and a 0.42 um gate of 16 um needed some 30 iterations a time point. Every width and length lies at least 2 % inside its bin of the kit's models (`goalbias/sizing/bins.py` reads the bins from the kit's model file). ngspice picks a bin by comparing sizes scaled to metres, so a size on an edge can land in either bin, and the pfet bin of W = 5 to 7 um has a pclm that turns negative just under 7 um, where every ff run stopped. `goalbias size nbias` refuses a size nearer an edge than that, then runs every distinct device geometry of the schematic in an operating point at the five corners and -20, 27 and 85 C, and refuses the sizing when any run gives an ngspice error.
 
 ### Parts
 
-The block is one list of primitive requests and the nets between them (`parts` in `goalbias/blocks/nbias.py`), made from the sizing, and each part is a cell named `nbias_<part>`. The schematic holds each part's own netlist as a subcircuit, dummies and their inner nets included, and the nbias subcircuit instantiates the seven parts with the nets written out. A layout drawn from the same requests can therefore match it in LVS, whatever unit order and row ends the outline chooser picks. The layout itself, with its routing channel, n-well, rings and pins, is not drawn yet.
+The block is one list of primitive requests and the nets between them (`parts` in `goalbias/blocks/nbias.py`), made from the sizing, and each part is a cell named `nbias_<part>`. The schematic holds each part's own netlist as a subcircuit, dummies and their inner nets included, and the nbias subcircuit instantiates the seven parts with the nets written out. The layout (`goalbias/blocks/nbias_layout.py`, see Layout below) draws the same requests, so it matches the schematic in LVS whatever unit order and row ends the outline chooser picks.
 
 | part | primitive | devices | branches (drain net) |
 |---|---|---|---|
@@ -220,9 +220,39 @@ The block is one list of primitive requests and the nets between them (`parts` i
 | `nbias_pdiode` | mirror of one branch, pfet_01v8, W 0.5 um, L 9.5 um, stack 8 | MDP | diode, VCP |
 | `nbias_kick` | mirror, nfet_01v8, W 0.5 um, L 7.5 um, stack 2, no diode | MS1, MS2 | MS1 (VBP), MS2 (VCP), gate X |
 | `nbias_cx` | mim, one 22 x 22 um plate | CX | top plate X, bottom plate VDD |
-| `nbias_rb` | resistor, res_xhigh_po, w 0.35 um, 16 legs | RB | from S2 to VSS |
+| `nbias_rb` | resistor, res_xhigh_po, w 0.35 um, 20 legs of 44.685 um | RB | from S2 to VSS |
 
 The op bench reads the drain-source voltage of M1 and of the first sink under their cascodes on the inner nodes `xnunits.u0_c` and `xnunits.u9_c`, which are M1's unit and the first unit after the eight of M2 in `nbias_nunits`.
+
+### Layout
+
+![nbias layout](doc/nbias.png)
+
+The block is 93.82 um wide and 53.065 um high (4978.56 um2, 1.77 : 1), against the specification's 12000 um2 and the 5000 um2 that the project aims at. Magic's own devices for the same netlist measure 5334 um2 unrouted and without rings. Each part is a cell of its own under the name that the schematic gives it, and its use in the top cell carries the schematic's instance name (GDS property 61, which Magic reads), so the extracted netlist keeps the schematic's hierarchy in its net names (`xnunits_u0_c`). `python -m goalbias.render build/nbias/nbias.gds doc/nbias.png` draws the picture above with the klayout module, each part framed and named.
+
+| part | place | W x H, um | area, um2 |
+|---|---|---|---|
+| `nbias_punits` | left, over the row of bias diodes and kick | 37.05 x 34.935 | 1294.34 |
+| `nbias_ndiode`, `nbias_pdiode`, `nbias_kick` | one row under the PMOS units | 12.54 x 7.91, 12.65 x 8.02, 10.54 x 4.83 | 99.19, 101.45, 50.91 |
+| `nbias_cx` | over the PMOS units | 22.28 x 22.28 | 496.40 |
+| `nbias_nunits` | right of the channel | 36.94 x 50.83 | 1877.66 |
+| `nbias_rb` | along the outer side of the NMOS units, mirrored top to bottom | 14.18 x 50.915 | 721.97 |
+
+The parts other than CX come to 4145.5 um2, and the channel, the gaps, the n-well bridge and the outer ring take the other 833 um2. RB is drawn in 20 legs so that it stands at the height of the NMOS units; its 6.588 MOhm differ from the 16 legs of the sizing by 17 ppm, from rounding the leg to the 5 nm grid.
+
+The PMOS units sit on the left and the NMOS units on the right, with their gate lines facing a channel of five met1 lines (VCP, VBP, X, VCN, VBN from left to right, 0.3 um wide at a pitch of 0.5 um). Every port of a part is a met1 piece inside the part's closed met1 ring strap, so each leaves its part on a met2 stub over the ring and drops to its channel line through a via1. VCN leaves the PMOS units under their met2 spines and joins the gate of the VCN bias diode below. VCP leaves the NMOS units on the right, rises over their top ring on met2 and runs left above it into the channel, and S2 rises from its spine and crosses to the top of RB on met3. CX's top plate (met4) lands on a met3 pad 1.2 um from the plate, which drops into the channel on X, and its bottom plate is widened over the PMOS units' top ring, where a row of via2 and via1 reaches VDD.
+
+Neighbouring parts lie 0.4 um apart, which keeps their p+ implants over the 0.38 um spacing and their rings apart, never edge on edge. One n-well drawn by the block joins the n-wells of the PMOS units and the VCP bias diode across the gap between them, and one ptap guard ring, 0.52 um clear of every part, encloses the whole block. Each source that sits on a supply is tied in met1 to its part's ring, the VCP bias diode's ring to the PMOS units' ring, and each ptap ring to the guard ring. The met3 output lines and the VCP route cross over the guard ring, which holds only tap, li1 and met1.
+
+| port | metal | place |
+|---|---|---|
+| `isnk_zcd_st`, `isnk_zcd_dd`, `isnk_ilim_sns` | met3 | bottom edge, over the left side of RB |
+| `isnk_ilim_ref`, `isrc_ldo_safe` | met3 | bottom edge, in the channel |
+| `isrc_mppt`, `isrc_uvlo`, `isrc_ldo_ea` | met3 | bottom edge, at the left side |
+| `VDD` | met1 | the PMOS units' ntap ring |
+| `VSS` | met1 | the outer guard ring, left side |
+
+Every port is labelled on its metal in the top cell, and so is S2 (met2), which the op bench reads. `signoff run signoff/nbias.toml` passes drc (the kit's KLayout deck and Magic's rules), lvs (pins and device sizes), pex and lef on the block, the locked area row holds it under 12000 um2 and the row block_area of the project's own under 5227.5 um2, its first measured area plus 5 %. `make check-area` and `make check-ring` judge the block as they judge the grid: its reported area against its GDS, the outer guard ring as one closed, strapped loop around every diffusion, tap and n-well, and the n-well's ntap loops around every p+ diffusion in it.
 
 ### Start-up
 
@@ -238,9 +268,9 @@ The last output reaches its band 92 to 141 us after the fast ramp, and the desig
 
 A core stopped while VDD stays up restarts only after a dip deep enough to swing X above the nfet threshold, because a start-up that draws no static current cannot sense the core. From 1.8 V every dip from 0 to 0.8 V restarts the block within 128 us. From 1.4 V, a brown-out to a level between 0.75 and 0.95 V stops the core at -20 C, and on the return X rises from 0 V by only 0.28 to 0.61 V (levels 1.0 to 0.75 V at fs_res_low, ss and sf_res_high), at or under the nfet threshold of about 0.6 V. MS1 then gives little or no kick, and the core climbs back on its own loop gain in up to 403 us. `python -m goalbias.sizing.dip_band` runs the brownout bench at levels from 0.60 to 1.05 V in steps of 50 mV at the eleven corners and writes `doc/dip_band.rst`, which gives the band's edges and names the commit it ran at. At -20 C the restart passes at 0.70 V (163 us at most), misses from 0.75 V on (5, 9, 11, 9 and 4 of the 11 corners at 0.75, 0.80, 0.85, 0.90 and 0.95 V) and passes again at 1.0 V (158 us at most). At 27 C only 0.80 V misses (ss, 215 us). A hold of 10 ms at 0.85 V restarts later still (485 us at ss and -20 C in the design review's run). Two rows hold the band and stay on the pending list with their figures: restart_after_shallow_dip (0.8 V, from 1.4 and 1.8 V at -20, 27 and 85 C) and restart_after_brownout_dip (1.0, 0.95, 0.9, 0.85 and 0.75 V from 1.4 V at -20 and 27 C). Closing the band takes a kick of lower threshold or a core that keeps running under 1 V, which is not studied yet.
 
-Three planted faults on the schematic, `tests/faults/startup_removed.patch`, `cascode_kick_removed.patch` and `weak_kick.patch`, are `[[fault]]` entries of `signoff/nbias.toml`. signoff runs a fault's row one simulation at a time, so each fault is judged on the cheapest row that must see it. The two that leave the block off must fail output_current on the op bench, whose runs are shorter than a start-up run, and the weak kick must fail startup_fast_ramp_cold, the project's row of the two runs of startup_fast_ramp at ss and sf and -20 C, where the block starts slowest. In the CI run of 3c4dc79 on 8 cores (all three faults in 67 s), every op run without the start-up read 0.012 nA or less and every one without MS2 0.081 nA or less, at the eleven corners and three temperatures, and the block with MS1 as a stack of twenty-four 16 um gates, a kick about 26 times weaker, started in 266 to 312 us. At ss and -20, 27 and 85 C, that block started in 299 to 319 us at 1.8 V and in 540 to 665 us at 1.4 V (`signoff sim signoff/nbias.toml startup --corner ss --schematic` on a patched copy).
+Three planted faults of the start-up, `tests/faults/startup_grounded.patch`, `cascode_kick_removed.patch` and `weak_kick.patch`, are `[[fault]]` entries of `signoff/nbias.toml`. Each patches the part list or the layout code, so that the block's layout and its schematic change together, and its `build` rewrites both views in the copy. The layout then still matches its schematic in LVS, and the op bench's probes of M1's and the first sink's inner nodes, which have no metal to label, resolve through that match (a fault that breaks the match leaves only nets labelled in the top cell, such as S2, to probe). signoff runs a fault's row one simulation at a time, so each fault is judged on the cheapest row that must see it. The two that leave the block off must fail output_current on the op bench, whose runs are shorter than a start-up run, and the weak kick must fail startup_fast_ramp_cold, the project's row of the two runs of startup_fast_ramp at ss and sf and -20 C, where the block starts slowest. In `signoff run signoff/nbias.toml` of 2026-12-21 16:17 UTC (all three faults in 59 s on 8 cores), with X tied to VSS every op run read 0.0135 nA or less at the eleven corners and three temperatures. With the drain of MS2 off the VCP line, 28 of the 33 runs read 1.2 nA or less, but at 85 C the block started on its own leakage at ff, ff_res_high, fs, fs_res_high and fs_res_low (10.4 to 14.7 nA). With MS1 as a stack of 24 gates of 16 um, a kick about 26 times weaker, the block started in 278.8 to 330.0 us at ss and sf and -20 C.
 
-The schematic's drain and source nodes have no junctions, so the configuration adds `rshunt=1e12` (1 TOhm from every node to ground) to the simulator options, where a junction would clamp and discharge a node. Without it, the node between M1 and its cascode jumped to 13 V within 1 ns in one dip run of the flat schematic (ss_res_low, -20 C, 1.4 V) and left the block off. Since the schematic holds the dummy gates, the shunt also draws about 1 pA through each of their 64 floating diffusions, half of them in the n-well on VDD, and the line sensitivity at tt reads 0.84 %/V where 100 TOhm gives 0.51 %/V (`signoff sim signoff/nbias.toml line --corner tt --schematic` with each value). 100 TOhm is too weak, though: after a dip to 0.6 V at sf, -20 C and 1.4 V, VBP and S2 stayed 0.55 and 0.67 V under VSS and every output settled at 4.76 uA (`signoff run signoff/nbias.toml` with `rshunt=1e14`). The extracted netlist of the layout will carry the junctions. The start-up and dip readers give no value for an output that settles above 20 nA, the specification's largest output, so such a state fails its row rather than reading as a restart after 1.2 us.
+The schematic's drain and source nodes have no junctions, so every simulation of the schematic adds `rshunt=1e12` (1 TOhm from every node to ground, `goalbias.sim.SCHEMATIC_SHUNT`) to the options of `signoff/nbias.toml`, where a junction would clamp and discharge a node. Without it, the node between M1 and its cascode jumped to 13 V within 1 ns in one dip run of the flat schematic (ss_res_low, -20 C, 1.4 V) and left the block off. The shunt also draws about 1 pA through each of the 64 floating diffusions beyond the dummy gates, half of them in the n-well on VDD, which raises the line sensitivity at tt from 0.51 to 0.84 %/V, and a weaker shunt of 100 TOhm left VBP and S2 under VSS and every output at 4.76 uA after a dip to 0.6 V at sf, -20 C and 1.4 V. The extracted netlist carries the junctions, so `signoff/nbias.toml` itself names no shunt, and the rows that it judges on the extracted netlist run without one. Every row ran once that way (`signoff run signoff/nbias.toml`, 2026-12-21 15:52 UTC) and every run gave its figures. The line sensitivity at tt reads 0.510 %/V on the extracted netlist without the shunt and 0.842 %/V with it (`signoff sim` of the line bench on a copy of the configuration with `rshunt=1e12`), and with the shunt the slow ramp of the startup bench at sf, 85 C and 1.4 V was still running after 10 minutes, against 6 s without it. The start-up and dip readers give no value for an output that settles above 20 nA, the specification's largest output, so such a state fails its row rather than reading as a restart after 1.2 us.
 
 ### Benches
 
@@ -265,26 +295,30 @@ Every supply edge of every deck is stepped at 1 us or finer. Trains of three 4 u
 
 The temp bench divides each simulated current by `goalbias.sizing.tempco.correction` for its resistor corner and prints (I(85 C) - I(-20 C)) / (I(27 C) x 105 K). The compliance spread of an output is its largest departure, at any of the three voltages, from the mean of all eight outputs at VDD / 2. That row has no limit in the specification, so it is only printed. The tempco row is a stretch row and is listed as `goalbias:stretch:tempco` while it is unmet.
 
-Results on the schematic from `signoff run signoff/nbias.toml` (run on 2026-12-21 at 13:48 UTC on this machine, with the schematic, benches and simulator options of this commit), at the five corners of the specification and the six resistor crossings, worst value with its corner:
+Every row is judged on the netlist that Magic extracts from the block's layout, at the five corners of the specification and the six resistor crossings. The extracted column comes from `signoff run signoff/nbias.toml` (2026-12-21, 16:17 UTC, on this machine, with the layout, benches and options of this commit). The schematic column comes from the same configuration run at 16:22 UTC with `layout = ""` and `rshunt=1e12` (so every row holds the schematic), worst value with its corner:
 
-| row | limit | worst | where |
-|---|---|---|---|
-| supply_current | at most 50 nA | 32.62 nA | tt |
-| output_current | 5 to 20 nA | 7.446 nA and 14.12 nA | ff_res_high, -20 C and ss_res_low, 85 C |
-| output_current_cold | at least 5.62 nA | 7.446 nA | ff_res_high, -20 C |
-| output_current_hot | at most 17.05 nA | 14.12 nA | ss_res_low, 85 C |
-| line_sensitivity | at most 3 %/V | 0.841 %/V | tt |
-| mismatch (eight rows) | sigma / mean at most 5 % | 2.69 % (`ilim_sns`) | tt, 40 seeds |
-| startup_fast_ramp | at most 200 us | 131.2 us | sf_res_high, -20 C |
-| startup_slow_ramp | at most 200 us | 0 us | every corner |
-| startup_fast_ramp_range (own) | at most 200 us | 141.4 us | sf_res_high, -20 C, 1.4 V |
-| startup_fast_ramp_cold (own) | at most 200 us | 131.0 us | ss and sf, -20 C |
-| startup_slow_ramp_range (own) | at most 200 us | 0 us | every corner, 1.4 and 1.95 V |
-| restart_after_dip (own) | at most 200 us | 145.7 us | ss, -20 C, from 1.4 V to 0.6 V |
-| restart_after_shallow_dip (own) | at most 200 us | 381.7 us, missed | ss, -20 C, from 1.4 V to 0.8 V |
-| restart_after_brownout_dip (own) | at most 200 us | 402.9 us, missed | ss, -20 C, from 1.4 V to 0.85 V |
-| tempco (stretch) | at most 1000 ppm/K | +5974 ppm/K, missed | sf_res_high |
-| compliance_matching (stretch) | none | 0.26 % | ff |
+| row | limit | schematic | extracted | where (extracted) |
+|---|---|---|---|---|
+| supply_current | at most 50 nA | 32.62 nA | 32.08 nA | tt |
+| output_current | 5 to 20 nA | 7.447 and 14.12 nA | 7.416 and 14.13 nA | ff_res_high, -20 C and sf_res_low, 85 C |
+| output_current_cold | at least 5.62 nA | 7.447 nA | 7.416 nA | ff_res_high, -20 C |
+| output_current_hot | at most 17.05 nA | 14.12 nA | 14.13 nA | sf_res_low, 85 C |
+| line_sensitivity | at most 3 %/V | 0.841 %/V | 0.510 %/V | tt |
+| mismatch (eight rows) | sigma / mean at most 5 % | 2.67 % (`ilim_sns`) | 2.89 % (`zcd_dd`) | tt, 40 seeds |
+| startup_fast_ramp | at most 200 us | 131.2 us | 134.1 us | sf_res_high, -20 C |
+| startup_slow_ramp | at most 200 us | 0 us | 0 us | every corner |
+| area | at most 12000 um2 | | 4978.6 um2 | the block's outline |
+| block_area (own) | at most 5227.5 um2 | | 4978.6 um2 | the block's outline |
+| startup_fast_ramp_range (own) | at most 200 us | 141.4 us | 144.4 us | sf_res_high, -20 C, 1.4 V |
+| startup_fast_ramp_cold (own) | at most 200 us | 131.0 us | 133.9 us | ss, -20 C |
+| startup_slow_ramp_range (own) | at most 200 us | 0 us | 0 us | every corner, 1.4 and 1.95 V |
+| restart_after_dip (own) | at most 200 us | 145.6 us | 149.4 us | ss, -20 C, from 1.4 V to 0.6 V |
+| restart_after_shallow_dip (own) | at most 200 us | 381.7 us, missed | 399.1 us, missed | ss, -20 C, from 1.4 V to 0.8 V |
+| restart_after_brownout_dip (own) | at most 200 us | 403.0 us, missed | 400.1 us, missed | ss, -20 C, from 1.4 V to 0.85 V |
+| tempco (stretch) | at most 1000 ppm/K | +5974 ppm/K, missed | +6045 ppm/K, missed | sf_res_high |
+| compliance_matching (stretch) | none | 0.26 % | 0.23 % | ff |
+
+Extraction moves every figure by a few percent at most, except the line sensitivity, which falls from 0.841 to 0.510 %/V because the extracted netlist runs without the shunt (see above). The restarts after the fast ramp and the dips are 3 to 4 us slower on the extracted netlist, from its junction and wiring capacitance. After extraction the dip from 1.4 V to 0.8 V misses at ten of the eleven corners at -20 C and at ss and ss_res_low at 27 C (219.9 us), and the brown-outs from 1.4 V miss at -20 C at 0.95 V (3 corners, 257.2 us at most), 0.9 V (9, 346.2 us), 0.85 V (11, 400.1 us) and 0.75 V (5, 316.3 us), while 1.0 V and every level at 27 C pass (188.6 us at most). Both rows stay on the pending list with these figures.
 
 Against the flat schematic of the start-up issue (commit 6130f44), the line sensitivity rose from 0.379 to 0.841 %/V. Each of M2's eight units now carries its own cascode, at an eighth of M1's current density, where the flat schematic had one cascode for all eight; that alone gives 0.519 %/V on the flat schematic (`signoff sim signoff/nbias.toml line --corner tt --schematic` on a copy with the eight cascodes). The rest is the shunt's current through the dummy gates' floating diffusions, described above. The core current at tt rose from 9.94 to 10.03 nA for the same reason, since M2's drain sits higher by about n U_T ln 8 (75 mV), and the extreme outputs moved from 7.328 and 13.98 nA to 7.446 and 14.12 nA.
 
