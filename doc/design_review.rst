@@ -61,7 +61,7 @@ The plan of nbias was reviewed three times before any layout existed, each time 
      - A pfet_01v8 of W = 0.42 um and L = 20 um aborts ngspice in the kit's ss section ("Pclm is not positive"), which voids the run. An over-strong MS1 drove the sinks to about 760 nA for 20 us.
      - Medium
      - Longer devices are drawn as stacks of gates no longer than 16 um, and MS1 and MS2 are sized to keep the kick short.
-     - The mirror refuses a single gate longer than 16 um (tests/test_requests.py), and no gate of the nbias schematic is longer than 16 um (tests/test_nbias_sizing.py); MS1 and MS2 are nfet stacks of two 7.5 um gates. The startup bench prints each output's kick peak: after the fast ramp the sources reach 0.52 to 0.81 uA at 1.4 V and up to 2.50 uA at 1.95 V. Stacks of four gates lowered the peak by about 40 % at 1.4 V but restarted the block more slowly after a dip to 0.8 V (doc/startup_study.rst). The planted fault weak_kick draws and netlists MS1 as a stack of 24 gates of 7.5 um, and startup_fast_ramp_cold fails.
+     - The mirror refuses a single gate longer than 16 um (tests/test_requests.py), and no gate of the nbias schematic is longer than 16 um (tests/test_nbias_sizing.py); MS1 and MS2 are nfet stacks of two 7.5 um gates. The startup bench prints each output's kick peak: after the fast ramp the sources reach 0.52 to 0.81 uA at 1.4 V and up to 2.50 uA at 1.95 V. Stacks of four gates lowered the peak by about 40 % at 1.4 V but restarted the block more slowly after a dip to 0.8 V (doc/startup_study.rst). The planted fault weak_kick draws and netlists MS1 as a stack of 24 gates of 16 um, and startup_fast_ramp_cold fails.
    * - DR11
      - Bias diodes at 1/18 of the cascode W/L left 77 to 83 mV of drain-source voltage on the mirror devices, against the planned 150 mV.
      - Low
@@ -253,7 +253,7 @@ The fourth round looked at main (commit 14dbd76) outside CI: the restart after b
 Review of the block's layout plan
 ---------------------------------
 
-The layout plan was written again from the parts as drawn (outlines and pins read from the grid's GDS at commit 14dbd76) and given to one reviewer with the requirements, whose findings are DR29 and DR30. DR26 came from the third round and is covered here, because the block's layout is where it applies. The figures in the last column come from ``signoff run signoff/nbias.toml`` on the laid-out block and from the tests named.
+The layout plan was written again from the parts as drawn (outlines and pins read from the grid's GDS at commit 14dbd76) and given to one reviewer with the requirements (the design review's own account of its last round), whose findings are DR29 and DR30. DR26 came from the third round and is covered here, because the block's layout is where it applies. The figures in the last column come from ``signoff run signoff/nbias.toml`` on the laid-out block and from the tests named.
 
 .. list-table::
    :header-rows: 1
@@ -268,15 +268,15 @@ The layout plan was written again from the parts as drawn (outlines and pins rea
      - Two ptap rings of the ring primitive placed with one side on the other gave licon.2, ct.2 and ct.1_b errors in the kit's KLayout deck, because each ring centres its contacts in its own side, so two arrays in one strip are out of step.
      - High
      - Every part keeps its own whole ring, and neighbouring parts lie 0.4 um apart, which also keeps their p+ implants over the 0.38 um spacing of psdm.1. One ptap guard ring drawn by the block encloses them 0.52 um clear, and met1 bridges tie each ptap ring to it.
-     - drc passes on the block in the kit's KLayout deck and Magic's rules. tests/test_nbias_layout.py holds every pair of part outlines apart by at least 0.38 um, and ``make check-ring`` judges the guard ring and the n-well's tap loops (tests/test_ring_block.py cuts the guard ring, its met1 strap and an n-well's loop, and each fails). The first draw, with 0.3 um between parts, failed psdm.1 in 16 places.
+     - drc passes on the block in the kit's KLayout deck and Magic's rules. tests/test_nbias_layout.py holds every pair of part outlines apart by at least 0.38 um, CX aside, which lies over the PMOS units, and ``make check-ring`` judges the guard ring and the n-well's tap loops (tests/test_ring_block.py cuts the guard ring, its met1 strap and an n-well's loop, and each fails). A draw with 0.3 um between parts failed psdm.1 in 16 places (``signoff run --only drc`` on a scratch configuration of that draw).
    * - DR29
      - Every port of a part is a met1 piece inside the part's closed met1 ring strap, and the met2 drain spines block horizontal met2 across each bank, so VCN's and VCP's pins face away from the channel, VCP can only cross over the NMOS bank's top ring, S2 leaves at the top centre and the outputs come out on three sides.
      - Medium
      - Each port leaves its part on a met2 stub over its ring and drops to a met1 channel line through a via1. VCN leaves the PMOS units under their spines, VCP rises over the NMOS units' top ring on met2, and S2 rises from its spine and crosses to RB's top on met3. The eight outputs run on met3 to pins on the bottom edge.
-     - lvs passes on the block (pins and device sizes), and lef passes. tests/test_nbias_layout.py holds the eight output pins on met3 at the bottom edge, VDD on the PMOS units' ring and VSS on the guard ring, and every port labelled in the top cell.
+     - lvs passes on the block (pins and device sizes), and lef passes. tests/test_nbias_layout.py holds the eight output pins on met3 at the bottom edge, VDD on the PMOS units' ring strap and VSS on the guard ring's strap, and every port labelled in the top cell. The layout refuses to draw where a routed met2 or met3 shape comes within the spacing of another net, its own or a part's spine, and tests/test_nbias_layout.py holds that refusal and the closing of a narrow gap within one net.
    * - DR30
      - RB drawn at the NMOS units' height needs about 21 legs, so the block comes to about 95 by 53 um, 1.8 : 1, and cannot be near square.
      - Low
-     - The outline and its aspect ratio are reported. RB is drawn in 20 legs of 44.685 um (14.18 x 50.915 um), beside the NMOS units at their height, and keeps its ohms within 17 ppm, from the leg's rounding to the 5 nm grid.
-     - The block is 93.82 x 53.065 um, 4978.56 um2 and 1.77 : 1 (``goalbias build nbias``), under the locked row of 12000 um2 and the project's row block_area of 5227.5 um2. tests/test_nbias_layout.py holds RB's drawn ohms within 1e-4 of the sizing's and the floorplan's order of parts.
+     - The outline and its aspect ratio are reported. RB is drawn in 20 legs of 44.685 um (14.18 x 50.915 um), beside the NMOS units at their height, 33 ppm under the ohms that the sizing solves for, from the leg's rounding to the 5 nm grid.
+     - The block is 93.82 x 53.065 um, 4978.56 um2 and 1.77 : 1 (``goalbias build nbias``), under the locked row of 12000 um2 and the project's row block_area of 5227.5 um2. tests/test_nbias_layout.py holds the ohms of RB's drawn legs within 1e-4 of the sizing's target, the floorplan's order of parts, and a block that still draws with RB in 18 and 24 legs, the kick at stack 3, either bias diode at stack 11 and CX of 30 um.
 

@@ -202,8 +202,8 @@ MACRO nbias
       RECT 36.52 42.94 36.86 43.2 ;
       RECT 2.34 42.54 2.68 42.8 ;
       RECT 19.44 42.14 20.16 42.4 ;
-      RECT 39.525 8.02 39.825 42.03 ;
-      RECT 40.025 16.635 40.325 39.32 ;
+      RECT 40.025 8.02 40.325 42.03 ;
+      RECT 39.525 16.635 39.825 39.32 ;
       RECT 42.745 38.99 76.645 39.25 ;
       RECT 76.615 38.375 76.955 38.635 ;
       RECT 2.65 35.23 36.55 35.49 ;
@@ -262,9 +262,9 @@ MACRO nbias
       RECT 19.47 33.3 19.73 43.66 ;
       RECT 36.53 42.94 40.835 43.2 ;
       POLYGON 0.89 42.54 2.71 42.54 2.71 42.8 0.89 42.8 0.89 42.855 0.52 42.855 0.52 42.8 0.505 42.8 0.505 42.54 0.52 42.54 0.52 42.485 0.89 42.485 ;
-      POLYGON 36.98 41.7 39.835 41.7 39.835 41.96 36.98 41.96 36.98 42.015 36.61 42.015 36.61 41.645 36.98 41.645 ;
+      POLYGON 36.98 41.7 40.335 41.7 40.335 41.96 36.98 41.96 36.98 42.015 36.61 42.015 36.61 41.645 36.98 41.645 ;
       RECT 58.765 1.79 59.025 39.28 ;
-      RECT 40.015 38.99 43.08 39.25 ;
+      RECT 39.515 38.99 43.08 39.25 ;
       RECT 59.965 18.24 60.225 38.265 ;
       RECT 19.07 18.22 19.33 35.52 ;
       RECT 36.215 35.23 38.835 35.49 ;
@@ -277,11 +277,10 @@ MACRO nbias
       POLYGON 40.41 25.395 42.805 25.395 42.805 25.655 40.41 25.655 40.41 25.71 40.04 25.71 40.04 25.655 40.025 25.655 40.025 25.395 40.04 25.395 40.04 25.34 40.41 25.34 ;
       POLYGON 79.9 24.995 79.915 24.995 79.915 25.255 79.9 25.255 79.9 25.31 79.53 25.31 79.53 25.255 76.585 25.255 76.585 24.995 79.53 24.995 79.53 24.94 79.9 24.94 ;
       POLYGON 80.6 19.07 80.615 19.07 80.615 19.33 80.6 19.33 80.6 19.385 80.23 19.385 80.23 19.33 76.585 19.33 76.585 19.07 80.23 19.07 80.23 19.015 80.6 19.015 ;
-      RECT 39.515 18.67 42.765 18.93 ;
-      POLYGON 2.64 16.705 40.335 16.705 40.335 16.965 2.64 16.965 2.64 17.925 2.38 17.925 2.38 16.965 2.35 16.965 2.35 16.705 2.38 16.705 2.38 2.13 2.64 2.13 ;
-      RECT 35.75 8.09 39.835 8.35 ;
+      RECT 40.015 18.67 42.765 18.93 ;
+      POLYGON 7.215 8.27 7.215 8.17 2.64 8.17 2.64 16.705 39.835 16.705 39.835 16.965 2.64 16.965 2.64 17.925 2.38 17.925 2.38 16.965 2.35 16.965 2.35 16.705 2.38 16.705 2.38 7.91 7.215 7.91 7.215 2.13 7.475 2.13 7.475 8.27 ;
+      RECT 35.75 8.09 40.335 8.35 ;
       POLYGON 20.47 2.555 38.835 2.555 38.835 2.815 20.47 2.815 20.47 8.325 20.21 8.325 20.21 2.815 20.18 2.815 20.18 2.555 20.21 2.555 20.21 2.185 20.47 2.185 ;
-      RECT 7.215 2.13 7.475 8.27 ;
       RECT 28.285 7.66 39.335 7.92 ;
       RECT 28.285 5.35 38.835 5.61 ;
     LAYER met3 ;

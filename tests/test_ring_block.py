@@ -206,5 +206,5 @@ def test_block_check_fails_without_a_readable_summary(tmp_path, text):
         path.write_text(text)
     problems, report = ring_check.check(tmp_path, "tiny")
     assert problems and problems[0].startswith(str(path)), problems
-    assert "the layout holds a pnp array" in problems[0]
-    assert report.endswith("faulty")
+    assert "a block, which is judged only with its summary" in problems[0]
+    assert report.endswith("not judged")

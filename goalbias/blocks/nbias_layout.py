@@ -2,7 +2,6 @@
 
 import gdstk
 
-from .. import draw
 from ..cell import Cell
 from ..draw import Box
 from ..primitives.ring import WIDTH as RING_WIDTH, draw_ring
@@ -13,7 +12,7 @@ GAP = 0.4               # between part outlines, over the psdm spacing of 0.38 u
 GUARD_GAP = 0.52        # from every part to the guard ring's tap, whose psdm reaches 0.125 um inside
 LINE_W = 0.3            # channel lines, met1
 LINE_PITCH = 0.5
-CHANNEL_LINES = ("vcp", "vbp", "x", "vcn", "vbn")
+CHANNEL_LINES = ("vcp", "vbp", "vcn", "x", "vbn")
 STUB_H = 0.26           # met2 stub over a via1, 0.055 past it above and below
 VIA_END = 0.16          # met2 past a via1's centre at the end of a strip, 0.085 past its edge
 VIA1 = 0.15
@@ -23,7 +22,6 @@ M3_W = 0.3
 M3_PITCH = 0.7
 PIN_H = 0.6             # output pins on met3 at the bottom edge
 MIM_LANDING = 1.2       # met3 landing of the top plate, apart from the bottom plate
-MIM_VIA2_CLEAR = 0.1    # via2 to capm
 
 # GDS property that Magic reads as the name of a cell use
 INSTANCE_NAME = 61
@@ -117,11 +115,11 @@ def layout(sizing, name="nbias"):
         place[key] = Placed(requests[f"{name}_{key}"], cells[f"{name}_{key}"], x, y, flip)
         return place[key]
 
-    put("ndiode", 0, 0)
+    ndiode = put("ndiode", 0, 0)
     pdiode = put("pdiode", ndiode_w + GAP, 0)
-    put("kick", pdiode.outline.x1 + GAP, row_h - size(f"{name}_kick")[1])
+    kick = put("kick", pdiode.outline.x1 + GAP, row_h - size(f"{name}_kick")[1])
     punits = put("punits", 0, row_h + GAP)
-    left = max(punits.outline.x1, place["kick"].outline.x1)
+    left = max(punits.outline.x1, kick.outline.x1)
     nunits = put("nunits", left + channel, 0)
     rb = put("rb", nunits.outline.x1 + GAP, 0, flip=True)
     cx_w, cx_h = size(f"{name}_cx")
@@ -133,9 +131,8 @@ def layout(sizing, name="nbias"):
 
     routes = Routes(block)
 
-    # one n-well over the PMOS bank, the VCP bias diode and the gap between them
-    well = Box(pdiode.outline.x0, pdiode.outline.y1 - 0.2, pdiode.outline.x1, punits.outline.y0 + 0.2)
-    block.rect("nwell", well)
+    # n-well across the gap between the PMOS bank and the VCP bias diode, which joins their own wells
+    block.rect("nwell", Box(pdiode.outline.x0, pdiode.outline.y1 - 0.2, pdiode.outline.x1, punits.outline.y0 + 0.2))
 
     # channel lines
     x_line = {net: snap(left + GAP + index * LINE_PITCH) for index, net in enumerate(CHANNEL_LINES)}
@@ -149,7 +146,7 @@ def layout(sizing, name="nbias"):
             routes.via1(cx_, cy_)
         routes.via1(line_x, cy_)
         routes.met2(Box(min(cx_, line_x) - VIA1 / 2 - 0.085, cy_ - STUB_H / 2,
-                        max(cx_, line_x) + VIA1 / 2 + 0.085, cy_ + STUB_H / 2))
+                        max(cx_, line_x) + VIA1 / 2 + 0.085, cy_ + STUB_H / 2), net)
         reach[net].append(cy_)
 
     def centre(box):
@@ -161,26 +158,32 @@ def layout(sizing, name="nbias"):
     def left_end(box):
         return (snap(box.x0 + VIA1 / 2 + 0.1), snap(box.cy))
 
+    def spine(placed, port):
+        found = [box for box in _spines(placed) if _spine_net(placed, box) == port]
+        if len(found) != 1:
+            raise ValueError(f"{placed.part.name}: {len(found)} met2 spines on {port}, one expected")
+        return found[0]
+
     # PMOS bank: gate lines and drains on the channel side
     to_line("vbp", right_end(_line(punits, "G")))
     to_line("vcp", right_end(_line(punits, "C")))
     to_line("vbn", centre(punits.port("D2")))
 
-    # VCN leaves the PMOS bank under its spines and joins the VCN diode's gate below
+    # VCN leaves the PMOS bank under its spines and drops to the VCN diode's gate spine below
     d7 = centre(punits.port("D7"))
-    under = snap(min(spine.y0 for spine in _spines(punits)) - 0.14 - STUB_H / 2 - 0.1)
+    under = snap(min(box.y0 for box in _spines(punits)) - 0.14 - STUB_H / 2 - 0.1)
     routes.via1(*d7)
-    routes.met2(Box(d7[0] - 0.13, under - STUB_H / 2, d7[0] + 0.13, d7[1] + VIA_END))
-    ndiode_gate = left_end(_line(place["ndiode"], "G"))
-    ndiode_gate = (d7[0], ndiode_gate[1])
-    routes.via1(*ndiode_gate)
-    routes.met2(Box(d7[0] - 0.13, ndiode_gate[1] - VIA_END, d7[0] + 0.13, under))
+    routes.met2(Box(d7[0] - 0.13, under - STUB_H / 2, d7[0] + 0.13, d7[1] + VIA_END), "vcn")
+    nd_spine = spine(ndiode, "G")
+    join = snap(nd_spine.y1 - STUB_H / 2 - 0.1)
+    routes.met2(Box(d7[0] - 0.13, join - STUB_H / 2, d7[0] + 0.13, under), "vcn")
+    routes.met2(Box(min(d7[0] - 0.13, nd_spine.x0), join - STUB_H / 2, max(d7[0] + 0.13, nd_spine.x1),
+                    join + STUB_H / 2), "vcn")
     to_line("vcn", (d7[0], under), via=False)
 
     # bias diode of VCP and the kick
-    pd_spine = _spines(pdiode)[0]
+    pd_spine = spine(pdiode, "G")
     to_line("vcp", (snap(pd_spine.cx), snap(pd_spine.y0 + 0.5)), via=False)
-    kick = place["kick"]
     to_line("x", right_end(_line(kick, "G")))
     to_line("vbp", centre(kick.port("D1")))
     to_line("vcp", centre(kick.port("D2")))
@@ -196,22 +199,23 @@ def layout(sizing, name="nbias"):
     s2_top = snap(nunits.outline.y1 - 0.4)
     over = snap(s2_top + VIA2 / 2 + 0.085 + 0.14 + STUB_H / 2)
     routes.via1(*d7n)
-    routes.met2(Box(d7n[0] - 0.13, d7n[1] - VIA_END, d7n[0] + 0.13, over + STUB_H / 2))
+    routes.met2(Box(d7n[0] - 0.13, d7n[1] - VIA_END, d7n[0] + 0.13, over + STUB_H / 2), "vcp")
     line_x = x_line["vcp"] + LINE_W / 2
-    routes.met2(Box(line_x - VIA_END, over - STUB_H / 2, d7n[0] + 0.13, over + STUB_H / 2))
+    routes.met2(Box(line_x - VIA_END, over - STUB_H / 2, d7n[0] + 0.13, over + STUB_H / 2), "vcp")
     routes.via1(line_x, over)
     reach["vcp"].append(over)
 
-    s2_spine = [spine for spine in _spines(nunits) if _spine_net(nunits, spine) == "S2"][0]
-    routes.met2(Box(s2_spine.x0, s2_spine.y1 - 0.1, s2_spine.x1, s2_top + VIA2 / 2 + 0.085))
+    s2_spine = spine(nunits, "S2")
+    routes.met2(Box(s2_spine.x0, s2_spine.y1 - 0.1, s2_spine.x1, s2_top + VIA2 / 2 + 0.085), "s2")
     s2_x = snap(s2_spine.cx)
-    routes.via2(s2_x, s2_top)
+    routes.via2(s2_x, s2_top, "s2")
     r0 = rb.port("R0")
     r0_via = (snap(r0.cx), snap(r0.y1 - 0.2))
     routes.via1(*r0_via)
-    routes.met2(Box(r0_via[0] - 0.13, r0_via[1] - VIA_END, r0_via[0] + 0.13, s2_top + VIA2 / 2 + 0.085))
-    routes.via2(r0_via[0], s2_top)
-    routes.met3(Box(s2_x - 0.2, s2_top - 0.2, r0_via[0] + 0.2, s2_top + 0.2))
+    routes.met2(Box(r0_via[0] - 0.13, min(r0_via[1] - VIA_END, s2_top - VIA2 / 2 - 0.085), r0_via[0] + 0.13,
+                    max(r0_via[1] + VIA_END, s2_top + VIA2 / 2 + 0.085)), "s2")
+    routes.via2(r0_via[0], s2_top, "s2")
+    routes.met3(Box(s2_x - 0.2, s2_top - 0.2, r0_via[0] + 0.2, s2_top + 0.2), "s2")
 
     # outputs to pins on the bottom edge, on met3
     inner = _extent(place).grow(GUARD_GAP)
@@ -227,9 +231,9 @@ def layout(sizing, name="nbias"):
         outputs.append((nunits.part.nets[port], centre(nunits.port(port)), x))
     for net, (px, py), x in outputs:
         routes.via1(px, py)
-        routes.met2(Box(min(px, x) - 0.2, py - 0.13, max(px, x) + 0.2, py + 0.13))
-        routes.via2(x, py)
-        routes.met3(Box(x - M3_W / 2, bottom, x + M3_W / 2, py + 0.2))
+        routes.met2(Box(min(px, x) - 0.2, py - 0.13, max(px, x) + 0.2, py + 0.13), net)
+        routes.via2(x, py, net)
+        routes.met3(Box(x - M3_W / 2, bottom, x + M3_W / 2, py + 0.2), net)
         block.add_port(net, "met3", Box(x - M3_W / 2, bottom, x + M3_W / 2, bottom + PIN_H))
 
     # CX: the top plate on met4 to a met3 landing clear of the bottom plate, down to X
@@ -239,8 +243,8 @@ def layout(sizing, name="nbias"):
     landing_y = snap(plate.y1 - 2.0)
     block.rect("met4", Box(sheet.x1 - 1.0, landing_y - 0.3, landing_x + 0.3, landing_y + 0.3))
     routes.via3(landing_x, landing_y)
-    routes.met3(Box(landing_x - 0.3, landing_y - 0.3, landing_x + 0.3, landing_y + 0.3))
-    routes.via2(landing_x, landing_y)
+    routes.met3(Box(landing_x - 0.3, landing_y - 0.3, landing_x + 0.3, landing_y + 0.3), "x")
+    routes.via2(landing_x, landing_y, "x")
     to_line("x", (landing_x, landing_y), via=False)
 
     # S2 labelled in the top cell, where the op bench reads it even when a fault breaks the match with the schematic
@@ -253,19 +257,19 @@ def layout(sizing, name="nbias"):
 
     # CX: the bottom plate widened over the PMOS ring's top strap, with via2 and via1 down to VDD
     strap_y = snap(punits.outline.y1 - 0.18 - RING_WIDTH / 2)
-    block.rect("met3", Box(plate.x0, plate.y1 - 0.5, plate.x1, strap_y + 0.25))
+    routes.met3(Box(plate.x0, plate.y1 - 0.5, plate.x1, strap_y + 0.25), "VDD")
     spines = _spines(punits)
     for index in range(int((plate.width - 2.0) / 2.0) + 1):
         x = snap(plate.x0 + 1.0 + index * 2.0)
-        if any(spine.x0 - 0.8 < x < spine.x1 + 0.8 for spine in spines):
+        if any(box.x0 - 0.8 < x < box.x1 + 0.8 for box in spines):
             continue
-        routes.via2(x, strap_y)
+        routes.via2(x, strap_y, "VDD")
         routes.via1(x, strap_y)
-        routes.met2(Box(x - VIA_END, strap_y - 0.13, x + VIA_END, strap_y + 0.13))
+        routes.met2(Box(x - VIA_END, strap_y - 0.13, x + VIA_END, strap_y + 0.13), "VDD")
 
     # VDD: the PMOS sources up to their ring, the VCP diode's source and ring to the bank's ring
-    s_spine = [spine for spine in _spines(punits) if _spine_net(punits, spine) == "S"][0]
-    routes.met2(Box(s_spine.x0, s_spine.y1 - 0.1, s_spine.x1, strap_y + VIA_END))
+    s_spine = spine(punits, "S")
+    routes.met2(Box(s_spine.x0, s_spine.y1 - 0.1, s_spine.x1, strap_y + VIA_END), "VDD")
     routes.via1(snap(s_spine.cx), strap_y)
     _tie(block, pdiode, "S")
     block.rect("met1", Box(pdiode.outline.x0 + 2.0, pdiode.outline.y1 - 0.6, pdiode.outline.x0 + 4.0,
@@ -273,7 +277,7 @@ def layout(sizing, name="nbias"):
 
     # VSS: sources and RB's far end to their rings, every ptap ring to the guard ring
     _tie(block, nunits, "S")
-    _tie(block, place["ndiode"], "S")
+    _tie(block, ndiode, "S")
     _tie(block, kick, "S")
     r1 = rb.port("R1")
     block.rect("met1", Box(r1.x0, r1.y0, r1.x1, rb.outline.y1 - 0.2))
@@ -283,6 +287,9 @@ def layout(sizing, name="nbias"):
     for key in ("ndiode", "kick", "nunits", "rb"):
         outline = place[key].outline
         block.rect("met1", Box(outline.x0 + 1.0, inner.y0 - 0.1, outline.x0 + 3.0, outline.y0 + 0.4))
+
+    # every routed met2 and met3 shape clear of other nets, those in the parts too
+    routes.settle(_part_metal(place))
 
     # supply pins on the rings
     vdd = punits.port("B")
@@ -299,26 +306,92 @@ def layout(sizing, name="nbias"):
     return block
 
 
+SPACING = {"met2": rule("m2.2"), "met3": 0.3}
+
+
 class Routes:
+    """Cuts and the met2 and met3 shapes of the block's routing, each with its net."""
+
     def __init__(self, block):
         self.block = block
+        self.shapes = []
 
     def via1(self, x, y):
         self.block.rect("via", Box(x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2))
 
-    def via2(self, x, y):
+    def via2(self, x, y, net):
         self.block.rect("via2", Box(x - VIA2 / 2, y - VIA2 / 2, x + VIA2 / 2, y + VIA2 / 2))
-        self.block.rect("met2", Box(x - VIA2 / 2 - 0.085, y - VIA2 / 2 - 0.085, x + VIA2 / 2 + 0.085, y + VIA2 / 2 + 0.085))
-        self.block.rect("met3", Box(x - 0.165, y - 0.165, x + 0.165, y + 0.165))
+        self.met2(Box(x - VIA2 / 2 - 0.085, y - VIA2 / 2 - 0.085, x + VIA2 / 2 + 0.085, y + VIA2 / 2 + 0.085), net)
+        self.met3(Box(x - 0.165, y - 0.165, x + 0.165, y + 0.165), net)
 
     def via3(self, x, y):
         self.block.rect("via3", Box(x - VIA3 / 2, y - VIA3 / 2, x + VIA3 / 2, y + VIA3 / 2))
 
-    def met2(self, box):
-        self.block.rect("met2", box)
+    def met2(self, box, net):
+        self.shapes.append(("met2", self.block.rect("met2", box), net))
 
-    def met3(self, box):
-        self.block.rect("met3", box)
+    def met3(self, box, net):
+        self.shapes.append(("met3", self.block.rect("met3", box), net))
+
+    def settle(self, fixed):
+        """Close gaps under the spacing between two pieces of one net, and refuse two nets that come closer.
+
+        fixed holds the parts' own (layer, box, net) shapes, which the routing is held to but which are not
+        held to each other.
+        """
+        clashes = []
+        for index, (layer, box, net) in enumerate(self.shapes):
+            for other_layer, other, other_net in self.shapes[index + 1:] + fixed:
+                if other_layer != layer:
+                    continue
+                gap = _gap(box, other)
+                if gap >= SPACING[layer] - 1e-9:
+                    continue
+                if net != other_net:
+                    clashes.append(f"{layer} of {net} {'on' if gap <= 1e-9 else f'{gap:.3f} um from'} {other_net} "
+                                   f"at {box.cx:.2f}, {box.cy:.2f} um")
+                elif gap > 1e-9:
+                    filler = _filler(box, other)
+                    if filler is None:
+                        clashes.append(f"{layer} of {net} in two pieces {gap:.3f} um apart at a corner "
+                                       f"at {box.cx:.2f}, {box.cy:.2f} um")
+                    else:
+                        self.block.rect(layer, filler)
+        if clashes:
+            more = f" and {len(clashes) - 6} more" if len(clashes) > 6 else ""
+            raise ValueError(f"{self.block.name}: the routing comes too close to other nets: "
+                             + "; ".join(clashes[:6]) + more)
+
+
+def _gap(first, second):
+    """The distance between two boxes, 0 where they touch or overlap."""
+    dx = max(second.x0 - first.x1, first.x0 - second.x1, 0.0)
+    dy = max(second.y0 - first.y1, first.y0 - second.y1, 0.0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def _filler(first, second):
+    """The box that closes the gap between two boxes side by side, or None where they only face at a corner."""
+    x0, x1 = max(first.x0, second.x0), min(first.x1, second.x1)
+    y0, y1 = max(first.y0, second.y0), min(first.y1, second.y1)
+    if x1 - x0 >= rule("m2.1") - 1e-9:
+        return Box(x0, min(first.y1, second.y1), x1, max(first.y0, second.y0))
+    if y1 - y0 >= rule("m2.1") - 1e-9:
+        return Box(min(first.x1, second.x1), y0, max(first.x0, second.x0), y1)
+    return None
+
+
+def _part_metal(place):
+    """Every part's met2 spines and CX's bottom plate, in block coordinates, each with its block net."""
+    shapes = []
+    for placed in place.values():
+        for box in _spines(placed):
+            port = _spine_net(placed, box)
+            shapes.append(("met2", box, placed.part.nets.get(port, f"{placed.part.name}:{port}")))
+        if placed.part.primitive == "mim":
+            plate = max(placed.metal("met3"), key=lambda box: box.width * box.height)
+            shapes.append(("met3", plate, placed.part.nets["BOT"]))
+    return shapes
 
 
 def _line(placed, port):
@@ -365,11 +438,30 @@ def _label(block, layer, text, box):
 
 
 def _tie(block, placed, port):
-    """Join a source pin to its part's ring in met1, straight across to the ring's strap."""
+    """Join a source pin in met1 straight across to the nearer side of its part's ring strap.
+
+    The bar may touch only the pin's own met1 and the ring, so a pin with other met1 between it and the ring is
+    refused rather than shorted.
+    """
     pin = placed.port(port)
     outline = placed.outline
-    inset = 0.18 if placed.cell.request.get("dev") == "pfet_01v8" else 0.125
-    block.rect("met1", Box(outline.x0 + inset + RING_WIDTH - 0.05, pin.y0, pin.x0 + 0.05, pin.y1))
+    strap = RING_WIDTH + (0.18 if placed.cell.request.get("dev") == "pfet_01v8" else 0.125)
+    if pin.cx - outline.x0 <= outline.x1 - pin.cx:
+        bar = Box(outline.x0 + strap - 0.05, pin.y0, pin.x0 + 0.05, pin.y1)
+    else:
+        bar = Box(pin.x1 - 0.05, pin.y0, outline.x1 - strap + 0.05, pin.y1)
+    local = placed.unbox(bar)
+    own = placed.unbox(pin)
+    for polygon in placed.cell.layout.polygons:
+        if (polygon.layer, polygon.datatype) != LAYERS["met1"]:
+            continue
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        crosses = x0 < local.x1 and x1 > local.x0 and y0 < local.y1 and y1 > local.y0
+        ring = x1 <= strap + 1e-6 or y1 <= strap + 1e-6 or x0 >= outline.width - strap - 1e-6 or \
+            y0 >= outline.height - strap - 1e-6
+        if crosses and not ring and not polygon.contain((own.cx, own.cy)):
+            raise ValueError(f"{placed.part.name}: met1 at {x0:.2f}, {y0:.2f} um lies between {port} and the ring")
+    block.rect("met1", bar)
 
 
 def _extent(place):

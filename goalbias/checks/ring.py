@@ -55,8 +55,8 @@ def check(folder, cell_name):
     """A block, told by its summary's request, is judged by check_block, a pnp array by check_pnp,
     and any other cell by check_layout.
 
-    Without a readable summary, a layout that holds a pnp array fails, and any other layout is
-    judged as a ring, as the drawn cases without a summary are.
+    Without a readable summary, a layout with cells of its own (a block) or one that holds a pnp
+    array fails, and any other layout is judged as a ring, as the drawn cases without a summary are.
     """
     layout, cell = read_gds(os.path.join(folder, cell_name + ".gds"), cell_name)
     path = os.path.join(folder, cell_name + ".json")
@@ -68,6 +68,9 @@ def check(folder, cell_name):
         pnp = request.get("primitive") == "pnp"
         problems = []
     except CheckError as error:
+        if not cell.is_leaf():
+            return [f"{error}; the layout holds cells of its own, a block, which is judged only with its summary"], \
+                f"{cell_name}: guard ring not judged"
         block = False
         pnp = looks_like_pnp(layout, cell)
         problems = [f"{error}; the layout holds a pnp array, which is judged only with its summary"] if pnp else []

@@ -16,7 +16,7 @@ CONFIG = os.path.join(ROOT, "signoff", "nbias.toml")
 def simulate(run, schematic_text, rb_ohms, seed=1, mismatch=False):
     """Core current (VRB over RB at tt), the eight output currents and the supply less the sources, in A.
 
-    The op bench runs as signoff runs it: a supply ramp from 0 V, never a bare operating point, because the block's
+    The op bench runs as signoff runs it, with the schematic's shunt added: a supply ramp from 0 V, never a bare operating point, because the block's
     zero-current state is a DC solution too.
     """
     deck = sim.bench_deck(read_text(BENCH), sim.schematic_options(CONFIG), source=BENCH)

@@ -127,7 +127,7 @@ def with_tc_resistors(schematic_text, source="the schematic"):
 
 
 def deck(bench_text, includes, config=CONFIG):
-    """The bench deck with the kit's models, the supply, the options and the netlists, as signoff runs it."""
+    """The bench deck with the kit's models, the supply, the options with the schematic's shunt and the netlists."""
     return sim.bench_deck(bench_text, sim.schematic_options(config), includes, VDD, DECK)
 
 

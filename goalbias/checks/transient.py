@@ -70,7 +70,7 @@ def preamble(title, options):
 
 
 def transient_deck(bench_text, options, source="bench"):
-    """The bench as signoff runs it, with the end state written after the transient."""
+    """The bench as signoff runs it on the schematic, shunt added, with the end state written after the transient."""
     title, _, control = split_bench(bench_text, source)
     at, _ = transient_at(control, source)
     lines = bench_text.splitlines()

@@ -201,7 +201,7 @@ nbias is a weak-inversion beta multiplier. M1 (one nfet unit) and M2 (K = 8 unit
 The block is sized in Python before any netlist exists:
 
     goalbias size nbias          # the sizing report: devices, RB, predicted currents, margins
-    make nbias                   # the report, then build/nbias/nbias.spice
+    make nbias                   # the report, then the block's views in build/nbias/
     make check-sizing            # the schematic simulated at tt and 27 C against the prediction
 
 `goalbias/sizing/fit.py` fits n, V_T0 and I_spec of one unit of each kind, and the drop across RB of a 1 : 8 nfet pair with both bulks on VSS, at the five corners and at -20, 27 and 85 C (`python -m goalbias.sizing.fit` writes `goalbias/sizing/fit_table.json`, which is committed with it). The fit uses the block's nfet unit (W = 5.5 um, L = 16 um). The drop is 65.9 mV at tt and 27 C, 1.225 U_T ln K, not n U_T ln K. `goalbias/sizing/nbias.py` solves RB for 10 nA from it through the meander's own solver, predicts every output at every corner and temperature with and without RB's tempco restored, and holds the nominal to 7.6 to 12.5 nA, the cold outputs to 5.62 nA or more and the hot ones to 17.05 nA or less. It also predicts the drain-source voltage that the cascodes leave on the mirror devices, which must be 100 mV or more at tt. `goalbias/blocks/nbias.py` turns the sizing into the block's primitive requests and writes the schematic from them (see Parts below); `make nbias` writes the block's views to `build/nbias/`. The schematic and the LEF are also committed as `cells/nbias.spice` and `lef/nbias.lef`, copied from `build/nbias/` after a change, and two `[[rebuilt]]` entries hold them equal to the fresh build. `python -m goalbias.sizing.limiter` recomputes the offset of the power-manager paper's 1:3 current limiter beside its quoted 25 mV, and `python -m goalbias.sizing.mismatch` runs the 300-run Monte Carlo study recorded in `doc/mismatch_300.rst`. `python -m goalbias.sizing.startup_study` runs five start-ups at 1.4 V and -20 C through the startup and dip benches and writes `doc/startup_study.rst`.
@@ -228,7 +228,7 @@ The op bench reads the drain-source voltage of M1 and of the first sink under th
 
 ![nbias layout](doc/nbias.png)
 
-The block is 93.82 um wide and 53.065 um high (4978.56 um2, 1.77 : 1), against the specification's 12000 um2 and the 5000 um2 that the project aims at. Magic's own devices for the same netlist measure 5334 um2 unrouted and without rings. Each part is a cell of its own under the name that the schematic gives it, and its use in the top cell carries the schematic's instance name (GDS property 61, which Magic reads), so the extracted netlist keeps the schematic's hierarchy in its net names (`xnunits_u0_c`). `python -m goalbias.render build/nbias/nbias.gds doc/nbias.png` draws the picture above with the klayout module, each part framed and named.
+The block is 93.82 um wide and 53.065 um high (4978.56 um2, 1.77 : 1), against the specification's 12000 um2 and the 5000 um2 that the project aims at. Magic's own devices for the same netlist measure 5334 um2 unrouted and without rings (goalbias architecture, section Area). Each part is a cell of its own under the name that the schematic gives it, and its use in the top cell carries the schematic's instance name (GDS property 61, which Magic reads), so the extracted netlist keeps the schematic's hierarchy in its net names (`xnunits_u0_c`). `python -m goalbias.render build/nbias/nbias.gds doc/nbias.png` draws the picture above with the klayout module, each part framed and named.
 
 | part | place | W x H, um | area, um2 |
 |---|---|---|---|
@@ -238,11 +238,11 @@ The block is 93.82 um wide and 53.065 um high (4978.56 um2, 1.77 : 1), against t
 | `nbias_nunits` | right of the channel | 36.94 x 50.83 | 1877.66 |
 | `nbias_rb` | along the outer side of the NMOS units, mirrored top to bottom | 14.18 x 50.915 | 721.97 |
 
-The parts other than CX come to 4145.5 um2, and the channel, the gaps, the n-well bridge and the outer ring take the other 833 um2. RB is drawn in 20 legs so that it stands at the height of the NMOS units; its 6.588 MOhm differ from the 16 legs of the sizing by 17 ppm, from rounding the leg to the 5 nm grid.
+The parts other than CX come to 4145.5 um2, and the channel, the gaps, the n-well bridge and the outer ring take the other 833 um2. RB is drawn in 20 legs so that it stands at the height of the NMOS units. Its 6.58762 MOhm lie 33 ppm under the 6.58784 MOhm that the sizing solves for, and 17 ppm under the 16 legs drawn before, from rounding the leg to the 5 nm grid.
 
-The PMOS units sit on the left and the NMOS units on the right, with their gate lines facing a channel of five met1 lines (VCP, VBP, X, VCN, VBN from left to right, 0.3 um wide at a pitch of 0.5 um). Every port of a part is a met1 piece inside the part's closed met1 ring strap, so each leaves its part on a met2 stub over the ring and drops to its channel line through a via1. VCN leaves the PMOS units under their met2 spines and joins the gate of the VCN bias diode below. VCP leaves the NMOS units on the right, rises over their top ring on met2 and runs left above it into the channel, and S2 rises from its spine and crosses to the top of RB on met3. CX's top plate (met4) lands on a met3 pad 1.2 um from the plate, which drops into the channel on X, and its bottom plate is widened over the PMOS units' top ring, where a row of via2 and via1 reaches VDD.
+The PMOS units sit on the left and the NMOS units on the right, with their gate lines facing a channel of five met1 lines (VCP, VBP, VCN, X, VBN from left to right, 0.3 um wide at a pitch of 0.5 um). Every port of a part is a met1 piece inside the part's closed met1 ring strap, so each leaves its part on a met2 stub over the ring and drops to its channel line through a via1. VCN leaves the PMOS units under their met2 spines and drops to the gate spine of the VCN bias diode below. VCP leaves the NMOS units on the right, rises over their top ring on met2 and runs left above it into the channel, and S2 rises from its spine and crosses to the top of RB on met3. CX's top plate (met4) lands on a met3 pad 1.2 um from the plate, which drops into the channel on X, and its bottom plate is widened over the PMOS units' top ring, where a row of via2 and via1 reaches VDD.
 
-Neighbouring parts lie 0.4 um apart, which keeps their p+ implants over the 0.38 um spacing and their rings apart, never edge on edge. One n-well drawn by the block joins the n-wells of the PMOS units and the VCP bias diode across the gap between them, and one ptap guard ring, 0.52 um clear of every part, encloses the whole block. Each source that sits on a supply is tied in met1 to its part's ring, the VCP bias diode's ring to the PMOS units' ring, and each ptap ring to the guard ring. The met3 output lines and the VCP route cross over the guard ring, which holds only tap, li1 and met1.
+Neighbouring parts lie 0.4 um apart, which keeps their p+ implants over the 0.38 um spacing and their rings apart, never edge on edge. One n-well drawn by the block joins the n-wells of the PMOS units and the VCP bias diode across the gap between them, and one ptap guard ring, 0.52 um clear of every part, encloses the whole block. Each source that sits on a supply is tied to its part's ring, in met1 straight across to the ring's strap or, for the PMOS units, through their met2 source spine and a via1 on the ring's top strap. The VCP bias diode's ring is tied in met1 to the PMOS units' ring, and each ptap ring to the guard ring. The met3 output lines cross over the guard ring, which holds only tap, li1 and met1. Every routed met2 and met3 shape carries its net while it is drawn, and the layout refuses to draw where one comes within the spacing of another net, routed or a part's own spine, and closes a narrower gap between two pieces of one net. With RB in 18 to 24 legs, the kick at stack 3, either bias diode at stack 4 or 11 and CX of 30 um, the block drew clean in drc and lvs (scratch configurations run with `signoff run --only drc,lvs` during this change).
 
 | port | metal | place |
 |---|---|---|
@@ -262,7 +262,7 @@ The kicks are nfets because the kit's pfet threshold is 1.15 V at -20 C (`goalbi
 
 X sits on a capacitor to VDD, not to VSS, so that a supply dip resets it. When VDD falls, X falls below VSS with it, and MSX and its drain junction pull X back up during the dip. When VDD returns, X rises by the depth of the dip and kicks again. An X on a capacitor to VSS that is charged from VDD only falls to about one pfet threshold during a dip, and at 1.4 V and -20 C the kick that follows is too weak (doc/startup_study.rst, attempt "inverter", which never settled after a dip to 0.6 V).
 
-The plan kicked the nfet cascode line VCN too (MS2 of DR1). Here VCN needs no kick, because the VCN half-unit sits on VBP and conducts as soon as MS1 pulls VBP down. The pfet cascode line VCP does need one. Without MS2, VBP is pulled down while VCP stays near VDD, the pfet cascodes stay off, nothing pulls VBP back up, and the block does not start. The planted fault `cascode_kick_removed` leaves MS2 out and must fail startup_fast_ramp.
+The plan kicked the nfet cascode line VCN too (MS2 of DR1). Here VCN needs no kick, because the VCN half-unit sits on VBP and conducts as soon as MS1 pulls VBP down. The pfet cascode line VCP does need one. Without MS2, VBP is pulled down while VCP stays near VDD, the pfet cascodes stay off, nothing pulls VBP back up, and the block does not start. The planted fault `cascode_kick_removed` leaves the drain of MS2 off VCP and must fail output_current.
 
 The last output reaches its band 92 to 141 us after the fast ramp, and the design aims at 100 us. The time is set by the core's own slowest mode, not by the kick. In doc/startup_study.rst, halving the kick's strength or making CX four times larger moves the start-up time at 1.4 V and -20 C by 18 us at most. A hand estimate shows why. At ss and -20 C the outputs settle at 7.3 nA, so each line's gm is I / (n U_T) = 7.3 nA / (1.45 x 21.8 mV) = 0.23 uS. VBN carries 16 nfet unit gates (1408 um2), about 3.6 pF in weak inversion, taken as the share (n - 1) / n of Cox = 8.3 fF/um2, so the line alone settles with C / gm = 16 us. The loop of VBN and VBP has a gain of 1 / (1 + VRB / (n U_T)) = 0.36, and its slowest mode decays with (16 us) / (1 - 0.6), about 40 us. The kick leaves the outputs at two to three times their final value, and the last 10 % takes two to three of those time constants. The sources peak at 0.5 to 0.8 uA after a ramp to 1.4 V and at up to 2.5 uA after a ramp to 1.95 V. MS1 and MS2 of four gates lower that peak by about 40 % but restart more slowly after a dip to 0.8 V (doc/startup_study.rst).
 
@@ -270,7 +270,7 @@ A core stopped while VDD stays up restarts only after a dip deep enough to swing
 
 Three planted faults of the start-up, `tests/faults/startup_grounded.patch`, `cascode_kick_removed.patch` and `weak_kick.patch`, are `[[fault]]` entries of `signoff/nbias.toml`. Each patches the part list or the layout code, so that the block's layout and its schematic change together, and its `build` rewrites both views in the copy. The layout then still matches its schematic in LVS, and the op bench's probes of M1's and the first sink's inner nodes, which have no metal to label, resolve through that match (a fault that breaks the match leaves only nets labelled in the top cell, such as S2, to probe). signoff runs a fault's row one simulation at a time, so each fault is judged on the cheapest row that must see it. The two that leave the block off must fail output_current on the op bench, whose runs are shorter than a start-up run, and the weak kick must fail startup_fast_ramp_cold, the project's row of the two runs of startup_fast_ramp at ss and sf and -20 C, where the block starts slowest. In `signoff run signoff/nbias.toml` of 2026-12-21 16:17 UTC (all three faults in 59 s on 8 cores), with X tied to VSS every op run read 0.0135 nA or less at the eleven corners and three temperatures. With the drain of MS2 off the VCP line, 28 of the 33 runs read 1.2 nA or less, but at 85 C the block started on its own leakage at ff, ff_res_high, fs, fs_res_high and fs_res_low (10.4 to 14.7 nA). With MS1 as a stack of 24 gates of 16 um, a kick about 26 times weaker, the block started in 278.8 to 330.0 us at ss and sf and -20 C.
 
-The schematic's drain and source nodes have no junctions, so every simulation of the schematic adds `rshunt=1e12` (1 TOhm from every node to ground, `goalbias.sim.SCHEMATIC_SHUNT`) to the options of `signoff/nbias.toml`, where a junction would clamp and discharge a node. Without it, the node between M1 and its cascode jumped to 13 V within 1 ns in one dip run of the flat schematic (ss_res_low, -20 C, 1.4 V) and left the block off. The shunt also draws about 1 pA through each of the 64 floating diffusions beyond the dummy gates, half of them in the n-well on VDD, which raises the line sensitivity at tt from 0.51 to 0.84 %/V, and a weaker shunt of 100 TOhm left VBP and S2 under VSS and every output at 4.76 uA after a dip to 0.6 V at sf, -20 C and 1.4 V. The extracted netlist carries the junctions, so `signoff/nbias.toml` itself names no shunt, and the rows that it judges on the extracted netlist run without one. Every row ran once that way (`signoff run signoff/nbias.toml`, 2026-12-21 15:52 UTC) and every run gave its figures. The line sensitivity at tt reads 0.510 %/V on the extracted netlist without the shunt and 0.842 %/V with it (`signoff sim` of the line bench on a copy of the configuration with `rshunt=1e12`), and with the shunt the slow ramp of the startup bench at sf, 85 C and 1.4 V was still running after 10 minutes, against 6 s without it. The start-up and dip readers give no value for an output that settles above 20 nA, the specification's largest output, so such a state fails its row rather than reading as a restart after 1.2 us.
+The schematic's drain and source nodes have no junctions, so every simulation of the schematic by the project's own checks and studies adds `rshunt=1e12` (1 TOhm from every node to ground, `goalbias.sim.SCHEMATIC_SHUNT`) to the options of `signoff/nbias.toml`, where a junction would clamp and discharge a node. Without it, the node between M1 and its cascode jumped to 13 V within 1 ns in one dip run of the flat schematic (ss_res_low, -20 C, 1.4 V) and left the block off. The shunt also draws about 1 pA through each of the 64 floating diffusions beyond the dummy gates, 24 of them in the n-well on VDD, which raises the line sensitivity at tt from 0.51 to 0.84 %/V, and a weaker shunt of 100 TOhm left VBP and S2 under VSS and every output at 4.76 uA after a dip to 0.6 V at sf, -20 C and 1.4 V. The extracted netlist carries the junctions, so `signoff/nbias.toml` itself names no shunt, and the rows that it judges on the extracted netlist run without one. Every row ran once that way (`signoff run signoff/nbias.toml`, 2026-12-21 15:52 UTC) and every run gave its figures. The line sensitivity at tt reads 0.510 %/V on the extracted netlist without the shunt and 0.842 %/V with it (`signoff sim` of the line bench on a copy of the configuration with `rshunt=1e12`), and with the shunt the slow ramp of the startup bench at sf, 85 C and 1.4 V was still running after 10 minutes, against 6 s without it. The start-up and dip readers give no value for an output that settles above 20 nA, the specification's largest output, so such a state fails its row rather than reading as a restart after 1.2 us.
 
 ### Benches
 
@@ -318,7 +318,7 @@ Every row is judged on the netlist that Magic extracts from the block's layout, 
 | tempco (stretch) | at most 1000 ppm/K | +5974 ppm/K, missed | +6045 ppm/K, missed | sf_res_high |
 | compliance_matching (stretch) | none | 0.26 % | 0.23 % | ff |
 
-Extraction moves every figure by a few percent at most, except the line sensitivity, which falls from 0.841 to 0.510 %/V because the extracted netlist runs without the shunt (see above). The restarts after the fast ramp and the dips are 3 to 4 us slower on the extracted netlist, from its junction and wiring capacitance. After extraction the dip from 1.4 V to 0.8 V misses at ten of the eleven corners at -20 C and at ss and ss_res_low at 27 C (219.9 us), and the brown-outs from 1.4 V miss at -20 C at 0.95 V (3 corners, 257.2 us at most), 0.9 V (9, 346.2 us), 0.85 V (11, 400.1 us) and 0.75 V (5, 316.3 us), while 1.0 V and every level at 27 C pass (188.6 us at most). Both rows stay on the pending list with these figures.
+Extraction moves the supply and output currents by 1.7 % at most and the start-up times after both ramps by 3 us at most. The line sensitivity falls from 0.841 to 0.510 %/V, because the extracted netlist runs without the shunt (see above). The eight mismatch figures move by -17 to +22 %, within twice the 11 % by which a 40-run estimate spreads (goalbias architecture, section Mismatch), and the compliance spread by -11 %. The restart after the dips to 0 and 0.6 V is 3.8 us slower at its worst, after the dip to 0.8 V 17.4 us slower, and after the brown-outs 2.9 us faster. After extraction the dip from 1.4 V to 0.8 V misses at ten of the eleven corners at -20 C and at ss and ss_res_low at 27 C (219.9 us), and the brown-outs from 1.4 V miss at -20 C at 0.95 V (3 corners, 257.2 us at most), 0.9 V (9, 346.2 us), 0.85 V (11, 400.1 us) and 0.75 V (5, 316.3 us), while 1.0 V and every level at 27 C pass (188.6 us at most). Both rows stay on the pending list with these figures.
 
 Against the flat schematic of the start-up issue (commit 6130f44), the line sensitivity rose from 0.379 to 0.841 %/V. Each of M2's eight units now carries its own cascode, at an eighth of M1's current density, where the flat schematic had one cascode for all eight; that alone gives 0.519 %/V on the flat schematic (`signoff sim signoff/nbias.toml line --corner tt --schematic` on a copy with the eight cascodes). The rest is the shunt's current through the dummy gates' floating diffusions, described above. The core current at tt rose from 9.94 to 10.03 nA for the same reason, since M2's drain sits higher by about n U_T ln 8 (75 mV), and the extreme outputs moved from 7.328 and 13.98 nA to 7.446 and 14.12 nA.
 
@@ -332,9 +332,9 @@ The rows marked own are the project's (`signoff/nbias.toml`). They run the start
 |---|---|
 | `make drc`, `make lvs`, `make pex` | the matching groups of `signoff run` on both configurations |
 | `make sim` | the specification rows, `signoff run --only spec` |
-| `make check-area` | `area_um2` against the bounding box of the written GDS read afresh, within one 5 nm grid step |
+| `make check-area` | `area_um2` against the bounding box of the written GDS read afresh, within one 5 nm grid step, for every grid cell and the nbias block |
 | `make check-extracted` | every extracted transistor's W and L against the request within 1 % (the dummies' L against `dummy_l`, the cascodes' against `cascode_l`), and each branch's unit count, stack, cascode and source net and the gate count on `G` and `C` exactly (after `signoff extract`); a MOS capacitor's units must run from `S` back to `S`; an unknown device line or primitive fails |
-| `make check-ring` | the tap ring is one closed loop strapped in li1 and met1 around every diffusion, for mirrors, pairs, meanders and rings; for a pnp array, the p+ collector ring is one closed loop around the n-well, strapped in li1 and met1, and the n+ base mesh is one net inside it (joined in tap, or in li1 through licons); the MiM arrays have no ring |
+| `make check-ring` | the tap ring is one closed loop strapped in li1 and met1 around every diffusion, for mirrors, pairs, meanders and rings; for a pnp array, the p+ collector ring is one closed loop around the n-well, strapped in li1 and met1, and the n+ base mesh is one net inside it (joined in tap, or in li1 through licons); the MiM arrays have no ring; for the nbias block, one p+ tap loop, strapped in li1 and met1 and contacted, encloses every diffusion, every other tap and every n-well, and every p+ diffusion in an n-well lies inside a closed, strapped n+ tap loop of that well |
 | `make check-resistance` | each grid meander's extracted netlist simulated in ngspice at tt and 27 C, with the kit's combined models, within 2 % of its requested ohms (after `signoff extract`) |
 | `make check-lod` | every active gate of each grid mirror, measured from its GDS, sees the same sa and sb as the gates at the same place in every other unit; cascode gates count in the places and are compared with cascode gates only |
 | `make check-sizing` | the op bench (`benches/nbias_op.sp`) on the nbias schematic at tt and 27 C, run as `signoff` runs it; the predicted core current must lie within 10 % of the simulated drop across RB over RB |
