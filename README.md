@@ -268,7 +268,7 @@ The last output reaches its band 92 to 141 us after the fast ramp, and the desig
 
 A core stopped while VDD stays up restarts only after a dip deep enough to swing X above the nfet threshold, because a start-up that draws no static current cannot sense the core. From 1.8 V every dip from 0 to 0.8 V restarts the block within 128 us. From 1.4 V, a brown-out to a level between 0.75 and 0.95 V stops the core at -20 C, and on the return X rises from 0 V by only 0.28 to 0.61 V (levels 1.0 to 0.75 V at fs_res_low, ss and sf_res_high), at or under the nfet threshold of about 0.6 V. MS1 then gives little or no kick, and the core climbs back on its own loop gain in up to 403 us. `python -m goalbias.sizing.dip_band` runs the brownout bench at levels from 0.60 to 1.05 V in steps of 50 mV at the eleven corners and writes `doc/dip_band.rst`, which gives the band's edges and names the commit it ran at. At -20 C the restart passes at 0.70 V (163 us at most), misses from 0.75 V on (5, 9, 11, 9 and 4 of the 11 corners at 0.75, 0.80, 0.85, 0.90 and 0.95 V) and passes again at 1.0 V (158 us at most). At 27 C only 0.80 V misses (ss, 215 us). A hold of 10 ms at 0.85 V restarts later still (485 us at ss and -20 C in the design review's run). Two rows hold the band and stay on the pending list with their figures: restart_after_shallow_dip (0.8 V, from 1.4 and 1.8 V at -20, 27 and 85 C) and restart_after_brownout_dip (1.0, 0.95, 0.9, 0.85 and 0.75 V from 1.4 V at -20 and 27 C). Closing the band takes a kick of lower threshold or a core that keeps running under 1 V, which is not studied yet.
 
-Three planted faults of the start-up, `tests/faults/startup_grounded.patch`, `cascode_kick_removed.patch` and `weak_kick.patch`, are `[[fault]]` entries of `signoff/nbias.toml`. Each patches the part list or the layout code, so that the block's layout and its schematic change together, and its `build` rewrites both views in the copy. The layout then still matches its schematic in LVS, and the op bench's probes of M1's and the first sink's inner nodes, which have no metal to label, resolve through that match (a fault that breaks the match leaves only nets labelled in the top cell, such as S2, to probe). signoff runs a fault's row one simulation at a time, so each fault is judged on the cheapest row that must see it. The two that leave the block off must fail output_current on the op bench, whose runs are shorter than a start-up run, and the weak kick must fail startup_fast_ramp_cold, the project's row of the two runs of startup_fast_ramp at ss and sf and -20 C, where the block starts slowest. In `signoff run signoff/nbias.toml` of 2026-12-21 16:17 UTC (all three faults in 59 s on 8 cores), with X tied to VSS every op run read 0.0135 nA or less at the eleven corners and three temperatures. With the drain of MS2 off the VCP line, 28 of the 33 runs read 1.2 nA or less, but at 85 C the block started on its own leakage at ff, ff_res_high, fs, fs_res_high and fs_res_low (10.4 to 14.7 nA). With MS1 as a stack of 24 gates of 16 um, a kick about 26 times weaker, the block started in 278.8 to 330.0 us at ss and sf and -20 C.
+Three planted faults of the start-up, `tests/faults/startup_grounded.patch`, `cascode_kick_removed.patch` and `weak_kick.patch`, are `[[fault]]` entries of `signoff/nbias.toml`. Each patches the part list or the layout code, so that the block's layout and its schematic change together, and its `build` rewrites both views in the copy. The layout then still matches its schematic in LVS, and the op bench's probes of M1's and the first sink's inner nodes, which have no metal to label, resolve through that match (a fault that breaks the match leaves only nets labelled in the top cell, such as S2, to probe). signoff runs a fault's row one simulation at a time, so each fault is judged on the cheapest row that must see it. The two that leave the block off must fail output_current on the op bench, whose runs are shorter than a start-up run, and the weak kick must fail startup_fast_ramp_cold, the project's row of the two runs of startup_fast_ramp at ss and sf and -20 C, where the block starts slowest. In `signoff run signoff/nbias.toml` of 2026-12-21 16:51 UTC (all three faults in 64 s on 6 cores), with X tied to VSS every op run read 0.0135 nA or less at the eleven corners and three temperatures. With the drain of MS2 off the VCP line, 28 of the 33 runs read 1.2 nA or less, but at 85 C the block started on its own leakage at ff, ff_res_high, fs, fs_res_high and fs_res_low (10.4 to 14.7 nA). With MS1 as a stack of 24 gates of 16 um, a kick about 26 times weaker, the block started in 278.8 to 328.9 us at ss and sf and -20 C.
 
 The schematic's drain and source nodes have no junctions, so every simulation of the schematic by the project's own checks and studies adds `rshunt=1e12` (1 TOhm from every node to ground, `goalbias.sim.SCHEMATIC_SHUNT`) to the options of `signoff/nbias.toml`, where a junction would clamp and discharge a node. Without it, the node between M1 and its cascode jumped to 13 V within 1 ns in one dip run of the flat schematic (ss_res_low, -20 C, 1.4 V) and left the block off. The shunt also draws about 1 pA through each of the 64 floating diffusions beyond the dummy gates, 24 of them in the n-well on VDD, which raises the line sensitivity at tt from 0.51 to 0.84 %/V, and a weaker shunt of 100 TOhm left VBP and S2 under VSS and every output at 4.76 uA after a dip to 0.6 V at sf, -20 C and 1.4 V. The extracted netlist carries the junctions, so `signoff/nbias.toml` itself names no shunt, and the rows that it judges on the extracted netlist run without one. Every row ran once that way (`signoff run signoff/nbias.toml`, 2026-12-21 15:52 UTC) and every run gave its figures. The line sensitivity at tt reads 0.510 %/V on the extracted netlist without the shunt and 0.842 %/V with it (`signoff sim` of the line bench on a copy of the configuration with `rshunt=1e12`), and with the shunt the slow ramp of the startup bench at sf, 85 C and 1.4 V was still running after 10 minutes, against 6 s without it. The start-up and dip readers give no value for an output that settles above 20 nA, the specification's largest output, so such a state fails its row rather than reading as a restart after 1.2 us.
 
@@ -295,7 +295,7 @@ Every supply edge of every deck is stepped at 1 us or finer. Trains of three 4 u
 
 The temp bench divides each simulated current by `goalbias.sizing.tempco.correction` for its resistor corner and prints (I(85 C) - I(-20 C)) / (I(27 C) x 105 K). The compliance spread of an output is its largest departure, at any of the three voltages, from the mean of all eight outputs at VDD / 2. That row has no limit in the specification, so it is only printed. The tempco row is a stretch row and is listed as `goalbias:stretch:tempco` while it is unmet.
 
-Every row is judged on the netlist that Magic extracts from the block's layout, at the five corners of the specification and the six resistor crossings. The extracted column comes from `signoff run signoff/nbias.toml` (2026-12-21, 16:17 UTC, on this machine, with the layout, benches and options of this commit). The schematic column comes from the same configuration run at 16:22 UTC with `layout = ""` and `rshunt=1e12` (so every row holds the schematic), worst value with its corner:
+Every row is judged on the netlist that Magic extracts from the block's layout, at the five corners of the specification and the six resistor crossings. The extracted column comes from `signoff run signoff/nbias.toml` (2026-12-21, 16:51 UTC, on this machine, with the layout, benches and options of this commit). The schematic column comes from the same configuration run at 16:22 UTC with `layout = ""` and `rshunt=1e12` (so every row holds the schematic), worst value with its corner:
 
 | row | limit | schematic | extracted | where (extracted) |
 |---|---|---|---|---|
@@ -305,20 +305,20 @@ Every row is judged on the netlist that Magic extracts from the block's layout, 
 | output_current_hot | at most 17.05 nA | 14.12 nA | 14.13 nA | sf_res_low, 85 C |
 | line_sensitivity | at most 3 %/V | 0.841 %/V | 0.510 %/V | tt |
 | mismatch (eight rows) | sigma / mean at most 5 % | 2.67 % (`ilim_sns`) | 2.89 % (`zcd_dd`) | tt, 40 seeds |
-| startup_fast_ramp | at most 200 us | 131.2 us | 134.1 us | sf_res_high, -20 C |
+| startup_fast_ramp | at most 200 us | 131.2 us | 134.2 us | sf_res_high, -20 C |
 | startup_slow_ramp | at most 200 us | 0 us | 0 us | every corner |
 | area | at most 12000 um2 | | 4978.6 um2 | the block's outline |
 | block_area (own) | at most 5227.5 um2 | | 4978.6 um2 | the block's outline |
 | startup_fast_ramp_range (own) | at most 200 us | 141.4 us | 144.4 us | sf_res_high, -20 C, 1.4 V |
-| startup_fast_ramp_cold (own) | at most 200 us | 131.0 us | 133.9 us | ss, -20 C |
+| startup_fast_ramp_cold (own) | at most 200 us | 131.0 us | 134.0 us | ss, -20 C |
 | startup_slow_ramp_range (own) | at most 200 us | 0 us | 0 us | every corner, 1.4 and 1.95 V |
-| restart_after_dip (own) | at most 200 us | 145.6 us | 149.4 us | ss, -20 C, from 1.4 V to 0.6 V |
-| restart_after_shallow_dip (own) | at most 200 us | 381.7 us, missed | 399.1 us, missed | ss, -20 C, from 1.4 V to 0.8 V |
-| restart_after_brownout_dip (own) | at most 200 us | 403.0 us, missed | 400.1 us, missed | ss, -20 C, from 1.4 V to 0.85 V |
+| restart_after_dip (own) | at most 200 us | 145.6 us | 149.7 us | ss, -20 C, from 1.4 V to 0.6 V |
+| restart_after_shallow_dip (own) | at most 200 us | 381.7 us, missed | 401.2 us, missed | ss, -20 C, from 1.4 V to 0.8 V |
+| restart_after_brownout_dip (own) | at most 200 us | 403.0 us, missed | 400.8 us, missed | ss, -20 C, from 1.4 V to 0.85 V |
 | tempco (stretch) | at most 1000 ppm/K | +5974 ppm/K, missed | +6045 ppm/K, missed | sf_res_high |
 | compliance_matching (stretch) | none | 0.26 % | 0.23 % | ff |
 
-Extraction moves the supply and output currents by 1.7 % at most and the start-up times after both ramps by 3 us at most. The line sensitivity falls from 0.841 to 0.510 %/V, because the extracted netlist runs without the shunt (see above). The eight mismatch figures move by -17 to +22 %, within twice the 11 % by which a 40-run estimate spreads (goalbias architecture, section Mismatch), and the compliance spread by -11 %. The restart after the dips to 0 and 0.6 V is 3.8 us slower at its worst, after the dip to 0.8 V 17.4 us slower, and after the brown-outs 2.9 us faster. After extraction the dip from 1.4 V to 0.8 V misses at ten of the eleven corners at -20 C and at ss and ss_res_low at 27 C (219.9 us), and the brown-outs from 1.4 V miss at -20 C at 0.95 V (3 corners, 257.2 us at most), 0.9 V (9, 346.2 us), 0.85 V (11, 400.1 us) and 0.75 V (5, 316.3 us), while 1.0 V and every level at 27 C pass (188.6 us at most). Both rows stay on the pending list with these figures.
+Extraction moves the supply and output currents by 1.7 % at most and the start-up times after both ramps by 3.1 us at most. The line sensitivity falls from 0.841 to 0.510 %/V, because the extracted netlist runs without the shunt (see above). The eight mismatch figures move by -17 to +22 %, within twice the 11 % by which a 40-run estimate spreads (goalbias architecture, section Mismatch), and the compliance spread by -11 %. The restart after the dips to 0 and 0.6 V is 4.0 us slower at its worst, after the dip to 0.8 V 19.6 us slower, and after the brown-outs 2.2 us faster. After extraction the dip from 1.4 V to 0.8 V misses at ten of the eleven corners at -20 C and at ss and ss_res_low at 27 C (221.4 us), and the brown-outs from 1.4 V miss at -20 C at 0.95 V (3 corners, 257.6 us at most), 0.9 V (9, 346.9 us), 0.85 V (11, 400.8 us) and 0.75 V (5, 318.6 us), while 1.0 V and every level at 27 C pass (190.6 us at most). Both rows stay on the pending list with these figures.
 
 Against the flat schematic of the start-up issue (commit 6130f44), the line sensitivity rose from 0.379 to 0.841 %/V. Each of M2's eight units now carries its own cascode, at an eighth of M1's current density, where the flat schematic had one cascode for all eight; that alone gives 0.519 %/V on the flat schematic (`signoff sim signoff/nbias.toml line --corner tt --schematic` on a copy with the eight cascodes). The rest is the shunt's current through the dummy gates' floating diffusions, described above. The core current at tt rose from 9.94 to 10.03 nA for the same reason, since M2's drain sits higher by about n U_T ln 8 (75 mV), and the extreme outputs moved from 7.328 and 13.98 nA to 7.446 and 14.12 nA.
 
