@@ -348,20 +348,20 @@ Each own check also runs on cells that you name, in a folder of written views, w
     goalbias check area --dir build/primitives mirror_1_8 pair_1_8
     goalbias check extracted mirror_wide_fingers --dir build/primitives --extracted build/extracted
 
-On this machine `.ci/run` took 21 min 6 s pinned to two cores with `taskset -c 0,1` and 8 min 14 s on 8 cores (CI runs of 2026-12-21 on commit 0af39ce, in fresh clones). Of that, `signoff run signoff/nbias.toml` took 873 s for the specification rows and 65 s for the three start-up faults on two cores, and 232 s and 27 s on 8. The brownout bench adds 22 runs, 126 s of run time on two cores. At 3c4dc79 the same two-core measurement gave 39 min 47 s, with 1719 s for the rows. The unchanged op and mc benches took 2.3 and 2.8 times less run time in this measurement than in that one, so most of the difference lies in the machine and not in this change. The op, line, mc, temp and compliance decks let the step grow to 10 us away from the supply edges, and signoff runs each fault's row one simulation at a time, so the faults are judged on rows of few runs (see Start-up). Every ngspice run uses one thread. In the two-core CI run of 0af39ce, the runs of each bench took:
+On this machine `.ci/run` took 26 min 21 s pinned to two cores with `taskset -c 0,1` and 9 min 22 s on 8 cores (CI runs of 2026-12-21 on commit 54ecffd, in fresh clones), against the 60 minutes allowed. Of that, `signoff run signoff/nbias.toml` took 1100 s for the specification rows on the extracted netlist and 109 s for the three start-up faults on two cores, and 268 s and 61 s on 8. Before the layout (commit 0af39ce, the schematic with its shunt) the same two-core measurement gave 21 min 6 s with 873 s for the rows. The op, line, mc, temp and compliance decks let the step grow to 10 us away from the supply edges, and signoff runs each fault's row one simulation at a time, so the faults are judged on rows of few runs (see Start-up). Every ngspice run uses one thread. In the two-core CI run of 54ecffd, the runs of each bench took (the sum over its runs, two at a time):
 
 | bench | runs | total | longest run |
 |---|---|---|---|
-| op | 34 | 73 s | 3 s |
-| line | 1 | 2 s | 2 s |
-| mc | 40 | 275 s | 12 s |
-| startup | 99 | 561 s | 8 s |
-| dip | 66 | 563 s | 14 s |
-| brownout | 22 | 126 s | 7 s |
-| temp | 11 | 57 s | 6 s |
-| compliance | 11 | 26 s | 3 s |
+| op | 34 | 144 s | 12 s |
+| line | 1 | 4 s | 4 s |
+| mc | 40 | 123 s | 5 s |
+| startup | 99 | 848 s | 18 s |
+| dip | 66 | 735 s | 27 s |
+| brownout | 22 | 150 s | 14 s |
+| temp | 11 | 89 s | 12 s |
+| compliance | 11 | 48 s | 11 s |
 
-A run of the mc bench spends most of its time before the first time step, because the kit's mismatch gives every one of the 146 devices a model of its own: one run at tt took 6.7 s alone, of which 5.9 s went to a transient of 0.1 ms.
+A run of the mc bench spends most of its time before the first time step, because the kit's mismatch gives every one of the 146 devices a model of its own: one run at tt took 6.7 s alone, of which 5.9 s went to a transient of 0.1 ms. On the extracted netlist the mc runs took half the time of the schematic's (123 s against 275 s for the 40 runs in the two-core CI runs of 54ecffd and 0af39ce), while the startup and dip runs took 1.5 and 1.3 times longer.
 
 The primitive grid (`signoff/primitives.toml`, cells from `goalbias/grid.py`) holds the 1:1:3 nfet mirror of the command-line example, the two area cells without dummies (nfet 1:8 and pfet 1:1 at W = 2 um, L = 8 um), the same 1:1 pfet and 1:8 nfet with dummies of the default length, a cascode row with its own gate, separate sources and a stack for each branch, a 1:1 mirror at L = 16 um and stack 2 that folds its stacks, a mirror of 26 rows split by an inner tap strip and a mirror whose farthest diffusion lies 14.735 um from the nearest tap contact (both with dummies as long as their gates), two short-gate mirrors, three pairs, three res_xhigh_po meanders (the 2.4 MOhm divider, a two-leg 100 kOhm and one of w = 1.41 um), a 2 x 2 and a 1 x 4 MiM array, a single pnp and a 3 x 3 pnp array with its centre apart, a ptap and an ntap ring, and 24 mirror requests drawn from a fixed seed over every option, the dummy length included (`sweep_00` to `sweep_23`). Sizes on odd multiples of 5 nm have cells of their own: five requests that drew DRC errors before centres were snapped (`mirror_odd_separate`, `pair_odd_interdigitated`, `mirror_odd_mixed_stacks`, `mirror_odd_narrow` and `mirror_odd_common`), and 16 mirrors and pairs drawn from a second fixed seed with every width, length and dummy length an odd multiple of 5 nm (`sweep_odd_00` to `sweep_odd_15`). Three cells are parts of nbias at their real sizes, drawn from the block's own requests: the NMOS units with M2 on its own source and MBN and MSX without cascodes (`nbias_nunits`), the PMOS units of mixed stacks (`nbias_punits`) and the VCN bias diode as one branch (`nbias_ndiode`). `mirror_moscap` is a MOS capacitor of one branch (four units of W = 5 um, L = 10 um). Each of these four has an area row of the project's own at its first measured area plus 5 %, which `make compare` prints after its table against Magic's devices. Four more draw the new options at sizes on odd multiples of 5 nm: a cascoded nfet mirror with a source list and an uncascoded stack (`mirror_odd_cascoded`), a cascoded pfet mirror (`mirror_odd_p_cascoded`), a diode stack of five gates (`mirror_odd_diode`) and a stacked pfet MOS capacitor (`mirror_odd_moscap`). Three hold the fold and finger rules: a stack of four folded across two places of two gates (`mirror_folded_stack`), the pfet 1:1 at W = 100 um and L = 16 um as four fingers of 25 um in each unit (`mirror_wide_fingers`, with an area row of its own at its first measured area plus 5 %), and a cascoded nfet 1:1 at W = 57.015 um and L = 15.995 um as three fingers of 19.005 um (`mirror_odd_fingers`). The binding area rows hold the example under 164 um2 and, with its default dummies, under 110 um2, the 1:8 under 319.6 um2 bare and under 280 um2 with dummies, and the pfet 1:1 under 83.4 um2 both bare and with dummies.
 
