@@ -10,14 +10,9 @@ from goalbias import startup  # noqa: E402
 from goalbias.errors import CheckError  # noqa: E402
 
 
-def number(value):
-    return "none" if value is None else f"{value:.6g}"
-
-
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("nbias_brownout: SIGNOFF_DIR is not set", file=sys.stderr)
+    folder = startup.run_folder("nbias_brownout")
+    if folder is None:
         return 2
 
     # read every brown-out before printing any figure
@@ -31,13 +26,13 @@ def main():
     # the row's figure holds every depth, then each depth on its own, one line for each output in port order
     for outputs in figures.values():
         for output in outputs:
-            print(f"t_restart_us = {number(output.restart_us)}")
+            print(f"t_restart_us = {startup.figure_text(output.restart_us)}")
     for level, outputs in figures.items():
         for name, field in (("t_restart", "restart_us"), ("floor", "floor_na"), ("peak", "peak_na"),
                             ("settled", "settled_na")):
             unit = "us" if name == "t_restart" else "na"
             for output in outputs:
-                print(f"{name}_{level}_{unit} = {number(getattr(output, field))}")
+                print(f"{name}_{level}_{unit} = {startup.figure_text(getattr(output, field))}")
     return 0
 
 

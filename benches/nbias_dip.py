@@ -13,14 +13,9 @@ from goalbias.errors import CheckError  # noqa: E402
 ROWS = {"zero": "t_restart_us", "mid": "t_restart_us", "shallow": "t_restart_shallow_us"}
 
 
-def number(value):
-    return "none" if value is None else f"{value:.6g}"
-
-
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("nbias_dip: SIGNOFF_DIR is not set", file=sys.stderr)
+    folder = startup.run_folder("nbias_dip")
+    if folder is None:
         return 2
 
     # read every dip before printing any figure
@@ -36,11 +31,11 @@ def main():
     # print the restart times, then the other figures, one line for each output in port order
     for dip, outputs in figures.items():
         for output in outputs:
-            print(f"{ROWS[dip]} = {number(output.restart_us)}")
+            print(f"{ROWS[dip]} = {startup.figure_text(output.restart_us)}")
     for dip, outputs in figures.items():
         for name, field in (("floor", "floor_na"), ("peak", "peak_na"), ("settled", "settled_na")):
             for output in outputs:
-                print(f"{name}_{dip}_na = {number(getattr(output, field))}")
+                print(f"{name}_{dip}_na = {startup.figure_text(getattr(output, field))}")
     return 0
 
 

@@ -10,14 +10,9 @@ from goalbias import startup  # noqa: E402
 from goalbias.errors import CheckError  # noqa: E402
 
 
-def number(value):
-    return "none" if value is None else f"{value:.6g}"
-
-
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("nbias_startup: SIGNOFF_DIR is not set", file=sys.stderr)
+    folder = startup.run_folder("nbias_startup")
+    if folder is None:
         return 2
 
     # read both ramps before printing any figure
@@ -35,7 +30,7 @@ def main():
         for name, field in (("t90", "t90_us"), ("kick_peak", "kick_peak_na"), ("settled", "settled_na")):
             unit = field.rsplit("_", 1)[1]
             for output in outputs:
-                print(f"{name}_{ramp}_{unit} = {number(getattr(output, field))}")
+                print(f"{name}_{ramp}_{unit} = {startup.figure_text(getattr(output, field))}")
     return 0
 
 

@@ -59,6 +59,9 @@ class Cell:
         for label in self.layout.labels:
             x, y = label.origin
             label.origin = (x + dx, y + dy)
+        for reference in self.layout.references:
+            x, y = reference.origin
+            reference.origin = (snap(x + dx), snap(y + dy))
         for name, shapes in self.ports.items():
             self.ports[name] = [(metal, draw.Box(b.x0 + dx, b.y0 + dy, b.x1 + dx, b.y1 + dy)) for metal, b in shapes]
         for device in self.devices:

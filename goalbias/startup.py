@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -226,3 +227,17 @@ def simulate(folder, schematic, at, vdd=1.8):
     """Run the startup bench and read both ramps."""
     _run(DECK, folder, schematic, at, vdd)
     return {ramp: read(folder, ramp) for ramp in RAMPS_S}
+
+
+def figure_text(value):
+    """A figure as the post scripts print it, none where the reader gave no value."""
+    return "none" if value is None else f"{value:.6g}"
+
+
+def run_folder(script):
+    """The run folder that signoff gives a post script, or None once the script has said that it is missing."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{script}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return None
+    return folder

@@ -1,8 +1,13 @@
-# Deck reading for the bench tests
+# Deck reading and post scripts for the bench tests
 
+import os
 import re
+import subprocess
+import sys
 
 from goalbias.checks import transient
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 NUMBER = re.compile(r"(?<![\w.])(\d+(?:\.\d*)?(?:e[-+]?\d+)?)(meg|[fpnumkg])?(?![\w.])", re.I)
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -44,3 +49,13 @@ def source_args(line, kind):
     if not match:
         return None
     return re.findall(r"\{[^}]*\}|[^\s{}]+", match.group(1))
+
+
+def run_post(script, folder):
+    """A bench's post script as signoff runs it, in the project's root, with SIGNOFF_DIR set to folder or unset."""
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, script], cwd=ROOT, env=environment, capture_output=True, text=True,
+                          timeout=60)

@@ -1,13 +1,11 @@
 # nbias restart figures after brown-outs
 
 import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-from decks import logical_lines, read_params, source_args, value
+from decks import logical_lines, read_params, run_post, source_args, value
 from goalbias import startup
 from goalbias.checks import transient
 from goalbias.errors import CheckError
@@ -312,15 +310,6 @@ def test_deck_writes_the_file_the_reader_reads():
 
 # post script
 
-def post(folder):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, POST], cwd=ROOT, env=environment, capture_output=True, text=True,
-                          timeout=60)
-
-
 def rising(start_us, settled_na):
     """Off until start_us, then straight to its settled value 10 us later."""
     return [(0, FLOOR_NA), (start_us, FLOOR_NA), (start_us + 10, settled_na)]
@@ -336,7 +325,7 @@ def test_post_prints_every_figure_in_port_order(tmp_path):
               for place, output in enumerate(startup.OUTPUTS)}
     shapes["uvlo"][1] = OFF
     write_file(tmp_path, shapes)
-    result = post(tmp_path)
+    result = run_post(POST, tmp_path)
     print(result.stdout)
     assert result.returncode == 0, result.stderr
 
@@ -388,7 +377,7 @@ def test_post_fails_when_it_cannot_read(tmp_path, case):
         lines = path.read_text().splitlines()
         lines[9] = lines[9].replace("e", "x", 1)
         path.write_text("\n".join(lines) + "\n")
-    result = post({"unset": None, "empty": ""}.get(case, tmp_path))
+    result = run_post(POST, {"unset": None, "empty": ""}.get(case, tmp_path))
     print(result.stdout, result.stderr)
     assert result.returncode != 0
     assert "nbias_brownout:" in result.stderr

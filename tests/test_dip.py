@@ -2,12 +2,11 @@
 
 import os
 import re
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
+from decks import run_post
 from goalbias import sim, startup
 from goalbias.checks import transient
 from goalbias.errors import CheckError
@@ -209,22 +208,13 @@ def test_mid_and_shallow_dips_lie_in_the_range_the_bench_names():
 
 # post script
 
-def post(folder):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, POST], cwd=ROOT, env=environment, capture_output=True, text=True,
-                          timeout=60)
-
-
 def test_post_prints_the_restart_of_every_output(tmp_path):
     late = {name: FLAT for name in startup.OUTPUTS}
     late["uvlo"] = [(0, 0.2), (250, 0.2), (260, 10)]
     write(tmp_path, "zero", {name: FLAT for name in startup.OUTPUTS})
     write(tmp_path, "mid", late)
     write(tmp_path, "shallow", {name: [(0, 0.2)] for name in startup.OUTPUTS})
-    result = post(tmp_path)
+    result = run_post(POST, tmp_path)
     print(result.stdout)
     assert result.returncode == 0, result.stderr
     figures = {}
@@ -243,7 +233,7 @@ def test_post_prints_the_restart_of_every_output(tmp_path):
 def test_post_fails_when_it_cannot_read(tmp_path, case):
     write(tmp_path, "zero", {name: FLAT for name in startup.OUTPUTS})
     write(tmp_path, "mid", {name: FLAT for name in startup.OUTPUTS})
-    result = post({"unset": None, "empty": ""}.get(case, tmp_path))
+    result = run_post(POST, {"unset": None, "empty": ""}.get(case, tmp_path))
     assert result.returncode != 0
     assert "nbias_dip:" in result.stderr
     assert " = " not in result.stdout

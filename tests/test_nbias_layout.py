@@ -159,29 +159,30 @@ def placed_parts():
 
 
 @pytest.mark.parametrize("which", ["upright", "mirrored"])
-def test_a_box_maps_to_the_block_and_back(placed_parts, which):
+def test_a_box_maps_to_the_block(placed_parts, which):
     placed = placed_parts[which]
-    local = nbias_layout.Box(1.0, 2.0, 3.5, 2.25)
-    block = placed.box(local)
-    back = placed.unbox(block)
-    assert (back.x0, back.y0, back.x1, back.y1) == pytest.approx((1.0, 2.0, 3.5, 2.25))
+    block = placed.box(nbias_layout.Box(1.0, 2.0, 3.5, 2.25))
     if which == "mirrored":
-        assert block.y1 == pytest.approx(4.0 + placed.height - 2.0)
+        expected = (4.0, 4.0 + placed.height - 2.25, 6.5, 4.0 + placed.height - 2.0)
     else:
-        assert (block.x0, block.y0) == pytest.approx((11.0, 22.0))
+        expected = (11.0, 22.0, 13.5, 22.25)
+    assert (block.x0, block.y0, block.x1, block.y1) == pytest.approx(expected)
 
 
 def test_each_spine_of_the_nmos_units_is_found_on_its_net(placed_parts):
-    placed = placed_parts["upright"]
-    nets = [nbias_layout._spine_net(placed, spine) for spine in nbias_layout._spines(placed)]
+    nets = [net for _, net in placed_parts["upright"].spines]
     print("NMOS spines, left to right:", nets)
     assert sorted(nets) == ["C", "D2", "G", "S", "S2"]
 
 
 def test_each_spine_of_the_pmos_units_is_found_on_its_net(placed_parts):
-    placed = placed_parts["punits"]
-    nets = [nbias_layout._spine_net(placed, spine) for spine in nbias_layout._spines(placed)]
-    assert sorted(nets) == ["C", "G", "S"]
+    assert sorted(net for _, net in placed_parts["punits"].spines) == ["C", "G", "S"]
+
+
+def test_a_spine_that_is_not_there_is_refused(placed_parts):
+    assert placed_parts["punits"].spine("S").x0 > 0
+    with pytest.raises(ValueError, match="0 met2 spines on D7"):
+        placed_parts["punits"].spine("D7")
 
 
 def test_a_gate_line_is_found_under_its_pin(placed_parts):
@@ -254,6 +255,14 @@ def test_routes_leave_a_gap_at_the_spacing():
     routes.met2(nbias_layout.Box(0, 0.4, 2, 0.66), "x")
     routes.settle([])
     assert len(block.layout.polygons) == 2
+
+
+def test_routes_refuse_met3_of_one_net_facing_over_less_than_its_width():
+    routes = nbias_layout.Routes(nbias_layout.Block("scratch", ""))
+    routes.met3(nbias_layout.Box(0, 0, 1, 0.3), "s2")
+    routes.met3(nbias_layout.Box(0.8, 0.5, 2, 0.8), "s2")
+    with pytest.raises(ValueError, match="met3 of s2 in two pieces"):
+        routes.settle([])
 
 
 def test_routes_refuse_one_net_facing_at_a_corner():

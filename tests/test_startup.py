@@ -2,12 +2,11 @@
 
 import os
 import re
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
+from decks import run_post
 from goalbias import sim, startup
 from goalbias.checks import transient
 from goalbias.errors import CheckError
@@ -276,22 +275,13 @@ def test_simulate_fails_without_the_schematic(tmp_path):
 
 # post script
 
-def post(folder):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, POST], cwd=ROOT, env=environment, capture_output=True, text=True,
-                          timeout=60)
-
-
 def test_post_prints_every_figure_in_port_order(tmp_path):
     fast = {name: FLAT for name in startup.OUTPUTS}
     fast["zcd_dd"] = [(-10, 0), (0, 0), (10, 15), (50, 10), (2000, 10)]
     fast["ldo_safe"] = [(-10, 0), (2000, 0)]
     write_ramp(tmp_path, "fast", fast)
     write_ramp(tmp_path, "slow", {name: [(-10000, 0), *FLAT[1:]] for name in startup.OUTPUTS})
-    result = post(tmp_path)
+    result = run_post(POST, tmp_path)
     print(result.stdout)
     assert result.returncode == 0, result.stderr
 
@@ -316,7 +306,7 @@ def test_post_fails_when_it_cannot_read(tmp_path, case):
     good_file(tmp_path, "fast")
     if case == "garbled-slow":
         garble(good_file(tmp_path, "slow"), "nan")
-    result = post({"unset": None, "empty": ""}.get(case, tmp_path))
+    result = run_post(POST, {"unset": None, "empty": ""}.get(case, tmp_path))
     assert result.returncode != 0
     assert "nbias_startup:" in result.stderr
     assert " = " not in result.stdout
@@ -340,3 +330,19 @@ def test_slow_block_without_kick_devices_does_not_start(tmp_path):
         for result in outputs:
             print(f"startup: {ramp} {result.output}: t90 {result.t90_us} us, settled {result.settled_na:.4g} nA")
             assert result.t90_us is None or result.t90_us > 200
+
+
+def test_a_figure_prints_six_digits_or_none():
+    assert startup.figure_text(131.23456) == "131.235"
+    assert startup.figure_text(0.0) == "0"
+    assert startup.figure_text(None) == "none"
+
+
+def test_run_folder_is_none_without_signoff_dir(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert startup.run_folder("nbias_x") is None
+    assert capsys.readouterr().err.strip() == "nbias_x: SIGNOFF_DIR is not set"
+    monkeypatch.setenv("SIGNOFF_DIR", "")
+    assert startup.run_folder("nbias_x") is None
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp/run")
+    assert startup.run_folder("nbias_x") == "/tmp/run"

@@ -1,5 +1,7 @@
 # nbias layout
 
+import functools
+
 import gdstk
 
 from ..cell import Cell
@@ -43,12 +45,6 @@ class Placed:
         x1, y1 = self.point(box.x1, box.y1)
         return Box(snap(x0), snap(y0), snap(x1), snap(y1))
 
-    def unbox(self, box):
-        """A block box in the part's own coordinates."""
-        if self.flip:
-            return Box(box.x0 - self.x, self.y + self.height - box.y1, box.x1 - self.x, self.y + self.height - box.y0)
-        return Box(box.x0 - self.x, box.y0 - self.y, box.x1 - self.x, box.y1 - self.y)
-
     def port(self, name):
         return self.box(self.cell.ports[name][0][1])
 
@@ -57,13 +53,34 @@ class Placed:
         return self.box(self.cell.bbox())
 
     def metal(self, layer):
-        """The part's shapes on one layer, in block coordinates."""
+        """The part's shapes on one layer, in block coordinates; every primitive draws rectangles."""
         found = []
         for polygon in self.cell.layout.polygons:
             if (polygon.layer, polygon.datatype) == LAYERS[layer]:
                 (x0, y0), (x1, y1) = polygon.bounding_box()
                 found.append(self.box(Box(x0, y0, x1, y1)))
         return found
+
+    @functools.cached_property
+    def spines(self):
+        """The met2 spines from left to right, each with the port whose met1 a via1 joins to it (or None)."""
+        met1 = gdstk.boolean([gdstk.rectangle((b.x0, b.y0), (b.x1, b.y1)) for b in self.metal("met1")], [], "or")
+        vias = [(via.cx, via.cy) for via in self.metal("via")]
+        pins = {port: (self.port(port).cx, self.port(port).cy) for port, shapes in self.cell.ports.items()
+                if shapes[0][0] == "met1"}
+        found = []
+        for spine in sorted(self.metal("met2"), key=lambda box: box.x0):
+            on = [via for via in vias if spine.x0 <= via[0] <= spine.x1 and spine.y0 <= via[1] <= spine.y1]
+            nets = [port for port, pin in pins.items() for polygon in met1
+                    if polygon.contain(pin) and any(polygon.contain(via) for via in on)]
+            found.append((spine, nets[0] if nets else None))
+        return found
+
+    def spine(self, port):
+        found = [box for box, net in self.spines if net == port]
+        if len(found) != 1:
+            raise ValueError(f"{self.part.name}: {len(found)} met2 spines on {port}, one expected")
+        return found[0]
 
     def reference(self, instance):
         origin = (self.x, self.y + self.height) if self.flip else (self.x, self.y)
@@ -81,13 +98,6 @@ class Block(Cell):
 
     def spice_text(self):
         return self._spice
-
-    def normalize(self):
-        dx, dy = super().normalize()
-        for reference in self.layout.references:
-            x, y = reference.origin
-            reference.origin = (snap(x + dx), snap(y + dy))
-        return dx, dy
 
     def lef_text(self):
         return f"# {self.name} abstract, written by goalbias build {self.name} (goalbias/blocks/nbias_layout.py)\n" + \
@@ -158,12 +168,6 @@ def layout(sizing, name="nbias"):
     def left_end(box):
         return (snap(box.x0 + VIA1 / 2 + 0.1), snap(box.cy))
 
-    def spine(placed, port):
-        found = [box for box in _spines(placed) if _spine_net(placed, box) == port]
-        if len(found) != 1:
-            raise ValueError(f"{placed.part.name}: {len(found)} met2 spines on {port}, one expected")
-        return found[0]
-
     # PMOS bank: gate lines and drains on the channel side
     to_line("vbp", right_end(_line(punits, "G")))
     to_line("vcp", right_end(_line(punits, "C")))
@@ -171,10 +175,10 @@ def layout(sizing, name="nbias"):
 
     # VCN leaves the PMOS bank under its spines and drops to the VCN diode's gate spine below
     d7 = centre(punits.port("D7"))
-    under = snap(min(box.y0 for box in _spines(punits)) - 0.14 - STUB_H / 2 - 0.1)
+    under = snap(min(box.y0 for box, _ in punits.spines) - 0.14 - STUB_H / 2 - 0.1)
     routes.via1(*d7)
     routes.met2(Box(d7[0] - 0.13, under - STUB_H / 2, d7[0] + 0.13, d7[1] + VIA_END), "vcn")
-    nd_spine = spine(ndiode, "G")
+    nd_spine = ndiode.spine("G")
     join = snap(nd_spine.y1 - STUB_H / 2 - 0.1)
     routes.met2(Box(d7[0] - 0.13, join - STUB_H / 2, d7[0] + 0.13, under), "vcn")
     routes.met2(Box(min(d7[0] - 0.13, nd_spine.x0), join - STUB_H / 2, max(d7[0] + 0.13, nd_spine.x1),
@@ -182,7 +186,7 @@ def layout(sizing, name="nbias"):
     to_line("vcn", (d7[0], under), via=False)
 
     # bias diode of VCP and the kick
-    pd_spine = spine(pdiode, "G")
+    pd_spine = pdiode.spine("G")
     to_line("vcp", (snap(pd_spine.cx), snap(pd_spine.y0 + 0.5)), via=False)
     to_line("x", right_end(_line(kick, "G")))
     to_line("vbp", centre(kick.port("D1")))
@@ -205,7 +209,7 @@ def layout(sizing, name="nbias"):
     routes.via1(line_x, over)
     reach["vcp"].append(over)
 
-    s2_spine = spine(nunits, "S2")
+    s2_spine = nunits.spine("S2")
     routes.met2(Box(s2_spine.x0, s2_spine.y1 - 0.1, s2_spine.x1, s2_top + VIA2 / 2 + 0.085), "s2")
     s2_x = snap(s2_spine.cx)
     routes.via2(s2_x, s2_top, "s2")
@@ -258,17 +262,16 @@ def layout(sizing, name="nbias"):
     # CX: the bottom plate widened over the PMOS ring's top strap, with via2 and via1 down to VDD
     strap_y = snap(punits.outline.y1 - 0.18 - RING_WIDTH / 2)
     routes.met3(Box(plate.x0, plate.y1 - 0.5, plate.x1, strap_y + 0.25), "VDD")
-    spines = _spines(punits)
     for index in range(int((plate.width - 2.0) / 2.0) + 1):
         x = snap(plate.x0 + 1.0 + index * 2.0)
-        if any(box.x0 - 0.8 < x < box.x1 + 0.8 for box in spines):
+        if any(box.x0 - 0.8 < x < box.x1 + 0.8 for box, _ in punits.spines):
             continue
         routes.via2(x, strap_y, "VDD")
         routes.via1(x, strap_y)
         routes.met2(Box(x - VIA_END, strap_y - 0.13, x + VIA_END, strap_y + 0.13), "VDD")
 
     # VDD: the PMOS sources up to their ring, the VCP diode's source and ring to the bank's ring
-    s_spine = spine(punits, "S")
+    s_spine = punits.spine("S")
     routes.met2(Box(s_spine.x0, s_spine.y1 - 0.1, s_spine.x1, strap_y + VIA_END), "VDD")
     routes.via1(snap(s_spine.cx), strap_y)
     _tie(block, pdiode, "S")
@@ -307,6 +310,7 @@ def layout(sizing, name="nbias"):
 
 
 SPACING = {"met2": rule("m2.2"), "met3": 0.3}
+WIDTH = {"met2": rule("m2.1"), "met3": 0.3}
 
 
 class Routes:
@@ -351,7 +355,7 @@ class Routes:
                     clashes.append(f"{layer} of {net} {'on' if gap <= 1e-9 else f'{gap:.3f} um from'} {other_net} "
                                    f"at {box.cx:.2f}, {box.cy:.2f} um")
                 elif gap > 1e-9:
-                    filler = _filler(box, other)
+                    filler = _filler(box, other, WIDTH[layer])
                     if filler is None:
                         clashes.append(f"{layer} of {net} in two pieces {gap:.3f} um apart at a corner "
                                        f"at {box.cx:.2f}, {box.cy:.2f} um")
@@ -370,13 +374,13 @@ def _gap(first, second):
     return (dx * dx + dy * dy) ** 0.5
 
 
-def _filler(first, second):
-    """The box that closes the gap between two boxes side by side, or None where they only face at a corner."""
+def _filler(first, second, width):
+    """The box that closes the gap between two boxes side by side, or None where they face over less than width."""
     x0, x1 = max(first.x0, second.x0), min(first.x1, second.x1)
     y0, y1 = max(first.y0, second.y0), min(first.y1, second.y1)
-    if x1 - x0 >= rule("m2.1") - 1e-9:
+    if x1 - x0 >= width - 1e-9:
         return Box(x0, min(first.y1, second.y1), x1, max(first.y0, second.y0))
-    if y1 - y0 >= rule("m2.1") - 1e-9:
+    if y1 - y0 >= width - 1e-9:
         return Box(min(first.x1, second.x1), y0, max(first.x0, second.x0), y1)
     return None
 
@@ -385,8 +389,7 @@ def _part_metal(place):
     """Every part's met2 spines and CX's bottom plate, in block coordinates, each with its block net."""
     shapes = []
     for placed in place.values():
-        for box in _spines(placed):
-            port = _spine_net(placed, box)
+        for box, port in placed.spines:
             shapes.append(("met2", box, placed.part.nets.get(port, f"{placed.part.name}:{port}")))
         if placed.part.primitive == "mim":
             plate = max(placed.metal("met3"), key=lambda box: box.width * box.height)
@@ -396,40 +399,12 @@ def _part_metal(place):
 
 def _line(placed, port):
     """The met1 line that holds a port's pin."""
-    pin = placed.cell.ports[port][0][1]
-    for polygon in placed.cell.layout.polygons:
-        if (polygon.layer, polygon.datatype) != LAYERS["met1"]:
-            continue
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        if x0 <= pin.x0 + 1e-6 and y0 <= pin.y0 + 1e-6 and x1 >= pin.x1 - 1e-6 and y1 >= pin.y1 - 1e-6:
-            if x1 - x0 > 2 and y1 - y0 < 1:
-                return placed.box(Box(x0, y0, x1, y1))
+    pin = placed.port(port)
+    for box in placed.metal("met1"):
+        if box.x0 <= pin.x0 + 1e-6 and box.y0 <= pin.y0 + 1e-6 and box.x1 >= pin.x1 - 1e-6 and box.y1 >= pin.y1 - 1e-6:
+            if box.width > 2 and box.height < 1:
+                return box
     raise ValueError(f"{placed.part.name}: no met1 line under {port}")
-
-
-def _spines(placed):
-    return sorted(placed.metal("met2"), key=lambda box: box.x0)
-
-
-def _spine_net(placed, spine):
-    """The port whose met1 a via1 joins to a spine."""
-    layout = placed.cell.layout
-    met1 = gdstk.boolean([p for p in layout.polygons if (p.layer, p.datatype) == LAYERS["met1"]], [], "or")
-    local = placed.unbox(spine)
-    vias = []
-    for polygon in layout.polygons:
-        if (polygon.layer, polygon.datatype) == LAYERS["via"]:
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            if local.x0 <= (x0 + x1) / 2 <= local.x1 and local.y0 <= (y0 + y1) / 2 <= local.y1:
-                vias.append(((x0 + x1) / 2, (y0 + y1) / 2))
-    for port, shapes in placed.cell.ports.items():
-        metal, pin = shapes[0]
-        if metal != "met1":
-            continue
-        for polygon in met1:
-            if polygon.contain((pin.cx, pin.cy)) and any(polygon.contain(via) for via in vias):
-                return port
-    return None
 
 
 def _label(block, layer, text, box):
@@ -450,17 +425,13 @@ def _tie(block, placed, port):
         bar = Box(outline.x0 + strap - 0.05, pin.y0, pin.x0 + 0.05, pin.y1)
     else:
         bar = Box(pin.x1 - 0.05, pin.y0, outline.x1 - strap + 0.05, pin.y1)
-    local = placed.unbox(bar)
-    own = placed.unbox(pin)
-    for polygon in placed.cell.layout.polygons:
-        if (polygon.layer, polygon.datatype) != LAYERS["met1"]:
-            continue
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        crosses = x0 < local.x1 and x1 > local.x0 and y0 < local.y1 and y1 > local.y0
-        ring = x1 <= strap + 1e-6 or y1 <= strap + 1e-6 or x0 >= outline.width - strap - 1e-6 or \
-            y0 >= outline.height - strap - 1e-6
-        if crosses and not ring and not polygon.contain((own.cx, own.cy)):
-            raise ValueError(f"{placed.part.name}: met1 at {x0:.2f}, {y0:.2f} um lies between {port} and the ring")
+    for box in placed.metal("met1"):
+        crosses = box.x0 < bar.x1 and box.x1 > bar.x0 and box.y0 < bar.y1 and box.y1 > bar.y0
+        ring = box.x1 <= outline.x0 + strap + 1e-6 or box.y1 <= outline.y0 + strap + 1e-6 or \
+            box.x0 >= outline.x1 - strap - 1e-6 or box.y0 >= outline.y1 - strap - 1e-6
+        own = box.x0 <= pin.cx <= box.x1 and box.y0 <= pin.cy <= box.y1
+        if crosses and not ring and not own:
+            raise ValueError(f"{placed.part.name}: met1 at {box.x0:.2f}, {box.y0:.2f} um lies between {port} and the ring")
     block.rect("met1", bar)
 
 
