@@ -318,7 +318,7 @@ Every row is judged on the netlist that Magic extracts from the block's layout, 
 | tempco (stretch) | at most 1000 ppm/K | +5974 ppm/K, missed | +6045 ppm/K, missed | sf_res_high |
 | compliance_matching (stretch) | none | 0.26 % | 0.23 % | ff |
 
-The currents in this table are simulated with RB at its 25 C resistance, because ngspice drops the body tempco of res_xhigh_po. Only the tempco row restores it. The factors of the high-resistor corner in the Resistor tempco study (section Results), 1.1234 at -20 C and 0.8525 at 85 C, put the outputs about 11 % lower at -20 C and up to 17 % higher at 85 C than the table shows. Divided by the factor of its own resistor corner, the extracted extremes come to 6.60 nA (ff_res_high, -20 C, factor 1.1234) and 16.23 nA (sf_res_low, 85 C, factor 0.8705). The limits of output_current_cold and output_current_hot are the specification's 5 and 20 nA scaled by the high corner's factors, so they allow for the shift.
+The currents in this table are simulated with RB at its 25 C resistance, because ngspice drops the body tempco of res_xhigh_po. Only the tempco row restores it. The factors of the high-resistor corner in the Resistor tempco study (section Results) put the outputs about 11 % lower at -20 C and up to 17 % higher at 85 C than the table shows. Divided by the factor of its own resistor corner, the extracted extremes come to 6.60 nA (ff_res_high, -20 C) and 16.23 nA (sf_res_low, 85 C, where the low-resistor corner's factor is 0.8705). The limits of output_current_cold and output_current_hot are the specification's 5 and 20 nA scaled by the high corner's factors, so they allow for the shift.
 
 Extraction moves the supply and output currents by 1.7 % at most and the start-up times after both ramps by 3.1 us at most. The line sensitivity falls from 0.841 to 0.510 %/V, because the extracted netlist runs without the shunt (see above). The eight mismatch figures move by -17 to +22 %, within twice the 11 % by which a 40-run estimate spreads (goalbias architecture, section Mismatch), and the compliance spread by -11 %. The restart after the dips to 0 and 0.6 V is 4.0 us slower at its worst, after the dip to 0.8 V 19.6 us slower, and after the brown-outs 2.2 us faster. After extraction the dip from 1.4 V to 0.8 V misses at ten of the eleven corners at -20 C and at ss and ss_res_low at 27 C (221.4 us), and the brown-outs from 1.4 V miss at -20 C at 0.95 V (3 corners, 257.6 us at most), 0.9 V (9, 346.9 us), 0.85 V (11, 400.8 us) and 0.75 V (5, 318.6 us), while 1.0 V and every level at 27 C pass (190.6 us at most). Both rows stay on the pending list with these figures.
 
